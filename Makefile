@@ -1,0 +1,72 @@
+# Bucketphase build and checks
+
+BUILD           := build
+PYTHON          := python3
+IVERILOG        := iverilog
+IVERILOG_FLAGS  := -g2012 -Wall -Wno-timescale
+
+LOGIC_RTL       := rtl/bucketphase_logic.sv rtl/bucketphase_ring_decode.sv
+COSIM_VVP       := $(BUILD)/cosim/bucketphase_cosim.vvp
+LOGIC_BUILD     := $(BUILD)/logic
+LOGIC_BENCH     := $(LOGIC_BUILD)/bucketphase_logic_tb.vvp
+LOGIC_RESET     := $(LOGIC_BUILD)/bucketphase_reset_tb.vvp
+
+# Timing corner and constraints
+LIBERTY         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+CLOCK_PERIOD_NS := 4.0
+INPUT_DELAY_NS  ?= 1.2
+ABC_DELAY_PS    := 1500
+
+# Power corner
+LIBERTY_TYPICAL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: cosim logic-check logic-timing logic-power
+
+# Logic for ngspice d_cosim
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/bucketphase_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s bucketphase_cosim -o $@ $^
+
+# Testbench and reset test
+$(LOGIC_BUILD)/%.vvp: tests/logic/%.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	@$(IVERILOG) $(IVERILOG_FLAGS) -s $* -o $@ $^
+
+logic-check: $(LOGIC_BENCH) $(LOGIC_RESET)
+	@$(PYTHON) tests/logic/logic_check.py --bench $(LOGIC_BENCH) --reset $(LOGIC_RESET) --logs $(LOGIC_BUILD)
+
+# Synthesis and static timing at the slow library
+logic-timing:
+	@TMPDIR=/tmp $(PYTHON) tests/logic/logic_timing.py --liberty $(LIBERTY) \
+	    --period-ns $(CLOCK_PERIOD_NS) --input-delay-ns $(INPUT_DELAY_NS) \
+	    --abc-delay-ps $(ABC_DELAY_PS) --out $(BUILD)/logic_timing $(LOGIC_RTL)
+
+# Power at the typical library from a simulation VCD
+logic-power:
+	@TMPDIR=/tmp $(PYTHON) tests/logic/logic_power.py --liberty $(LIBERTY_TYPICAL) \
+	    --period-ns $(CLOCK_PERIOD_NS) --abc-delay-ps $(ABC_DELAY_PS) --vcd "$(VCD)" \
+	    $(if $(FROM_NS),--from-ns $(FROM_NS)) $(if $(TO_NS),--to-ns $(TO_NS)) \
+	    --out $(BUILD)/logic_power $(LOGIC_RTL)
+
+# Main job and tests
+CONFIG := signoff/bucketphase.toml
+
+.PHONY: sndr test pytest signoff pending plots
+
+sndr: cosim
+	signoff sim $(CONFIG) sndr --corner tt
+	$(PYTHON) -m bucketphase.plots spectrum $(BUILD)/signoff/bucketphase.sim.sndr/spec/sndr/tt/sndr_codes.txt $(BUILD)/sndr_spectrum.png
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: pytest signoff pending

@@ -1,0 +1,249 @@
+"""One-half benches: ring and startup"""
+
+import sys
+
+import numpy as np
+
+from . import measure, sim
+from .capture import read_capture
+
+INPUTS_V = (0.0, -0.4, -0.2, 0.2, 0.4)
+LEVEL_NS = 160
+SETTLE_NS = 40
+RAMP_NS = 1
+RING_HIGH_V = 0.7
+SAMPLER_CLOCK_LOAD = "60f"
+RAMP_UP_NS = 50
+LOCK_WINDOW_NS = 600
+RING_NODES = tuple(f"ph{j}" for j in range(sim.PHASES))
+RING_VECTORS = " ".join(f"v({node})" for node in RING_NODES)
+WRONG_MODES = (("in_phase", 0, 1), ("opposite", 180, 1), ("minus_90", -90, 1), ("third_harmonic", 90, 3))
+
+
+def half_circuit(corner, input_source, supply="{vdd}", clock_start_ns=0.5):
+    """Return the netlist of V/I N, its ring and sampler, the replica bias and the clock buffer."""
+    return f"""* one half
+.include {corner.header}
+.include {corner.netlist}
+.param btrim=8 trim=128 vin_diff=0
+
+* supply
+vsup vdd 0 {supply}
+
+* production trim pins
+{sim.bits("bt", 4, "btrim")}
+{sim.bits("tr", 8, "trim")}
+
+* bias; the absent P ring is a resistor at its rail voltage
+xbias vdd 0 vcm rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 replica_bias
+rrailp rail_p 0 7k
+
+* driver, common mode from vcm, N pin only
+edrv drv 0 vcm 0 1
+{input_source}
+rinn inn vinn 100
+cinn vinn 0 0.5p
+
+* V/I N, ring and sampler
+xvi vdd 0 vinn rail_n bt0 bt1 bt2 bt3
++ {" ".join(f"ph{j}" for j in range(sim.PHASES))} vi_ring
+xsample vdd 0 clk_n
++ {" ".join(f"ph{j}" for j in range(sim.PHASES))}
++ {" ".join(f"q{k}" for k in range(14))} ring_sampler
+{chr(10).join(f"cq{k} q{k} 0 5f" for k in range(14))}
+
+* clock, 50 ohm source with 60 ps edges
+vclk clk_src 0 pulse(0 {{vdd}} {clock_start_ns}n 60p 60p 1.94n 4n)
+rclk clk_src clk 50
+xclock vdd 0 clk clk_p clk_n clk_logic clock_buffer
+cclkp clk_p 0 {SAMPLER_CLOCK_LOAD}
+cclkl clk_logic 0 20f
+"""
+
+
+def ring(corner):
+    """Return ring frequencies and sub-ring phase of V/I N over five inputs, after the btrim search."""
+    stop_ns = len(INPUTS_V) * LEVEL_NS
+    pwl = []
+    for index, volts in enumerate(INPUTS_V):
+        start = index * LEVEL_NS
+        if index:
+            pwl.append(f"{start}n {-INPUTS_V[index - 1] / 2}")
+        pwl.append(f"{start + (RAMP_NS if index else 0)}n {-volts / 2}")
+    pwl.append(f"{stop_ns}n {-INPUTS_V[-1] / 2}")
+    source = f"vsig inn drv pwl({' '.join(pwl)})"
+
+    measure_lines = sim.half_frequency_control("ph")
+    deck = f"""ring bench
+{half_circuit(corner, source)}
+{sim.ring_start("ph", RING_HIGH_V)}
+.control
+set wr_singlescale
+set wr_vecnames
+{sim.btrim_search_control(measure_lines)}
+
+* measurement at the corner
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) @m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat]
+tran 20p {stop_ns}n
+let vsd = v(xvi.src) - v(rail_n)
+let vdsat = abs(@m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat])
+wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm)
+.endc
+.end
+"""
+    tagged = sim.run(deck, corner.folder, "ring")
+    btrim = sim.tagged_value(tagged, "btrim")
+    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm"))
+    return ring_figures(capture, btrim)
+
+
+def btrim_search(corner):
+    """Return the production btrim code of this process corner, from a one-half run at 27 C and 1.8 V."""
+    deck = f"""btrim search
+{half_circuit(corner, "vsig inn drv 0")}
+{sim.ring_start("ph", RING_HIGH_V)}
+.control
+{sim.btrim_search_control(sim.half_frequency_control("ph"))}
+.endc
+.end
+"""
+    code = sim.tagged_value(sim.run(deck, corner.folder, "btrim_search"), "btrim")
+    print(f"btrim search: code {code:.0f}", flush=True)
+    return int(code)
+
+
+def startup(corner):
+    """Return the lock time after a supply ramp from 0 V, and after starts in the wrong modes."""
+    btrim = btrim_search(corner)
+    stop_ns = RAMP_UP_NS + LOCK_WINDOW_NS
+    ends = {"low": 0.4, "high": -0.4}
+    runs = []
+    for end, volts in ends.items():
+        # every node discharged, supply and clock rising together from 0 V
+        deck = f"""startup from 0 V, input {end}
+{half_circuit(corner, f"vsig inn drv {volts / 2}", supply=f"pwl(0 0 {RAMP_UP_NS}n {corner.vdd})",
+             clock_start_ns=RAMP_UP_NS)}
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam btrim={btrim}
+reset
+option temp={corner.temp}
+save {RING_VECTORS}
+tran 20p {stop_ns}n uic
+wrdata startup_{end}.txt {RING_VECTORS}
+echo "{sim.TAG} done = 1"
+.endc
+.end
+"""
+        sim.run(deck, corner.folder, f"startup_{end}")
+        runs.append((f"ramp, input {end}", corner.folder / f"startup_{end}.txt", RAMP_UP_NS))
+
+    # starts caught in each wrong mode, at full supply
+    for name, lag, harmonic in WRONG_MODES:
+        deck = f"""startup in mode {name}
+{half_circuit(corner, "vsig inn drv 0")}
+{sim.ring_start("ph", RING_HIGH_V, lag, harmonic)}
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam btrim={btrim}
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save {RING_VECTORS}
+tran 20p {LOCK_WINDOW_NS}n
+wrdata mode_{name}.txt {RING_VECTORS}
+echo "{sim.TAG} done = 1"
+.endc
+.end
+"""
+        sim.run(deck, corner.folder, f"mode_{name}")
+        runs.append((f"mode {name}", corner.folder / f"mode_{name}.txt", 0))
+
+    figures = {"btrim": btrim}
+    for label, path, start_ns in runs:
+        capture = read_capture(path, required=RING_NODES)
+        try:
+            lock_ns = 1e9 * settle_time(capture, start_ns * 1e-9)
+            print(f"{label}: locked {lock_ns:.1f} ns after the start", flush=True)
+        except ValueError as error:
+            lock_ns = float(LOCK_WINDOW_NS)
+            print(f"{label}: no lock within {LOCK_WINDOW_NS} ns ({error})", flush=True)
+        key = "lock_ns" if label.startswith("ramp") else "wrong_mode_lock_ns"
+        figures[key] = max(figures.get(key, 0.0), lock_ns)
+    return figures
+
+
+def settle_time(capture, t_start):
+    """Return the time after t_start from which the seven-pair sub-ring lag holds 90 +/- 6 degrees.
+
+    The lag is averaged over four ring cycles, because each sampler decision kicks the ring.
+    """
+    pairs = list(node_pairs())
+    starts, first = measure.cycle_lags(capture["time"], *(capture[node] for node in pairs[0]), t_start)
+    phasors = np.exp(1j * np.radians(first))
+    for nodes in pairs[1:]:
+        other_starts, lags = measure.cycle_lags(capture["time"], *(capture[node] for node in nodes), t_start)
+        if other_starts.size < 2:
+            raise ValueError("a node pair has no cycles after the start")
+        phasors = phasors + np.interp(starts, other_starts, np.exp(1j * np.radians(lags)))
+    return measure.settle_time(starts, np.degrees(np.angle(phasors)), t_start, average_cycles=4)
+
+
+def node_pairs():
+    """Yield the four nodes (A, A complement, B, B complement) of each of the seven A nodes."""
+    for a in range(0, sim.PHASES, 4):
+        yield tuple(f"ph{(a + offset) % sim.PHASES}" for offset in (0, 14, 7, 21))
+
+
+def mean_subring_phase(capture, start, stop):
+    """Return the lag of sub-ring B behind A averaged over the seven A nodes and their B neighbours.
+
+    Every sampler decision kicks the ring nodes, so one pair of nodes over a few cycles is noisy.
+    """
+    lags = [measure.subring_phase(capture["time"], *(capture[node] for node in nodes), start, stop)
+            for nodes in node_pairs()]
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags))))) % 360.0)
+
+
+def ring_figures(capture, btrim):
+    time = capture["time"]
+    frequencies = {}
+    phases = []
+    for index, volts in enumerate(INPUTS_V):
+        start = (index * LEVEL_NS + SETTLE_NS) * 1e-9
+        stop = (index + 1) * LEVEL_NS * 1e-9
+        frequencies[volts] = measure.ring_frequency(time, capture["ph0"], capture["ph14"], start, stop)
+        phases.append(mean_subring_phase(capture, start, stop))
+        print(f"input {volts:+.1f} V: {frequencies[volts] / 1e6:.2f} MHz, sub-ring lag {phases[-1]:.2f} deg", flush=True)
+
+    # headroom at the highest current, which is the last level
+    last = time > (len(INPUTS_V) - 1) * LEVEL_NS * 1e-9 + SETTLE_NS * 1e-9
+    margin = float(np.min(capture["vsd"][last] - capture["vdsat"][last]))
+
+    figures = {"btrim": btrim}
+    figures.update(measure.ring_figures(frequencies))
+    figures.update(measure.phase_figures(phases))
+    figures["vi_saturation_margin_v"] = margin
+    figures["rail_max_v"] = float(np.max(capture["rail_n"][last]))
+    figures["vcm_v"] = float(np.mean(capture["vcm"][last]))
+    return figures
+
+
+def main(argv):
+    benches = {"ring": ring, "startup": startup}
+    if len(argv) != 1 or argv[0] not in benches:
+        sim.fail(f"usage: python3 -m bucketphase.half {'|'.join(benches)}")
+    try:
+        corner = sim.Corner.from_environment()
+        sim.report(benches[argv[0]](corner))
+    except (sim.SimulationError, ValueError) as error:
+        sim.fail(str(error))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,196 @@
+"""Converter and ring measurements"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+FULL_SCALE_V = 0.4
+CODE_BITS = 6
+
+
+@dataclass
+class Spectrum:
+    sndr_db: float
+    hd3_dbc: float | None
+    amplitude_lsb: float
+    signal_bin: int
+
+
+def crossings(time, x, level=0.0, rising=True):
+    """Return the interpolated times where x crosses level in one direction."""
+    time = np.asarray(time, dtype=float)
+    x = np.asarray(x, dtype=float)
+    above = x >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    fraction = (level - x[index]) / (x[index + 1] - x[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample_codes(time, clk, bits, valid, vdd):
+    """Return the two's-complement codes sampled at falling clk edges from the first valid one."""
+    if len(bits) != CODE_BITS:
+        raise ValueError(f"{len(bits)} code bits given, the code has {CODE_BITS}")
+    instants = crossings(time, clk, vdd / 2, rising=False)
+    valid_levels = np.interp(instants, time, valid)
+    high = np.flatnonzero(valid_levels > vdd / 2)
+    if high.size == 0:
+        raise ValueError(f"valid never rises at any of {instants.size} falling clock edges")
+    instants = instants[high[0]:]
+
+    # resolve valid and every bit, refusing undecided levels
+    logic_level(time, valid, instants, vdd, "valid")
+    code = np.zeros(instants.size, dtype=int)
+    for position, node in enumerate(bits):
+        code += logic_level(time, node, instants, vdd, f"bit {position}").astype(int) << position
+
+    # fold to two's complement
+    half = 1 << (CODE_BITS - 1)
+    return np.where(code >= half, code - 2 * half, code)
+
+
+def logic_level(time, node, instants, vdd, label):
+    """Return node as booleans at the instants; raise if it sits between 20 % and 80 % of vdd."""
+    levels = np.interp(instants, time, node)
+    undecided = (levels > 0.2 * vdd) & (levels < 0.8 * vdd)
+    if np.any(undecided):
+        first = int(np.argmax(undecided))
+        raise ValueError(f"{label} at {levels[first]:.3f} V is undecided at t = {instants[first] * 1e9:.3f} ns")
+    return levels > vdd / 2
+
+
+def sndr(codes, band_bins=4):
+    """Return SNDR, HD3 and tone amplitude of a coherent record, over bins 1 to band_bins."""
+    codes = np.asarray(codes, dtype=float)
+    count = codes.size
+    if count < 16 or count & (count - 1):
+        raise ValueError(f"record of {count} codes: need a power of two of at least 16")
+    if not 1 <= band_bins < count // 2:
+        raise ValueError(f"band of {band_bins} bins does not fit a record of {count} codes")
+
+    spectrum = np.fft.rfft(codes)
+    power = np.abs(spectrum) ** 2
+    band = power[1:band_bins + 1]
+    signal_bin = int(np.argmax(band)) + 1
+    signal = power[signal_bin]
+    if signal == 0:
+        raise ValueError("no signal power in the band")
+
+    noise = band.sum() - signal
+    sndr_db = 10 * np.log10(signal / noise) if noise > 0 else np.inf
+    hd3_dbc = None
+    if 3 * signal_bin <= band_bins:
+        hd3_dbc = decibels(power[3 * signal_bin] / signal)
+    amplitude = 2 * np.abs(spectrum[signal_bin]) / count
+    return Spectrum(float(sndr_db), hd3_dbc, float(amplitude), signal_bin)
+
+
+def decibels(ratio):
+    return float(10 * np.log10(ratio)) if ratio > 0 else -np.inf
+
+
+def window_crossings(time, vpos, vneg, t_start, t_stop):
+    """Return the rising zero crossings of vpos - vneg between t_start and t_stop."""
+    differential = np.asarray(vpos, dtype=float) - np.asarray(vneg, dtype=float)
+    times = crossings(time, differential)
+    return times[(times >= t_start) & (times <= t_stop)]
+
+
+def ring_frequency(time, vpos, vneg, t_start, t_stop):
+    """Return the frequency of vpos - vneg from its rising zero crossings in the window."""
+    times = window_crossings(time, vpos, vneg, t_start, t_stop)
+    if times.size < 3:
+        raise ValueError(f"{times.size} rising crossings between {t_start:.4g} and {t_stop:.4g} s, need 3")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def subring_phase(time, a_pos, a_neg, b_pos, b_neg, t_start, t_stop):
+    """Return the circular mean lag in degrees (0 to 360) of sub-ring B behind sub-ring A."""
+    frequency = ring_frequency(time, a_pos, a_neg, t_start, t_stop)
+    a_times = window_crossings(time, a_pos, a_neg, t_start, t_stop)
+    b_times = window_crossings(time, b_pos, b_neg, t_start, t_stop)
+
+    # pair each B crossing with the latest A crossing before it
+    previous = np.searchsorted(a_times, b_times, side="right") - 1
+    paired = previous >= 0
+    if np.count_nonzero(paired) < 3:
+        raise ValueError(f"{np.count_nonzero(paired)} pairs of sub-ring crossings in the window, need 3")
+    lag = (b_times[paired] - a_times[previous[paired]]) * frequency * 2 * np.pi
+
+    mean = np.angle(np.mean(np.exp(1j * lag)))
+    return float(np.degrees(mean) % 360.0)
+
+
+def ring_figures(freqs_by_input):
+    """Return the ring span and end frequencies in MHz from frequencies keyed by input volts."""
+    f_negative = frequency_at(freqs_by_input, -FULL_SCALE_V)
+    f_positive = frequency_at(freqs_by_input, FULL_SCALE_V)
+    f_zero = frequency_at(freqs_by_input, 0.0)
+    return {
+        "span_mhz": (f_positive - f_negative) / 1e6,
+        "f_low_mhz": min(f_negative, f_positive) / 1e6,
+        "f_high_mhz": max(f_negative, f_positive) / 1e6,
+        "f0_mhz": f_zero / 1e6,
+    }
+
+
+def frequency_at(freqs_by_input, volts):
+    for key, frequency in freqs_by_input.items():
+        if abs(float(key) - volts) < 1e-6:
+            return float(frequency)
+    raise ValueError(f"no ring frequency at {volts:+.1f} V input")
+
+
+def phase_figures(phases):
+    """Return the smallest and largest sub-ring lag in degrees."""
+    if len(phases) == 0:
+        raise ValueError("no sub-ring phases")
+    return {"phase_min_deg": float(min(phases)), "phase_max_deg": float(max(phases))}
+
+
+def mean_code(codes):
+    if len(codes) == 0:
+        raise ValueError("no codes to average")
+    return float(np.mean(codes))
+
+
+def cycle_lags(time, a_pos, a_neg, b_pos, b_neg, t_start):
+    """Return the start time and the lag in degrees of sub-ring B behind A for every cycle of A.
+
+    Each B crossing is paired with the latest A crossing before it, and its lag is taken over
+    the A period that contains it.
+    """
+    a_times = window_crossings(time, a_pos, a_neg, t_start, time[-1])
+    b_times = window_crossings(time, b_pos, b_neg, t_start, time[-1])
+    previous = np.searchsorted(a_times, b_times, side="right") - 1
+    usable = (previous >= 0) & (previous + 1 < a_times.size)
+    start = a_times[previous[usable]]
+    period = a_times[previous[usable] + 1] - start
+    return start, (b_times[usable] - start) / period * 360.0
+
+
+def settle_time(starts, lags, t_start, target_deg=90.0, tolerance_deg=6.0, hold_cycles=5, average_cycles=1):
+    """Return the time after t_start from which the lag, averaged over average_cycles, stays in the window.
+
+    Raise when the lag never settles for hold_cycles.
+    """
+    starts = np.asarray(starts, dtype=float)
+    phasors = np.exp(1j * np.radians(np.asarray(lags, dtype=float)))
+    if phasors.size < average_cycles + hold_cycles - 1:
+        raise ValueError(f"{phasors.size} sub-ring cycles after the start, need {average_cycles + hold_cycles - 1}")
+
+    # circular mean over a sliding window that ends at each cycle
+    kernel = np.ones(average_cycles) / average_cycles
+    mean = np.degrees(np.angle(np.convolve(phasors, kernel, mode="valid")))
+    ends = starts[average_cycles - 1:]
+    error = np.abs((mean - target_deg + 180.0) % 360.0 - 180.0)
+
+    # first cycle after which no averaged lag leaves the window
+    outside = np.flatnonzero(error > tolerance_deg)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if mean.size - first < hold_cycles:
+        raise ValueError(f"sub-ring lag not within {target_deg:g} +/- {tolerance_deg:g} deg for the last {hold_cycles} cycles")
+    return float(ends[first] - t_start)

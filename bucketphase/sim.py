@@ -1,0 +1,229 @@
+"""ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FS = 250e6
+F0_TARGET = 0.52 * FS
+PHASES = 28
+RING_NODES = " ".join(f"ph{j}" for j in range(PHASES))
+
+# lines the deck echoes for Python, kept apart from ngspice's own output
+TAG = "bp:"
+ERROR = re.compile(r"(^\s*error\b|\berror:|\bfatal\b|\baborted\b|timestep too small|singular matrix"
+                   r"|not available|no such variable|\bfailed!|out of interval)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    seed: int
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(
+            name=os.environ.get("SIGNOFF_CORNER", "tt"),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            seed=int(os.environ.get("SIGNOFF_SEED") or 0),
+        )
+
+
+def bits(prefix, count, param, resistance="1k"):
+    """Return pin drivers for a binary code held in param, each through its driver's resistance.
+
+    The drivers follow the supply node, as the microcontroller's pins do during a ramp.
+    """
+    lines = []
+    for bit in range(count):
+        level = f"floor({param}/{2 ** bit})-2*floor({param}/{2 ** (bit + 1)})"
+        lines.append(f"e{prefix}{bit} {prefix}{bit}_drv 0 vdd 0 {{{level}}}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_drv {prefix}{bit} {resistance}")
+    return "\n".join(lines)
+
+
+def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
+    """Return .ic lines for a ring caught at one instant, with sub-ring B lagging A by b_lag_deg.
+
+    Node ph[j] sits 360/28 degrees behind ph[j-1]; A holds the even nodes and B the odd ones,
+    so a B node's own place in the wanted order is moved by the lag error.
+    """
+    values = []
+    for j in range(PHASES):
+        lag = j if j % 2 == 0 else j + (b_lag_deg - 90) / (360 / PHASES)
+        high_now = (harmonic * (PHASES // 2 - 1 - lag)) % PHASES < PHASES // 2
+        values.append(f"v({prefix}{j})={high if high_now else 0}")
+    return ".ic " + " ".join(values)
+
+
+def half_frequency_control(node_prefix, stop_ns=90):
+    """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
+    return f"""tran 20p {stop_ns}n
+let dring = v({node_prefix}0) - v({node_prefix}14)
+meas tran tfirst when dring=0 rise=3
+meas tran tlast when dring=0 rise=7
+let f_ring = 4/(tlast - tfirst)"""
+
+
+def btrim_search_control(measure, settle="option temp=27"):
+    """Return control lines for the btrim search: the code whose zero-input ring frequency is nearest 0.52 fs.
+
+    measure must leave f_ring in the current plot. The search runs at 27 C and 1.8 V, as
+    production does, and leaves the code in the variable btrim_found and the parameter set to it.
+    Vectors live in one plot and every tran makes a new one, so the state is kept in variables.
+    """
+    target = f"{F0_TARGET:.6g}"
+    return f"""* btrim search at 27 C and 1.8 V
+alterparam vdd=1.8
+set code = 0
+set step = 8
+while $step >= 1
+  let trial_vector = $code + $step
+  set trial = "$&trial_vector"
+  alterparam btrim = $trial
+  reset
+  {settle}
+{indent(measure, 2)}
+  echo "{TAG} btrim_trial $trial $&f_ring"
+  if f_ring > {target}
+    set code = $trial
+  end
+  let step_vector = $step / 2
+  set step = "$&step_vector"
+end
+
+* nearer of code and code + 1
+alterparam btrim = $code
+reset
+{settle}
+{measure}
+let error_vector = abs(f_ring - {target})
+set error_low = "$&error_vector"
+set btrim_found = $code
+if $code < 15
+  let above_vector = $code + 1
+  set above = "$&above_vector"
+  alterparam btrim = $above
+  reset
+  {settle}
+{indent(measure, 2)}
+  if abs(f_ring - {target}) < $error_low
+    set btrim_found = $above
+  end
+end
+alterparam btrim = $btrim_found
+echo "{TAG} btrim = $btrim_found"
+"""
+
+
+def pair_difference_control(prefix_n, prefix_p, stop_ns=70):
+    """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
+    return f"""tran 20p {stop_ns}n
+let dring_n = v({prefix_n}0) - v({prefix_n}14)
+let dring_p = v({prefix_p}0) - v({prefix_p}14)
+meas tran tn_first when dring_n=0 rise=3
+meas tran tn_last when dring_n=0 rise=7
+meas tran tp_first when dring_p=0 rise=3
+meas tran tp_last when dring_p=0 rise=7
+let f_difference = 4/(tn_last - tn_first) - 4/(tp_last - tp_first)"""
+
+
+def trim_search_control(measure, settle="option temp=27"):
+    """Return control lines for the offset trim search, eight bits from the top at 27 C and 1.8 V.
+
+    measure must leave f_difference in the current plot. A high trim bit steers current to
+    ring N, so a bit is kept while ring N is still the slower one.
+    """
+    return f"""* offset trim search at 27 C and 1.8 V
+alterparam vdd=1.8
+set trim_code = 0
+set weight = 128
+while $weight >= 1
+  let trial_vector = $trim_code + $weight
+  set trial = "$&trial_vector"
+  alterparam trim = $trial
+  reset
+  {settle}
+{indent(measure, 2)}
+  echo "{TAG} trim_trial $trial $&f_difference"
+  if f_difference < 0
+    set trim_code = $trial
+  end
+  let weight_vector = $weight / 2
+  set weight = "$&weight_vector"
+end
+alterparam trim = $trim_code
+reset
+{settle}
+{measure}
+echo "{TAG} trim = $trim_code"
+echo "{TAG} trim_f_difference = $&f_difference"
+"""
+
+
+def indent(text, spaces):
+    pad = " " * spaces
+    return "\n".join(pad + line for line in text.splitlines())
+
+
+def run(deck_text, folder, name):
+    """Write and run a deck in folder; return the tagged lines as a list of word lists."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"running {deck.name}", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:5]) or f"exit {result.returncode}"
+        raise SimulationError(f"{deck.name} failed: {detail} (see {log})")
+    tagged = [line.split()[1:] for line in text.splitlines() if line.startswith(TAG)]
+    if not tagged:
+        raise SimulationError(f"{deck.name} printed no results (see {log})")
+    return tagged
+
+
+def tagged_value(tagged, name):
+    """Return the float after 'name =' in the tagged lines; raise if it is missing or garbled."""
+    for words in tagged:
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise SimulationError(f"no number printed for {name}")
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)

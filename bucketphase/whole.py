@@ -1,0 +1,290 @@
+"""Whole-circuit benches: sndr, step, trim, power"""
+
+import subprocess
+import sys
+
+import numpy as np
+
+from . import half, measure, sim
+from .capture import read_capture
+
+PERIOD_NS = 4.0
+TONE_HZ = sim.FS / 256
+CODES_SNDR = 256
+CODES_MEAN = 64
+FILL_CYCLES = 8
+RESET_NS = 10
+CODE_NODES = [f"code{bit}" for bit in range(6)]
+RING_HIGH_V = 0.7
+COSIM = sim.ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
+SKIP_CODES = 4
+POWER_WINDOW_NS = 256
+HALF_SCALE_V = 0.2
+
+
+def analog_top():
+    return sim.ROOT / "spice" / "bucketphase_analog.spice"
+
+
+def whole_circuit(corner, input_lines, vcd=None):
+    """Return the whole converter: analog top, logic through d_cosim, pins driven as on a board."""
+    q_p = " ".join(f"qp{k}" for k in range(14))
+    q_n = " ".join(f"qn{k}" for k in range(14))
+    return f"""* whole circuit
+.include {corner.header}
+.include {corner.netlist}
+.include {analog_top()}
+.param btrim=8 trim=128 vin_diff=0
+
+* supply
+vsup vdd 0 {{vdd}}
+
+* production trim pins
+{sim.bits("bt", 4, "btrim")}
+{sim.bits("tr", 8, "trim")}
+
+* differential driver, common mode from vcm, 100 ohm per side
+edrv drv 0 vcm 0 1
+{input_lines}
+rinp inp vinp 100
+rinn inn vinn 100
+cinp vinp 0 0.5p
+cinn vinn 0 0.5p
+
+* clock, 50 ohm source with 60 ps edges
+vclk clk_src 0 pulse(0 {{vdd}} 0.5n 60p 60p 1.94n {PERIOD_NS}n)
+rclk clk_src clk 50
+
+* reset, released after {RESET_NS} ns
+vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
+rrst rst_src rst_n 1k
+
+xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
++ {q_p}
++ {q_n}
++ clk_logic bucketphase_analog
+
+* logic input pins
+{chr(10).join(f"clp{k} qp{k} 0 2f" for k in range(14))}
+{chr(10).join(f"cln{k} qn{k} 0 2f" for k in range(14))}
+clogic clk_logic 0 20f
+
+{logic_lines(vcd)}
+
+{sim.ring_start("xdut.php", RING_HIGH_V)}
+{sim.ring_start("xdut.phn", RING_HIGH_V)}
+"""
+
+
+def logic_lines(vcd=None):
+    """Return the d_cosim instance of the logic with its bridges.
+
+    d_cosim takes the module's inputs and then its outputs, in declaration order, each
+    vector from its most significant bit.
+    """
+    digital_q = [f"d_qp{k}" for k in reversed(range(14))] + [f"d_qn{k}" for k in reversed(range(14))]
+    analog_q = [f"qp{k}" for k in reversed(range(14))] + [f"qn{k}" for k in reversed(range(14))]
+    digital_code = [f"d_code{bit}" for bit in reversed(range(6))]
+    analog_code = [f"code{bit}" for bit in reversed(range(6))]
+    return f"""* logic, compiled from rtl/ by make cosim
+* One threshold per bridge: a clock passing through x would give the Verilog two rising edges.
+.model to_digital adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)
+.model logic_model d_cosim simulation="ivlng" sim_args=["{COSIM}"{f' "+vcd+{vcd}"' if vcd else ''}] delay=100p
+ain [clk_logic rst_n {' '.join(analog_q)}] [d_clk d_rst_n {' '.join(digital_q)}] to_digital
+alogic [d_clk d_rst_n {' '.join(digital_q)}] [{' '.join(digital_code)} d_valid] logic_model
+aout [{' '.join(digital_code)} d_valid] [{' '.join(analog_code)} valid] to_analog
+{chr(10).join(f"ccode{bit} code{bit} 0 5f" for bit in range(6))}
+cvalid valid 0 5f"""
+
+
+def capture_codes(path):
+    capture = read_capture(path, required=("clk", "valid", *CODE_NODES))
+    vdd = float(np.max(capture["clk"]))
+    return measure.sample_codes(capture["time"], capture["clk"], [capture[node] for node in CODE_NODES],
+                                capture["valid"], vdd)
+
+
+def run_codes(corner, name, input_lines, stop_ns, control_before=""):
+    """Run the whole circuit at the corner's supply and temperature and return its valid codes."""
+    deck = f"""{name} bench
+{whole_circuit(corner, input_lines)}
+.control
+set wr_singlescale
+set wr_vecnames
+{control_before}
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)} i(vsup)
+tran 20p {stop_ns}n
+wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
+meas tran supply_current avg i(vsup) from={RESET_NS + 20}n to={stop_ns}n
+echo "{sim.TAG} supply_current = $&supply_current"
+.endc
+.end
+"""
+    tagged = sim.run(deck, corner.folder, name)
+    return capture_codes(corner.folder / f"{name}.txt"), tagged
+
+
+def sine_input(amplitude_v):
+    """Return a differential tone of amplitude_v peak, half on each pin."""
+    return (f"vsigp inp drv dc 0 sin(0 {amplitude_v / 2} {TONE_HZ})\n"
+            f"vsign inn drv dc 0 sin(0 {-amplitude_v / 2} {TONE_HZ})")
+
+
+def dc_input(points):
+    """Return a differential input stepping through (time ns, volts) points."""
+    pwl_p = " ".join(f"{t}n {v / 2}" for t, v in points)
+    pwl_n = " ".join(f"{t}n {-v / 2}" for t, v in points)
+    return f"vsigp inp drv pwl({pwl_p})\nvsign inn drv pwl({pwl_n})"
+
+
+def sndr(corner):
+    btrim = half.btrim_search(corner)
+    stop_ns = (FILL_CYCLES + SKIP_CODES + CODES_SNDR + 2) * PERIOD_NS + RESET_NS
+    codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}")
+    if codes.size < SKIP_CODES + CODES_SNDR:
+        raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_SNDR}")
+    record = codes[SKIP_CODES:SKIP_CODES + CODES_SNDR]
+    np.savetxt(corner.folder / "sndr_codes.txt", record, fmt="%d")
+    spectrum = measure.sndr(record)
+    return {"btrim": btrim, "raw_sndr_db": spectrum.sndr_db, "hd3_dbc": spectrum.hd3_dbc,
+            "amplitude_lsb": spectrum.amplitude_lsb}
+
+
+def step(corner):
+    btrim = half.btrim_search(corner)
+    start_ns = RESET_NS + FILL_CYCLES * PERIOD_NS
+    switch_ns = start_ns + (SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
+    stop_ns = switch_ns + (FILL_CYCLES + CODES_MEAN + 2) * PERIOD_NS
+    points = [(0, 0.2), (switch_ns, 0.2), (switch_ns + 1, -0.2), (stop_ns, -0.2)]
+    codes, _ = run_codes(corner, "step", dc_input(points), stop_ns, f"alterparam btrim={btrim}")
+    positive, negative = split_codes(codes, CODES_MEAN)
+    return {"btrim": btrim, "code_step_lsb": measure.mean_code(positive) - measure.mean_code(negative),
+            "code_high": measure.mean_code(positive), "code_low": measure.mean_code(negative)}
+
+
+def trim(corner):
+    """Return the mean zero-input code after both production searches, in one session and one draw.
+
+    The searches run at 27 C and 1.8 V, and the codes are taken at the corner's supply and
+    temperature with both trim codes held, as a shipped part is.
+    """
+    searches = (sim.btrim_search_control(sim.half_frequency_control("xdut.phn"))
+                + sim.trim_search_control(sim.pair_difference_control("xdut.phn", "xdut.php")))
+    stop_ns = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
+    codes, tagged = run_codes(corner, "trim", "vsigp inp drv 0\nvsign inn drv 0", stop_ns, searches)
+    if codes.size < SKIP_CODES + CODES_MEAN:
+        raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_MEAN}")
+    record = codes[SKIP_CODES:SKIP_CODES + CODES_MEAN]
+    difference = sim.tagged_value(tagged, "trim_f_difference")
+    return {"btrim": sim.tagged_value(tagged, "btrim"), "trim": sim.tagged_value(tagged, "trim"),
+            "zero_code_lsb": measure.mean_code(record),
+            "predicted_code_lsb": difference * sim.PHASES / sim.FS}
+
+
+def metered_top(folder):
+    """Write a copy of the analog top whose blocks take their supplies from extra ports."""
+    lines = []
+    blocks = []
+    for line in analog_top().read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 1 and words[1] == "vdd":
+            blocks.append(words[0])
+            words[1] = f"vdd_{words[0]}"
+            line = " ".join(words)
+        lines.append(line)
+    if not blocks:
+        raise sim.SimulationError(f"no block supplies found in {analog_top()}")
+
+    # add the supply ports after the subcircuit's last port line
+    last_port = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    while lines[last_port + 1].startswith("+"):
+        last_port += 1
+    lines.insert(last_port + 1, "+ " + " ".join(f"vdd_{block}" for block in blocks))
+    path = folder / "bucketphase_analog_metered.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, blocks
+
+
+POWER_GROUPS = {
+    "vi_rings": ("xhalfp", "xhalfn"),
+    "bias_trim": ("xbias",),
+    "samplers_clock": ("xsamplep", "xsamplen", "xclock"),
+}
+
+
+def power(corner):
+    """Return supply power by block group over a -6 dBFS run, plus the logic's from its activity."""
+    btrim = half.btrim_search(corner)
+    top, blocks = metered_top(corner.folder)
+    start_ns = RESET_NS + 30
+    stop_ns = start_ns + POWER_WINDOW_NS
+    supplies = " ".join(f"vdd_{block}" for block in blocks)
+    vcd = corner.folder / "power.vcd"
+    circuit = whole_circuit(corner, sine_input(HALF_SCALE_V), vcd).replace(str(analog_top()), str(top))
+    circuit = circuit.replace("+ clk_logic bucketphase_analog", f"+ clk_logic {supplies} bucketphase_analog")
+    circuit += "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in blocks)
+    meters = "\n".join(f"meas tran i_{block} avg i(vmeter_{block}) from={start_ns}n to={stop_ns}n\n"
+                        f"echo \"{sim.TAG} i_{block} = $&i_{block}\"" for block in blocks)
+    deck = f"""power bench
+{circuit}
+.control
+alterparam btrim={btrim}
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save i(vsup) {' '.join(f'i(vmeter_{block})' for block in blocks)}
+tran 20p {stop_ns}n
+meas tran i_total avg i(vsup) from={start_ns}n to={stop_ns}n
+echo "{sim.TAG} i_total = $&i_total"
+{meters}
+.endc
+.end
+"""
+    tagged = sim.run(deck, corner.folder, "power")
+    figures = {"btrim": btrim}
+    for group, members in POWER_GROUPS.items():
+        figures[f"{group}_mw"] = 1e3 * corner.vdd * sum(sim.tagged_value(tagged, f"i_{block}") for block in members)
+    figures["analog_mw"] = -1e3 * corner.vdd * sim.tagged_value(tagged, "i_total")
+    covered = sum(figures[f"{group}_mw"] for group in POWER_GROUPS)
+    if abs(covered - figures["analog_mw"]) > 0.02 * figures["analog_mw"]:
+        raise sim.SimulationError(f"block supplies add to {covered:.3f} mW of {figures['analog_mw']:.3f} mW")
+    figures.update(logic_power(vcd, start_ns, stop_ns))
+    figures["total_mw"] = figures["analog_mw"] + figures["logic_mw"]
+    return figures
+
+
+def logic_power(vcd, start_ns, stop_ns):
+    """Return the logic's power from its synthesised netlist at the typical library and the run's activity."""
+    command = ["make", "-s", "-C", str(sim.ROOT), "logic-power", f"VCD={vcd}", f"FROM_NS={start_ns}", f"TO_NS={stop_ns}"]
+    print("running make logic-power", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise sim.SimulationError(f"make logic-power failed: {result.stderr.strip().splitlines()[-1:]}")
+    tagged = [line.split() for line in result.stdout.splitlines()]
+    return {"logic_mw": sim.tagged_value(tagged, "logic_mw"), "logic_annotated_pct": sim.tagged_value(tagged, "annotated_pct")}
+
+
+def split_codes(codes, count):
+    """Return count codes after the first few and the last count codes; the step lies between."""
+    if codes.size < SKIP_CODES + 2 * count + 4:
+        raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + 2 * count + 4}")
+    return codes[SKIP_CODES:SKIP_CODES + count], codes[-count:]
+
+
+def main(argv):
+    benches = {"sndr": sndr, "step": step, "trim": trim, "power": power}
+    if len(argv) != 1 or argv[0] not in benches:
+        sim.fail(f"usage: python3 -m bucketphase.whole {'|'.join(benches)}")
+    try:
+        corner = sim.Corner.from_environment()
+        sim.report(benches[argv[0]](corner))
+    except (sim.SimulationError, ValueError) as error:
+        sim.fail(str(error))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

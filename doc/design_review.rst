@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and the
+plan, and a second set of cases was raised later against the same plan. Each row below gives the
+failing case as it was found, its severity, what the design does about it, and the test or run
+that covers it. Rows marked *open* are listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - res_high_po spans 0.84 to 1.18 times nominal over corners and temperature, and both the V/I
+       transconductance and the mid-scale current follow 1/R. Untrimmed, the ring span runs from
+       115 to 160 MHz against the 120 to 150 MHz window, and the top end passes 220 MHz.
+     - blocker
+     - A 4-bit bias trim (``btrim``) switches legs of one resistor bank design that is used for
+       both degenerations, the replica and the reference, so every bias resistor scales by one
+       factor. It is searched at 27 C and 1.8 V for a zero-input ring frequency of 0.52 fs.
+     - ``ring`` bench at three corners and 0 and 85 C, sensitivity table in the README
+   * - Searching the offset trim on a one-half netlist and confirming it on the whole circuit
+       draws two different mismatch samples from the same seed.
+     - blocker
+     - The ``trim`` bench runs the btrim search, the offset search and the 64 confirming codes in
+       one ngspice session on the whole-circuit netlist, stepping the codes with ``alterparam``
+       and ``reset``.
+     - ``zero_code_mismatch``; the bench prints ``predicted_code_lsb`` from the last frequency
+       difference beside the measured mean. No test compares the two over several seeds yet.
+   * - A 14-bit popcount decoder misses setup by 2.2 ns at ss_100C_1v60 with 5 % derate.
+     - blocker
+     - The decoder finds the thermometer edge after a bubble filter and encodes its position.
+     - ``doc/logic_timing.rst`` (synthesised slack), logic testbench single-bit errors
+   * - A one-half ring bench driving the P half measures a negative span.
+     - major
+     - The ring bench drives V/I N, whose gate falls as the differential input rises.
+     - ``ring_span``; ``ring_figures`` test with the input in both orders
+   * - Raw HD3 of -45 dBc at -6 dBFS moves the half-scale code step outside 12.8 to 17.6 LSB.
+     - major
+     - Raw HD3 at -6 dBFS is held below -50 dBc.
+     - ``code_step``; the ``sndr`` bench prints ``hd3_dbc``
+   * - A sub-ring phase error of 6 degrees costs about 3 dB of SQNR, which a model with uniform
+       thresholds cannot see.
+     - major
+     - The design target is 90 +/- 2 degrees. The model is to take each corner's measured phase
+       and sampler offsets (model not built yet).
+     - ``subring_phase_*`` rows; ``corrected_sndr`` (*open*)
+   * - Logic with 64 flops and a popcount, plus a fine-step trim DAC, puts power at 5.1 to 5.6 mW.
+     - major
+     - The sampler latch is the logic's first register, each half runs near 100 uA, and the trim
+       DAC is sized from its range.
+     - ``power``
+   * - At slow_cold and 1.71 V the V/I loses saturation under a 1.05 V ring supply.
+     - major
+     - LVT ring devices keep the ring supply under 0.95 V at the highest frequency. The ring bench
+       prints the V/I saturation margin and the highest rail voltage.
+     - ``ring`` bench at slow_cold
+   * - signoff's 30-minute run limit and about 500 CPU-minutes of benches.
+     - major
+     - CPU time per simulated ns was measured on a 50 ns slice first. Whole-circuit runs start
+       from a locked ring state, the ring bench takes five inputs in one run, and every long
+       bench sets ``minutes``.
+     - CI run time, reported in the README
+   * - After reset the first code is random in -27..27, and a 14 LSB glitch in 256 codes limits
+       SNDR to 32 dB.
+     - major
+     - A ``valid`` output rises once two decoded phases exist. Benches drop codes until ``valid``
+       and start from a locked ring.
+     - ``raw_sndr``, ``zero_code``, ``logic_reset``
+   * - In overload a ring can pass fs and the code wraps.
+     - major
+     - See case 1 of the second review. The over-range corrector was removed.
+     - overload bench (*open*)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - An over-range corrector that adds 28 to a small difference after a large one reads a
+       legal full-scale swap (22 then 7) as overload and keeps the wrong sign.
+     - major
+     - The logic has no corrector. Each ring must stay below 27/28 fs at every corner with the
+       pins at the rails, which the overload bench is to show.
+     - overload bench (*open*)
+   * - A model bench that refits the correction at each corner hides the drift of a part that
+       keeps its 27 C coefficients.
+     - major
+     - The model is to fit G, a2 and a3 from block runs at 27 C and 1.8 V of the same process
+       corner and apply them unchanged at the corner's conditions.
+     - ``corrected_sndr`` (*open*, model not built yet)
+   * - Start-up shown from one initial state can miss a stable wrong lock mode.
+     - major
+     - The ``startup`` bench also starts the ring with sub-ring B at 0, 180 and -90 degrees and
+       in the third harmonic, at every corner, and requires lock at +90 degrees within 500 ns.
+     - ``startup``; project row ``startup_wrong_mode``
+   * - An offset search at the corner's conditions nulls the drift that a shipped part keeps.
+     - major
+     - The ``trim`` bench runs both searches at 27 C and 1.8 V and then takes the 64 codes at
+       the corner's supply and temperature with both codes and the mismatch draw held.
+     - ``zero_code``, ``zero_code_mismatch``
+   * - The sampler's clock-to-output time is not budgeted against the logic's input delay.
+     - major
+     - The sampler bench prints the earliest and latest clock-to-output times from the ``clk``
+       pin. The flow is to use them as minimum and maximum input delays with the propagated
+       logic clock.
+     - ``sampler`` bench; ``flow_setup_slack``, ``flow_hold_slack`` (*open*, flow not built yet)
+   * - The drawn block is judged only in the models configuration, so a layout fault goes unseen.
+     - major
+     - vi_ring is to get a configuration of kind analog that gates DRC and LVS, and the ring bench
+       is to read its extracted netlist and fail when it is missing.
+     - layout of vi_ring (*open*)

@@ -1,0 +1,80 @@
+Decoder logic timing
+====================
+
+The decoder logic (``bucketphase_logic``) takes the two sampler words, removes
+single bubbles, encodes each ring's phase, forms the phase advance of each ring
+modulo 28 and subtracts the two advances. Each of these three steps ends in a
+register, and a two-flop synchroniser releases the reset. The figures below
+come from a synthesised netlist at the slow library. The netlist has no
+placement, no clock tree and no wires, so you should expect the routed figures
+of the flow to be lower.
+
+Results
+-------
+
+=========================  ==========================================
+Quantity                   Value
+=========================  ==========================================
+Library                    ``sky130_fd_sc_hd__ss_100C_1v60``
+Clock period               4 ns (250 MHz), ideal clock
+Derate                     1.05 late, 0.95 early
+Input delay on q_p, q_n    1.2 ns
+Setup slack                0.730 ns
+Hold slack                 0.562 ns
+Cells                      323
+Flip-flops                 41
+Cell area                  2484 um²
+=========================  ==========================================
+
+The worst setup path starts at a sampler word, passes the bubble filter and
+the edge encoder, and ends at the phase register. Its slack falls one for one
+with the input delay, so the logic meets setup at this corner for a sampler
+clock-to-output time of up to about 1.9 ns. The worst flop-to-flop setup slack
+is 1.18 ns. The hold figure is the removal check of the synchronised reset at
+the decoder flip-flops. The worst flop-to-flop hold slack is 0.648 ns.
+
+How the figures were made
+-------------------------
+
+You can reproduce the table from the project's root with::
+
+   make logic-timing
+
+The target prints the input delay, the slacks, the cell and flip-flop counts
+and the area as ``name = value`` lines, and leaves the netlist, the Yosys log
+and the OpenSTA report in ``build/logic_timing``. The input delay is the
+sampler's clock-to-output time, which has not been measured yet. When it is
+known, pass it in nanoseconds::
+
+   make logic-timing INPUT_DELAY_NS=1.5
+
+Yosys reads the RTL with ``read_slang``, runs ``synth -flatten``, maps the
+flip-flops and then maps the logic with ABC against a 1.5 ns delay target,
+with buffering and gate sizing to the same target. The low-power isolation
+cells (``lpflow``) and the probe cells are excluded from mapping. OpenSTA then
+times the netlist with these constraints:
+
+=========================  ==========================================
+Constraint                 Value
+=========================  ==========================================
+``q_p``, ``q_n``           input delay as above, driven by ``buf_1``
+``rst_n``                  false path, driven by ``buf_1``
+``code``, ``valid``        output delay 0 ns, load 10 fF
+=========================  ==========================================
+
+``rst_n`` is a false path because it only reaches the reset synchroniser.
+The synchroniser's output is timed as usual, through the recovery and removal
+checks of every flip-flop it clears.
+
+Power
+-----
+
+You get the power of the logic with ``make logic-power VCD=path``, which
+synthesises the logic as above at the typical library
+(``sky130_fd_sc_hd__tt_025C_1v80``) and runs OpenSTA's ``report_power`` with
+the 4 ns clock and the activity that a co-simulation recorded when its d_cosim
+model was given the extra argument ``"+vcd+path"`` in ``sim_args`` (optionally
+limited to the window ``FROM_NS`` to ``TO_NS``). Only the ports of the logic
+have VCD names that match netlist pins, so about 4 % of the pins (37 of 1018,
+printed as ``annotated_pct``) take their activity from the simulation and
+OpenSTA propagates it through the rest of the netlist.

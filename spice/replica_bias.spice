@@ -1,0 +1,93 @@
+* replica_bias: reference, replica and offset trim DAC
+
+.subckt replica_bias vdd vss vcm rail_p rail_n bt0 bt1 bt2 bt3
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
+
+* reference, I = (vdd - Vgs)/Rref, about 100 uA
+* supply-referenced on purpose: the rising current with temperature offsets the ring's slowdown
+xsff8 vdd vss nff8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsff4 vdd vss nff4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsf3 vdd bt3 nf3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsf2 vdd bt2 nf2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsf1 vdd bt1 nf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsf0 vdd bt0 nf0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=208 $ Rref 11k at mid code, same bank as the degenerations
+xrff4 nff4 nref vss sky130_fd_pr__res_high_po_1p41 l=208
+xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=208
+xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=208
+xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=208
+xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=208
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ Vgs 0.72 V at 100 uA
+
+* replica, half the V/I width on twice its degeneration
+xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half the reference, 50 uA
+xsrf8 vdd vss nrf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsrf4 vdd vss nrf4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsr3 vdd bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsr2 vdd bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsr1 vdd bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr0 vdd bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=76 $ twice the V/I degeneration length
+xrrf4 nrf4 srep vss sky130_fd_pr__res_high_po_1p41 l=76
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=76
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=76
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=76
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=76
+xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
+
+* trim DAC bias, unit 78 nA
+xnda pda nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/20 of the reference
+xpda pda pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of 8 LSB
+xpdc ndc pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit feeds the fine diode
+xndc ndc ndc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xndb pdb ndc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdb pdb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of 1 LSB
+
+* trim DAC cells, cell k steers 2^k units to rail_n when tr[k] is high
+xpc0 nc0 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ binary weight by unit count
+xpp0 rail_p tr0 nc0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn0 rail_n trb0 nc0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip0 trb0 tr0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin0 trb0 tr0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc1 nc1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp1 rail_p tr1 nc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn1 rail_n trb1 nc1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip1 trb1 tr1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin1 trb1 tr1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc2 nc2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp2 rail_p tr2 nc2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn2 rail_n trb2 nc2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip2 trb2 tr2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin2 trb2 tr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc3 nc3 pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp3 rail_p tr3 nc3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn3 rail_n trb3 nc3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip3 trb3 tr3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin3 trb3 tr3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc4 nc4 pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp4 rail_p tr4 nc4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn4 rail_n trb4 nc4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip4 trb4 tr4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin4 trb4 tr4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc5 nc5 pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp5 rail_p tr5 nc5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn5 rail_n trb5 nc5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip5 trb5 tr5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin5 trb5 tr5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc6 nc6 pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp6 rail_p tr6 nc6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn6 rail_n trb6 nc6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip6 trb6 tr6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin6 trb6 tr6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpc7 nc7 pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp7 rail_p tr7 nc7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpn7 rail_n trb7 nc7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xip7 trb7 tr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads
+cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing
+cwrp rail_p vss 20f $ DAC to ring P, about 100 um
+cwrn rail_n vss 20f $ DAC to ring N, about 100 um
+cwref nref vss 5f
+.ends replica_bias

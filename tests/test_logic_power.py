@@ -1,0 +1,91 @@
+"""Logic power from a co-simulation VCD"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM = ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def logic_power(*arguments):
+    print(f"running make logic-power {' '.join(arguments)}", flush=True)
+    return subprocess.run(["make", "logic-power", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def smoke_vcd(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("smoke")
+    vcd = folder / "smoke.vcd"
+    subprocess.run(["make", "cosim"], cwd=ROOT, check=True, capture_output=True)
+
+    # Add the dump plusarg to the smoke deck's model line
+    deck = (ROOT / "benches" / "cosim_smoke.sp").read_text()
+    model = 'sim_args=["$ROOT/build/cosim/bucketphase_cosim.vvp"]'
+    assert model in deck
+    deck = deck.replace(model, f'sim_args=["{COSIM}" "+vcd+{vcd}"]')
+    (folder / "smoke.sp").write_text(deck)
+
+    print("running the co-simulation smoke deck with a VCD", flush=True)
+    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "errors = 0" in result.stdout
+    assert vcd.stat().st_size > 0
+    return vcd
+
+
+def test_smoke_vcd_covers_the_logic(smoke_vcd):
+    header = smoke_vcd.read_text().split("$enddefinitions")[0]
+
+    assert "$scope module logic_core $end" in header
+    assert "$scope module ring_p $end" in header
+    assert re.search(r"\$var reg 6 \S+ code \[5:0\] \$end", header)
+
+
+def test_power_is_plausible(smoke_vcd):
+    result = logic_power(f"VCD={smoke_vcd}")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+    assert 0.02 < figures["logic_mw"] < 5.0
+    assert 0.0 < figures["annotated_pct"] < 100.0
+    assert figures["internal_mw"] + figures["switching_mw"] <= figures["logic_mw"] * 1.001
+
+
+def test_window_is_applied(smoke_vcd):
+    result = logic_power(f"VCD={smoke_vcd}", "FROM_NS=40", "TO_NS=160")
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+    assert figures["from_ns"] == 40.0
+    assert figures["to_ns"] == 160.0
+    assert figures["logic_mw"] > 0.02
+
+
+def test_missing_vcd_fails(tmp_path):
+    result = logic_power(f"VCD={tmp_path / 'absent.vcd'}")
+
+    assert result.returncode != 0
+    assert "logic_mw" not in result.stdout
+
+
+@pytest.mark.parametrize("content", [b"", b"not a value change dump\n", bytes(range(256)) * 4])
+def test_unreadable_vcd_fails(tmp_path, content):
+    vcd = tmp_path / "garbled.vcd"
+    vcd.write_bytes(content)
+    result = logic_power(f"VCD={vcd}")
+
+    assert result.returncode != 0
+    assert "logic_mw" not in result.stdout
+
+
+def test_truncated_vcd_fails(smoke_vcd, tmp_path):
+    vcd = tmp_path / "truncated.vcd"
+    vcd.write_text(smoke_vcd.read_text()[:4000])
+    result = logic_power(f"VCD={vcd}")
+
+    assert result.returncode != 0
+    assert "logic_mw" not in result.stdout

@@ -1,0 +1,71 @@
+"""Bench plumbing tests"""
+
+import pytest
+
+from bucketphase import sim
+
+
+def test_tagged_value_reads_the_named_figure():
+    tagged = [["btrim_trial", "8", "1.2e8"], ["btrim", "=", "6"], ["trim", "=", "131"]]
+
+    assert sim.tagged_value(tagged, "trim") == 131
+    assert sim.tagged_value(tagged, "btrim") == 6
+
+
+def test_tagged_value_refuses_a_missing_figure():
+    with pytest.raises(sim.SimulationError, match="no number printed for trim"):
+        sim.tagged_value([["btrim", "=", "6"]], "trim")
+
+
+def test_tagged_value_refuses_a_garbled_figure():
+    # a failed ngspice substitution leaves the variable name in place
+    with pytest.raises(sim.SimulationError, match="no number printed"):
+        sim.tagged_value([["btrim", "=", "$btrim_found"]], "btrim")
+
+
+def test_bits_follow_the_code():
+    lines = sim.bits("tr", 8, "trim").splitlines()
+    drivers = [line for line in lines if line.startswith("etr")]
+
+    assert len(drivers) == 8
+    assert "floor(trim/1)-2*floor(trim/2)" in drivers[0]
+    assert "floor(trim/128)-2*floor(trim/256)" in drivers[7]
+
+
+def ring_levels(text):
+    return {word.split("=")[0][2:-1]: float(word.split("=")[1]) for word in text.split()[1:]}
+
+
+def test_ring_start_puts_b_ninety_degrees_behind_a():
+    levels = ring_levels(sim.ring_start("ph", 0.7))
+
+    # phase 13: the first half of the nodes in phase order are high
+    assert [levels[f"ph{j}"] for j in range(28)] == [0.7] * 14 + [0.0] * 14
+
+
+def test_ring_start_moves_only_sub_ring_b():
+    wanted = ring_levels(sim.ring_start("ph", 0.7))
+    in_phase = ring_levels(sim.ring_start("ph", 0.7, b_lag_deg=0))
+
+    moved = [j for j in range(28) if wanted[f"ph{j}"] != in_phase[f"ph{j}"]]
+    assert moved and all(j % 2 == 1 for j in moved)
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    deck = "broken deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint nosuchvector\necho \"bp: x = 1\"\n.endc\n.end\n"
+
+    with pytest.raises(sim.SimulationError, match="failed"):
+        sim.run(deck, tmp_path, "broken")
+
+
+def test_run_fails_when_nothing_is_printed(tmp_path):
+    deck = "quiet deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+
+    with pytest.raises(sim.SimulationError, match="no results"):
+        sim.run(deck, tmp_path, "quiet")
+
+
+def test_run_returns_tagged_lines(tmp_path):
+    deck = "divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nop\necho \"bp: half = $&v(b)\"\n.endc\n.end\n"
+
+    assert sim.tagged_value(sim.run(deck, tmp_path, "divider"), "half") == pytest.approx(0.5)
