@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -77,12 +78,12 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
-def half_frequency_control(node_prefix, stop_ns=90):
+def half_frequency_control(node_prefix, stop_ns=75):
     """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
     return f"""tran 20p {stop_ns}n
 let dring = v({node_prefix}0) - v({node_prefix}14)
-meas tran tfirst when dring=0 rise=3
-meas tran tlast when dring=0 rise=7
+meas tran tfirst when dring=0 rise=2
+meas tran tlast when dring=0 rise=6
 let f_ring = 4/(tlast - tfirst)"""
 
 
@@ -137,15 +138,15 @@ echo "{TAG} btrim = $btrim_found"
 """
 
 
-def pair_difference_control(prefix_n, prefix_p, stop_ns=70):
+def pair_difference_control(prefix_n, prefix_p, stop_ns=65):
     """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
     return f"""tran 20p {stop_ns}n
 let dring_n = v({prefix_n}0) - v({prefix_n}14)
 let dring_p = v({prefix_p}0) - v({prefix_p}14)
-meas tran tn_first when dring_n=0 rise=3
-meas tran tn_last when dring_n=0 rise=7
-meas tran tp_first when dring_p=0 rise=3
-meas tran tp_last when dring_p=0 rise=7
+meas tran tn_first when dring_n=0 rise=2
+meas tran tn_last when dring_n=0 rise=6
+meas tran tp_first when dring_p=0 rise=2
+meas tran tp_last when dring_p=0 rise=6
 let f_difference = 4/(tn_last - tn_first) - 4/(tp_last - tp_first)"""
 
 
@@ -220,6 +221,9 @@ def tagged_value(tagged, name):
 
 
 def report(figures):
+    """Print the figures, then the CPU seconds that this bench and its simulations took."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures = dict(figures, cpu_s=sum(item.ru_utime + item.ru_stime for item in usage))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 

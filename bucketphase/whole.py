@@ -26,7 +26,7 @@ def analog_top():
     return sim.ROOT / "spice" / "bucketphase_analog.spice"
 
 
-def whole_circuit(corner, input_lines, vcd=None):
+def whole_circuit(corner, input_lines, vcd=None, logic=True):
     """Return the whole converter: analog top, logic through d_cosim, pins driven as on a board."""
     q_p = " ".join(f"qp{k}" for k in range(14))
     q_n = " ".join(f"qn{k}" for k in range(14))
@@ -69,7 +69,7 @@ xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 {chr(10).join(f"cln{k} qn{k} 0 2f" for k in range(14))}
 clogic clk_logic 0 20f
 
-{logic_lines(vcd)}
+{logic_lines(vcd) if logic else "* logic left out of this session"}
 
 {sim.ring_start("xdut.php", RING_HIGH_V)}
 {sim.ring_start("xdut.phn", RING_HIGH_V)}
@@ -167,22 +167,69 @@ def step(corner):
 
 
 def trim(corner):
-    """Return the mean zero-input code after both production searches, in one session and one draw.
+    """Return the mean zero-input code after both production searches, on one mismatch draw.
 
     The searches run at 27 C and 1.8 V, and the codes are taken at the corner's supply and
-    temperature with both trim codes held, as a shipped part is.
+    temperature with both trim codes held, as a shipped part is. The logic's co-simulation
+    does not survive ngspice's reset, so the searches run in a first session without the
+    logic and the codes in a second one. Both read the same netlist text with the same seed,
+    and the bench fails unless their device mismatch is the same.
     """
+    zero_input = "vsigp inp drv 0\nvsign inn drv 0"
     searches = (sim.btrim_search_control(sim.half_frequency_control("xdut.phn"))
                 + sim.trim_search_control(sim.pair_difference_control("xdut.phn", "xdut.php")))
+    deck = f"""trim search
+{whole_circuit(corner, zero_input, logic=False)}
+.control
+{fingerprint_control()}
+{searches}
+.endc
+.end
+"""
+    tagged = sim.run(deck, corner.folder, "trim_search")
+    btrim = int(sim.tagged_value(tagged, "btrim"))
+    trim_code = int(sim.tagged_value(tagged, "trim"))
+    print(f"searches: btrim {btrim}, trim {trim_code}", flush=True)
+
     stop_ns = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
-    codes, tagged = run_codes(corner, "trim", "vsigp inp drv 0\nvsign inn drv 0", stop_ns, searches)
+    held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control()}"
+    codes, confirmed = run_codes(corner, "trim", zero_input, stop_ns, held)
+    same_draw(tagged, confirmed)
     if codes.size < SKIP_CODES + CODES_MEAN:
         raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_MEAN}")
     record = codes[SKIP_CODES:SKIP_CODES + CODES_MEAN]
     difference = sim.tagged_value(tagged, "trim_f_difference")
-    return {"btrim": sim.tagged_value(tagged, "btrim"), "trim": sim.tagged_value(tagged, "trim"),
-            "zero_code_lsb": measure.mean_code(record),
+    return {"btrim": btrim, "trim": trim_code, "zero_code_lsb": measure.mean_code(record),
             "predicted_code_lsb": difference * sim.PHASES / sim.FS}
+
+
+# devices whose threshold offsets identify a mismatch draw
+FINGERPRINT = (
+    "xdut.xhalfn.xvi.msky130_fd_pr__pfet_01v8",
+    "xdut.xhalfp.xvi.msky130_fd_pr__pfet_01v8",
+    "xdut.xbias.xrep.msky130_fd_pr__pfet_01v8",
+    "xdut.xhalfn.xp0.msky130_fd_pr__pfet_01v8_lvt",
+    "xdut.xhalfp.xn27.msky130_fd_pr__nfet_01v8_lvt",
+    "xdut.xsamplen.xflop0.xinplus.msky130_fd_pr__pfet_01v8",
+    "xdut.xsamplep.xflop13.xinminus.msky130_fd_pr__pfet_01v8",
+)
+
+
+def fingerprint_control():
+    lines = []
+    for index, device in enumerate(FINGERPRINT):
+        lines.append(f"let fingerprint_{index} = @m.{device}[delvto]")
+        lines.append(f'echo "{sim.TAG} fingerprint_{index} = $&fingerprint_{index}"')
+    return "\n".join(lines)
+
+
+def same_draw(first, second):
+    """Raise unless two sessions printed the same threshold offsets for every fingerprint device."""
+    for index, device in enumerate(FINGERPRINT):
+        name = f"fingerprint_{index}"
+        if sim.tagged_value(first, name) != sim.tagged_value(second, name):
+            raise sim.SimulationError(f"the sessions drew different mismatch: {device} delvto "
+                                      f"{sim.tagged_value(first, name)} and {sim.tagged_value(second, name)}")
 
 
 def metered_top(folder):
@@ -252,7 +299,8 @@ echo "{sim.TAG} i_total = $&i_total"
     covered = sum(figures[f"{group}_mw"] for group in POWER_GROUPS)
     if abs(covered - figures["analog_mw"]) > 0.02 * figures["analog_mw"]:
         raise sim.SimulationError(f"block supplies add to {covered:.3f} mW of {figures['analog_mw']:.3f} mW")
-    figures.update(logic_power(vcd, start_ns, stop_ns))
+    # the VCD ends at the logic's last change, so the window stops two clocks early
+    figures.update(logic_power(vcd, start_ns, stop_ns - 2 * PERIOD_NS))
     figures["total_mw"] = figures["analog_mw"] + figures["logic_mw"]
     return figures
 
@@ -263,7 +311,7 @@ def logic_power(vcd, start_ns, stop_ns):
     print("running make logic-power", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
-        raise sim.SimulationError(f"make logic-power failed: {result.stderr.strip().splitlines()[-1:]}")
+        raise sim.SimulationError("make logic-power failed: " + " / ".join(result.stderr.strip().splitlines()[-3:]))
     tagged = [line.split() for line in result.stdout.splitlines()]
     return {"logic_mw": sim.tagged_value(tagged, "logic_mw"), "logic_annotated_pct": sim.tagged_value(tagged, "annotated_pct")}
 

@@ -28,9 +28,11 @@ Plan review
    * - Searching the offset trim on a one-half netlist and confirming it on the whole circuit
        draws two different mismatch samples from the same seed.
      - blocker
-     - The ``trim`` bench runs the btrim search, the offset search and the 64 confirming codes in
-       one ngspice session on the whole-circuit netlist, stepping the codes with ``alterparam``
-       and ``reset``.
+     - The ``trim`` bench runs the btrim and offset searches in one ngspice session on the
+       whole-circuit netlist, stepping the codes with ``alterparam`` and ``reset``. The logic's
+       co-simulation does not survive ``reset``, so the 64 confirming codes are taken in a second
+       session of the same circuit and seed, and the bench fails unless seven devices' threshold
+       offsets read the same in both sessions.
      - ``zero_code_mismatch``; the bench prints ``predicted_code_lsb`` from the last frequency
        difference beside the measured mean. No test compares the two over several seeds yet.
    * - A 14-bit popcount decoder misses setup by 2.2 ns at ss_100C_1v60 with 5 % derate.

@@ -28,8 +28,11 @@ Bias trim could not reach the slow corner
 With a bank of R = Ru/(16 + enabled legs), the btrim search at slow_cold ended at code 0 with the
 zero-input ring at 111 MHz instead of 130 MHz (ring bench, 27 C and 1.8 V search). The bank's
 range of 1.92 was centred too close to the slow end. The bank became R = Ru/(12 + enabled legs),
-a range of 2.25, and the ring's capacitance was cut by 13 %. The search now ends at code 1
-(slow_cold), 6 (tt) and 10 (fast_hot).
+a range of 2.25, and the ring's capacitance was cut by 13 %. The search still ended at code 0 at
+slow_cold once the degeneration had been lengthened for the span, so the whole bank (both
+degenerations, the replica and the reference) was shortened by 16 %, which moves every code by
+about five steps and leaves the trimmed operating point where it was. The search now ends at
+code 3 at slow_cold and 7 at tt.
 
 Search state lost across ``reset``
 ----------------------------------
@@ -54,3 +57,47 @@ the zero-input frequency falls only 6 %. The ring's frequency curve flattens whe
 its rail sits lower at low current and its mobility falls at high current. A V/I twice as wide
 (less of V_eff from 1/gm) changed the span by under 1 MHz at slow_cold. This is not fixed. The
 sensitivity table in the README records the spread, and the corners close in later work.
+
+Every code read zero in the first whole-circuit run
+---------------------------------------------------
+
+The first ``sndr`` run gave 267 valid codes, all zero (tt). The adc_bridge models into d_cosim
+had separate low and high thresholds, so each analog edge passed through x, and Icarus saw two
+rising clock edges for every real one. Both samples of a pair decode the same phase, so every
+difference was zero. Each bridge now has a single threshold at vdd/2.
+
+The first tone was at full scale
+--------------------------------
+
+The ``sndr`` bench first drove 0.4 V peak differential, which is 0 dBFS, and read 45.1 dB with
+HD3 at -45.1 dBc and a 15.7 LSB tone (tt). The helper that builds the tone takes the differential
+peak, half of it on each pin, and the bench now asks it for 0.2 V (-6 dBFS). The same run then
+gave 58.1 dB, HD3 at -59.2 dBc and a 7.9 LSB tone.
+
+Wrong-mode starts never read as locked
+--------------------------------------
+
+The first ``startup`` runs reported no lock from any start (tt). The ring had in fact settled near
+90 degrees within a few cycles, but the lag of one node pair, taken cycle by cycle, swung by
++/- 11 degrees with the sampler's kickback, so the rule that every cycle lies within 90 +/- 6
+degrees never held. Lock is now judged on the lag averaged over the seven node pairs and over
+four ring cycles.
+
+The logic's activity window ran past its VCD
+--------------------------------------------
+
+``make logic-power`` refused the power bench's VCD because the last logic change came at
+294.8 ns and the window asked for 296 ns (tt). The window now stops two clocks before the end of
+the transient.
+
+The logic's co-simulation does not survive ``reset``
+----------------------------------------------------
+
+The first ``trim`` bench ran the searches and the 64 confirming codes in one ngspice session, as
+planned, and ``valid`` never rose in the confirming run (tt and fast_hot). A small deck that runs
+the logic's co-simulation, resets and runs it again hung in its second transient. The Icarus
+simulation behind d_cosim is started once and is not restarted by ``reset``. The searches now run
+in a first session whose netlist leaves out the logic and its bridges, and the codes are taken in
+a second session of the same circuit and seed. Both sessions print the threshold offset
+(``delvto``) of seven devices spread over the halves, the replica and the samplers, and the bench
+fails unless every one agrees.

@@ -42,9 +42,14 @@ You can reproduce the table from the project's root with::
 
 The target prints the input delay, the slacks, the cell and flip-flop counts
 and the area as ``name = value`` lines, and leaves the netlist, the Yosys log
-and the OpenSTA report in ``build/logic_timing``. The input delay is the
-sampler's clock-to-output time, which has not been measured yet. When it is
-known, pass it in nanoseconds::
+and the OpenSTA report in ``build/logic_timing``. The input delay stands for the
+sampler's clock-to-output time from the ``clk`` pin. The sampler bench measured
+0.41 to 1.09 ns over the three analog corners at a 0.4 V input common mode, and
+up to 1.22 ns at slow_cold with a 0.6 V common mode (schematic, ``benches/sampler.sp``
+and scratch runs of the same deck), so 1.2 ns covers all but the last case, which
+still leaves 0.71 ns of setup slack. The flow is to take the earliest and latest
+of these times as its minimum and maximum input delays. To try another delay,
+pass it in nanoseconds::
 
    make logic-timing INPUT_DELAY_NS=1.5
 

@@ -11,12 +11,12 @@ xsf3 vdd bt3 nf3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10
 xsf2 vdd bt2 nf2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsf1 vdd bt1 nf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsf0 vdd bt0 nf0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=208 $ Rref 11k at mid code, same bank as the degenerations
-xrff4 nff4 nref vss sky130_fd_pr__res_high_po_1p41 l=208
-xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=208
-xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=208
-xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=208
-xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=208
+xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=187 $ Rref 11k near the typical code, same bank as the degenerations
+xrff4 nff4 nref vss sky130_fd_pr__res_high_po_1p41 l=187
+xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=187
+xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=187
+xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=187
+xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=187
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ Vgs 0.72 V at 100 uA
 
 * replica, half the V/I width on twice its degeneration
@@ -27,12 +27,12 @@ xsr3 vdd bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10
 xsr2 vdd bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsr1 vdd bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr0 vdd bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=76 $ twice the V/I degeneration length
-xrrf4 nrf4 srep vss sky130_fd_pr__res_high_po_1p41 l=76
-xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=76
-xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=76
-xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=76
-xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=76
+xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=68 $ twice the V/I degeneration length
+xrrf4 nrf4 srep vss sky130_fd_pr__res_high_po_1p41 l=68
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=68
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=68
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=68
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=68
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit 78 nA

@@ -19,7 +19,27 @@ modulator. After production trim and correction by the microcontroller it is mea
 
 ## Results
 
-RESULTS_TABLE
+Figures are from schematic runs of the transistor circuit with the logic in co-simulation,
+made with `signoff sim signoff/bucketphase.toml BENCH --corner CORNER` on this revision. The
+model, the layout and the flow are not built yet, so no figure comes from them.
+
+| row | figure | limit | corners | source |
+|---|---|---|---|---|
+| raw_sndr | 58.1 dB, HD3 -59.2 dBc, 7.9 LSB tone | at least 40 dB | tt | schematic, `sndr` |
+| code_step | 17.0, 16.0, 13.8 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | schematic, `step` |
+| zero_code | ZERO_CODE | within ±0.25 LSB | slow_cold, tt, fast_hot | schematic, `trim` |
+| power | 3.56 mW | at most 5 mW | tt | schematic and synthesised logic, `power` |
+| ring_span | 121.3 to 148.0 MHz | 120 to 150 MHz | all, 0 and 85 C | schematic, `ring` |
+| ring ends | 42.5 to 211.4 MHz | 40 to 220 MHz | all, 0 and 85 C | schematic, `ring` |
+| sub-ring phase | 88.8 to 90.5 deg | 90 ± 6 deg | all, 0 and 85 C | schematic, `ring` |
+| startup | STARTUP_FIG | at most 500 ns | all | schematic, `startup` |
+| sampler_hysteresis (stretch) | 0.02 to 0.10 mV | at most 2 mV | all | schematic, `sampler` |
+| logic bench and reset test | 0 failures in 120980 cycles, 0 unknown outputs | 0 | none | Icarus, `logic` |
+| corrected_sndr, model_agreement | not built yet | | | |
+| flow rows | not built yet, synthesised setup slack +0.73 ns at ss_100C_1v60 | | | `make logic-timing` |
+
+The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
+schematic, and `signoff/pending` says so.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
@@ -68,9 +88,11 @@ Both searches run at 27 C and 1.8 V, on one part and one mismatch draw.
    rings at zero input. One step moves the code by about 0.016 LSB.
 3. The mean of 64 codes at zero input confirms the result.
 
-The bench `trim` runs all three in one ngspice session on the whole-circuit netlist and then
+The bench `trim` runs both searches in one ngspice session on the whole-circuit netlist and then
 takes the 64 codes at the corner's supply and temperature with both codes held, as a shipped part
-is used. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
+is used. The logic's co-simulation does not survive ngspice's `reset`, so the codes come from a
+second session of the same circuit and seed, and the bench checks that both sessions drew the same
+device mismatch. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
 own process corner.
 
 ## Ring sensitivity
