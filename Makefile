@@ -53,7 +53,7 @@ logic-power:
 # Main job and tests
 CONFIG := signoff/bucketphase.toml
 
-.PHONY: sndr test pytest signoff pending plots
+.PHONY: sndr test pytest signoff pending
 
 sndr: cosim
 	signoff sim $(CONFIG) sndr --corner tt
@@ -62,11 +62,13 @@ sndr: cosim
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
+# Print the pending list whatever the verdict, then return signoff's status
 signoff: cosim
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest signoff

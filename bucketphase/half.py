@@ -235,14 +235,7 @@ def ring_figures(capture, btrim):
 
 
 def main(argv):
-    benches = {"ring": ring, "startup": startup}
-    if len(argv) != 1 or argv[0] not in benches:
-        sim.fail(f"usage: python3 -m bucketphase.half {'|'.join(benches)}")
-    try:
-        corner = sim.Corner.from_environment()
-        sim.report(benches[argv[0]](corner))
-    except (sim.SimulationError, ValueError) as error:
-        sim.fail(str(error))
+    sim.bench_main({"ring": ring, "startup": startup}, argv, "bucketphase.half")
 
 
 if __name__ == "__main__":

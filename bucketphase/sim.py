@@ -228,6 +228,17 @@ def report(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def bench_main(benches, argv, module):
+    """Run the bench named in argv at signoff's corner and print its figures, or fail with the reason."""
+    if len(argv) != 1 or argv[0] not in benches:
+        fail(f"usage: python3 -m {module} {'|'.join(benches)}")
+    try:
+        corner = Corner.from_environment()
+        report(benches[argv[0]](corner))
+    except (SimulationError, ValueError) as error:
+        fail(str(error))
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr, flush=True)
     sys.exit(1)

@@ -324,14 +324,7 @@ def split_codes(codes, count):
 
 
 def main(argv):
-    benches = {"sndr": sndr, "step": step, "trim": trim, "power": power}
-    if len(argv) != 1 or argv[0] not in benches:
-        sim.fail(f"usage: python3 -m bucketphase.whole {'|'.join(benches)}")
-    try:
-        corner = sim.Corner.from_environment()
-        sim.report(benches[argv[0]](corner))
-    except (sim.SimulationError, ValueError) as error:
-        sim.fail(str(error))
+    sim.bench_main({"sndr": sndr, "step": step, "trim": trim, "power": power}, argv, "bucketphase.whole")
 
 
 if __name__ == "__main__":

@@ -97,6 +97,12 @@ own process corner.
 
 ## Ring sensitivity
 
+The ring bench drives V/I N with the replica bias and its ring sampler as load, after the btrim
+search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS to +FS for
+160 ns each. The span falls by about 16 % from 0 to 85 C at every corner, because the ring's
+frequency curve flattens when hot, and the highest rail voltage passes the 0.95 V headroom budget
+by about 10 mV at slow_cold and 0 C. These two figures decide how the corners close.
+
 SENSITIVITY_TABLE
 
 ## Power
@@ -104,6 +110,11 @@ SENSITIVITY_TABLE
 POWER_TABLE
 
 ## Simulation cost
+
+The whole circuit (731 transistors, with the logic in co-simulation) ran at 0.55 CPU
+seconds per simulated nanosecond at tt on a 50 ns slice, measured once through `signoff sim`
+from a scratch bench before the long benches were written. The table gives each bench's CPU time
+in the signoff run of this revision, from the `cpu_s` figure that every command bench prints.
 
 CPU_TABLE
 
