@@ -32,7 +32,7 @@ def read_runs(spec_folder, bench):
 
 def run_key(name):
     corner = next((index for index, prefix in enumerate(RUN_ORDER) if name.startswith(prefix)), len(RUN_ORDER))
-    return corner, name
+    return corner, "sample" in name, name
 
 
 def table(header, rows):

@@ -52,11 +52,12 @@ over all seven pairs of sub-ring A and B nodes and holds each input for 160 ns.
 Ring span falls with temperature
 --------------------------------
 
-At each corner the span is about 16 % lower at 85 C than at 0 C (tt: 149.6 and 125.6 MHz), while
-the zero-input frequency falls only 6 %. The ring's frequency curve flattens when hot, because
+At each corner the span is 15 to 17 % lower at 85 C than at 0 C (tt: 148.3 and 124.9 MHz in the
+signoff run recorded in the README), while the zero-input frequency falls only 6 %. The ring's frequency curve flattens when hot, because
 its rail sits lower at low current and its mobility falls at high current. A V/I twice as wide
-(less of V_eff from 1/gm) changed the span by under 1 MHz at slow_cold. This is not fixed. The
-sensitivity table in the README records the spread, and the corners close in later work.
+(less of V_eff from 1/gm) changed the span by under 1 MHz at slow_cold (ring bench, an earlier
+sizing). This is not fixed. Every span is still inside 120 to 150 MHz (120.9 MHz at fast_hot and
+85 C is the closest), and the sensitivity table in the README records the spread for later work.
 
 Every code read zero in the first whole-circuit run
 ---------------------------------------------------
@@ -70,7 +71,7 @@ The first tone was at full scale
 --------------------------------
 
 The ``sndr`` bench first drove 0.4 V peak differential, which is 0 dBFS, and read 45.1 dB with
-HD3 at -45.1 dBc and a 15.7 LSB tone (tt). The helper that builds the tone takes the differential
+HD3 at -45.1 dBc and a 15.7 LSB tone (tt). The function that builds the tone takes the differential
 peak, half of it on each pin, and the bench now asks it for 0.2 V (-6 dBFS). The same run then
 gave 58.1 dB, HD3 at -59.2 dBc and a 7.9 LSB tone.
 

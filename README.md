@@ -19,27 +19,40 @@ modulator. After production trim and correction by the microcontroller it is mea
 
 ## Results
 
-Figures are from schematic runs of the transistor circuit with the logic in co-simulation,
-made with `signoff sim signoff/bucketphase.toml BENCH --corner CORNER` on this revision. The
-model, the layout and the flow are not built yet, so no figure comes from them.
+Every figure below comes from one `signoff run signoff/bucketphase.toml` of this revision, made by
+`.ci/run` in a clean clone (`make test`, 39 minutes on 8 cores). All are from schematic
+transistor runs, with the logic in co-simulation where the circuit is whole. The model, the
+layout and the flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
+every row that ran was met, and the rows of the parts not built yet are in `signoff/pending`.
 
-| row | figure | limit | corners | source |
+| row | figure | limit | where | source |
 |---|---|---|---|---|
-| raw_sndr | 58.1 dB, HD3 -59.2 dBc, 7.9 LSB tone | at least 40 dB | tt | schematic, `sndr` |
+| raw_sndr | 60.9 dB, HD3 -62.4 dBc, tone 8.0 LSB | at least 40 dB | tt | schematic, `sndr` |
 | code_step | 17.0, 16.0, 13.8 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | schematic, `step` |
-| zero_code | ZERO_CODE | within ±0.25 LSB | slow_cold, tt, fast_hot | schematic, `trim` |
+| zero_code | -0.016, -0.016, -0.016 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | schematic, `trim` |
+| zero_code_mismatch | -0.016 to +0.016 LSB | within ±0.25 LSB | tt, 5 samples | schematic, `trim` |
 | power | 3.56 mW | at most 5 mW | tt | schematic and synthesised logic, `power` |
-| ring_span | 121.3 to 148.0 MHz | 120 to 150 MHz | all, 0 and 85 C | schematic, `ring` |
-| ring ends | 42.5 to 211.4 MHz | 40 to 220 MHz | all, 0 and 85 C | schematic, `ring` |
-| sub-ring phase | 88.8 to 90.5 deg | 90 ± 6 deg | all, 0 and 85 C | schematic, `ring` |
-| startup | STARTUP_FIG | at most 500 ns | all | schematic, `startup` |
-| sampler_hysteresis (stretch) | 0.02 to 0.10 mV | at most 2 mV | all | schematic, `sampler` |
-| logic bench and reset test | 0 failures in 120980 cycles, 0 unknown outputs | 0 | none | Icarus, `logic` |
-| corrected_sndr, model_agreement | not built yet | | | |
-| flow rows | not built yet, synthesised setup slack +0.73 ns at ss_100C_1v60 | | | `make logic-timing` |
+| ring_span | 120.9 to 148.3 MHz | 120 to 150 MHz | all corners, 0 and 85 C | schematic, `ring` |
+| ring_low_end, ring_high_end | 42.5 to 210.8 MHz | 40 to 220 MHz | all corners, 0 and 85 C | schematic, `ring` |
+| sub-ring phase | 89.53 to 90.29 deg | 84 to 96 deg | all corners, 0 and 85 C, 5 samples | schematic, `ring` |
+| startup | 69.2, 99.3, 69.2 ns | at most 500 ns | tt, slow_cold, fast_hot | schematic, `startup` |
+| startup_wrong_mode (project row) | 28.8, 31.5, 28.8 ns | at most 500 ns | tt, slow_cold, fast_hot | schematic, `startup` |
+| sampler_hysteresis (stretch) | 0.06, 0.02, 0.10 mV | at most 2 mV | tt, slow_cold, fast_hot | schematic, `sampler` |
+| logic_failures, logic_cycles, logic_reset | 0 failures in 120980 cycles, 0 unknown outputs | | Icarus | `logic` |
+| corrected_sndr, model_agreement | not built yet | | | pending |
+| flow rows | not built yet; the synthesised logic has +0.73 ns setup slack at ss_100C_1v60 | | | pending, `make logic-timing` |
 
 The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
-schematic, and `signoff/pending` says so.
+schematic, and `signoff/pending` says so. The planted logic fault (the phase step wrapped by 27
+instead of 28) was caught by the `logic` bench in the same run.
+
+![code spectrum](doc/sndr_spectrum.png)
+
+The code spectrum of the `sndr` run above: 256 valid codes of a -6 dBFS tone at 976.5625 kHz,
+schematic at tt. The band edge (fs/64) is dashed. The noise is shaped by the first difference, as
+in any first-order modulator. ngspice's devices are silent in transient, so the spectrum holds
+quantization and distortion only. A noise figure for this clocked circuit will be an estimate
+from `.noise`, which the model is to take.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
@@ -99,15 +112,60 @@ own process corner.
 
 The ring bench drives V/I N with the replica bias and its ring sampler as load, after the btrim
 search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS to +FS for
-160 ns each. The span falls by about 16 % from 0 to 85 C at every corner, because the ring's
-frequency curve flattens when hot, and the highest rail voltage passes the 0.95 V headroom budget
-by about 10 mV at slow_cold and 0 C. These two figures decide how the corners close.
+160 ns each. The figures are from the `ring` runs above. The span falls by 15 to 17 % from 0 to
+85 C at every corner, because the ring's frequency curve flattens when hot, and the highest rail
+voltage passes the 0.95 V headroom budget by 13 mV at slow_cold and 0 C. These two figures decide
+how the corners close.
 
-SENSITIVITY_TABLE
+| run | btrim | f0 (MHz) | span (MHz) | -FS end (MHz) | +FS end (MHz) | sub-ring lag (deg) | V/I saturation margin (V) | highest rail (V) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold, 0 C | 3 | 119.1 | 148.0 | 42.5 | 190.6 | 89.53 to 90.02 | 0.281 | 0.963 |
+| slow_cold, 85 C | 3 | 115.7 | 126.3 | 50.3 | 176.6 | 89.86 to 90.06 | 0.301 | 0.920 |
+| tt, 0 C | 7 | 132.9 | 148.3 | 54.7 | 203.0 | 89.93 to 90.05 | 0.390 | 0.920 |
+| tt, 85 C | 7 | 125.3 | 124.9 | 60.3 | 185.2 | 89.90 to 90.20 | 0.401 | 0.887 |
+| tt_sample_1 | 8 | 129.4 | 135.9 | 58.1 | 194.0 | 89.86 to 90.01 | 0.391 | 0.906 |
+| tt_sample_2 | 7 | 131.3 | 140.5 | 57.7 | 198.3 | 89.92 to 90.14 | 0.389 | 0.910 |
+| tt_sample_3 | 7 | 130.1 | 140.5 | 56.3 | 196.8 | 90.03 to 90.22 | 0.392 | 0.912 |
+| tt_sample_4 | 8 | 129.0 | 135.3 | 58.1 | 193.4 | 89.80 to 90.10 | 0.393 | 0.906 |
+| tt_sample_5 | 7 | 128.5 | 141.0 | 54.7 | 195.7 | 90.00 to 90.13 | 0.398 | 0.908 |
+| fast_hot, 0 C | 11 | 142.1 | 145.2 | 65.6 | 210.8 | 89.97 to 90.23 | 0.496 | 0.880 |
+| fast_hot, 85 C | 11 | 130.5 | 120.9 | 67.9 | 188.8 | 89.92 to 90.29 | 0.496 | 0.859 |
+
+btrim is the code that the search at 27 C and 1.8 V of each process corner found. f0 is the
+zero-input frequency at the corner's own supply and temperature. It differs from the 130 MHz of
+the search because the reference current, (vdd - Vgs)/Rref, follows the supply, and because the
+ring slows when hot.
 
 ## Power
 
-POWER_TABLE
+From the `power` run above: supply current by block over 256 ns of a -6 dBFS tone, and the
+logic's power from its netlist synthesised at the typical library with that run's switching
+activity. Only the logic's ports match netlist pins in the activity file, so OpenSTA propagates
+the activity through the rest of the netlist.
+
+| part | power (mW) |
+|---|---|
+| V/I converters and rings | 0.355 |
+| replica, reference and trim DAC | 0.326 |
+| samplers and clock buffer | 1.052 |
+| logic (3.6 % of pins annotated) | 1.823 |
+| total | 3.556 |
+
+## Trim results
+
+From the `trim` runs above. The predicted code is the last frequency difference of the offset
+search, in code LSB.
+
+| run | btrim | trim | mean zero-input code (LSB) | predicted from the last search step (LSB) |
+|---|---|---|---|---|
+| slow_cold | 3 | 127 | -0.016 | -0.009 |
+| tt | 7 | 127 | -0.016 | -0.005 |
+| tt_sample_1 | 8 | 132 | -0.016 | -0.013 |
+| tt_sample_2 | 7 | 129 | +0.000 | -0.000 |
+| tt_sample_3 | 7 | 130 | +0.000 | -0.012 |
+| tt_sample_4 | 8 | 131 | +0.016 | -0.002 |
+| tt_sample_5 | 7 | 129 | -0.016 | -0.013 |
+| fast_hot | 11 | 127 | -0.016 | -0.005 |
 
 ## Simulation cost
 
@@ -116,7 +174,16 @@ seconds per simulated nanosecond at tt on a 50 ns slice, measured once through `
 from a scratch bench before the long benches were written. The table gives each bench's CPU time
 in the signoff run of this revision, from the `cpu_s` figure that every command bench prints.
 
-CPU_TABLE
+| bench | runs | longest run (CPU min) | all runs (CPU min) |
+|---|---|---|---|
+| sndr | 1 | 12.9 | 12.9 |
+| step | 3 | 9.1 | 26.2 |
+| trim | 8 | 14.5 | 109.4 |
+| power | 1 | 5.0 | 5.0 |
+| ring | 11 | 4.9 | 51.6 |
+| startup | 3 | 13.4 | 39.9 |
+
+The sampler bench takes under a minute a corner, and the logic bench about 16 s.
 
 ## Files
 
