@@ -25,7 +25,7 @@ def half_circuit(corner, input_source, supply="{vdd}", clock_start_ns=0.5):
     return f"""* one half
 .include {corner.header}
 .include {corner.netlist}
-.param btrim=8 trim=128 vin_diff=0
+.param btrim=8 trim=128
 
 * supply
 vsup vdd 0 {supply}
@@ -56,6 +56,7 @@ xsample vdd 0 clk_n
 vclk clk_src 0 pulse(0 {{vdd}} {clock_start_ns}n 60p 60p 1.94n 4n)
 rclk clk_src clk 50
 xclock vdd 0 clk clk_p clk_n clk_logic clock_buffer
+* the absent P sampler's 14 clock inputs and spine, and the logic's clock input
 cclkp clk_p 0 {SAMPLER_CLOCK_LOAD}
 cclkl clk_logic 0 20f
 """

@@ -15,7 +15,6 @@ CODES_MEAN = 64
 FILL_CYCLES = 8
 RESET_NS = 10
 CODE_NODES = [f"code{bit}" for bit in range(6)]
-RING_HIGH_V = 0.7
 COSIM = sim.ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
 SKIP_CODES = 4
 POWER_WINDOW_NS = 256
@@ -34,7 +33,7 @@ def whole_circuit(corner, input_lines, vcd=None, logic=True):
 .include {corner.header}
 .include {corner.netlist}
 .include {analog_top()}
-.param btrim=8 trim=128 vin_diff=0
+.param btrim=8 trim=128
 
 * supply
 vsup vdd 0 {{vdd}}
@@ -71,8 +70,8 @@ clogic clk_logic 0 20f
 
 {logic_lines(vcd) if logic else "* logic left out of this session"}
 
-{sim.ring_start("xdut.php", RING_HIGH_V)}
-{sim.ring_start("xdut.phn", RING_HIGH_V)}
+{sim.ring_start("xdut.php", half.RING_HIGH_V)}
+{sim.ring_start("xdut.phn", half.RING_HIGH_V)}
 """
 
 
@@ -116,11 +115,10 @@ set wr_vecnames
 alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
-save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)} i(vsup)
+save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
 tran 20p {stop_ns}n
 wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
-meas tran supply_current avg i(vsup) from={RESET_NS + 20}n to={stop_ns}n
-echo "{sim.TAG} supply_current = $&supply_current"
+echo "{sim.TAG} done = 1"
 .endc
 .end
 """
