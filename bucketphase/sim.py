@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FS = 250e6
 F0_TARGET = 0.52 * FS
 PHASES = 28
-RING_NODES = " ".join(f"ph{j}" for j in range(PHASES))
 
 # lines the deck echoes for Python, kept apart from ngspice's own output
 TAG = "bp:"

@@ -20,7 +20,7 @@ modulator. After production trim and correction by the microcontroller it is mea
 ## Results
 
 Every figure below comes from one `signoff run signoff/bucketphase.toml` of this revision, made by
-`.ci/run` in a clean clone (`make test`, 39 minutes on 8 cores). All are from schematic
+`.ci/run` in a clean clone (`make test`, 38 minutes on 8 cores). All are from schematic
 transistor runs, with the logic in co-simulation where the circuit is whole. The model, the
 layout and the flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
 every row that ran was met, and the rows of the parts not built yet are in `signoff/pending`.
@@ -79,7 +79,7 @@ checks. `.ci/run` installs the Python packages and calls `make test`.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
 | vinp, vinn | input | vcm ± 0.2 V at full scale (0.8 V peak to peak differential) |
-| vcm | output | input common mode for the driver, about 0.45 to 0.75 V, to be sensed at high impedance |
+| vcm | output | input common mode for the driver, set by the replica, 0.43 to 0.75 V over the corners and temperatures of the ring runs, to be sensed at high impedance |
 | clk | input | 250 MHz sample clock |
 | rst_n | input | logic reset, active low |
 | trim[7:0] | input | offset trim, 128 balanced, a high bit steers its current to ring N |
@@ -176,12 +176,12 @@ in the signoff run of this revision, from the `cpu_s` figure that every command 
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) |
 |---|---|---|---|
-| sndr | 1 | 12.9 | 12.9 |
-| step | 3 | 9.1 | 26.2 |
-| trim | 8 | 14.5 | 109.4 |
-| power | 1 | 5.0 | 5.0 |
-| ring | 11 | 4.9 | 51.6 |
-| startup | 3 | 13.4 | 39.9 |
+| sndr | 1 | 10.2 | 10.2 |
+| step | 3 | 6.0 | 17.8 |
+| trim | 8 | 11.7 | 88.6 |
+| power | 1 | 4.1 | 4.1 |
+| ring | 11 | 4.2 | 42.9 |
+| startup | 3 | 12.4 | 36.7 |
 
 The sampler bench takes under a minute a corner, and the logic bench about 16 s.
 
