@@ -65,7 +65,7 @@ pytest: cosim
 # Print the pending list whatever the verdict, then return signoff's status
 signoff: cosim
 	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

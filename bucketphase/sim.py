@@ -25,13 +25,11 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Corner:
-    name: str
     header: Path
     netlist: Path
     folder: Path
     vdd: float
     temp: float
-    seed: int
 
     @classmethod
     def from_environment(cls):
@@ -40,13 +38,11 @@ class Corner:
         if missing:
             raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
         return cls(
-            name=os.environ.get("SIGNOFF_CORNER", "tt"),
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             folder=Path(os.environ["SIGNOFF_DIR"]),
             vdd=float(os.environ["SIGNOFF_VDD"]),
             temp=float(os.environ["SIGNOFF_TEMP"]),
-            seed=int(os.environ.get("SIGNOFF_SEED") or 0),
         )
 
 

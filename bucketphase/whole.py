@@ -25,14 +25,17 @@ def analog_top():
     return sim.ROOT / "spice" / "bucketphase_analog.spice"
 
 
-def whole_circuit(corner, input_lines, vcd=None, logic=True):
-    """Return the whole converter: analog top, logic through d_cosim, pins driven as on a board."""
+def whole_circuit(corner, input_lines, vcd=None, logic=True, top=None, supplies=""):
+    """Return the whole converter: analog top, logic through d_cosim, pins driven as on a board.
+
+    A metered copy of the top can stand in for it, with its block supplies as extra ports.
+    """
     q_p = " ".join(f"qp{k}" for k in range(14))
     q_n = " ".join(f"qn{k}" for k in range(14))
     return f"""* whole circuit
 .include {corner.header}
 .include {corner.netlist}
-.include {analog_top()}
+.include {top or analog_top()}
 .param btrim=8 trim=128
 
 * supply
@@ -61,7 +64,7 @@ rrst rst_src rst_n 1k
 xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 + {q_p}
 + {q_n}
-+ clk_logic bucketphase_analog
++ clk_logic{" " + supplies if supplies else ""} bucketphase_analog
 
 * logic input pins
 {chr(10).join(f"clp{k} qp{k} 0 2f" for k in range(14))}
@@ -269,8 +272,7 @@ def power(corner):
     stop_ns = start_ns + POWER_WINDOW_NS
     supplies = " ".join(f"vdd_{block}" for block in blocks)
     vcd = corner.folder / "power.vcd"
-    circuit = whole_circuit(corner, sine_input(HALF_SCALE_V), vcd).replace(str(analog_top()), str(top))
-    circuit = circuit.replace("+ clk_logic bucketphase_analog", f"+ clk_logic {supplies} bucketphase_analog")
+    circuit = whole_circuit(corner, sine_input(HALF_SCALE_V), vcd, top=top, supplies=supplies)
     circuit += "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in blocks)
     meters = "\n".join(f"meas tran i_{block} avg i(vmeter_{block}) from={start_ns}n to={stop_ns}n\n"
                         f"echo \"{sim.TAG} i_{block} = $&i_{block}\"" for block in blocks)

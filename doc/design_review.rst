@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan, and a second set of cases was raised later against the same plan. Each row below gives the
 failing case as it was found, its severity, what the design does about it, and the test or run
-that covers it. Rows marked *open* are listed in ``signoff/pending``.
+that covers it. The figures in the failing cases are the reviewers' arithmetic on the plan and the
+kit files, not simulations. Rows marked *open* are listed in ``signoff/pending``.
 
 Plan review
 -----------

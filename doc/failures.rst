@@ -72,8 +72,8 @@ The first tone was at full scale
 
 The ``sndr`` bench first drove 0.4 V peak differential, which is 0 dBFS, and read 45.1 dB with
 HD3 at -45.1 dBc and a 15.7 LSB tone (tt). The function that builds the tone takes the differential
-peak, half of it on each pin, and the bench now asks it for 0.2 V (-6 dBFS). The same run then
-gave 58.1 dB, HD3 at -59.2 dBc and a 7.9 LSB tone.
+peak, half of it on each pin, and the bench now asks it for 0.2 V (-6 dBFS). The next run of the
+same bench gave 58.1 dB, HD3 at -59.2 dBc and a 7.9 LSB tone (tt, before the last bias rescaling).
 
 Wrong-mode starts never read as locked
 --------------------------------------
@@ -102,3 +102,28 @@ in a first session whose netlist leaves out the logic and its bridges, and the c
 a second session of the same circuit and seed. Both sessions print the threshold offset
 (``delvto``) of seven devices spread over the halves, the replica and the samplers, and the bench
 fails unless every one agrees.
+
+Sampler hysteresis over 20 mV
+-----------------------------
+
+A first ring_sampler flip-flop, with the sense outputs driving the pfet at the output end of each
+NOR stack, shifted its decision threshold by more than 20 mV between a prior 1 and a prior 0
+(``sampler`` bench, tt). That pfet's channel charge depended on the latch state. The sense outputs
+now drive the pfet at the vdd end, whose channel sits at zero drain-source voltage in either state,
+and the shift is 0.02 to 0.10 mV at the three corners.
+
+Synthesised logic missed setup
+------------------------------
+
+The first synthesis of the decoder missed setup by 1.2 ns at ss_100C_1v60 with 5 % derate, and by
+0.9 ns with the final RTL and Yosys's plain ``abc``, where the 6-bit subtract became a slow chain
+of majority cells (``make logic-timing``, synthesised netlist without wires). ABC now maps against
+a 1.5 ns delay target with buffering and gate sizing, which gives +0.73 ns.
+
+ngspice warnings passed as results
+----------------------------------
+
+A bench deck that printed a vector which did not exist still exited 0, because ngspice only warns
+("vector ... is not available"). The runner in ``bucketphase/sim.py`` looked for error lines only,
+so a failed measurement could have passed. It now also fails on that warning, on a missing
+variable, on a failed ``meas`` and on an out-of-interval measure, and a test covers it.

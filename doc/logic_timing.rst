@@ -80,6 +80,7 @@ synthesises the logic as above at the typical library
 the 4 ns clock and the activity that a co-simulation recorded when its d_cosim
 model was given the extra argument ``"+vcd+path"`` in ``sim_args`` (optionally
 limited to the window ``FROM_NS`` to ``TO_NS``). Only the ports of the logic
-have VCD names that match netlist pins, so about 4 % of the pins (37 of 1018,
-printed as ``annotated_pct``) take their activity from the simulation and
-OpenSTA propagates it through the rest of the netlist.
+have VCD names that match netlist pins, so only 37 of 1018 pins (3.6 %, printed
+as ``annotated_pct``) take their activity from the simulation and OpenSTA
+propagates it through the rest of the netlist. In the ``power`` bench's run at
+tt, recorded in the README, this gives 1.82 mW for the logic.

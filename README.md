@@ -79,7 +79,7 @@ checks. `.ci/run` installs the Python packages and calls `make test`.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
 | vinp, vinn | input | vcm ± 0.2 V at full scale (0.8 V peak to peak differential) |
-| vcm | output | input common mode for the driver, set by the replica, 0.43 to 0.75 V over the corners and temperatures of the ring runs, to be sensed at high impedance |
+| vcm | output | input common mode for the driver, set by the replica, 0.43 to 0.75 V over the corners and temperatures of the `ring` runs (schematic), to be sensed at high impedance |
 | clk | input | 250 MHz sample clock |
 | rst_n | input | logic reset, active low |
 | trim[7:0] | input | offset trim, 128 balanced, a high bit steers its current to ring N |
@@ -98,7 +98,8 @@ Both searches run at 27 C and 1.8 V, on one part and one mismatch draw.
    (130 MHz). btrim switches legs of a resistor bank, R = Ru/(12 + enabled legs), used for both
    degenerations, the replica and the reference, so every bias resistor scales by one factor.
 2. trim[7:0] is searched from its top bit down to null the frequency difference of the two
-   rings at zero input. One step moves the code by about 0.016 LSB.
+   rings at zero input. Near the balanced code one step moved the ring difference by about
+   127 kHz, or 0.014 code LSB, in the tt `trim` run of the signoff run above (schematic).
 3. The mean of 64 codes at zero input confirms the result.
 
 The bench `trim` runs both searches in one ngspice session on the whole-circuit netlist and then
