@@ -20,7 +20,8 @@ modulator. After production trim and correction by the microcontroller it is mea
 ## Results
 
 Every figure below comes from one `signoff run signoff/bucketphase.toml` of this revision, made by
-`.ci/run` in a clean clone (`make test`, 38 minutes on 8 cores). All are from schematic
+`.ci/run` in a clean clone (`make test`, 38 minutes on 8 cores). A second clean-clone run of the
+last commit gave the same figures and took 44 minutes. All are from schematic
 transistor runs, with the logic in co-simulation where the circuit is whole. The model, the
 layout and the flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
 every row that ran was met, and the rows of the parts not built yet are in `signoff/pending`.
