@@ -13,7 +13,7 @@ vsupply vdd 0 {vdd}
 * Rising edges at 2 ns and every 4 ns after, 75 ps edges from 50 ohm.
 vclock clock_source 0 pulse(0 {vdd} 1.9625n 75p 75p 1.925n 4n)
 rclock clock_source clk 50
-xbuffer vdd 0 clk clk_p clk_n clk_logic clock_buffer
+xbuffer vdd 0 clk clk_p clk_n clk_logic bucketphase_clock_buffer
 clogic clk_logic 0 20f
 
 * driven flip-flop inputs
@@ -41,7 +41,7 @@ xsampler vdd 0 clk_p ph0 tie_high tie_high tie_high tie_high tie_high tie_high t
 + tie_high tie_high tie_high tie_high tie_high tie_high
 + ph14 tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
 + tie_low tie_low tie_low
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 ring_sampler
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 bucketphase_ring_sampler
 
 * other half as the clk_n load
 xother vdd 0 clk_n tie_high tie_high tie_high tie_high tie_high tie_high tie_high
@@ -49,7 +49,7 @@ xother vdd 0 clk_n tie_high tie_high tie_high tie_high tie_high tie_high tie_hig
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
 + tie_low tie_low tie_low tie_low
 + other_q0 other_q1 other_q2 other_q3 other_q4 other_q5 other_q6 other_q7 other_q8 other_q9
-+ other_q10 other_q11 other_q12 other_q13 ring_sampler
++ other_q10 other_q11 other_q12 other_q13 bucketphase_ring_sampler
 
 * logic inputs
 cq0 q0 0 2.5f

@@ -35,7 +35,7 @@ vsup vdd 0 {supply}
 {sim.bits("tr", 8, "trim")}
 
 * bias; the absent P ring is a resistor at its rail voltage
-xbias vdd 0 vcm rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 replica_bias
+xbias vdd 0 vcm rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
 rrailp rail_p 0 7k
 
 * driver, common mode from vcm, N pin only
@@ -46,16 +46,16 @@ cinn vinn 0 0.5p
 
 * V/I N, ring and sampler
 xvi vdd 0 vinn rail_n bt0 bt1 bt2 bt3
-+ {" ".join(f"ph{j}" for j in range(sim.PHASES))} vi_ring
++ {" ".join(f"ph{j}" for j in range(sim.PHASES))} bucketphase_vi_ring
 xsample vdd 0 clk_n
 + {" ".join(f"ph{j}" for j in range(sim.PHASES))}
-+ {" ".join(f"q{k}" for k in range(14))} ring_sampler
++ {" ".join(f"q{k}" for k in range(14))} bucketphase_ring_sampler
 {chr(10).join(f"cq{k} q{k} 0 5f" for k in range(14))}
 
 * clock, 50 ohm source with 60 ps edges
 vclk clk_src 0 pulse(0 {{vdd}} {clock_start_ns}n 60p 60p 1.94n 4n)
 rclk clk_src clk 50
-xclock vdd 0 clk clk_p clk_n clk_logic clock_buffer
+xclock vdd 0 clk clk_p clk_n clk_logic bucketphase_clock_buffer
 * the absent P sampler's 14 clock inputs and spine, and the logic's clock input
 cclkp clk_p 0 {SAMPLER_CLOCK_LOAD}
 cclkl clk_logic 0 20f

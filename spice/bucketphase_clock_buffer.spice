@@ -1,9 +1,9 @@
-* Clock buffer
+* bucketphase_clock_buffer: sampler and logic clock buffer
 
 * Four inverters from the pin to each output. The sampler clocks share every stage
 * but the last, and their last stages and wires are equal, so both halves sample at
 * the same instant.
-.subckt clock_buffer vdd vss clk clk_p clk_n clk_logic
+.subckt bucketphase_clock_buffer vdd vss clk clk_p clk_n clk_logic
 
 * input stage
 * 0.6 and 1.2 um: small load on the pin
@@ -38,4 +38,4 @@ xlogicp clk_logic mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as
 cwirep clk_p vss 15f
 cwiren clk_n vss 15f
 cwirelogic clk_logic vss 15f
-.ends
+.ends bucketphase_clock_buffer

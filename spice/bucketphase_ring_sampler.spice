@@ -1,8 +1,8 @@
-* Ring sampler
+* bucketphase_ring_sampler: sense-amplifier flip-flops on the ring phases
 
 * Sense-amplifier flip-flop
 * q rises when plus is above minus at the rising edge of clk, and holds until the next edge.
-.subckt ring_sampler_flop vdd vss clk plus minus q
+.subckt bucketphase_ring_sampler_flop vdd vss clk plus minus q
 
 * local clock inverter
 * n 0.6 um: its falling edge starts evaluation, 50 to 60 ps into the flop's own gates
@@ -59,28 +59,28 @@ xclearn q sense_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xclearfbn q q_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclearp q_stack sense_m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclearfbp q q_bar q_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+.ends bucketphase_ring_sampler_flop
 
 * Fourteen flip-flops
 * Flip-flop j compares ph[j] with its complement ph[j+14]. Each is its own instance
 * so that mismatch is drawn for each.
-.subckt ring_sampler vdd vss clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13
+.subckt bucketphase_ring_sampler vdd vss clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13
 + ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
-xflop0 vdd vss clk ph0 ph14 q0 ring_sampler_flop
-xflop1 vdd vss clk ph1 ph15 q1 ring_sampler_flop
-xflop2 vdd vss clk ph2 ph16 q2 ring_sampler_flop
-xflop3 vdd vss clk ph3 ph17 q3 ring_sampler_flop
-xflop4 vdd vss clk ph4 ph18 q4 ring_sampler_flop
-xflop5 vdd vss clk ph5 ph19 q5 ring_sampler_flop
-xflop6 vdd vss clk ph6 ph20 q6 ring_sampler_flop
-xflop7 vdd vss clk ph7 ph21 q7 ring_sampler_flop
-xflop8 vdd vss clk ph8 ph22 q8 ring_sampler_flop
-xflop9 vdd vss clk ph9 ph23 q9 ring_sampler_flop
-xflop10 vdd vss clk ph10 ph24 q10 ring_sampler_flop
-xflop11 vdd vss clk ph11 ph25 q11 ring_sampler_flop
-xflop12 vdd vss clk ph12 ph26 q12 ring_sampler_flop
-xflop13 vdd vss clk ph13 ph27 q13 ring_sampler_flop
+xflop0 vdd vss clk ph0 ph14 q0 bucketphase_ring_sampler_flop
+xflop1 vdd vss clk ph1 ph15 q1 bucketphase_ring_sampler_flop
+xflop2 vdd vss clk ph2 ph16 q2 bucketphase_ring_sampler_flop
+xflop3 vdd vss clk ph3 ph17 q3 bucketphase_ring_sampler_flop
+xflop4 vdd vss clk ph4 ph18 q4 bucketphase_ring_sampler_flop
+xflop5 vdd vss clk ph5 ph19 q5 bucketphase_ring_sampler_flop
+xflop6 vdd vss clk ph6 ph20 q6 bucketphase_ring_sampler_flop
+xflop7 vdd vss clk ph7 ph21 q7 bucketphase_ring_sampler_flop
+xflop8 vdd vss clk ph8 ph22 q8 bucketphase_ring_sampler_flop
+xflop9 vdd vss clk ph9 ph23 q9 bucketphase_ring_sampler_flop
+xflop10 vdd vss clk ph10 ph24 q10 bucketphase_ring_sampler_flop
+xflop11 vdd vss clk ph11 ph25 q11 bucketphase_ring_sampler_flop
+xflop12 vdd vss clk ph12 ph26 q12 bucketphase_ring_sampler_flop
+xflop13 vdd vss clk ph13 ph27 q13 bucketphase_ring_sampler_flop
 
 * clock spine wire
 * About 130 um of met2 past the fourteen flip-flops at 0.15 fF/um.
@@ -102,4 +102,4 @@ cq10 q10 vss 7.5f
 cq11 q11 vss 7.5f
 cq12 q12 vss 7.5f
 cq13 q13 vss 7.5f
-.ends
+.ends bucketphase_ring_sampler

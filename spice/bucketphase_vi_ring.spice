@@ -1,6 +1,6 @@
-* vi_ring: V/I converter and quadrature ring
+* bucketphase_vi_ring: V/I converter and quadrature ring
 
-.subckt vi_ring vdd vss vin rail bt0 bt1 bt2 bt3
+.subckt bucketphase_vi_ring vdd vss vin rail bt0 bt1 bt2 bt3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
 
 * degeneration bank, R = Ru/(12 + enabled legs), leg k enabled when bt[k] is low
@@ -142,4 +142,4 @@ cw24 ph24 vss 4f
 cw25 ph25 vss 4f
 cw26 ph26 vss 4f
 cw27 ph27 vss 4f
-.ends vi_ring
+.ends bucketphase_vi_ring

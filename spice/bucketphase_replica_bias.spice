@@ -1,6 +1,6 @@
-* replica_bias: reference, replica and offset trim DAC
+* bucketphase_replica_bias: reference, replica and offset trim DAC
 
-.subckt replica_bias vdd vss vcm rail_p rail_n bt0 bt1 bt2 bt3
+.subckt bucketphase_replica_bias vdd vss vcm rail_p rail_n bt0 bt1 bt2 bt3
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 
 * reference, I = (vdd - Vgs)/Rref, about 100 uA
@@ -90,4 +90,4 @@ cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing
 cwrp rail_p vss 20f $ DAC to ring P, about 100 um
 cwrn rail_n vss 20f $ DAC to ring N, about 100 um
 cwref nref vss 5f
-.ends replica_bias
+.ends bucketphase_replica_bias
