@@ -35,7 +35,7 @@ vsup vdd 0 {supply}
 {sim.bits("tr", 8, "trim")}
 
 * bias; the absent P ring is a resistor at its rail voltage
-xbias vdd 0 vcm rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
+xbias vdd 0 vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
 rrailp rail_p 0 7k
 
 * driver, common mode from vcm, N pin only
@@ -45,7 +45,7 @@ rinn inn vinn 100
 cinn vinn 0 0.5p
 
 * V/I N, ring and sampler
-xvi vdd 0 vinn rail_n bt0 bt1 bt2 bt3
+xvi vdd 0 vinn rail_n vlim bt0 bt1 bt2 bt3
 + {" ".join(f"ph{j}" for j in range(sim.PHASES))} bucketphase_vi_ring
 xsample vdd 0 clk_n
 + {" ".join(f"ph{j}" for j in range(sim.PHASES))}

@@ -1,6 +1,6 @@
 * bucketphase_replica_bias: reference, replica and offset trim DAC
 
-.subckt bucketphase_replica_bias vdd vss vcm rail_p rail_n bt0 bt1 bt2 bt3
+.subckt bucketphase_replica_bias vdd vss vcm vlim rail_p rail_n bt0 bt1 bt2 bt3
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 
 * reference, I = (vdd - Vgs)/Rref, about 100 uA
@@ -84,6 +84,9 @@ xpp7 rail_p tr7 nc7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xpn7 rail_n trb7 nc7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xip7 trb7 tr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* current limit bias, not designed yet: limit devices fully on
+rlim vlim vss 1k
 
 * wire loads
 cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing

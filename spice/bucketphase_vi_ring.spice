@@ -1,16 +1,19 @@
 * bucketphase_vi_ring: V/I converter and quadrature ring
 
-.subckt bucketphase_vi_ring vdd vss vin rail bt0 bt1 bt2 bt3
+.subckt bucketphase_vi_ring vdd vss vin rail vlim bt0 bt1 bt2 bt3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
+
+* current limit, saturates above the full-scale current in overload
+xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.4 pd=51.5 ps=61.6 $ placeholder size, gate from the trimmed reference
 
 * degeneration bank, R = Ru/(12 + enabled legs), leg k enabled when bt[k] is low
 * one switch per leg, width in step with the leg, so switch resistance scales with R
-xswf8 vdd vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ fixed legs, always on, keep the ratio
-xswf4 vdd vss ndf4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
-xsw3 vdd bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsw2 vdd bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
-xsw1 vdd bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw0 vdd bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswf8 top vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ fixed legs, always on, keep the ratio
+xswf4 top vss ndf4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsw3 top bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsw2 top bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsw1 top bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw0 top bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdf8 ndf8 src vss sky130_fd_pr__res_high_po_2p85 l=34 $ 12 fixed units, the kit's widths double in turn
 xrdf4 ndf4 src vss sky130_fd_pr__res_high_po_1p41 l=34
 xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=34
@@ -114,6 +117,7 @@ xc27 ph27 ph0 vss sky130_fd_pr__res_high_po_0p35 l=10
 * wire loads
 cwrail rail vss 15f $ starved rail along 28 sources
 cwsrc src vss 5f
+cwtop top vss 5f
 cw0 ph0 vss 4f $ 20 um of inverter, ladder and sampler routing
 cw1 ph1 vss 4f
 cw2 ph2 vss 4f
