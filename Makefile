@@ -53,7 +53,7 @@ logic-power:
 # Main job and tests
 CONFIG := signoff/bucketphase.toml
 
-.PHONY: sndr test pytest signoff pending
+.PHONY: sndr test pytest reference cost signoff pending
 
 sndr: cosim
 	signoff sim $(CONFIG) sndr --corner tt
@@ -61,6 +61,14 @@ sndr: cosim
 
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
+
+# Fixed ngspice run that the cost table divides by
+reference:
+	@$(PYTHON) -m bucketphase.reference
+
+# CPU of the last signoff run, bench by bench
+cost:
+	@$(PYTHON) -m bucketphase.cost
 
 # Print the pending list whatever the verdict, then return signoff's status
 signoff: cosim
@@ -71,4 +79,4 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest signoff
+test: pytest reference signoff

@@ -7,14 +7,20 @@ import numpy as np
 from . import measure, sim
 from .capture import read_capture
 
-INPUTS_V = (0.0, -0.4, -0.2, 0.2, 0.4)
-LEVEL_NS = 160
-SETTLE_NS = 40
+# ring bench levels: differential input (V) and time held (ns), the slow end held longest
+INPUT_LEVELS = ((0.0, 70), (-0.4, 110), (-0.2, 80), (0.2, 70), (0.4, 70))
+# then the N pin tied to each rail through the driver
+RAIL_LEVELS = (("vss", 70), ("vdd", 130))
+SETTLE_NS = 20
 RAMP_NS = 1
 RING_HIGH_V = 0.7
 SAMPLER_CLOCK_LOAD = "60f"
 RAMP_UP_NS = 50
-LOCK_WINDOW_NS = 600
+LOCK_WINDOW_NS = 350
+MODE_WINDOW_NS = 200
+# Reported when the ring never locks within its window. It lies far above any lock-time limit,
+# so a window shorter than the limit can only fail.
+NO_LOCK_NS = 1e6
 RING_NODES = tuple(f"ph{j}" for j in range(sim.PHASES))
 RING_VECTORS = " ".join(f"v({node})" for node in RING_NODES)
 WRONG_MODES = (("in_phase", 0, 1), ("opposite", 180, 1), ("minus_90", -90, 1), ("third_harmonic", 90, 3))
@@ -63,16 +69,20 @@ cclkl clk_logic 0 20f
 
 
 def ring(corner):
-    """Return ring frequencies and sub-ring phase of V/I N over five inputs, after the btrim search."""
-    stop_ns = len(INPUTS_V) * LEVEL_NS
-    pwl = []
-    for index, volts in enumerate(INPUTS_V):
-        start = index * LEVEL_NS
-        if index:
-            pwl.append(f"{start}n {-INPUTS_V[index - 1] / 2}")
-        pwl.append(f"{start + (RAMP_NS if index else 0)}n {-volts / 2}")
-    pwl.append(f"{stop_ns}n {-INPUTS_V[-1] / 2}")
-    source = f"vsig inn drv pwl({' '.join(pwl)})"
+    """Return ring frequencies and sub-ring phase of V/I N over five inputs and both rails, after the btrim search."""
+    levels = [level for level, _ in INPUT_LEVELS + RAIL_LEVELS]
+    starts = np.cumsum([0] + [hold_ns for _, hold_ns in INPUT_LEVELS + RAIL_LEVELS])
+    stop_ns = starts[-1]
+
+    # pin at vcm plus the input, or at a rail, blended over each ramp
+    rail = [isinstance(level, str) for level in levels]
+    controls = {
+        "offset": [0.0 if at_rail else -level / 2 for level, at_rail in zip(levels, rail)],
+        "at_rail": [float(at_rail) for at_rail in rail],
+        "at_vdd": [float(level == "vdd") for level in levels],
+    }
+    source = "\n".join(f"v{name} {name} 0 {level_pwl(values, starts)}" for name, values in controls.items())
+    source += "\nbsig inn 0 v = v(drv) * (1 - v(at_rail)) + v(vdd) * v(at_vdd) + v(offset)"
 
     measure_lines = sim.half_frequency_control("ph")
     deck = f"""ring bench
@@ -87,18 +97,28 @@ set wr_vecnames
 alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
-save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) @m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat]
+save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) @m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20p {stop_ns}n
 let vsd = v(xvi.src) - v(rail_n)
 let vdsat = abs(@m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat])
-wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm)
+wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn)
 .endc
 .end
 """
     tagged = sim.run(deck, corner.folder, "ring")
     btrim = sim.tagged_value(tagged, "btrim")
-    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm"))
+    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn"))
     return ring_figures(capture, btrim)
+
+
+def level_pwl(values, starts):
+    """Return a PWL that holds values[k] from starts[k] and ramps to the next value over RAMP_NS."""
+    points = [f"0 {values[0]}"]
+    for start, previous, value in zip(starts[1:-1], values[:-1], values[1:]):
+        points.append(f"{start}n {previous}")
+        points.append(f"{start + RAMP_NS}n {value}")
+    points.append(f"{starts[-1]}n {values[-1]}")
+    return f"pwl({' '.join(points)})"
 
 
 def btrim_search(corner):
@@ -156,7 +176,7 @@ alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
 save {RING_VECTORS}
-tran 20p {LOCK_WINDOW_NS}n
+tran 20p {MODE_WINDOW_NS}n
 wrdata mode_{name}.txt {RING_VECTORS}
 echo "{sim.TAG} done = 1"
 .endc
@@ -167,16 +187,22 @@ echo "{sim.TAG} done = 1"
 
     figures = {"btrim": btrim}
     for label, path, start_ns in runs:
-        capture = read_capture(path, required=RING_NODES)
-        try:
-            lock_ns = 1e9 * settle_time(capture, start_ns * 1e-9)
-            print(f"{label}: locked {lock_ns:.1f} ns after the start", flush=True)
-        except ValueError as error:
-            lock_ns = float(LOCK_WINDOW_NS)
-            print(f"{label}: no lock within {LOCK_WINDOW_NS} ns ({error})", flush=True)
+        lock_ns = lock_time_ns(read_capture(path, required=RING_NODES), start_ns, label)
         key = "lock_ns" if label.startswith("ramp") else "wrong_mode_lock_ns"
         figures[key] = max(figures.get(key, 0.0), lock_ns)
     return figures
+
+
+def lock_time_ns(capture, start_ns, label):
+    """Return the lock time in ns after start_ns, or NO_LOCK_NS when the ring never locks in the capture."""
+    try:
+        lock_ns = 1e9 * settle_time(capture, start_ns * 1e-9)
+    except ValueError as error:
+        window_ns = 1e9 * capture["time"][-1] - start_ns
+        print(f"{label}: no lock within {window_ns:.0f} ns ({error})", flush=True)
+        return NO_LOCK_NS
+    print(f"{label}: locked {lock_ns:.1f} ns after the start", flush=True)
+    return lock_ns
 
 
 def settle_time(capture, t_start):
@@ -211,27 +237,43 @@ def mean_subring_phase(capture, start, stop):
     return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags))))) % 360.0)
 
 
+def level_windows():
+    """Yield each ring bench level's input (V) or rail, and its measurement window in s."""
+    start_ns = 0
+    for level, hold_ns in INPUT_LEVELS + RAIL_LEVELS:
+        yield level, (start_ns + SETTLE_NS) * 1e-9, (start_ns + hold_ns) * 1e-9
+        start_ns += hold_ns
+
+
 def ring_figures(capture, btrim):
     time = capture["time"]
     frequencies = {}
+    rails = {}
     phases = []
-    for index, volts in enumerate(INPUTS_V):
-        start = (index * LEVEL_NS + SETTLE_NS) * 1e-9
-        stop = (index + 1) * LEVEL_NS * 1e-9
-        frequencies[volts] = measure.ring_frequency(time, capture["ph0"], capture["ph14"], start, stop)
+    for level, start, stop in level_windows():
+        frequency = measure.ring_frequency(time, capture["ph0"], capture["ph14"], start, stop)
+        pin = np.mean(capture["vinn"][(time >= start) & (time <= stop)])
+        if isinstance(level, str):
+            rails[level] = frequency
+            print(f"N pin at {level} ({pin:.3f} V): {frequency / 1e6:.2f} MHz", flush=True)
+            continue
+        frequencies[level] = frequency
         phases.append(mean_subring_phase(capture, start, stop))
-        print(f"input {volts:+.1f} V: {frequencies[volts] / 1e6:.2f} MHz, sub-ring lag {phases[-1]:.2f} deg", flush=True)
+        print(f"input {level:+.1f} V (N pin {pin:.3f} V): {frequency / 1e6:.2f} MHz, sub-ring lag {phases[-1]:.2f} deg",
+              flush=True)
 
-    # headroom at the highest current, which is the last level
-    last = time > (len(INPUTS_V) - 1) * LEVEL_NS * 1e-9 + SETTLE_NS * 1e-9
-    margin = float(np.min(capture["vsd"][last] - capture["vdsat"][last]))
+    # headroom at the highest current within full scale, the +FS level
+    _, start, stop = next(window for window in level_windows() if window[0] == measure.FULL_SCALE_V)
+    highest = (time >= start) & (time <= stop)
+    margin = float(np.min(capture["vsd"][highest] - capture["vdsat"][highest]))
 
     figures = {"btrim": btrim}
     figures.update(measure.ring_figures(frequencies))
+    figures.update(measure.rail_figures(rails))
     figures.update(measure.phase_figures(phases))
     figures["vi_saturation_margin_v"] = margin
-    figures["rail_max_v"] = float(np.max(capture["rail_n"][last]))
-    figures["vcm_v"] = float(np.mean(capture["vcm"][last]))
+    figures["rail_max_v"] = float(np.max(capture["rail_n"][highest]))
+    figures["vcm_v"] = float(np.mean(capture["vcm"][highest]))
     return figures
 
 

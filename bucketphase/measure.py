@@ -137,6 +137,15 @@ def ring_figures(freqs_by_input):
     }
 
 
+def rail_figures(freqs_by_rail):
+    """Return the higher and lower ring frequency in MHz with the pin at either rail."""
+    missing = [rail for rail in ("vss", "vdd") if rail not in freqs_by_rail]
+    if missing:
+        raise ValueError(f"no ring frequency with the pin at {', '.join(missing)}")
+    frequencies = [float(freqs_by_rail[rail]) for rail in ("vss", "vdd")]
+    return {"f_rail_max_mhz": max(frequencies) / 1e6, "f_rail_min_mhz": min(frequencies) / 1e6}
+
+
 def frequency_at(freqs_by_input, volts):
     for key, frequency in freqs_by_input.items():
         if abs(float(key) - volts) < 1e-6:

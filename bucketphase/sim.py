@@ -13,6 +13,11 @@ FS = 250e6
 F0_TARGET = 0.52 * FS
 PHASES = 28
 
+# search transients: whole ring periods counted from the first rise of ph0 - ph14
+FIRST_RISE = 1
+SEARCH_PERIODS = 3
+SEARCH_NS = 40
+
 # lines the deck echoes for Python, kept apart from ngspice's own output
 TAG = "bp:"
 ERROR = re.compile(r"(^\s*error\b|\berror:|\bfatal\b|\baborted\b|timestep too small|singular matrix"
@@ -25,6 +30,7 @@ class SimulationError(RuntimeError):
 
 @dataclass
 class Corner:
+    name: str
     header: Path
     netlist: Path
     folder: Path
@@ -33,11 +39,12 @@ class Corner:
 
     @classmethod
     def from_environment(cls):
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(key)]
         if missing:
             raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
         return cls(
+            name=os.environ["SIGNOFF_CORNER"],
             header=Path(os.environ["SIGNOFF_HEADER"]),
             netlist=Path(os.environ["SIGNOFF_NETLIST"]),
             folder=Path(os.environ["SIGNOFF_DIR"]),
@@ -73,13 +80,13 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
-def half_frequency_control(node_prefix, stop_ns=75):
+def half_frequency_control(node_prefix, stop_ns=SEARCH_NS):
     """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
     return f"""tran 20p {stop_ns}n
 let dring = v({node_prefix}0) - v({node_prefix}14)
-meas tran tfirst when dring=0 rise=2
-meas tran tlast when dring=0 rise=6
-let f_ring = 4/(tlast - tfirst)"""
+meas tran tfirst when dring=0 rise={FIRST_RISE}
+meas tran tlast when dring=0 rise={FIRST_RISE + SEARCH_PERIODS}
+let f_ring = {SEARCH_PERIODS}/(tlast - tfirst)"""
 
 
 def btrim_search_control(measure, settle="option temp=27"):
@@ -88,12 +95,16 @@ def btrim_search_control(measure, settle="option temp=27"):
     measure must leave f_ring in the current plot. The search runs at 27 C and 1.8 V, as
     production does, and leaves the code in the variable btrim_found and the parameter set to it.
     Vectors live in one plot and every tran makes a new one, so the state is kept in variables.
+    The last kept trial is the code and the last refused one is the code + 1, so their errors
+    are kept rather than simulated again.
     """
     target = f"{F0_TARGET:.6g}"
     return f"""* btrim search at 27 C and 1.8 V
 alterparam vdd=1.8
 set code = 0
 set step = 8
+set code_measured = 0
+set above_measured = 0
 while $step >= 1
   let trial_vector = $code + $step
   set trial = "$&trial_vector"
@@ -102,30 +113,35 @@ while $step >= 1
   {settle}
 {indent(measure, 2)}
   echo "{TAG} btrim_trial $trial $&f_ring"
+  let error_vector = abs(f_ring - {target})
   if f_ring > {target}
     set code = $trial
+    set error_code = "$&error_vector"
+    set code_measured = 1
+  else
+    set error_above = "$&error_vector"
+    set above_measured = 1
   end
   let step_vector = $step / 2
   set step = "$&step_vector"
 end
 
-* nearer of code and code + 1
-alterparam btrim = $code
-reset
-{settle}
-{measure}
-let error_vector = abs(f_ring - {target})
-set error_low = "$&error_vector"
-set btrim_found = $code
-if $code < 15
-  let above_vector = $code + 1
-  set above = "$&above_vector"
-  alterparam btrim = $above
+* code 0 is never a trial
+if $code_measured < 1
+  alterparam btrim = $code
   reset
   {settle}
 {indent(measure, 2)}
-  if abs(f_ring - {target}) < $error_low
-    set btrim_found = $above
+  let error_vector = abs(f_ring - {target})
+  set error_code = "$&error_vector"
+end
+
+* nearer of code and code + 1
+set btrim_found = $code
+if $above_measured > 0
+  if $error_above < $error_code
+    let above_vector = $code + 1
+    set btrim_found = "$&above_vector"
   end
 end
 alterparam btrim = $btrim_found
@@ -133,28 +149,31 @@ echo "{TAG} btrim = $btrim_found"
 """
 
 
-def pair_difference_control(prefix_n, prefix_p, stop_ns=65):
+def pair_difference_control(prefix_n, prefix_p, stop_ns=SEARCH_NS):
     """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
+    last = FIRST_RISE + SEARCH_PERIODS
     return f"""tran 20p {stop_ns}n
 let dring_n = v({prefix_n}0) - v({prefix_n}14)
 let dring_p = v({prefix_p}0) - v({prefix_p}14)
-meas tran tn_first when dring_n=0 rise=2
-meas tran tn_last when dring_n=0 rise=6
-meas tran tp_first when dring_p=0 rise=2
-meas tran tp_last when dring_p=0 rise=6
-let f_difference = 4/(tn_last - tn_first) - 4/(tp_last - tp_first)"""
+meas tran tn_first when dring_n=0 rise={FIRST_RISE}
+meas tran tn_last when dring_n=0 rise={last}
+meas tran tp_first when dring_p=0 rise={FIRST_RISE}
+meas tran tp_last when dring_p=0 rise={last}
+let f_difference = {SEARCH_PERIODS}/(tn_last - tn_first) - {SEARCH_PERIODS}/(tp_last - tp_first)"""
 
 
 def trim_search_control(measure, settle="option temp=27"):
     """Return control lines for the offset trim search, eight bits from the top at 27 C and 1.8 V.
 
     measure must leave f_difference in the current plot. A high trim bit steers current to
-    ring N, so a bit is kept while ring N is still the slower one.
+    ring N, so a bit is kept while ring N is still the slower one. The difference at the
+    found code is that of the last kept trial.
     """
     return f"""* offset trim search at 27 C and 1.8 V
 alterparam vdd=1.8
 set trim_code = 0
 set weight = 128
+set trim_measured = 0
 while $weight >= 1
   let trial_vector = $trim_code + $weight
   set trial = "$&trial_vector"
@@ -165,16 +184,24 @@ while $weight >= 1
   echo "{TAG} trim_trial $trial $&f_difference"
   if f_difference < 0
     set trim_code = $trial
+    set difference_kept = "$&f_difference"
+    set trim_measured = 1
   end
   let weight_vector = $weight / 2
   set weight = "$&weight_vector"
 end
+
+* code 0 is never a trial
+if $trim_measured < 1
+  alterparam trim = $trim_code
+  reset
+  {settle}
+{indent(measure, 2)}
+  set difference_kept = "$&f_difference"
+end
 alterparam trim = $trim_code
-reset
-{settle}
-{measure}
 echo "{TAG} trim = $trim_code"
-echo "{TAG} trim_f_difference = $&f_difference"
+echo "{TAG} trim_f_difference = $difference_kept"
 """
 
 

@@ -19,6 +19,11 @@ COSIM = sim.ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
 SKIP_CODES = 4
 POWER_WINDOW_NS = 256
 HALF_SCALE_V = 0.2
+HELD_STOP_NS = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
+
+# held trim codes read again at the supply and temperature range's ends, typical corner only
+RANGE_CORNER = "tt"
+RANGE_ENDS = {"cold": (0, 1.71), "hot": (85, 1.89)}
 
 
 def analog_top():
@@ -107,17 +112,17 @@ def capture_codes(path):
                                 capture["valid"], vdd)
 
 
-def run_codes(corner, name, input_lines, stop_ns, control_before=""):
-    """Run the whole circuit at the corner's supply and temperature and return its valid codes."""
+def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None):
+    """Run the whole circuit at a supply and temperature, the corner's unless given, and return its valid codes."""
     deck = f"""{name} bench
 {whole_circuit(corner, input_lines)}
 .control
 set wr_singlescale
 set wr_vecnames
 {control_before}
-alterparam vdd={corner.vdd}
+alterparam vdd={corner.vdd if vdd is None else vdd}
 reset
-option temp={corner.temp}
+option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
 tran 20p {stop_ns}n
 wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
@@ -173,8 +178,10 @@ def trim(corner):
     The searches run at 27 C and 1.8 V, and the codes are taken at the corner's supply and
     temperature with both trim codes held, as a shipped part is. The logic's co-simulation
     does not survive ngspice's reset, so the searches run in a first session without the
-    logic and the codes in a second one. Both read the same netlist text with the same seed,
-    and the bench fails unless their device mismatch is the same.
+    logic and each set of codes in a session of its own. Every session reads the same netlist
+    text with the same seed, and the bench fails unless their device mismatch is the same.
+    At the typical corner the held codes are also read at both ends of the supply and
+    temperature range.
     """
     zero_input = "vsigp inp drv 0\nvsign inn drv 0"
     searches = (sim.btrim_search_control(sim.half_frequency_control("xdut.phn"))
@@ -191,17 +198,32 @@ def trim(corner):
     btrim = int(sim.tagged_value(tagged, "btrim"))
     trim_code = int(sim.tagged_value(tagged, "trim"))
     print(f"searches: btrim {btrim}, trim {trim_code}", flush=True)
+    difference = sim.tagged_value(tagged, "trim_f_difference")
+    figures = {"btrim": btrim, "trim": trim_code, "predicted_code_lsb": difference * sim.PHASES / sim.FS}
 
-    stop_ns = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
+    # held codes at the corner, then at the range's ends
     held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control()}"
-    codes, confirmed = run_codes(corner, "trim", zero_input, stop_ns, held)
-    same_draw(tagged, confirmed)
+    for figure, (name, temp, vdd) in held_sets(corner.name).items():
+        codes, confirmed = run_codes(corner, name, zero_input, HELD_STOP_NS, held, vdd=vdd, temp=temp)
+        same_draw(tagged, confirmed)
+        figures[figure] = zero_code(codes)
+        print(f"{name}: mean code {figures[figure]:+.4f} LSB", flush=True)
+    return figures
+
+
+def held_sets(corner_name):
+    """Return the sessions of held codes: figure, session name, temperature and supply (None for the corner's)."""
+    sets = {"zero_code_lsb": ("trim", None, None)}
+    if corner_name == RANGE_CORNER:
+        sets.update({f"zero_code_{end}_lsb": (f"trim_{end}", temp, vdd) for end, (temp, vdd) in RANGE_ENDS.items()})
+    return sets
+
+
+def zero_code(codes):
+    """Return the mean of CODES_MEAN codes after the first SKIP_CODES valid ones."""
     if codes.size < SKIP_CODES + CODES_MEAN:
         raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_MEAN}")
-    record = codes[SKIP_CODES:SKIP_CODES + CODES_MEAN]
-    difference = sim.tagged_value(tagged, "trim_f_difference")
-    return {"btrim": btrim, "trim": trim_code, "zero_code_lsb": measure.mean_code(record),
-            "predicted_code_lsb": difference * sim.PHASES / sim.FS}
+    return measure.mean_code(codes[SKIP_CODES:SKIP_CODES + CODES_MEAN])
 
 
 # devices whose threshold offsets identify a mismatch draw

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bucketphase import half
+from bucketphase import half, sim
 
 PERIOD = 1 / 130e6
 
@@ -39,3 +39,76 @@ def test_settle_time_of_a_locked_ring_is_prompt():
 def test_settle_time_refuses_the_wrong_mode():
     with pytest.raises(ValueError, match="not within"):
         half.settle_time(ring_capture(-90), 0.0)
+
+
+def test_a_ring_that_never_locks_fails_the_limit_whatever_the_window():
+    for cycles in (12, 40, 200):
+        assert half.lock_time_ns(ring_capture(-90, cycles=cycles), 0, "minus 90") > 500
+
+
+def test_lock_time_reads_a_locked_ring():
+    capture = ring_capture(90, cycles=40)
+
+    assert half.lock_time_ns(capture, 0, "locked") < 5 * PERIOD * 1e9
+    assert half.lock_time_ns(capture, 10 * PERIOD * 1e9, "locked") < 5 * PERIOD * 1e9
+
+
+def test_level_pwl_holds_and_ramps():
+    pwl = half.level_pwl([0.0, -0.2, 1.0], [0, 70, 180, 250])
+
+    assert pwl == f"pwl(0 0.0 70n 0.0 {70 + half.RAMP_NS}n -0.2 180n -0.2 {180 + half.RAMP_NS}n 1.0 250n 1.0)"
+
+
+def test_level_windows_follow_the_levels():
+    windows = list(half.level_windows())
+    holds = [hold_ns for _, hold_ns in half.INPUT_LEVELS + half.RAIL_LEVELS]
+
+    assert [level for level, _, _ in windows] == [0.0, -0.4, -0.2, 0.2, 0.4, "vss", "vdd"]
+    assert windows[1][1] == pytest.approx((holds[0] + half.SETTLE_NS) * 1e-9)
+    assert windows[-1][2] == pytest.approx(sum(holds) * 1e-9)
+
+
+def test_the_search_sees_zero_input():
+    # the btrim search runs in the ring deck before the first level ends
+    assert half.INPUT_LEVELS[0][0] == 0.0
+    assert half.INPUT_LEVELS[0][1] >= sim.SEARCH_NS
+
+
+def level_capture(frequencies, step=0.02e-9):
+    """Return a ring bench capture whose ring runs at frequencies[k] through level k, in quadrature."""
+    windows = list(half.level_windows())
+    time = np.arange(0, windows[-1][2] + step, step)
+    frequency = np.zeros_like(time)
+    for (_, start, _), value in zip(windows, frequencies):
+        frequency[time >= start - half.SETTLE_NS * 1e-9] = value
+    cycles = np.cumsum(frequency) * step
+    capture = {"time": time}
+    for j in range(28):
+        capture[f"ph{j}"] = np.where((cycles - j / 28) % 1.0 < 0.5, 0.7, 0.0)
+
+    # headroom and rail voltage dip only at +FS
+    at_full_scale = (time >= windows[4][1]) & (time <= windows[4][2])
+    capture["vsd"] = np.where(at_full_scale, 0.35, 0.6)
+    capture["vdsat"] = np.full_like(time, 0.1)
+    capture["rail_n"] = np.where(at_full_scale, 0.93, 0.7)
+    capture["vcm"] = np.where(at_full_scale, 0.55, 0.6)
+    capture["vinn"] = np.full_like(time, 0.6)
+    return capture
+
+
+def test_ring_figures_read_each_level():
+    figures = half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 30e6]), 7)
+
+    assert figures["f0_mhz"] == pytest.approx(130, rel=0.01)
+    assert figures["span_mhz"] == pytest.approx(145, rel=0.01)
+    assert figures["f_rail_max_mhz"] == pytest.approx(260, rel=0.01)
+    assert figures["f_rail_min_mhz"] == pytest.approx(30, rel=0.01)
+    assert figures["phase_min_deg"] == pytest.approx(90, abs=1)
+    assert figures["vi_saturation_margin_v"] == pytest.approx(0.25)
+    assert figures["rail_max_v"] == pytest.approx(0.93)
+    assert figures["vcm_v"] == pytest.approx(0.55)
+
+
+def test_ring_figures_refuse_a_stopped_ring_at_a_rail():
+    with pytest.raises(ValueError, match="need 3"):
+        half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 1e6]), 7)

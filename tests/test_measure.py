@@ -8,6 +8,7 @@ from bucketphase.measure import (
     cycle_lags,
     mean_code,
     phase_figures,
+    rail_figures,
     ring_figures,
     ring_frequency,
     sample_codes,
@@ -224,6 +225,16 @@ def test_ring_figures(low_first):
 def test_ring_figures_need_both_ends():
     with pytest.raises(ValueError, match=r"\+0.4 V"):
         ring_figures({-0.4: 60e6, 0.0: 125e6})
+
+
+@pytest.mark.parametrize("frequencies", [{"vss": 260e6, "vdd": 21e6}, {"vss": 21e6, "vdd": 260e6}])
+def test_rail_figures(frequencies):
+    assert rail_figures(frequencies) == {"f_rail_max_mhz": pytest.approx(260.0), "f_rail_min_mhz": pytest.approx(21.0)}
+
+
+def test_rail_figures_need_both_rails():
+    with pytest.raises(ValueError, match="vdd"):
+        rail_figures({"vss": 260e6})
 
 
 @pytest.mark.parametrize("phases", [[95.0, 90.0, 88.0], [88.0, 90.0, 95.0]])

@@ -69,3 +69,43 @@ def test_run_returns_tagged_lines(tmp_path):
     deck = "divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nop\necho \"bp: half = $&v(b)\"\n.endc\n.end\n"
 
     assert sim.tagged_value(sim.run(deck, tmp_path, "divider"), "half") == pytest.approx(0.5)
+
+
+def search_deck(control, source):
+    return f"search on a stand-in\n.param vdd=1.8 btrim=8 trim=128\nvb b 0 {{btrim}}\nvt t 0 {{trim}}\n{source}\n.control\n{control}\n.endc\n.end\n"
+
+
+def btrim_search(tmp_path, frequency):
+    """Return the code and the trials of a btrim search whose ring frequency is frequency(v(b)) in Hz."""
+    control = sim.btrim_search_control(f"op\nlet f_ring = {frequency}")
+    tagged = sim.run(search_deck(control, "rb b 0 1k"), tmp_path, "btrim")
+    return sim.tagged_value(tagged, "btrim"), [int(words[1]) for words in tagged if words[0] == "btrim_trial"]
+
+
+@pytest.mark.parametrize("offset_hz, expected", [(161e6, 8), (159e6, 7), (130e6, 0), (122e6, 0), (170e6, 10), (300e6, 15)])
+def test_btrim_search_picks_the_nearest_code(tmp_path, offset_hz, expected):
+    code, trials = btrim_search(tmp_path, f"{offset_hz} - 4e6 * v(b)")
+
+    assert code == expected
+    assert len(trials) == 4
+
+
+def test_btrim_search_measures_code_zero_when_no_trial_is_kept(tmp_path):
+    # every trial below the target: code 0 is simulated and compared with code 1
+    code, _ = btrim_search(tmp_path, "100e6 + 1e6 * v(b)")
+
+    assert code == 1
+
+
+def trim_search(tmp_path, difference):
+    control = sim.trim_search_control(f"op\nlet f_difference = {difference}")
+    tagged = sim.run(search_deck(control, "rt t 0 1k"), tmp_path, "trim")
+    return sim.tagged_value(tagged, "trim"), sim.tagged_value(tagged, "trim_f_difference")
+
+
+@pytest.mark.parametrize("balance, expected", [(131.4, 131), (127.0, 126), (3.5, 3), (0.5, 0), (300.0, 255)])
+def test_trim_search_finds_the_last_slow_code(tmp_path, balance, expected):
+    code, difference = trim_search(tmp_path, f"127e3 * (v(t) - {balance})")
+
+    assert code == expected
+    assert difference == pytest.approx(127e3 * (expected - balance), rel=1e-4)

@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -56,6 +57,10 @@ def main():
 
     for name, figures in wanted:
         print(f"{name} = {figures[name]}")
+
+    # CPU of both simulations, for the cost table
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.3f}")
 
 
 if __name__ == "__main__":
