@@ -10,14 +10,15 @@ from .capture import read_capture
 # ring bench levels: differential input (V) and time held (ns), the slow end held longest
 INPUT_LEVELS = ((0.0, 70), (-0.4, 110), (-0.2, 80), (0.2, 70), (0.4, 70))
 # then the N pin tied to each rail through the driver
-RAIL_LEVELS = (("vss", 70), ("vdd", 130))
+RAIL_LEVELS = (("vss", 60), ("vdd", 150))
 SETTLE_NS = 20
 RAMP_NS = 1
 RING_HIGH_V = 0.7
 SAMPLER_CLOCK_LOAD = "60f"
 RAMP_UP_NS = 50
-LOCK_WINDOW_NS = 350
-MODE_WINDOW_NS = 200
+# input at each end and the time watched after the ramp, longest at the slow end
+RAMP_ENDS = {"low": (0.4, 350), "high": (-0.4, 200)}
+MODE_WINDOW_NS = 150
 # Reported when the ring never locks within its window. It lies far above any lock-time limit,
 # so a window shorter than the limit can only fail.
 NO_LOCK_NS = 1e6
@@ -139,10 +140,8 @@ def btrim_search(corner):
 def startup(corner):
     """Return the lock time after a supply ramp from 0 V, and after starts in the wrong modes."""
     btrim = btrim_search(corner)
-    stop_ns = RAMP_UP_NS + LOCK_WINDOW_NS
-    ends = {"low": 0.4, "high": -0.4}
     runs = []
-    for end, volts in ends.items():
+    for end, (volts, window_ns) in RAMP_ENDS.items():
         # every node discharged, supply and clock rising together from 0 V
         deck = f"""startup from 0 V, input {end}
 {half_circuit(corner, f"vsig inn drv {volts / 2}", supply=f"pwl(0 0 {RAMP_UP_NS}n {corner.vdd})",
@@ -154,7 +153,7 @@ alterparam btrim={btrim}
 reset
 option temp={corner.temp}
 save {RING_VECTORS}
-tran 20p {stop_ns}n uic
+tran 20p {RAMP_UP_NS + window_ns}n uic
 wrdata startup_{end}.txt {RING_VECTORS}
 echo "{sim.TAG} done = 1"
 .endc
@@ -251,12 +250,16 @@ def ring_figures(capture, btrim):
     rails = {}
     phases = []
     for level, start, stop in level_windows():
-        frequency = measure.ring_frequency(time, capture["ph0"], capture["ph14"], start, stop)
         pin = np.mean(capture["vinn"][(time >= start) & (time <= stop)])
+
+        # a cut-off V/I leaves the ring too slow for three crossings of one pair
         if isinstance(level, str):
-            rails[level] = frequency
-            print(f"N pin at {level} ({pin:.3f} V): {frequency / 1e6:.2f} MHz", flush=True)
+            pairs = [(capture[f"ph{k}"], capture[f"ph{k + sim.PHASES // 2}"]) for k in range(sim.PHASES // 2)]
+            rails[level] = measure.pair_frequency(time, pairs, start, stop)
+            print(f"N pin at {level} ({pin:.3f} V): {rails[level] / 1e6:.2f} MHz", flush=True)
             continue
+
+        frequency = measure.ring_frequency(time, capture["ph0"], capture["ph14"], start, stop)
         frequencies[level] = frequency
         phases.append(mean_subring_phase(capture, start, stop))
         print(f"input {level:+.1f} V (N pin {pin:.3f} V): {frequency / 1e6:.2f} MHz, sub-ring lag {phases[-1]:.2f} deg",

@@ -107,6 +107,40 @@ def ring_frequency(time, vpos, vneg, t_start, t_stop):
     return (times.size - 1) / (times[-1] - times[0])
 
 
+def hysteresis_crossings(time, x, threshold):
+    """Return the times where x rises through +threshold after last being below -threshold."""
+    upper = crossings(time, x, threshold)
+    lower = crossings(time, x, -threshold, rising=False)
+    events = sorted([(t, True) for t in upper] + [(t, False) for t in lower])
+    armed = bool(np.asarray(x)[0] < -threshold)
+    kept = []
+    for t, is_upper in events:
+        if is_upper and armed:
+            kept.append(t)
+        armed = not is_upper
+    return np.asarray(kept)
+
+
+def pair_frequency(time, pairs, t_start, t_stop, hysteresis_v=0.1):
+    """Return the mean frequency over node pairs and both edge directions, each from its own crossings.
+
+    A slow ring shows two crossings of every pair within one period, so this reads a window
+    too short for ring_frequency's three rising crossings of one pair. Its slow edges cross
+    zero several times as the sampler kicks them, hence the hysteresis.
+    """
+    estimates = []
+    for vpos, vneg in pairs:
+        differential = np.asarray(vpos, dtype=float) - np.asarray(vneg, dtype=float)
+        for sign in (1, -1):
+            times = hysteresis_crossings(time, sign * differential, hysteresis_v)
+            times = times[(times >= t_start) & (times <= t_stop)]
+            if times.size >= 2:
+                estimates.append((times.size - 1) / (times[-1] - times[0]))
+    if not estimates:
+        raise ValueError(f"no node pair crosses twice between {t_start:.4g} and {t_stop:.4g} s")
+    return float(np.mean(estimates))
+
+
 def subring_phase(time, a_pos, a_neg, b_pos, b_neg, t_start, t_stop):
     """Return the circular mean lag in degrees (0 to 360) of sub-ring B behind sub-ring A."""
     frequency = ring_frequency(time, a_pos, a_neg, t_start, t_stop)

@@ -97,12 +97,12 @@ def level_capture(frequencies, step=0.02e-9):
 
 
 def test_ring_figures_read_each_level():
-    figures = half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 30e6]), 7)
+    figures = half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 12e6]), 7)
 
     assert figures["f0_mhz"] == pytest.approx(130, rel=0.01)
     assert figures["span_mhz"] == pytest.approx(145, rel=0.01)
     assert figures["f_rail_max_mhz"] == pytest.approx(260, rel=0.01)
-    assert figures["f_rail_min_mhz"] == pytest.approx(30, rel=0.01)
+    assert figures["f_rail_min_mhz"] == pytest.approx(12, rel=0.01)
     assert figures["phase_min_deg"] == pytest.approx(90, abs=1)
     assert figures["vi_saturation_margin_v"] == pytest.approx(0.25)
     assert figures["rail_max_v"] == pytest.approx(0.93)
@@ -110,5 +110,5 @@ def test_ring_figures_read_each_level():
 
 
 def test_ring_figures_refuse_a_stopped_ring_at_a_rail():
-    with pytest.raises(ValueError, match="need 3"):
+    with pytest.raises(ValueError, match="crosses twice"):
         half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 1e6]), 7)

@@ -5,8 +5,10 @@ import pytest
 
 from bucketphase.measure import (
     crossings,
+    hysteresis_crossings,
     cycle_lags,
     mean_code,
+    pair_frequency,
     phase_figures,
     rail_figures,
     ring_figures,
@@ -312,3 +314,38 @@ def test_settle_time_refuses_the_wrong_sign():
 def test_settle_time_refuses_a_short_record():
     with pytest.raises(ValueError, match="sub-ring cycles"):
         settle_time(np.arange(3) * 1e-8, [90, 90, 90], 0.0)
+
+
+def test_pair_frequency_reads_a_slow_ring_in_one_period():
+    period = 1 / 14e6
+    time = np.arange(0, 100e-9, 0.05e-9)
+    pairs = [differential(trapezoid(time, np.arange(-5, 5) * period + k * period / 28, period)) for k in range(14)]
+
+    assert pair_frequency(time, pairs, 20e-9, 20e-9 + 1.2 * period) == pytest.approx(14e6, rel=1e-3)
+    with pytest.raises(ValueError, match="ring_frequency|crossings"):
+        ring_frequency(time, *pairs[0], 20e-9, 20e-9 + 1.2 * period)
+
+
+def test_hysteresis_crossings_ignore_a_kick_at_the_edge():
+    time = np.arange(0, 40e-9, 0.01e-9)
+    wave = np.sin(2 * np.pi * 50e6 * time)
+    kicked = wave - 0.1 * np.exp(-((time - 20.1e-9) / 0.02e-9) ** 2)
+
+    assert len(crossings(time, kicked)) > len(crossings(time, wave))
+    assert hysteresis_crossings(time, kicked, 0.1) == pytest.approx(hysteresis_crossings(time, wave, 0.1))
+    assert hysteresis_crossings(time, wave, 0.1) == pytest.approx(np.arange(2) * 20e-9 + np.arcsin(0.1) / (2 * np.pi * 50e6))
+
+
+def test_hysteresis_crossings_need_the_low_side_first():
+    time = np.arange(0, 40e-9, 0.01e-9)
+
+    # starting high, the first rise is the one after the first low swing
+    assert hysteresis_crossings(time, np.cos(2 * np.pi * 50e6 * time), 0.1)[0] > 10e-9
+
+
+def test_pair_frequency_refuses_a_stopped_ring():
+    time = np.arange(0, 100e-9, 0.05e-9)
+    pairs = [(np.full_like(time, 0.7), np.zeros_like(time))] * 14
+
+    with pytest.raises(ValueError, match="no node pair crosses twice"):
+        pair_frequency(time, pairs, 20e-9, 90e-9)
