@@ -333,7 +333,8 @@ def test_hysteresis_crossings_ignore_a_kick_at_the_edge():
 
     assert len(crossings(time, kicked)) > len(crossings(time, wave))
     assert hysteresis_crossings(time, kicked, 0.1) == pytest.approx(hysteresis_crossings(time, wave, 0.1))
-    assert hysteresis_crossings(time, wave, 0.1) == pytest.approx(np.arange(2) * 20e-9 + np.arcsin(0.1) / (2 * np.pi * 50e6))
+    # the first rise is not armed, the wave starting at 0
+    assert hysteresis_crossings(time, wave, 0.1) == pytest.approx([20e-9 + np.arcsin(0.1) / (2 * np.pi * 50e6)])
 
 
 def test_hysteresis_crossings_need_the_low_side_first():
