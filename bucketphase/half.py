@@ -32,17 +32,17 @@ def half_circuit(corner, input_source, supply="{vdd}", clock_start_ns=0.5):
     return f"""* one half
 .include {corner.header}
 .include {corner.netlist}
-.param btrim=8 trim=128
+.param btrim=16 trim=128
 
 * supply
 vsup vdd 0 {supply}
 
 * production trim pins
-{sim.bits("bt", 4, "btrim")}
+{sim.bits("bt", sim.BTRIM_BITS, "btrim")}
 {sim.bits("tr", 8, "trim")}
 
 * bias; the absent P ring is a resistor at its rail voltage
-xbias vdd 0 vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
+xbias vdd 0 vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 bt4 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
 rrailp rail_p 0 7k
 
 * driver, common mode from vcm, N pin only
@@ -52,7 +52,7 @@ rinn inn vinn 100
 cinn vinn 0 0.5p
 
 * V/I N, ring and sampler
-xvi vdd 0 vinn rail_n vlim bt0 bt1 bt2 bt3
+xvi vdd 0 vinn rail_n vlim bt0 bt1 bt2 bt3 bt4
 + {" ".join(f"ph{j}" for j in range(sim.PHASES))} bucketphase_vi_ring
 xsample vdd 0 clk_n
 + {" ".join(f"ph{j}" for j in range(sim.PHASES))}

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FS = 250e6
 F0_TARGET = 0.52 * FS
 PHASES = 28
+BTRIM_BITS = 5
 
 # search transients: whole ring periods counted from the first rise of ph0 - ph14
 FIRST_RISE = 1
@@ -102,7 +103,7 @@ def btrim_search_control(measure, settle="option temp=27"):
     return f"""* btrim search at 27 C and 1.8 V
 alterparam vdd=1.8
 set code = 0
-set step = 8
+set step = {2 ** (BTRIM_BITS - 1)}
 set code_measured = 0
 set above_measured = 0
 while $step >= 1

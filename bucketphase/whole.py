@@ -41,13 +41,13 @@ def whole_circuit(corner, input_lines, vcd=None, logic=True, top=None, supplies=
 .include {corner.header}
 .include {corner.netlist}
 .include {top or analog_top()}
-.param btrim=8 trim=128
+.param btrim=16 trim=128
 
 * supply
 vsup vdd 0 {{vdd}}
 
 * production trim pins
-{sim.bits("bt", 4, "btrim")}
+{sim.bits("bt", sim.BTRIM_BITS, "btrim")}
 {sim.bits("tr", 8, "trim")}
 
 * differential driver, common mode from vcm, 100 ohm per side
@@ -66,7 +66,7 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
 rrst rst_src rst_n 1k
 
-xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
+xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 bt4 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 + {q_p}
 + {q_n}
 + clk_logic{" " + supplies if supplies else ""} bucketphase_analog

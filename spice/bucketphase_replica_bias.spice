@@ -1,38 +1,43 @@
 * bucketphase_replica_bias: reference, replica and offset trim DAC
 
-.subckt bucketphase_replica_bias vdd vss vcm vlim rail_p rail_n bt0 bt1 bt2 bt3
+.subckt bucketphase_replica_bias vdd vss vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 bt4
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 
 * reference, I = (vdd - Vgs)/Rref, about 100 uA
 * supply-referenced on purpose: the rising current with temperature offsets the ring's slowdown
+xsff16 vdd vss nff16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsff8 vdd vss nff8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsff4 vdd vss nff4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsf4 vdd bt4 nf4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsf3 vdd bt3 nf3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsf2 vdd bt2 nf2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsf1 vdd bt1 nf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsf0 vdd bt0 nf0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=187 $ Rref 11k near the typical code, same bank as the degenerations
-xrff4 nff4 nref vss sky130_fd_pr__res_high_po_1p41 l=187
-xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=187
-xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=187
-xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=187
-xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=187
+xrff16 nff16 nref vss sky130_fd_pr__res_high_po_5p73 l=308 $ Rref 7.9k near the typical code, same bank as the degenerations
+xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=308
+xrf4 nf4 nref vss sky130_fd_pr__res_high_po_5p73 l=308
+xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=308
+xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=308
+xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=308
+xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=308
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ Vgs 0.72 V at 100 uA
 
 * replica, half the V/I width on twice its degeneration
+xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.2 as=5.8 pd=45.2 ps=50.5
 xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half the reference, 50 uA
-xsrf8 vdd vss nrf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsrf4 vdd vss nrf4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
-xsr3 vdd bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsr2 vdd bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
-xsr1 vdd bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsr0 vdd bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=68 $ twice the V/I degeneration length
-xrrf4 nrf4 srep vss sky130_fd_pr__res_high_po_1p41 l=68
-xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=68
-xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=68
-xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=68
-xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=68
+xsrf16 toprep vss nrf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
+xsrf8 toprep vss nrf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsr4 toprep bt4 nr4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
+xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsr2 toprep bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsr1 toprep bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsr0 toprep bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=80 $ twice the V/I degeneration length
+xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=80
+xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=80
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=80
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=80
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=80
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=80
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit 78 nA
@@ -86,7 +91,8 @@ xip7 trb7 tr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current limit bias, not designed yet: limit devices fully on
-rlim vlim vss 1k
+xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=3.5 pd=22.3 ps=27.8
 
 * wire loads
 cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing

@@ -1,86 +1,88 @@
 * bucketphase_vi_ring: V/I converter and quadrature ring
 
-.subckt bucketphase_vi_ring vdd vss vin rail vlim bt0 bt1 bt2 bt3
+.subckt bucketphase_vi_ring vdd vss vin rail vlim bt0 bt1 bt2 bt3 bt4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
 
 * current limit, saturates above the full-scale current in overload
-xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.4 pd=51.5 ps=61.6 $ placeholder size, gate from the trimmed reference
+xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=10.4 as=11.6 pd=90.4 ps=101
 
-* degeneration bank, R = Ru/(12 + enabled legs), leg k enabled when bt[k] is low
+* degeneration bank, R = Ru/(24 + enabled legs), leg k enabled when bt[k] is low
 * one switch per leg, width in step with the leg, so switch resistance scales with R
-xswf8 top vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ fixed legs, always on, keep the ratio
-xswf4 top vss ndf4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xswf16 top vss ndf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2 $ fixed legs, always on, keep the ratio
+xswf8 top vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsw4 top bt4 nd4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsw3 top bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsw2 top bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsw1 top bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 top bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdf8 ndf8 src vss sky130_fd_pr__res_high_po_2p85 l=34 $ 12 fixed units, the kit's widths double in turn
-xrdf4 ndf4 src vss sky130_fd_pr__res_high_po_1p41 l=34
-xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=34
-xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=34
-xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=34
-xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=34 $ one unit, 34k, so 2k falls near the typical code
+xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=40 $ 24 fixed units, the kit's widths double in turn
+xrdf8 ndf8 src vss sky130_fd_pr__res_high_po_2p85 l=40
+xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=40
+xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=40
+xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=40
+xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=40
+xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=40 $ one unit, 45k, so 1.2k falls near the typical code
 
 * V/I transistor, bulk on its own source to avoid body effect
 xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=31 ps=41 $ Veff 0.29 V at 100 uA, gate near 0.52 V
 
 * ring, inverter j drives ph[j+16] from ph[j]
 * four seven-stage rings: A on ph 0 mod 4, B on 3 mod 4, complements 14 apart
-xp0 ph16 ph0 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
+xp0 ph16 ph0 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
 xn0 ph16 ph0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1 $ half the PMOS width balances the edges
-xp1 ph17 ph1 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp1 ph17 ph1 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn1 ph17 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp2 ph18 ph2 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp2 ph18 ph2 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn2 ph18 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp3 ph19 ph3 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp3 ph19 ph3 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn3 ph19 ph3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp4 ph20 ph4 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp4 ph20 ph4 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn4 ph20 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp5 ph21 ph5 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp5 ph21 ph5 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn5 ph21 ph5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp6 ph22 ph6 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp6 ph22 ph6 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn6 ph22 ph6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp7 ph23 ph7 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp7 ph23 ph7 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn7 ph23 ph7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp8 ph24 ph8 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp8 ph24 ph8 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn8 ph24 ph8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp9 ph25 ph9 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp9 ph25 ph9 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn9 ph25 ph9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp10 ph26 ph10 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp10 ph26 ph10 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn10 ph26 ph10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp11 ph27 ph11 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp11 ph27 ph11 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn11 ph27 ph11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp12 ph0 ph12 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp12 ph0 ph12 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn12 ph0 ph12 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp13 ph1 ph13 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp13 ph1 ph13 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn13 ph1 ph13 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp14 ph2 ph14 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp14 ph2 ph14 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn14 ph2 ph14 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp15 ph3 ph15 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp15 ph3 ph15 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn15 ph3 ph15 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp16 ph4 ph16 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp16 ph4 ph16 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn16 ph4 ph16 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp17 ph5 ph17 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp17 ph5 ph17 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn17 ph5 ph17 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp18 ph6 ph18 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp18 ph6 ph18 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn18 ph6 ph18 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp19 ph7 ph19 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp19 ph7 ph19 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn19 ph7 ph19 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp20 ph8 ph20 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp20 ph8 ph20 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn20 ph8 ph20 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp21 ph9 ph21 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp21 ph9 ph21 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn21 ph9 ph21 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp22 ph10 ph22 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp22 ph10 ph22 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn22 ph10 ph22 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp23 ph11 ph23 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp23 ph11 ph23 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn23 ph11 ph23 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp24 ph12 ph24 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp24 ph12 ph24 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn24 ph12 ph24 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp25 ph13 ph25 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp25 ph13 ph25 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn25 ph13 ph25 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp26 ph14 ph26 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp26 ph14 ph26 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn26 ph14 ph26 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp27 ph15 ph27 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
+xp27 ph15 ph27 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
 xn27 ph15 ph27 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
 
 * coupling ladder, each resistor joins neighbours in phase
@@ -115,35 +117,35 @@ xc26 ph26 ph27 vss sky130_fd_pr__res_high_po_0p35 l=10
 xc27 ph27 ph0 vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * wire loads
-cwrail rail vss 15f $ starved rail along 28 sources
-cwsrc src vss 5f
-cwtop top vss 5f
-cw0 ph0 vss 4f $ 20 um of inverter, ladder and sampler routing
-cw1 ph1 vss 4f
-cw2 ph2 vss 4f
-cw3 ph3 vss 4f
-cw4 ph4 vss 4f
-cw5 ph5 vss 4f
-cw6 ph6 vss 4f
-cw7 ph7 vss 4f
-cw8 ph8 vss 4f
-cw9 ph9 vss 4f
-cw10 ph10 vss 4f
-cw11 ph11 vss 4f
-cw12 ph12 vss 4f
-cw13 ph13 vss 4f
-cw14 ph14 vss 4f
-cw15 ph15 vss 4f
-cw16 ph16 vss 4f
-cw17 ph17 vss 4f
-cw18 ph18 vss 4f
-cw19 ph19 vss 4f
-cw20 ph20 vss 4f
-cw21 ph21 vss 4f
-cw22 ph22 vss 4f
-cw23 ph23 vss 4f
-cw24 ph24 vss 4f
-cw25 ph25 vss 4f
-cw26 ph26 vss 4f
-cw27 ph27 vss 4f
+cwrail rail vss 80f $ starved rail along 28 sources
+cwsrc src vss 25f
+cwtop top vss 10f
+cw0 ph0 vss 10f $ 20 um of inverter, ladder and sampler routing
+cw1 ph1 vss 10f
+cw2 ph2 vss 10f
+cw3 ph3 vss 10f
+cw4 ph4 vss 10f
+cw5 ph5 vss 10f
+cw6 ph6 vss 10f
+cw7 ph7 vss 10f
+cw8 ph8 vss 10f
+cw9 ph9 vss 10f
+cw10 ph10 vss 10f
+cw11 ph11 vss 10f
+cw12 ph12 vss 10f
+cw13 ph13 vss 10f
+cw14 ph14 vss 10f
+cw15 ph15 vss 10f
+cw16 ph16 vss 10f
+cw17 ph17 vss 10f
+cw18 ph18 vss 10f
+cw19 ph19 vss 10f
+cw20 ph20 vss 10f
+cw21 ph21 vss 10f
+cw22 ph22 vss 10f
+cw23 ph23 vss 10f
+cw24 ph24 vss 10f
+cw25 ph25 vss 10f
+cw26 ph26 vss 10f
+cw27 ph27 vss 10f
 .ends bucketphase_vi_ring
