@@ -26,62 +26,62 @@ xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=
 
 * ring, inverter j drives ph[j+16] from ph[j]
 * four seven-stage rings: A on ph 0 mod 4, B on 3 mod 4, complements 14 apart
-xp0 ph16 ph0 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
-xn0 ph16 ph0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1 $ half the PMOS width balances the edges
-xp1 ph17 ph1 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn1 ph17 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp2 ph18 ph2 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn2 ph18 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp3 ph19 ph3 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn3 ph19 ph3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp4 ph20 ph4 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn4 ph20 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp5 ph21 ph5 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn5 ph21 ph5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp6 ph22 ph6 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn6 ph22 ph6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp7 ph23 ph7 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn7 ph23 ph7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp8 ph24 ph8 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn8 ph24 ph8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp9 ph25 ph9 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn9 ph25 ph9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp10 ph26 ph10 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn10 ph26 ph10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp11 ph27 ph11 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn11 ph27 ph11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp12 ph0 ph12 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn12 ph0 ph12 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp13 ph1 ph13 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn13 ph1 ph13 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp14 ph2 ph14 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn14 ph2 ph14 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp15 ph3 ph15 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn15 ph3 ph15 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp16 ph4 ph16 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn16 ph4 ph16 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp17 ph5 ph17 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn17 ph5 ph17 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp18 ph6 ph18 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn18 ph6 ph18 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp19 ph7 ph19 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn19 ph7 ph19 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp20 ph8 ph20 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn20 ph8 ph20 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp21 ph9 ph21 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn21 ph9 ph21 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp22 ph10 ph22 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn22 ph10 ph22 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp23 ph11 ph23 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn23 ph11 ph23 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp24 ph12 ph24 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn24 ph12 ph24 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp25 ph13 ph25 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn25 ph13 ph25 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp26 ph14 ph26 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn26 ph14 ph26 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
-xp27 ph15 ph27 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.9 as=1.9 pd=13.6 ps=13.6
-xn27 ph15 ph27 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=0.94 as=0.94 pd=7.1 ps=7.1
+xp0 ph16 ph0 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
+xn0 ph16 ph0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79 $ half the PMOS width balances the edges
+xp1 ph17 ph1 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn1 ph17 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp2 ph18 ph2 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn2 ph18 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp3 ph19 ph3 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn3 ph19 ph3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp4 ph20 ph4 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn4 ph20 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp5 ph21 ph5 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn5 ph21 ph5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp6 ph22 ph6 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn6 ph22 ph6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp7 ph23 ph7 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn7 ph23 ph7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp8 ph24 ph8 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn8 ph24 ph8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp9 ph25 ph9 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn9 ph25 ph9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp10 ph26 ph10 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn10 ph26 ph10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp11 ph27 ph11 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn11 ph27 ph11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp12 ph0 ph12 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn12 ph0 ph12 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp13 ph1 ph13 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn13 ph1 ph13 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp14 ph2 ph14 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn14 ph2 ph14 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp15 ph3 ph15 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn15 ph3 ph15 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp16 ph4 ph16 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn16 ph4 ph16 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp17 ph5 ph17 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn17 ph5 ph17 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp18 ph6 ph18 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn18 ph6 ph18 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp19 ph7 ph19 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn19 ph7 ph19 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp20 ph8 ph20 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn20 ph8 ph20 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp21 ph9 ph21 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn21 ph9 ph21 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp22 ph10 ph22 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn22 ph10 ph22 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp23 ph11 ph23 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn23 ph11 ph23 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp24 ph12 ph24 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn24 ph12 ph24 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp25 ph13 ph25 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn25 ph13 ph25 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp26 ph14 ph26 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn26 ph14 ph26 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+xp27 ph15 ph27 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
+xn27 ph15 ph27 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
 
 * coupling ladder, each resistor joins neighbours in phase
 * equal resistors on a closed loop lock the sub-rings 90 degrees apart by symmetry
@@ -114,36 +114,4 @@ xc25 ph25 ph26 vss sky130_fd_pr__res_high_po_0p35 l=10
 xc26 ph26 ph27 vss sky130_fd_pr__res_high_po_0p35 l=10
 xc27 ph27 ph0 vss sky130_fd_pr__res_high_po_0p35 l=10
 
-* wire loads
-cwrail rail vss 15f $ starved rail along 28 sources
-cwsrc src vss 5f
-cwtop top vss 5f
-cw0 ph0 vss 4f $ 20 um of inverter, ladder and sampler routing
-cw1 ph1 vss 4f
-cw2 ph2 vss 4f
-cw3 ph3 vss 4f
-cw4 ph4 vss 4f
-cw5 ph5 vss 4f
-cw6 ph6 vss 4f
-cw7 ph7 vss 4f
-cw8 ph8 vss 4f
-cw9 ph9 vss 4f
-cw10 ph10 vss 4f
-cw11 ph11 vss 4f
-cw12 ph12 vss 4f
-cw13 ph13 vss 4f
-cw14 ph14 vss 4f
-cw15 ph15 vss 4f
-cw16 ph16 vss 4f
-cw17 ph17 vss 4f
-cw18 ph18 vss 4f
-cw19 ph19 vss 4f
-cw20 ph20 vss 4f
-cw21 ph21 vss 4f
-cw22 ph22 vss 4f
-cw23 ph23 vss 4f
-cw24 ph24 vss 4f
-cw25 ph25 vss 4f
-cw26 ph26 vss 4f
-cw27 ph27 vss 4f
 .ends bucketphase_vi_ring
