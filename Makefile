@@ -50,8 +50,25 @@ logic-power:
 	    $(if $(FROM_NS),--from-ns $(FROM_NS)) $(if $(TO_NS),--to-ns $(TO_NS)) \
 	    --out $(BUILD)/logic_power $(LOGIC_RTL)
 
+# Layout of vi_ring and its picture
+LAYOUT_PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_GDS      := $(BUILD)/layout/bucketphase_vi_ring.gds
+LAYOUT_PNG      := doc/bucketphase_vi_ring_layout.png
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+$(LAYOUT_GDS): layout/bucketphase_vi_ring.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) $< $@
+
+$(LAYOUT_PNG): $(LAYOUT_GDS) layout/snapshot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
+
 # Main job and tests
 CONFIG := signoff/bucketphase.toml
+LAYOUT_CONFIG := signoff/bucketphase_vi_ring.toml
 
 .PHONY: sndr test pytest signoff pending
 
@@ -63,8 +80,9 @@ pytest: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Print the pending list whatever the verdict, then return signoff's status
-signoff: cosim
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+signoff: cosim layout
+	@status=0; signoff run $(LAYOUT_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

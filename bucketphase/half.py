@@ -75,6 +75,8 @@ def ring(corner):
     source = f"vsig inn drv pwl({' '.join(pwl)})"
 
     measure_lines = sim.half_frequency_control("ph")
+    vi = sim.block_device(corner.netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")
+    vdsat = f"@m.xvi.{vi}.msky130_fd_pr__pfet_01v8[vdsat]"
     deck = f"""ring bench
 {half_circuit(corner, source)}
 {sim.ring_start("ph", RING_HIGH_V)}
@@ -87,10 +89,10 @@ set wr_vecnames
 alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
-save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) @m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat]
+save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) {vdsat}
 tran 20p {stop_ns}n
 let vsd = v(xvi.src) - v(rail_n)
-let vdsat = abs(@m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat = abs({vdsat})
 wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm)
 .endc
 .end

@@ -178,6 +178,24 @@ echo "{TAG} trim_f_difference = $&f_difference"
 """
 
 
+def block_device(netlist, cell, pins, model):
+    """Return the lower-case name of the first device in cell's subcircuit with these pins and model.
+
+    The extracted netlist renames and splits devices, so probes find them by connection.
+    """
+    text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
+    inside = False
+    for line in text.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("x") and words[1:len(pins) + 2] == [*pins, model]:
+            return words[0]
+    raise SimulationError(f"no {model} on {' '.join(pins)} in {cell} of {netlist}")
+
+
 def indent(text, spaces):
     pad = " " * spaces
     return "\n".join(pad + line for line in text.splitlines())

@@ -182,7 +182,7 @@ def trim(corner):
     deck = f"""trim search
 {whole_circuit(corner, zero_input, logic=False)}
 .control
-{fingerprint_control()}
+{fingerprint_control(corner.netlist)}
 {searches}
 .endc
 .end
@@ -193,7 +193,7 @@ def trim(corner):
     print(f"searches: btrim {btrim}, trim {trim_code}", flush=True)
 
     stop_ns = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
-    held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control()}"
+    held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control(corner.netlist)}"
     codes, confirmed = run_codes(corner, "trim", zero_input, stop_ns, held)
     same_draw(tagged, confirmed)
     if codes.size < SKIP_CODES + CODES_MEAN:
@@ -204,21 +204,32 @@ def trim(corner):
             "predicted_code_lsb": difference * sim.PHASES / sim.FS}
 
 
-# devices whose threshold offsets identify a mismatch draw
+# devices whose threshold offsets identify a mismatch draw; the vi_ring ones are found by connection
 FINGERPRINT = (
-    "xdut.xhalfn.xvi.msky130_fd_pr__pfet_01v8",
-    "xdut.xhalfp.xvi.msky130_fd_pr__pfet_01v8",
+    ("xdut.xhalfn", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8"),
+    ("xdut.xhalfp", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8"),
     "xdut.xbias.xrep.msky130_fd_pr__pfet_01v8",
-    "xdut.xhalfn.xp0.msky130_fd_pr__pfet_01v8_lvt",
-    "xdut.xhalfp.xn27.msky130_fd_pr__nfet_01v8_lvt",
+    ("xdut.xhalfn", ("ph16", "ph0", "rail", "rail"), "sky130_fd_pr__pfet_01v8_lvt"),
+    ("xdut.xhalfp", ("ph15", "ph27", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt"),
     "xdut.xsamplen.xflop0.xinplus.msky130_fd_pr__pfet_01v8",
     "xdut.xsamplep.xflop13.xinminus.msky130_fd_pr__pfet_01v8",
 )
 
 
-def fingerprint_control():
+def fingerprint_devices(netlist):
+    devices = []
+    for entry in FINGERPRINT:
+        if isinstance(entry, str):
+            devices.append(entry)
+        else:
+            path, pins, model = entry
+            devices.append(f"{path}.{sim.block_device(netlist, 'bucketphase_vi_ring', pins, model)}.m{model}")
+    return devices
+
+
+def fingerprint_control(netlist):
     lines = []
-    for index, device in enumerate(FINGERPRINT):
+    for index, device in enumerate(fingerprint_devices(netlist)):
         lines.append(f"let fingerprint_{index} = @m.{device}[delvto]")
         lines.append(f'echo "{sim.TAG} fingerprint_{index} = $&fingerprint_{index}"')
     return "\n".join(lines)
@@ -226,10 +237,10 @@ def fingerprint_control():
 
 def same_draw(first, second):
     """Raise unless two sessions printed the same threshold offsets for every fingerprint device."""
-    for index, device in enumerate(FINGERPRINT):
+    for index in range(len(FINGERPRINT)):
         name = f"fingerprint_{index}"
         if sim.tagged_value(first, name) != sim.tagged_value(second, name):
-            raise sim.SimulationError(f"the sessions drew different mismatch: {device} delvto "
+            raise sim.SimulationError(f"the sessions drew different mismatch: fingerprint device {index} delvto "
                                       f"{sim.tagged_value(first, name)} and {sim.tagged_value(second, name)}")
 
 

@@ -262,7 +262,8 @@ for node in range(PHASES + 1):
     rect(MET1, x1, y - 0.2, x2, y + 0.2)
     via_stack(xm, y)
     rect(MET3, xm - DROP_W / 2, drop_bottom, xm + DROP_W / 2, ladder_top)
-    rect(VIA2, xm - 0.1, track_y[phase_track[node % PHASES]] - 0.1, xm + 0.1, track_y[phase_track[node % PHASES]] + 0.1)
+    landing = track_y[phase_track[node % PHASES]]
+    rect(VIA2, xm - 0.1, landing - 0.1, xm + 0.1, landing + 0.1)
 guard = (ladder_x[0] - 1.3, ladder_y0 - 1.3, ladder_x[-1] + 1.3, ladder_top + 1.3)
 tap_ring(*guard, "p")
 

@@ -69,3 +69,37 @@ def test_run_returns_tagged_lines(tmp_path):
     deck = "divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 1\n.control\nop\necho \"bp: half = $&v(b)\"\n.endc\n.end\n"
 
     assert sim.tagged_value(sim.run(deck, tmp_path, "divider"), "half") == pytest.approx(0.5)
+
+
+EXTRACTED = """* extracted
+.subckt other vdd vin rail src
+X0 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+.ends other
+.subckt bucketphase_vi_ring vdd vss vin rail
+X7 src vin rail src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+X12 rail vin src src
++ sky130_fd_pr__pfet_01v8 w=5 l=0.35
+X13 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+.ends bucketphase_vi_ring
+"""
+
+
+def test_block_device_finds_the_device_by_connection(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+
+    # skips the other cell and the finger with drain and source swapped, joins continuation lines
+    assert sim.block_device(netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"),
+                            "sky130_fd_pr__pfet_01v8") == "x12"
+    assert sim.block_device(netlist, "bucketphase_vi_ring", ("src", "vin", "rail", "src"),
+                            "sky130_fd_pr__pfet_01v8") == "x7"
+
+
+def test_block_device_refuses_a_missing_device(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+
+    with pytest.raises(sim.SimulationError, match="no sky130_fd_pr__pfet_01v8_lvt"):
+        sim.block_device(netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8_lvt")
+    with pytest.raises(sim.SimulationError):
+        sim.block_device(netlist, "bucketphase_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")
