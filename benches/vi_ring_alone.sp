@@ -58,60 +58,74 @@ cclkl clk_logic 0 20f
 
 .control
 save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
-tran 20p 110n
+tran 50p 70n
 
-* ring frequency over four cycles of ph0 - ph14
+* ring frequency over two cycles of ph0 - ph14
 let dring = v(ph0) - v(ph14)
-meas tran tfirst when dring=0 rise=1 td=50n
-meas tran tlast when dring=0 rise=5 td=50n
-let ring_mhz = 4 / (tlast - tfirst) / 1e6
+meas tran tfirst when dring=0 rise=1 td=25n
+meas tran tlast when dring=0 rise=3 td=25n
+let ring_mhz = 2 / (tlast - tfirst) / 1e6
 echo "ring_mhz = $&ring_mhz"
 
 * sub-ring lag, seven node pairs at two cycles each
+let lag_sum = 0
 let da0 = v(ph0) - v(ph14)
 let db0 = v(ph7) - v(ph21)
-meas tran ta01 when da0=0 rise=1 td=50n
+meas tran ta01 when da0=0 rise=1 td=25n
 meas tran tb01 when db0=0 rise=1 td=$&ta01
-meas tran ta03 when da0=0 rise=3 td=50n
-meas tran tb03 when db0=0 rise=1 td=$&ta03
+let lag_sum = lag_sum + tb01 - ta01
+meas tran ta02 when da0=0 rise=2 td=25n
+meas tran tb02 when db0=0 rise=1 td=$&ta02
+let lag_sum = lag_sum + tb02 - ta02
 let da1 = v(ph4) - v(ph18)
 let db1 = v(ph11) - v(ph25)
-meas tran ta11 when da1=0 rise=1 td=50n
+meas tran ta11 when da1=0 rise=1 td=25n
 meas tran tb11 when db1=0 rise=1 td=$&ta11
-meas tran ta13 when da1=0 rise=3 td=50n
-meas tran tb13 when db1=0 rise=1 td=$&ta13
+let lag_sum = lag_sum + tb11 - ta11
+meas tran ta12 when da1=0 rise=2 td=25n
+meas tran tb12 when db1=0 rise=1 td=$&ta12
+let lag_sum = lag_sum + tb12 - ta12
 let da2 = v(ph8) - v(ph22)
-let db2 = v(ph15) - v(ph29)
-meas tran ta21 when da2=0 rise=1 td=50n
+let db2 = v(ph15) - v(ph1)
+meas tran ta21 when da2=0 rise=1 td=25n
 meas tran tb21 when db2=0 rise=1 td=$&ta21
-meas tran ta23 when da2=0 rise=3 td=50n
-meas tran tb23 when db2=0 rise=1 td=$&ta23
+let lag_sum = lag_sum + tb21 - ta21
+meas tran ta22 when da2=0 rise=2 td=25n
+meas tran tb22 when db2=0 rise=1 td=$&ta22
+let lag_sum = lag_sum + tb22 - ta22
 let da3 = v(ph12) - v(ph26)
-let db3 = v(ph19) - v(ph33)
-meas tran ta31 when da3=0 rise=1 td=50n
+let db3 = v(ph19) - v(ph5)
+meas tran ta31 when da3=0 rise=1 td=25n
 meas tran tb31 when db3=0 rise=1 td=$&ta31
-meas tran ta33 when da3=0 rise=3 td=50n
-meas tran tb33 when db3=0 rise=1 td=$&ta33
-let da4 = v(ph16) - v(ph30)
-let db4 = v(ph23) - v(ph37)
-meas tran ta41 when da4=0 rise=1 td=50n
+let lag_sum = lag_sum + tb31 - ta31
+meas tran ta32 when da3=0 rise=2 td=25n
+meas tran tb32 when db3=0 rise=1 td=$&ta32
+let lag_sum = lag_sum + tb32 - ta32
+let da4 = v(ph16) - v(ph2)
+let db4 = v(ph23) - v(ph9)
+meas tran ta41 when da4=0 rise=1 td=25n
 meas tran tb41 when db4=0 rise=1 td=$&ta41
-meas tran ta43 when da4=0 rise=3 td=50n
-meas tran tb43 when db4=0 rise=1 td=$&ta43
-let da5 = v(ph20) - v(ph34)
-let db5 = v(ph27) - v(ph41)
-meas tran ta51 when da5=0 rise=1 td=50n
+let lag_sum = lag_sum + tb41 - ta41
+meas tran ta42 when da4=0 rise=2 td=25n
+meas tran tb42 when db4=0 rise=1 td=$&ta42
+let lag_sum = lag_sum + tb42 - ta42
+let da5 = v(ph20) - v(ph6)
+let db5 = v(ph27) - v(ph13)
+meas tran ta51 when da5=0 rise=1 td=25n
 meas tran tb51 when db5=0 rise=1 td=$&ta51
-meas tran ta53 when da5=0 rise=3 td=50n
-meas tran tb53 when db5=0 rise=1 td=$&ta53
-let da6 = v(ph24) - v(ph38)
-let db6 = v(ph31) - v(ph45)
-meas tran ta61 when da6=0 rise=1 td=50n
+let lag_sum = lag_sum + tb51 - ta51
+meas tran ta52 when da5=0 rise=2 td=25n
+meas tran tb52 when db5=0 rise=1 td=$&ta52
+let lag_sum = lag_sum + tb52 - ta52
+let da6 = v(ph24) - v(ph10)
+let db6 = v(ph3) - v(ph17)
+meas tran ta61 when da6=0 rise=1 td=25n
 meas tran tb61 when db6=0 rise=1 td=$&ta61
-meas tran ta63 when da6=0 rise=3 td=50n
-meas tran tb63 when db6=0 rise=1 td=$&ta63
-let lag_s = (tb01 - ta01 + tb03 - ta03 + tb11 - ta11 + tb13 - ta13 + tb21 - ta21 + tb23 - ta23 + tb31 - ta31 + tb33 - ta33 + tb41 - ta41 + tb43 - ta43 + tb51 - ta51 + tb53 - ta53 + tb61 - ta61 + tb63 - ta63) / 14
-let lag = 360 * lag_s * ring_mhz * 1e6
+let lag_sum = lag_sum + tb61 - ta61
+meas tran ta62 when da6=0 rise=2 td=25n
+meas tran tb62 when db6=0 rise=1 td=$&ta62
+let lag_sum = lag_sum + tb62 - ta62
+let lag = 360 * lag_sum / 14 * ring_mhz * 1e6
 echo "subring_lag_deg = $&lag"
 .endc
 
