@@ -22,8 +22,8 @@ modulator. After production trim and correction by the microcontroller it is mea
 Every figure below comes from one `signoff run signoff/bucketphase.toml` of this revision, made by
 `.ci/run` in a clean clone (`make test`, 38 minutes on 8 cores). A second clean-clone run of the
 last commit gave the same figures and took 44 minutes. All are from schematic
-transistor runs, with the logic in co-simulation where the circuit is whole. The model, the
-layout and the flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
+transistor runs, with the logic in co-simulation where the circuit is whole. The model and the
+flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
 every row that ran was met, and the rows of the parts not built yet are in `signoff/pending`.
 
 | row | figure | limit | where | source |
@@ -43,8 +43,9 @@ every row that ran was met, and the rows of the parts not built yet are in `sign
 | corrected_sndr, model_agreement | not built yet | | | pending |
 | flow rows | not built yet; the synthesised logic has +0.73 ns setup slack at ss_100C_1v60 | | | pending, `make logic-timing` |
 
-The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
-schematic, and `signoff/pending` says so. The planted logic fault (the phase step wrapped by 27
+The ring rows name extracted figures. These were judged on vi_ring's schematic, before it was
+drawn. vi_ring is now simulated from its layout, and the ring bench on the extracted netlist is
+listed in `signoff/pending` (see Layout). The planted logic fault (the phase step wrapped by 27
 instead of 28) was caught by the `logic` bench in the same run.
 
 ![code spectrum](doc/sndr_spectrum.png)
@@ -69,7 +70,8 @@ scipy, pytest and matplotlib.
 | command | what it does |
 |---|---|
 | `make sndr` | builds the logic for co-simulation, runs the whole circuit at the typical corner, prints the raw SNDR and HD3, and writes the code spectrum to `build/sndr_spectrum.png` |
-| `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make layout` | draws vi_ring into `build/layout/bucketphase_vi_ring.gds` and its picture into `doc/bucketphase_vi_ring_layout.png` |
+| `make test` | runs the Python and logic tests, draws vi_ring, then `signoff run` on `signoff/bucketphase_vi_ring.toml` and `signoff/bucketphase.toml`, then prints `signoff/pending` |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -169,6 +171,48 @@ search, in code LSB.
 | tt_sample_5 | 7 | 129 | -0.016 | -0.013 |
 | fast_hot | 11 | 127 | -0.016 | -0.005 |
 
+## Layout
+
+vi_ring is drawn by `layout/bucketphase_vi_ring.py`, a klayout.db script that places every shape
+from the kit's rules. The cell is 34.7 um wide and 105.0 um tall (3650 um²).
+
+![vi_ring layout](doc/bucketphase_vi_ring_layout.png)
+
+From the top down it holds the coupling ladder, the ring PMOS row, the phase bus, the ring NMOS
+row, the V/I transistor, the degeneration bank and, at the bottom, the bank switches beside the
+current-limit device. The ring inverters are placed in pairs that share one source diffusion, on
+`rail` in the PMOS row and on `vss` in the NMOS row. Each phase node has its own met2 track of the
+same length in the bus, with a dummy track at each edge. The gate and drain of every inverter
+reach the bus on met1 lines that span the whole bus, and every ladder joint comes down on a met3
+line of the same length, so every node sees the same wire. The ladder is one serpentine of 28
+res_high_po_0p35 resistors (10 um) with a dummy at each end. Even nodes meet at its top and odd
+nodes at its bottom, and ph0 closes the loop through the bus. The V/I transistor has a dummy gate
+at each end, tied to `src`, and the bank has a dummy resistor at each end. Both resistor arrays
+have a p-tap guard ring. Each well has its own taps: `rail` for the ring, `src` for the V/I
+transistor and `vdd` for the switches and the current limit.
+
+The sizes that the bias design may still change (V/I width, length and fingers, the degeneration
+unit length, and the current limit's width, length and fingers) are constants at the top of the
+script.
+
+`signoff/bucketphase_vi_ring.toml` checks the cell on its own: zero errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match (98 devices, 37 ports), and one row on the extracted
+netlist. Its bench (`benches/vi_ring_alone.sp`) holds the V/I gate at 0.52 V and btrim at 8
+through driver resistances, loads the phases with the ring sampler clocked through the clock
+buffer, and starts the ring in quadrature.
+
+| figure | extracted | schematic |
+|---|---|---|
+| ring frequency, block alone, tt | 86.5 MHz | 140.1 MHz |
+| sub-ring lag, block alone, tt | 90.2 deg | 89.0 deg |
+| capacitance on a phase node, over the 28 | 30.2 to 37.6 fF | 4 fF estimated |
+| capacitance on `rail` | 82.9 fF | 15 fF estimated |
+| capacitance on `src` | 24.3 fF | 5 fF estimated |
+
+The capacitances are the sums of every extracted capacitor on the net, couplings included. ph0
+carries the most, because the loop closes on it through two ladder lines. Note that the wiring
+lowers the ring frequency by 38 % at a fixed bias, which the btrim range must take up.
+
 ## Simulation cost
 
 The whole circuit (731 transistors, with the logic in co-simulation) ran at 0.55 CPU
@@ -195,6 +239,7 @@ The sampler bench takes under a minute a corner, and the logic bench about 16 s.
 | rtl/ | the logic and its d_cosim wrapper |
 | benches/ | plain ngspice decks |
 | bucketphase/ | Python: measurements, bench decks, trim searches, plots |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws vi_ring, and the picture script |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, the logic testbenches, test cases |
 | doc/ | design review, failure notes, logic timing, plots |
