@@ -9,29 +9,32 @@ VI_FINGER_W = 5.0
 VI_L = 0.35
 VI_FINGERS = 10
 DEGENERATION_L = 34.0
-LIMIT_FINGER_W = 6.0
-LIMIT_L = 0.5
-LIMIT_FINGERS = 8
+LIMIT_FINGER_W = 5.0
+LIMIT_L = 0.25
+LIMIT_FINGERS = 16
 
 # Ring and ladder
 PHASES = 28
+STAGES = 7
 RING_SHIFT = 16
 RING_P_W, RING_P_L = 6.5, 0.5
 RING_N_W, RING_N_L = 3.25, 0.25
 LADDER_L = 10.0
 LADDER_W = 0.35
-LADDER_PITCH = 1.08
-PAIR_PITCH = 2.16
-TRACK_PITCH = 0.55
-TRACK_W = 0.3
-DROP_W = 0.4
+SLOT = 2.16
+LANES = (0.54, 1.62)
+TRACK_W = 0.32
+WIRE_W = 0.32
+COLUMNS = (0.36, 1.02, 1.68)
+JOG = 5.0
+TALL_W = 0.34
 
 # Kit layers (GDS layer, datatype)
 NWELL, DIFF, TAP, POLY, POLYRES = (64, 20), (65, 20), (65, 44), (66, 20), (66, 13)
 LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM, NPC, LVTN, RPM = (93, 44), (94, 20), (95, 20), (125, 44), (86, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -66,6 +69,18 @@ def cuts(layer, x1, y1, x2, y2, size, space):
 
 def via1(x, y):
     rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2_pad(x, y):
+    """Via from met2 up to met3, with its met2 landing."""
+    rect(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def wire(layer, x1, y1, x2, y2, width=WIRE_W):
+    """A straight wire between two points on one axis, ending half a width past each."""
+    half = width / 2
+    rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 def via_stack(x, y):
@@ -167,130 +182,286 @@ def tap_strip(x1, x2, y, kind):
     cuts(MCON, x1 + 0.12, y + 0.06, x2 - 0.12, y + 0.23, 0.17, 0.19)
 
 
-# Ring rows
-# Pairs share a source; inverter 2p on the left of pair p, 2p+1 on the right.
-ring_x0 = 3.0
-pair_centres = [ring_x0 + 0.945 + p * PAIR_PITCH for p in range(PHASES // 2)]
-ring_left, ring_right = ring_x0, pair_centres[-1] + 0.945
-gate_x, drain_x = {}, {}
-for p, cx in enumerate(pair_centres):
-    for side, j in ((-1, 2 * p), (1, 2 * p + 1)):
-        gate_x[j] = cx + side * 0.395
-        drain_x[j] = cx + side * 0.80
+# Floorplan of the ring and ladder
+# ph[j] is the output of inverter j-16 and the input of inverter j, so the 28 inverters form four
+# seven-stage rings r = j mod 4 with nodes j(p, r) = (r + 16 p) mod 28. Each ring is one row, its
+# stages in folded order so that ring neighbours sit one or two slots apart. Every node owns one
+# spine, the drain line of the inverter that drives it, and all its wiring starts at the spine's ends.
+# The ladder joins j(p, r) to j(p, r+1) and j(p, 3) to j(p+2, 0). Rows are stacked r0, r1, r3, r2
+# with a resistor band between each pair: band A holds r0-r1, band C r3-r2, and band B the two
+# links that skip a row, r1-r2 and r3-r0, each continued by a long met3 wire across one row and one
+# band. The routes are equalised so that every node carries the same wire:
+# - one met2 jumper or pin stub off each end of its spine,
+# - one long met3 wire over a band and a row, which is the r1-r2 or r3-r0 link for r2 and r0, and
+#   for r1 and r3 the wire to their pin,
+# - one met2 jog of two slots over a band on that long wire, real where the link moves to the next
+#   ring position and a dummy stub elsewhere,
+# - one dummy resistor beside each single link in bands A and C, so every ladder resistor has the
+#   same neighbours.
+# r0 and r1 leave on the bottom edge, r3 and r2 on the top edge.
+FOLD = [0, 6, 1, 5, 2, 4, 3]
+slot_of = {position: slot for slot, position in enumerate(FOLD)}
+ROW_ORDER = [0, 1, 3, 2]
+OFFSET = {0: 0, 1: 0, 2: 1, 3: 1}
 
-# NMOS row, sources down to vss
-yn = 0.0
-ring_n_top = yn + RING_N_W
-for cx in pair_centres:
-    rect(DIFF, cx - 0.945, yn, cx + 0.945, ring_n_top)
-    sd_column(cx, yn, RING_N_W, 0.13)
-    rect(MET1, cx - 0.13, yn - 1.0, cx + 0.13, yn + 0.1)
-for j in range(PHASES):
-    rect(POLY, gate_x[j] - RING_N_L / 2, yn - 0.13, gate_x[j] + RING_N_L / 2, ring_n_top + 0.2)
-    rect(POLY, gate_x[j] - 0.135, ring_n_top + 0.13, gate_x[j] + 0.135, ring_n_top + 0.55)
-    sd_column(drain_x[j], yn, RING_N_W, 0.13)
-    x = gate_x[j]
-    rect(LICON, x - 0.085, ring_n_top + 0.3, x + 0.085, ring_n_top + 0.47)
-    rect(MCON, x - 0.085, ring_n_top + 0.3, x + 0.085, ring_n_top + 0.47)
-    rect(LI, x - 0.085, ring_n_top + 0.22, x + 0.085, ring_n_top + 0.55)
-rect(NPC, ring_left, ring_n_top + 0.2, ring_right, ring_n_top + 0.57)
-rect(NSDM, ring_left - 0.125, yn - 0.125, ring_right + 0.125, ring_n_top + 0.125)
-rect(LVTN, ring_left - 0.18, yn - 0.18, ring_right + 0.18, ring_n_top + 0.18)
-vss_strap = (yn - 1.6, yn - 0.6)
-rect(MET1, ring_left - 0.5, vss_strap[0], ring_right + 0.5, vss_strap[1])
-tap_strip(ring_left, ring_right, yn - 1.25, "p")
-pin(MET1, "vss", ring_left, vss_strap[0], ring_left + 1.0, vss_strap[1])
 
-# Phase bus, one met2 track a node, with a dummy track at each edge
-bus_bottom = ring_n_top + 1.2
-tracks = PHASES + 2
-track_y = {t: bus_bottom + (tracks - 1 - t) * TRACK_PITCH + TRACK_W / 2 for t in range(tracks)}
-bus_top = track_y[0] + TRACK_W / 2
-phase_track = {k: k + 1 for k in range(PHASES)}
+def node(stage, ring):
+    return (ring + RING_SHIFT * stage) % PHASES
 
-# PMOS row in the rail well, sources up to rail
-yp = bus_top + 1.2
-ring_p_top = yp + RING_P_W
-for cx in pair_centres:
-    rect(DIFF, cx - 0.945, yp, cx + 0.945, ring_p_top)
-    sd_column(cx, yp, RING_P_W, 0.13)
-    rect(MET1, cx - 0.13, ring_p_top - 0.1, cx + 0.13, ring_p_top + 0.6)
-for j in range(PHASES):
-    x = gate_x[j]
-    rect(POLY, x - RING_P_L / 2, yp - 0.55, x + RING_P_L / 2, ring_p_top + 0.13)
-    sd_column(drain_x[j], yp, RING_P_W, 0.13)
-    rect(LICON, x - 0.085, yp - 0.47, x + 0.085, yp - 0.3)
-    rect(MCON, x - 0.085, yp - 0.47, x + 0.085, yp - 0.3)
-    rect(LI, x - 0.085, yp - 0.55, x + 0.085, yp - 0.22)
-rect(NPC, ring_left, yp - 0.57, ring_right, yp - 0.2)
-rect(PSDM, ring_left - 0.125, yp - 0.125, ring_right + 0.125, ring_p_top + 0.125)
-rect(LVTN, ring_left - 0.18, yp - 0.7, ring_right + 0.18, ring_p_top + 0.18)
-rail_strap = (ring_p_top + 0.4, ring_p_top + 1.7)
-rect(MET1, ring_left - 2.0, rail_strap[0], ring_right + 0.5, rail_strap[1])
-tap_strip(ring_left, ring_right, ring_p_top + 1.3, "n")
-rect(NWELL, ring_left - 0.4, yp - 0.9, ring_right + 0.4, ring_p_top + 2.0)
-pin(MET1, "rail", ring_left, rail_strap[0], ring_left + 1.0, rail_strap[1])
 
-# Gate and drain lines through the bus
-for j in range(PHASES):
-    out = (j + RING_SHIFT) % PHASES
-    rect(MET1, gate_x[j] - 0.13, ring_n_top + 0.24, gate_x[j] + 0.13, yp - 0.24)
-    rect(MET1, drain_x[j] - 0.13, yn + 0.03, drain_x[j] + 0.13, ring_p_top - 0.03)
-    via1(gate_x[j], track_y[phase_track[j]])
-    via1(drain_x[j], track_y[phase_track[out]])
+def spine_slot(stage, ring):
+    """Slot of the spine of node j(stage, ring), the drain of the inverter before it."""
+    return slot_of[(stage - 1 + OFFSET[ring]) % STAGES]
 
-# Ladder: a serpentine of 28 resistors with a dummy at each end
-# Resistor k joins ph[k] and ph[k+1]; even nodes meet at the top, odd nodes at the bottom.
-ladder_x0 = (ring_left + ring_right) / 2 - (PHASES + 1) * LADDER_PITCH / 2
-ladder_x = [ladder_x0 + i * LADDER_PITCH for i in range(PHASES + 2)]
-ladder_y0 = ring_p_top + 4.0
-ladder_top = ladder_y0 + LADDER_L + 4.16
-for x in ladder_x:
-    ladder_resistor(x, ladder_y0, LADDER_L)
-for x in (ladder_x[0], ladder_x[-1]):
-    rect(MET1, x - 0.125, ladder_y0 + 0.03, x + 0.125, ladder_top - 0.03)
-rect(RPM, ladder_x[0] - 0.375, ladder_y0 - 0.2, ladder_x[-1] + 0.375, ladder_top + 0.2)
-rect(PSDM, ladder_x[0] - 0.285, ladder_y0 - 0.11, ladder_x[-1] + 0.285, ladder_top + 0.11)
-drop_bottom = bus_bottom - 0.3
-for node in range(PHASES + 1):
-    left, right = ladder_x[node], ladder_x[node + 1]
-    xm = (left + right) / 2
-    at_top = node % 2 == 0
-    y = ladder_top - 0.23 if at_top else ladder_y0 + 0.23
-    x1 = left - 0.125 if node > 0 else xm - 0.2
-    x2 = right + 0.125 if node < PHASES else xm + 0.2
-    rect(MET1, x1, y - 0.2, x2, y + 0.2)
-    via_stack(xm, y)
-    rect(MET3, xm - DROP_W / 2, drop_bottom, xm + DROP_W / 2, ladder_top)
-    landing = track_y[phase_track[node % PHASES]]
-    rect(VIA2, xm - 0.1, landing - 0.1, xm + 0.1, landing + 0.1)
-guard = (ladder_x[0] - 1.3, ladder_y0 - 1.3, ladder_x[-1] + 1.3, ladder_top + 1.3)
-tap_ring(*guard, "p")
 
-# Bus tracks with pins at the left end; dummies run on to the vss strap at the right
-bus_left = min(ring_left, ladder_x[0]) - 0.5
-bus_right = max(ring_right, ladder_x[-1]) + 0.5
-for t in range(tracks):
-    y = track_y[t]
-    dummy = t in (0, tracks - 1)
-    rect(MET2, bus_left, y - TRACK_W / 2, bus_right + 1.5 if dummy else bus_right, y + TRACK_W / 2)
-for k in range(PHASES):
-    y = track_y[phase_track[k]]
-    pin(MET2, f"ph{k}", bus_left, y - TRACK_W / 2, bus_left + 0.6, y + TRACK_W / 2)
+# Row geometry, from the bottom of the vss strap
+ROW_H = 16.55
+YN = 1.6
+N_TOP = YN + RING_N_W
+YP = N_TOP + 3.2
+P_TOP = YP + RING_P_W
+SPINE_LOW, SPINE_HIGH = YN + 0.2, P_TOP - 0.2
+BAND_GAP = 1.0
+BAND_H = LADDER_L + 4.16
+BOTTOM_MARGIN = 1.83
+TOP_MARGIN = 1.03
+TRACKS = [N_TOP + 0.95 + 0.5 * k for k in range(4)]
 
-# Side straps: rail on the left, vss on the right
-rail_x = (ring_left - 2.0, ring_left - 1.5)
-vss_x = (bus_right + 1.0, bus_right + 1.5)
-rect(MET1, vss_x[0] - 0.3, vss_strap[0], vss_x[1], vss_strap[1])
-via1((vss_x[0] + vss_x[1]) / 2, (vss_strap[0] + vss_strap[1]) / 2)
-via1((rail_x[0] + rail_x[1]) / 2, (rail_strap[0] + rail_strap[1]) / 2)
-rect(MET1, guard[2] - 0.29, guard[1] + 2.0, vss_x[1], guard[1] + 2.4)
-cuts(MCON, guard[2] - 0.23, guard[1] + 2.0, guard[2] - 0.06, guard[1] + 2.4, 0.17, 0.19)
-via1((vss_x[0] + vss_x[1]) / 2, guard[1] + 2.2)
+x0 = 0.8
+slot_x = [x0 + s * SLOT for s in range(STAGES)]
+ring_left, ring_right = slot_x[0] + 0.255, slot_x[-1] + 1.345
+row_y, band_y = [], []
+y = BOTTOM_MARGIN
+for index in range(4):
+    row_y.append(y)
+    y += ROW_H
+    if index < 3:
+        band_y.append(y + BAND_GAP + 0.2)
+        y += 2 * BAND_GAP + BAND_H + 0.4
+array_top = y + TOP_MARGIN
+row_of = {ring: row_y[index] for index, ring in enumerate(ROW_ORDER)}
+
+# Supply spines right of the array
+vss_x, vdd_x, rail_x = x0 + 15.7, x0 + 16.7, x0 + 17.7
+for x in (vss_x, vdd_x, rail_x):
+    rect(MET2, x - 0.25, 0.5, x + 0.25, array_top - 0.5)
+
+
+def inverter(x, y0):
+    """One ring inverter in a slot, source left, gate and drain lines to the right."""
+    xs, xg, xd = x + 0.4, x + 0.795, x + 1.2
+    yn, n_top, yp, p_top = y0 + YN, y0 + N_TOP, y0 + YP, y0 + P_TOP
+    for bottom, width in ((yn, RING_N_W), (yp, RING_P_W)):
+        rect(DIFF, xs - 0.145, bottom, xd + 0.145, bottom + width)
+        sd_column(xs, bottom, width, 0.13)
+        sd_column(xd, bottom, width, 0.13)
+    rect(MET1, xs - 0.13, y0 + 0.5, xs + 0.13, yn + 0.1)
+    rect(MET1, xs - 0.13, p_top - 0.1, xs + 0.13, p_top + 0.6)
+    rect(POLY, xg - RING_N_L / 2, yn - 0.13, xg + RING_N_L / 2, n_top + 0.2)
+    rect(POLY, xg - 0.135, n_top + 0.13, xg + 0.135, n_top + 0.55)
+    rect(POLY, xg - RING_P_L / 2, yp - 0.55, xg + RING_P_L / 2, p_top + 0.13)
+    for low, high in ((n_top + 0.3, n_top + 0.47), (yp - 0.47, yp - 0.3)):
+        rect(LICON, xg - 0.085, low, xg + 0.085, high)
+        rect(MCON, xg - 0.085, low, xg + 0.085, high)
+        rect(LI, xg - 0.085, low - 0.08, xg + 0.085, high + 0.08)
+    rect(MET1, xg - 0.13, n_top + 0.24, xg + 0.13, yp - 0.24)
+    rect(MET1, xd - 0.13, yn + 0.03, xd + 0.13, p_top - 0.03)
+
+
+def row(y0):
+    """Implants, wells, taps and straps of one ring row."""
+    yn, n_top, yp, p_top = y0 + YN, y0 + N_TOP, y0 + YP, y0 + P_TOP
+    rect(NPC, ring_left, n_top + 0.2, ring_right, n_top + 0.57)
+    rect(NPC, ring_left, yp - 0.57, ring_right, yp - 0.2)
+    rect(NSDM, ring_left - 0.125, yn - 0.125, ring_right + 0.125, n_top + 0.125)
+    rect(PSDM, ring_left - 0.125, yp - 0.125, ring_right + 0.125, p_top + 0.125)
+    rect(LVTN, ring_left - 0.18, yn - 0.18, ring_right + 0.18, n_top + 0.18)
+    rect(LVTN, ring_left - 0.18, yp - 0.7, ring_right + 0.18, p_top + 0.18)
+    rect(NWELL, ring_left - 0.4, yp - 0.9, ring_right + 0.4, y0 + ROW_H)
+    tap_strip(ring_left, ring_right, y0 + 0.35, "p")
+    tap_strip(ring_left, ring_right, p_top + 1.3, "n")
+    for low, high, spine in ((y0, y0 + 1.0, vss_x), (p_top + 0.4, p_top + 1.0, rail_x), (p_top + 1.15, p_top + 1.75, vdd_x)):
+        rect(MET1, ring_left - 0.3, low, spine + 0.25, high)
+        cuts(VIA1, spine - 0.2, low + 0.05, spine + 0.2, high - 0.05, 0.15, 0.17)
+
+
+def resistor_band(y0, lanes):
+    """A band of vertical ladder resistors; lanes is a list of (x, dummy)."""
+    top_y = y0 + BAND_H
+    for x, dummy in lanes:
+        ladder_resistor(x, y0, LADDER_L)
+        if dummy:
+            rect(MET1, x - 0.125, y0 + 0.03, x + 0.125, top_y - 0.03)
+        else:
+            for y in (y0 + 0.23, top_y - 0.23):
+                rect(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                via1(x, y)
+    xs = [x for x, _ in lanes]
+    rect(RPM, min(xs) - 0.375, y0 - 0.2, max(xs) + 0.375, top_y + 0.2)
+    rect(PSDM, min(xs) - 0.285, y0 - 0.11, max(xs) + 0.285, top_y + 0.11)
+
+
+# Rows of inverters
+for ring in range(4):
+    y0 = row_of[ring]
+    row(y0)
+    for slot in range(STAGES):
+        inverter(slot_x[slot], y0)
+
+# Ring links in the gap between the N and P rows
+# Each node joins its spine to the gate line of the inverter it drives, one or two slots away.
+spans = []
+for position in range(STAGES):
+    start = slot_x[slot_of[(position - 1) % STAGES]] + 1.2
+    end = slot_x[slot_of[position]] + 0.795
+    spans.append((min(start, end), max(start, end), start, end))
+track_of, track_end = {}, [-1e9] * len(TRACKS)
+for low, high, start, end in sorted(spans):
+    track = next(k for k in range(len(TRACKS)) if track_end[k] + 0.6 < low)
+    track_of[(start, end)] = track
+    track_end[track] = high
+for ring in range(4):
+    y0 = row_of[ring]
+    for low, high, start, end in spans:
+        y = y0 + TRACKS[track_of[(start, end)]]
+        wire(MET2, start, y, end, y, TRACK_W)
+        via1(start, y)
+        via1(end, y)
+
+# Ladder bands
+band_a, band_b, band_c = band_y
+resistor_band(band_a, [(x + LANES[0], False) for x in slot_x] + [(x + LANES[1], True) for x in slot_x])
+resistor_band(band_b, [(x + lane, False) for x in slot_x for lane in LANES])
+resistor_band(band_c, [(x + LANES[0], False) for x in slot_x] + [(x + LANES[1], True) for x in slot_x])
+
+
+def spine_end(stage, ring, top):
+    """Spine end of a node: its x, its y and the via onto met2."""
+    x = slot_x[spine_slot(stage, ring)] + 1.2
+    y = row_of[ring] + (SPINE_HIGH if top else SPINE_LOW)
+    via1(x, y)
+    return x, y
+
+
+def jumper(stage, ring, top, lane_x, head_y):
+    """Met2 from a spine end along the row, then across the strap to a resistor head."""
+    x, y = spine_end(stage, ring, top)
+    wire(MET2, x, y, lane_x, y)
+    wire(MET2, lane_x, y, lane_x, head_y)
+
+
+def tall(x, y1, y2):
+    """A long met3 wire with a via down to met2 at each end."""
+    wire(MET3, x, y1, x, y2, TALL_W)
+    via2_pad(x, y1)
+    via2_pad(x, y2)
+
+
+# Jogs over bands A and C at their own heights, each padded to the same length
+jog_heights = {band_a: iter([band_a + 3.0 + 0.7 * k for k in range(14)]),
+               band_c: iter([band_c + 3.0 + 0.7 * k for k in range(14)])}
+
+
+def jog(band_y0, x_from, x_to):
+    """Met2 jog at the next free height over a band; returns that height."""
+    y = next(jog_heights[band_y0])
+    reach = JOG - abs(x_to - x_from)
+    low, high = min(x_from, x_to), max(x_from, x_to)
+    if high + reach <= slot_x[-1] + SLOT:
+        high += reach
+    else:
+        low -= reach
+    wire(MET2, low, y, high, y)
+    via2_pad(x_from, y)
+    via2_pad(x_to, y)
+    return y
+
+
+def column(slot, index):
+    return slot_x[slot] + COLUMNS[index]
+
+
+# The far ends land clear of the jumper beside them
+LANDING = 0.5
+
+
+def skip_link(lane, source, target, head, end, band_y0):
+    """A link that skips a row: from a band B head up or down a met3 column, a jog, then the
+    target column on to the far node's spine bar."""
+    wire(MET2, lane, head, source, head)
+    via2_pad(source, head)
+    turn = jog(band_y0, source, target)
+    wire(MET3, source, head, source, turn, TALL_W)
+    wire(MET3, target, turn, target, end, TALL_W)
+    via2_pad(target, end)
+
+
+bottom_pins, top_pins = [], []
+for stage in range(STAGES):
+    # r0: up to band A, pin stub down, spine bar out to the r3-r0 column
+    slot = spine_slot(stage, 0)
+    x, y = spine_end(stage, 0, top=False)
+    wire(MET2, x, y, x, WIRE_W / 2)
+    bottom_pins.append((MET2, node(stage, 0), x))
+    jumper(stage, 0, True, slot_x[slot] + LANES[0], band_a + 0.23)
+    x, y = spine_end(stage, 0, top=True)
+    wire(MET2, x, y, column(slot, 1), y)
+    wire(MET2, column(slot, 1), y, column(slot, 1), y - LANDING)
+
+    # r1: down to band A, up to band B, long pin wire down over band A and row r0
+    slot = spine_slot(stage, 1)
+    jumper(stage, 1, False, slot_x[slot] + LANES[0], band_a + BAND_H - 0.23)
+    jumper(stage, 1, True, slot_x[slot] + LANES[0], band_b + 0.23)
+    x, y = spine_end(stage, 1, top=False)
+    pin_x = column(slot, 0)
+    wire(MET2, x, y, pin_x, y)
+    via2_pad(pin_x, y)
+    wire(MET3, pin_x, TALL_W / 2, pin_x, y, TALL_W)
+    jog(band_a, pin_x, pin_x)
+    bottom_pins.append((MET3, node(stage, 1), pin_x))
+
+    # r3: down to band B, up to band C, long pin wire up over band C and row r2
+    slot = spine_slot(stage, 3)
+    jumper(stage, 3, False, slot_x[slot] + LANES[1], band_b + BAND_H - 0.23)
+    jumper(stage, 3, True, slot_x[slot] + LANES[0], band_c + 0.23)
+    x, y = spine_end(stage, 3, top=True)
+    pin_x = column(slot, 2)
+    wire(MET2, x, y, pin_x, y)
+    via2_pad(pin_x, y)
+    wire(MET3, pin_x, y, pin_x, array_top - TALL_W / 2, TALL_W)
+    jog(band_c, pin_x, pin_x)
+    top_pins.append((MET3, node(stage, 3), pin_x))
+
+    # r2: down to band C, pin stub up, spine bar out to the r1-r2 column
+    slot = spine_slot(stage, 2)
+    jumper(stage, 2, False, slot_x[slot] + LANES[0], band_c + BAND_H - 0.23)
+    x, y = spine_end(stage, 2, top=True)
+    wire(MET2, x, y, x, array_top - WIRE_W / 2)
+    top_pins.append((MET2, node(stage, 2), x))
+    x, y = spine_end(stage, 2, top=False)
+    wire(MET2, x, y, column(slot, 1), y)
+    wire(MET2, column(slot, 1), y, column(slot, 1), y + LANDING)
+
+# Links that skip a row, one ring position on: r1-r2 up from band B, r3-r0 down from it
+for stage in range(STAGES):
+    slot, target = spine_slot(stage, 1), spine_slot(stage, 2)
+    skip_link(slot_x[slot] + LANES[0], column(slot, 0), column(target, 1),
+              band_b + BAND_H - 0.23, row_of[2] + SPINE_LOW + LANDING, band_c)
+    slot, target = spine_slot(stage, 3), spine_slot(stage + 2, 0)
+    skip_link(slot_x[slot] + LANES[1], column(slot, 2), column(target, 1),
+              band_b + 0.23, row_of[0] + SPINE_HIGH - LANDING, band_a)
+
+# Phase pins on the bottom and top edges
+for layer, index, x in bottom_pins:
+    pin(layer, f"ph{index}", x - 0.15, 0.0, x + 0.15, 0.4)
+for layer, index, x in top_pins:
+    pin(layer, f"ph{index}", x - 0.15, array_top - 0.4, x + 0.15, array_top)
+pin(MET1, "vss", ring_left, row_of[0], ring_left + 1.0, row_of[0] + 1.0)
+pin(MET1, "rail", ring_left, row_of[0] + P_TOP + 0.4, ring_left + 1.0, row_of[0] + P_TOP + 1.0)
 
 # V/I transistor with a dummy gate at each end, in its own well on src
-vi_x0 = ring_left + 1.0
-vi_top = yn - 3.2
+vi_x0 = rail_x + 1.8
+vi_top = array_top - 3.0
 vi_bottom = vi_top - VI_FINGER_W
 vi_regions, vi_gates = fingers(vi_x0, vi_bottom, VI_FINGER_W, VI_L, VI_FINGERS + 2, +1, dummies=True)
 src_strap = (vi_bottom - 1.1, vi_bottom - 0.3)
@@ -300,8 +471,7 @@ tap_strip(vi_left - 0.5, vi_right + 0.5, src_strap[0] + 0.1, "n")
 rect(PSDM, vi_left - 0.125, vi_bottom - 0.125, vi_right + 0.125, vi_top + 0.125)
 rect(NWELL, vi_left - 1.0, src_strap[0] - 0.3, vi_right + 1.0, vi_top + 0.9)
 vi_drain_y = (vi_bottom + vi_top) / 2
-rect(MET2, rail_x[0], vi_drain_y - 0.2, vi_regions[-3] + 0.2, vi_drain_y + 0.2)
-rect(MET2, rail_x[0], vi_drain_y, rail_x[1], rail_strap[1])
+rect(MET2, rail_x - 0.25, vi_drain_y - 0.2, vi_regions[-3] + 0.2, vi_drain_y + 0.2)
 for index, x in enumerate(vi_regions):
     if 1 < index < len(vi_regions) - 1 and index % 2 == 0:
         via1(x, vi_drain_y)
@@ -333,9 +503,10 @@ rect(RPM, bank_left - 0.2, bank_y0 - 0.2, bank_right + 0.2, bank_top + 0.2)
 rect(PSDM, bank_left - 0.11, bank_y0 - 0.11, bank_right + 0.11, bank_top + 0.11)
 bank_guard = (bank_left - 1.3, bank_y0 - 1.3, bank_right + 1.3, bank_top + 1.3)
 tap_ring(*bank_guard, "p")
-rect(MET1, bank_guard[2] - 0.29, bank_guard[3] - 0.29, vss_x[1], bank_guard[3] + 0.11)
-cuts(MCON, bank_guard[2] - 0.23, bank_guard[3] - 0.23, bank_guard[2] - 0.06, bank_guard[3] - 0.06, 0.17, 0.19)
-via1((vss_x[0] + vss_x[1]) / 2, bank_guard[3] - 0.09)
+tie_y = (bank_guard[1] + bank_guard[3]) / 2
+rect(MET1, vss_x - 0.25, tie_y - 0.2, bank_guard[0] + 0.29, tie_y + 0.2)
+cuts(MCON, bank_guard[0] + 0.06, tie_y - 0.2, bank_guard[0] + 0.23, tie_y + 0.2, 0.17, 0.19)
+via1(vss_x, tie_y)
 
 # Bank switches under their legs and the limit device beside them, in the vdd well
 switches = [("ndf8", "vss", 2.0, 4), ("ndf4", "vss", 2.0, 2), ("nd3", "bt3", 2.0, 4), ("nd2", "bt2", 2.0, 2),
@@ -356,7 +527,8 @@ for node, gate, width, count in switches:
     rect(MET1, centre - min(leg_width, 0.6) / 2, sw_y + width + 0.3, centre + min(leg_width, 0.6) / 2, bank_y0 + 1.0)
     gate_left, gate_right = min(gates[0] - 0.185, gates[0] - 0.075), max(gates[-1] + 0.185, gates[-1] + 0.075)
     if gate == "vss":
-        via1((gates[0] + gates[-1]) / 2, vss_gate_y)
+        vss_gate_x = (gates[0] + gates[-1]) / 2
+        via1(vss_gate_x, vss_gate_y)
     else:
         pin(MET1, gate, gate_left, sw_y - 0.53, gate_right, sw_y - 0.24)
 limit_x0 = bank_guard[2] + 2.0
@@ -369,17 +541,19 @@ for x in limit_regions[0::2]:
     rect(MET1, x - 0.13, vdd_strap[1] - 0.1, x + 0.13, sw_y + 0.1)
 sw_left = bank_x["ndf8"][0] - 1.5
 rect(MET2, drains[0] - 0.2, top_y - 0.2, drains[-1] + 0.2, top_y + 0.2)
-rect(MET2, drains[0] - 0.2, vss_gate_y - 0.165, vss_x[1], vss_gate_y + 0.165)
-rect(MET2, vss_x[0], vss_gate_y - 0.165, vss_x[1], track_y[tracks - 1])
-rect(MET1, sw_left, vdd_strap[0], limit_regions[-1] + 0.5, vdd_strap[1])
+# Tie the fixed legs' gates to vss on met3, over the rail and vdd spines
+vss_jump_x = sw_left - 0.3
+rect(MET2, vss_jump_x - 0.185, vss_gate_y - 0.165, vss_gate_x + 0.16, vss_gate_y + 0.165)
+via2_pad(vss_jump_x, vss_gate_y)
+wire(MET3, vss_x, vss_gate_y, vss_jump_x, vss_gate_y, TALL_W)
+via2_pad(vss_x, vss_gate_y)
+rect(MET1, vdd_x - 0.25, vdd_strap[0], limit_regions[-1] + 0.5, vdd_strap[1])
+cuts(VIA1, vdd_x - 0.2, vdd_strap[0] + 0.05, vdd_x + 0.2, vdd_strap[1] - 0.05, 0.15, 0.17)
 tap_strip(sw_left + 0.2, limit_regions[-1] + 0.3, vdd_strap[0] + 0.4, "n")
 rect(PSDM, sw_left + 0.5, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + LIMIT_FINGER_W + 0.125)
 rect(NWELL, sw_left - 0.2, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + 2.9)
 rect(NWELL, limit_x0 - 0.9, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + LIMIT_FINGER_W + 0.9)
 pin(MET1, "vdd", sw_left, vdd_strap[0], sw_left + 1.0, vdd_strap[1])
 pin(MET1, "vlim", limit_gates[2], sw_y + LIMIT_FINGER_W + 0.24, limit_gates[4], sw_y + LIMIT_FINGER_W + 0.53)
-
-# vss strap up the right side to the top guard ring
-rect(MET2, vss_x[0], track_y[tracks - 1], vss_x[1], guard[1] + 2.4)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "bucketphase_vi_ring.gds")

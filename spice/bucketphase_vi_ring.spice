@@ -4,7 +4,7 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
 
 * current limit, saturates above the full-scale current in overload
-xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.4 pd=51.5 ps=61.6 $ placeholder size, gate from the trimmed reference
+xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gate from the trimmed reference
 
 * degeneration bank, R = Ru/(12 + enabled legs), leg k enabled when bt[k] is low
 * one switch per leg, width in step with the leg, so switch resistance scales with R
@@ -26,62 +26,63 @@ xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=
 
 * ring, inverter j drives ph[j+16] from ph[j]
 * four seven-stage rings: A on ph 0 mod 4, B on 3 mod 4, complements 14 apart
-xp0 ph16 ph0 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
-xn0 ph16 ph0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79 $ half the PMOS width balances the edges
-xp1 ph17 ph1 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn1 ph17 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp2 ph18 ph2 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn2 ph18 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp3 ph19 ph3 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn3 ph19 ph3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp4 ph20 ph4 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn4 ph20 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp5 ph21 ph5 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn5 ph21 ph5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp6 ph22 ph6 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn6 ph22 ph6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp7 ph23 ph7 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn7 ph23 ph7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp8 ph24 ph8 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn8 ph24 ph8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp9 ph25 ph9 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn9 ph25 ph9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp10 ph26 ph10 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn10 ph26 ph10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp11 ph27 ph11 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn11 ph27 ph11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp12 ph0 ph12 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn12 ph0 ph12 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp13 ph1 ph13 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn13 ph1 ph13 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp14 ph2 ph14 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn14 ph2 ph14 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp15 ph3 ph15 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn15 ph3 ph15 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp16 ph4 ph16 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn16 ph4 ph16 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp17 ph5 ph17 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn17 ph5 ph17 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp18 ph6 ph18 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn18 ph6 ph18 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp19 ph7 ph19 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn19 ph7 ph19 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp20 ph8 ph20 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn20 ph8 ph20 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp21 ph9 ph21 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn21 ph9 ph21 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp22 ph10 ph22 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn22 ph10 ph22 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp23 ph11 ph23 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn23 ph11 ph23 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp24 ph12 ph24 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn24 ph12 ph24 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp25 ph13 ph25 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn25 ph13 ph25 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp26 ph14 ph26 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn26 ph14 ph26 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
-xp27 ph15 ph27 rail rail sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=0.94 pd=13.6 ps=6.79
-xn27 ph15 ph27 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=0.88 pd=7.35 ps=3.79
+* PMOS bulk on vdd, so body effect raises their threshold and flattens the span over temperature
+xp0 ph16 ph0 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6 $ 6.5/0.5 puts 130 MHz near 100 uA with the sampler load
+xn0 ph16 ph0 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33 $ half the PMOS width balances the edges
+xp1 ph17 ph1 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn1 ph17 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp2 ph18 ph2 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn2 ph18 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp3 ph19 ph3 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn3 ph19 ph3 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp4 ph20 ph4 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn4 ph20 ph4 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp5 ph21 ph5 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn5 ph21 ph5 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp6 ph22 ph6 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn6 ph22 ph6 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp7 ph23 ph7 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn7 ph23 ph7 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp8 ph24 ph8 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn8 ph24 ph8 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp9 ph25 ph9 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn9 ph25 ph9 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp10 ph26 ph10 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn10 ph26 ph10 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp11 ph27 ph11 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn11 ph27 ph11 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp12 ph0 ph12 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn12 ph0 ph12 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp13 ph1 ph13 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn13 ph1 ph13 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp14 ph2 ph14 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn14 ph2 ph14 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp15 ph3 ph15 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn15 ph3 ph15 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp16 ph4 ph16 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn16 ph4 ph16 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp17 ph5 ph17 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn17 ph5 ph17 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp18 ph6 ph18 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn18 ph6 ph18 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp19 ph7 ph19 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn19 ph7 ph19 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp20 ph8 ph20 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn20 ph8 ph20 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp21 ph9 ph21 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn21 ph9 ph21 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp22 ph10 ph22 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn22 ph10 ph22 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp23 ph11 ph23 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn23 ph11 ph23 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp24 ph12 ph24 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn24 ph12 ph24 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp25 ph13 ph25 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn25 ph13 ph25 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp26 ph14 ph26 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn26 ph14 ph26 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
+xp27 ph15 ph27 rail vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 ad=1.95 as=1.89 pd=13.6 ps=13.6
+xn27 ph15 ph27 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.25 ad=1.38 as=1.35 pd=7.35 ps=7.33
 
 * coupling ladder, each resistor joins neighbours in phase
 * equal resistors on a closed loop lock the sub-rings 90 degrees apart by symmetry
