@@ -1,6 +1,6 @@
 V/I converter and quadrature ring alone, extracted
 
-.param vgate = 0.52
+.param vgate = 0.45
 .param btrim = 8
 
 * supply
@@ -58,7 +58,7 @@ cclkl clk_logic 0 20f
 
 .control
 save ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
-tran 50p 70n
+tran 50p 90n
 
 * ring frequency over two cycles of ph0 - ph14
 let dring = v(ph0) - v(ph14)

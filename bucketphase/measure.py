@@ -194,3 +194,27 @@ def settle_time(starts, lags, t_start, target_deg=90.0, tolerance_deg=6.0, hold_
     if mean.size - first < hold_cycles:
         raise ValueError(f"sub-ring lag not within {target_deg:g} +/- {tolerance_deg:g} deg for the last {hold_cycles} cycles")
     return float(ends[first] - t_start)
+
+
+def net_capacitance(netlist_text):
+    """Return the number of capacitors in an extracted netlist and each net's total in fF.
+
+    A coupling capacitor counts in full on both of its nets, and a capacitor to ground on its one net.
+    """
+    scale = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+    totals = {}
+    count = 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC" or len(words) < 4:
+            continue
+        number = words[3].lower()
+        if number[-1] in scale:
+            femtofarads = float(number[:-1]) * scale[number[-1]]
+        else:
+            femtofarads = float(number) * 1e15
+        count += 1
+        for net in {words[1], words[2]} - {"0"}:
+            totals[net] = totals.get(net, 0.0) + femtofarads
+    return count, totals
+

@@ -286,12 +286,15 @@ def row(y0):
 
 
 def resistor_band(y0, lanes):
-    """A band of vertical ladder resistors; lanes is a list of (x, dummy)."""
+    """A band of vertical ladder resistors; lanes is a list of (x, dummy).
+
+    A dummy is shorted and tied to the vss strap of the row above, to avoid a floating net.
+    """
     top_y = y0 + BAND_H
     for x, dummy in lanes:
         ladder_resistor(x, y0, LADDER_L)
         if dummy:
-            rect(MET1, x - 0.125, y0 + 0.03, x + 0.125, top_y - 0.03)
+            rect(MET1, x - 0.125, y0 + 0.03, x + 0.125, top_y + 0.2 + BAND_GAP + 0.5)
         else:
             for y in (y0 + 0.23, top_y - 0.23):
                 rect(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -484,6 +487,7 @@ for gx, side in ((vi_gates[0], -1), (vi_gates[-1], 1)):
 pin(MET1, "vin", vi_gates[3], vi_top + 0.24, vi_gates[5], vi_top + 0.53)
 
 # Degeneration bank: one resistor a leg, a dummy at each end; tops on src, bottoms on the switches
+# The dummies are shorted and tied to the guard ring, so no net floats.
 bank = [("dummy", 0.35), ("ndf8", 2.85), ("ndf4", 1.41), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35), ("dummy", 0.35)]
 bank_top = src_strap[0] - 2.6
 bank_y0 = bank_top - DEGENERATION_L - 4.16
@@ -493,7 +497,8 @@ for index, (node, width) in enumerate(bank):
     centre = x + width / 2
     ladder_resistor(centre, bank_y0, DEGENERATION_L, width)
     if node == "dummy":
-        rect(MET1, centre - 0.125, bank_y0 + 0.03, centre + 0.125, bank_top - 0.03)
+        rect(MET1, centre - 0.125, bank_y0 - 1.3, centre + 0.125, bank_top - 0.03)
+        rect(MCON, centre - 0.085, bank_y0 - 1.24, centre + 0.085, bank_y0 - 1.07)
     else:
         bank_x[node] = (centre, width)
         rect(MET1, centre - width / 2 + 0.05, bank_top - 1.0, centre + width / 2 - 0.05, src_strap[0] + 0.1)

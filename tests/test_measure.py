@@ -7,6 +7,7 @@ from bucketphase.measure import (
     crossings,
     cycle_lags,
     mean_code,
+    net_capacitance,
     phase_figures,
     ring_figures,
     ring_frequency,
@@ -301,3 +302,13 @@ def test_settle_time_refuses_the_wrong_sign():
 def test_settle_time_refuses_a_short_record():
     with pytest.raises(ValueError, match="sub-ring cycles"):
         settle_time(np.arange(3) * 1e-8, [90, 90, 90], 0.0)
+
+
+def test_net_capacitance_counts_couplings_on_both_nets():
+    netlist = "* extracted\nX0 a b vss model\nCw0 ph0 ph1 1.5e-15\nCw1 ph0 0 2f\nCw2 ph1 rail 500a\n"
+    count, totals = net_capacitance(netlist)
+    assert count == 3
+    assert totals["ph0"] == pytest.approx(3.5)
+    assert totals["ph1"] == pytest.approx(2.0)
+    assert totals["rail"] == pytest.approx(0.5)
+    assert "0" not in totals
