@@ -399,6 +399,16 @@ def skip_link(lane, source, target, head, end, band_y0):
     via2_pad(target, end)
 
 
+def pin_wire(stage, ring, pin_x, edge_y, band_y0):
+    """Met3 from a spine end to a cell edge, with a dummy jog over the band it crosses; returns its x."""
+    x, y = spine_end(stage, ring, top=edge_y > row_of[ring])
+    wire(MET2, x, y, pin_x, y)
+    via2_pad(pin_x, y)
+    wire(MET3, pin_x, y, pin_x, edge_y, TALL_W)
+    jog(band_y0, pin_x, pin_x)
+    return pin_x
+
+
 bottom_pins, top_pins = [], []
 for stage in range(STAGES):
     # r0: up to band A, pin stub down, spine bar out to the r3-r0 column
@@ -415,25 +425,13 @@ for stage in range(STAGES):
     slot = spine_slot(stage, 1)
     jumper(stage, 1, False, slot_x[slot] + LANES[0], band_a + BAND_H - 0.23)
     jumper(stage, 1, True, slot_x[slot] + LANES[0], band_b + 0.23)
-    x, y = spine_end(stage, 1, top=False)
-    pin_x = column(slot, 0)
-    wire(MET2, x, y, pin_x, y)
-    via2_pad(pin_x, y)
-    wire(MET3, pin_x, TALL_W / 2, pin_x, y, TALL_W)
-    jog(band_a, pin_x, pin_x)
-    bottom_pins.append((MET3, node(stage, 1), pin_x))
+    bottom_pins.append((MET3, node(stage, 1), pin_wire(stage, 1, column(slot, 0), TALL_W / 2, band_a)))
 
     # r3: down to band B, up to band C, long pin wire up over band C and row r2
     slot = spine_slot(stage, 3)
     jumper(stage, 3, False, slot_x[slot] + LANES[1], band_b + BAND_H - 0.23)
     jumper(stage, 3, True, slot_x[slot] + LANES[0], band_c + 0.23)
-    x, y = spine_end(stage, 3, top=True)
-    pin_x = column(slot, 2)
-    wire(MET2, x, y, pin_x, y)
-    via2_pad(pin_x, y)
-    wire(MET3, pin_x, y, pin_x, array_top - TALL_W / 2, TALL_W)
-    jog(band_c, pin_x, pin_x)
-    top_pins.append((MET3, node(stage, 3), pin_x))
+    top_pins.append((MET3, node(stage, 3), pin_wire(stage, 3, column(slot, 2), array_top - TALL_W / 2, band_c)))
 
     # r2: down to band C, pin stub up, spine bar out to the r1-r2 column
     slot = spine_slot(stage, 2)

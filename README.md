@@ -174,44 +174,55 @@ search, in code LSB.
 ## Layout
 
 vi_ring is drawn by `layout/bucketphase_vi_ring.py`, a klayout.db script that places every shape
-from the kit's rules. The cell is 34.7 um wide and 105.0 um tall (3650 um²).
+from the kit's rules. The cell is 47.6 um wide and 118.7 um tall (5650 um²).
 
 ![vi_ring layout](doc/bucketphase_vi_ring_layout.png)
 
-From the top down it holds the coupling ladder, the ring PMOS row, the phase bus, the ring NMOS
-row, the V/I transistor, the degeneration bank and, at the bottom, the bank switches beside the
-current-limit device. The ring inverters are placed in pairs that share one source diffusion, on
-`rail` in the PMOS row and on `vss` in the NMOS row. Each phase node has its own met2 track of the
-same length in the bus, with a dummy track at each edge. The gate and drain of every inverter
-reach the bus on met1 lines that span the whole bus, and every ladder joint comes down on a met3
-line of the same length, so every node sees the same wire. The ladder is one serpentine of 28
-res_high_po_0p35 resistors (10 um) with a dummy at each end. Even nodes meet at its top and odd
-nodes at its bottom, and ph0 closes the loop through the bus. The V/I transistor has a dummy gate
-at each end, tied to `src`, and the bank has a dummy resistor at each end. Both resistor arrays
-have a p-tap guard ring. Each well has its own taps: `rail` for the ring, `src` for the V/I
-transistor and `vdd` for the switches and the current limit.
+The ring is an array of four rows of seven inverters, one row for each seven-stage ring
+(r = j mod 4), with the ladder resistors in bands between the rows. From the bottom the rows hold
+rings 0, 1, 3 and 2, so band A joins rings 0 and 1, band C rings 3 and 2, and band B carries the
+two links that skip a row (1 to 2, and 3 back to 0 one stage on). Within a row the stages are
+placed in folded order, so every ring neighbour is one or two slots away. Each phase node owns one
+spine, the drain line of the inverter that drives it, and its wiring leaves from the spine's two
+ends. Every node carries the same set of wires: a met2 jumper or pin stub at each end, one met3
+wire across one band and one row (the skipping link for rings 0 and 2, the pin wire for rings 1
+and 3), and one met2 jog over a band padded to 5 um. Bands A and C hold a dummy resistor beside
+every ladder resistor, so that each resistor has the same neighbours. The phase pins of rings 0 and
+1 are on the bottom edge and those of rings 3 and 2 on the top edge.
 
-The sizes that the bias design may still change (V/I width, length and fingers, the degeneration
-unit length, and the current limit's width, length and fingers) are constants at the top of the
-script.
+The ring PMOS sit in an n-well on `vdd`, one well for each row with its own tap strip. The V/I
+transistor, the degeneration bank with its switches and the current limit are placed to the right
+of the array, beyond the three supply spines (`vss`, `vdd`, `rail`). The V/I transistor has a dummy
+gate at each end tied to `src`, and every dummy resistor is shorted and tied to `vss`, so no net
+floats. The sizes that the bias design may still change (V/I width, length and fingers, the
+degeneration unit length, and the current limit's width, length and fingers) are constants at the
+top of the script.
 
 `signoff/bucketphase_vi_ring.toml` checks the cell on its own: zero errors in the kit's KLayout
 deck and in Magic's full rules, an LVS match (98 devices, 37 ports), and one row on the extracted
-netlist. Its bench (`benches/vi_ring_alone.sp`) holds the V/I gate at 0.52 V and btrim at 8
+netlist. Its bench (`benches/vi_ring_alone.sp`) holds the V/I gate at 0.45 V and btrim at 8
 through driver resistances, loads the phases with the ring sampler clocked through the clock
-buffer, and starts the ring in quadrature.
+buffer, and starts the ring in quadrature. The planted fault clamps the far stage of the links from
+ring 3 to ring 0 instead of wrapping it, and LVS refuses it.
 
 | figure | extracted | schematic |
 |---|---|---|
-| ring frequency, block alone, tt | 86.5 MHz | 140.1 MHz |
-| sub-ring lag, block alone, tt | 90.2 deg | 89.0 deg |
-| capacitance on a phase node, over the 28 | 30.2 to 37.6 fF | 4 fF estimated |
-| capacitance on `rail` | 82.9 fF | 15 fF estimated |
-| capacitance on `src` | 24.3 fF | 5 fF estimated |
+| ring frequency, block alone | 62.6, 116.7, 183.2 MHz at slow_cold, tt, fast_hot | 182.8 MHz at tt |
+| sub-ring lag, block alone | 90.00, 89.82, 90.41 deg at slow_cold, tt, fast_hot | 90.45 deg at tt |
+| CPU time of the block-alone run at tt | 38 s | 31 s |
+| capacitance on a phase node, over the 28 | 13.8 to 15.6 fF | |
+| capacitance on `rail` | 86.4 fF | |
+| capacitance on `src` | 24.4 fF | |
+| capacitance on `top` | 23.0 fF | |
+| capacitors in the netlist | 299 | |
 
-The capacitances are the sums of every extracted capacitor on the net, couplings included. ph0
-carries the most, because the loop closes on it through two ladder lines. Note that the wiring
-lowers the ring frequency by 38 % at a fixed bias, which the btrim range must take up.
+The block-alone figures are from `signoff sim signoff/bucketphase_vi_ring.toml alone` at each
+corner on the extracted netlist, and with `--schematic` at tt, each run once. The capacitances come
+from `python3 layout/wiring.py` on the netlist that the signoff run extracts.
+Each is the sum of every extracted capacitor on the net, couplings included. About a third of a
+phase node's capacitance is to the supplies, and the rest is coupling to other phase nodes, mostly
+between a node's own gate line and drain spine, and between the met3 wires that share a slot. The wiring still lowers the ring frequency by 36 % at a
+fixed bias (116.7 against 182.8 MHz at tt), so the btrim range must take it up.
 
 ## Simulation cost
 
