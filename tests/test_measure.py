@@ -9,6 +9,9 @@ from bucketphase.measure import (
     cycle_lags,
     mean_code,
     pair_frequency,
+
+
+    net_capacitance,
     phase_figures,
     rail_figures,
     ring_figures,
@@ -350,3 +353,13 @@ def test_pair_frequency_refuses_a_stopped_ring():
 
     with pytest.raises(ValueError, match="no node pair crosses twice"):
         pair_frequency(time, pairs, 20e-9, 90e-9)
+
+
+def test_net_capacitance_counts_couplings_on_both_nets():
+    netlist = "* extracted\nX0 a b vss model\nCw0 ph0 ph1 1.5e-15\nCw1 ph0 0 2f\nCw2 ph1 rail 500a\n"
+    count, totals = net_capacitance(netlist)
+    assert count == 3
+    assert totals["ph0"] == pytest.approx(3.5)
+    assert totals["ph1"] == pytest.approx(2.0)
+    assert totals["rail"] == pytest.approx(0.5)
+    assert "0" not in totals

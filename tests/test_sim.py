@@ -82,12 +82,12 @@ def btrim_search(tmp_path, frequency):
     return sim.tagged_value(tagged, "btrim"), [int(words[1]) for words in tagged if words[0] == "btrim_trial"]
 
 
-@pytest.mark.parametrize("offset_hz, expected", [(161e6, 8), (159e6, 7), (130e6, 0), (122e6, 0), (170e6, 10), (300e6, 15)])
+@pytest.mark.parametrize("offset_hz, expected", [(161e6, 8), (159e6, 7), (130e6, 0), (122e6, 0), (170e6, 10), (300e6, 31)])
 def test_btrim_search_picks_the_nearest_code(tmp_path, offset_hz, expected):
     code, trials = btrim_search(tmp_path, f"{offset_hz} - 4e6 * v(b)")
 
     assert code == expected
-    assert len(trials) == 4
+    assert len(trials) == sim.BTRIM_BITS
 
 
 def test_btrim_search_measures_code_zero_when_no_trial_is_kept(tmp_path):
@@ -109,3 +109,37 @@ def test_trim_search_finds_the_last_slow_code(tmp_path, balance, expected):
 
     assert code == expected
     assert difference == pytest.approx(127e3 * (expected - balance), rel=1e-4)
+
+
+EXTRACTED = """* extracted
+.subckt other vdd vin rail src
+X0 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+.ends other
+.subckt bucketphase_vi_ring vdd vss vin rail
+X7 src vin rail src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+X12 rail vin src src
++ sky130_fd_pr__pfet_01v8 w=5 l=0.35
+X13 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
+.ends bucketphase_vi_ring
+"""
+
+
+def test_block_device_finds_the_device_by_connection(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+
+    # skips the other cell and the finger with drain and source swapped, joins continuation lines
+    assert sim.block_device(netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"),
+                            "sky130_fd_pr__pfet_01v8") == "x12"
+    assert sim.block_device(netlist, "bucketphase_vi_ring", ("src", "vin", "rail", "src"),
+                            "sky130_fd_pr__pfet_01v8") == "x7"
+
+
+def test_block_device_refuses_a_missing_device(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+
+    with pytest.raises(sim.SimulationError, match="no sky130_fd_pr__pfet_01v8_lvt"):
+        sim.block_device(netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8_lvt")
+    with pytest.raises(sim.SimulationError):
+        sim.block_device(netlist, "bucketphase_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")

@@ -22,8 +22,8 @@ modulator. After production trim and correction by the microcontroller it is mea
 Every figure below comes from one `signoff run signoff/bucketphase.toml` of this revision, made by
 `.ci/run` in a clean clone (`make test`, 38 minutes on 8 cores). A second clean-clone run of the
 last commit gave the same figures and took 44 minutes. All are from schematic
-transistor runs, with the logic in co-simulation where the circuit is whole. The model, the
-layout and the flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
+transistor runs, with the logic in co-simulation where the circuit is whole. The model and the
+flow are not built yet, so no figure comes from them. The verdict was SIGNOFF OPEN:
 every row that ran was met, and the rows of the parts not built yet are in `signoff/pending`.
 
 | row | figure | limit | where | source |
@@ -43,8 +43,9 @@ every row that ran was met, and the rows of the parts not built yet are in `sign
 | corrected_sndr, model_agreement | not built yet | | | pending |
 | flow rows | not built yet; the synthesised logic has +0.73 ns setup slack at ss_100C_1v60 | | | pending, `make logic-timing` |
 
-The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
-schematic, and `signoff/pending` says so. The planted logic fault (the phase step wrapped by 27
+The ring rows name extracted figures. These were judged on vi_ring's schematic, before it was
+drawn. vi_ring is now simulated from its layout, and the ring bench on the extracted netlist is
+listed in `signoff/pending` (see Layout). The planted logic fault (the phase step wrapped by 27
 instead of 28) was caught by the `logic` bench in the same run.
 
 ![code spectrum](doc/sndr_spectrum.png)
@@ -69,7 +70,8 @@ scipy, pytest and matplotlib.
 | command | what it does |
 |---|---|
 | `make sndr` | builds the logic for co-simulation, runs the whole circuit at the typical corner, prints the raw SNDR and HD3, and writes the code spectrum to `build/sndr_spectrum.png` |
-| `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make layout` | draws vi_ring into `build/layout/bucketphase_vi_ring.gds` and its picture into `doc/bucketphase_vi_ring_layout.png` |
+| `make test` | runs the Python and logic tests, draws vi_ring, then `signoff run` on `signoff/bucketphase_vi_ring.toml` and `signoff/bucketphase.toml`, then prints `signoff/pending` |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -169,6 +171,59 @@ search, in code LSB.
 | tt_sample_5 | 7 | 129 | -0.016 | -0.013 |
 | fast_hot | 11 | 127 | -0.016 | -0.005 |
 
+## Layout
+
+vi_ring is drawn by `layout/bucketphase_vi_ring.py`, a klayout.db script that places every shape
+from the kit's rules. The cell is 47.6 um wide and 118.7 um tall (5650 um²).
+
+![vi_ring layout](doc/bucketphase_vi_ring_layout.png)
+
+The ring is an array of four rows of seven inverters, one row for each seven-stage ring
+(r = j mod 4), with the ladder resistors in bands between the rows. From the bottom the rows hold
+rings 0, 1, 3 and 2, so band A joins rings 0 and 1, band C rings 3 and 2, and band B carries the
+two links that skip a row (1 to 2, and 3 back to 0 one stage on). Within a row the stages are
+placed in folded order, so every ring neighbour is one or two slots away. Each phase node owns one
+spine, the drain line of the inverter that drives it, and its wiring leaves from the spine's two
+ends. Every node carries the same set of wires: a met2 jumper or pin stub at each end, one met3
+wire across one band and one row (the skipping link for rings 0 and 2, the pin wire for rings 1
+and 3), and one met2 jog over a band padded to 5 um. Bands A and C hold a dummy resistor beside
+every ladder resistor, so that each resistor has the same neighbours. The phase pins of rings 0 and
+1 are on the bottom edge and those of rings 3 and 2 on the top edge.
+
+The ring PMOS sit in an n-well on `vdd`, one well for each row with its own tap strip. The V/I
+transistor, the degeneration bank with its switches and the current limit are placed to the right
+of the array, beyond the three supply spines (`vss`, `vdd`, `rail`). The V/I transistor has a dummy
+gate at each end tied to `src`, and every dummy resistor is shorted and tied to `vss`, so no net
+floats. The sizes that the bias design may still change (V/I width, length and fingers, the
+degeneration unit length, and the current limit's width, length and fingers) are constants at the
+top of the script.
+
+`signoff/bucketphase_vi_ring.toml` checks the cell on its own: zero errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match (98 devices, 37 ports), and one row on the extracted
+netlist. Its bench (`benches/vi_ring_alone.sp`) holds the V/I gate at 0.45 V and btrim at 8
+through driver resistances, loads the phases with the ring sampler clocked through the clock
+buffer, and starts the ring in quadrature. The planted fault clamps the far stage of the links from
+ring 3 to ring 0 instead of wrapping it, and LVS refuses it.
+
+| figure | extracted | schematic |
+|---|---|---|
+| ring frequency, block alone | 62.6, 116.7, 183.2 MHz at slow_cold, tt, fast_hot | 182.8 MHz at tt |
+| sub-ring lag, block alone | 90.00, 89.82, 90.41 deg at slow_cold, tt, fast_hot | 90.45 deg at tt |
+| CPU time of the block-alone run at tt | 38 s | 31 s |
+| capacitance on a phase node, over the 28 | 13.8 to 15.6 fF | |
+| capacitance on `rail` | 86.4 fF | |
+| capacitance on `src` | 24.4 fF | |
+| capacitance on `top` | 23.0 fF | |
+| capacitors in the netlist | 299 | |
+
+The block-alone figures are from `signoff sim signoff/bucketphase_vi_ring.toml alone` at each
+corner on the extracted netlist, and with `--schematic` at tt, each run once. The capacitances come
+from `python3 layout/wiring.py` on the netlist that the signoff run extracts.
+Each is the sum of every extracted capacitor on the net, couplings included. About a third of a
+phase node's capacitance is to the supplies, and the rest is coupling to other phase nodes, mostly
+between a node's own gate line and drain spine, and between the met3 wires that share a slot. The wiring still lowers the ring frequency by 36 % at a
+fixed bias (116.7 against 182.8 MHz at tt), so the btrim range must take it up.
+
 ## Simulation cost
 
 The whole circuit (731 transistors, with the logic in co-simulation) ran at 0.55 CPU
@@ -195,6 +250,7 @@ The sampler bench takes under a minute a corner, and the logic bench about 16 s.
 | rtl/ | the logic and its d_cosim wrapper |
 | benches/ | plain ngspice decks |
 | bucketphase/ | Python: measurements, bench decks, trim searches, plots |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script that draws vi_ring, and the picture script |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, the logic testbenches, test cases |
 | doc/ | design review, failure notes, logic timing, plots |
