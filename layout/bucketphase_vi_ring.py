@@ -460,6 +460,11 @@ for layer, index, x in top_pins:
 pin(MET1, "vss", ring_left, row_of[0], ring_left + 1.0, row_of[0] + 1.0)
 pin(MET1, "rail", ring_left, row_of[0] + P_TOP + 0.4, ring_left + 1.0, row_of[0] + P_TOP + 1.0)
 
+# Degeneration legs, a dummy at each end
+bank = [("dummy", 0.35), ("ndf16", 5.73), ("ndf8", 2.85), ("nd4", 5.73), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
+        ("dummy", 0.35)]
+bank_span = sum(width for _, width in bank) + 0.6 * (len(bank) - 1)
+
 # V/I transistor with a dummy gate at each end, in its own well on src
 vi_x0 = rail_x + 1.8
 vi_top = array_top - 3.0
@@ -467,7 +472,7 @@ vi_bottom = vi_top - VI_FINGER_W
 vi_regions, vi_gates = fingers(vi_x0, vi_bottom, VI_FINGER_W, VI_L, VI_FINGERS + 2, +1, dummies=True)
 src_strap = (vi_bottom - 1.1, vi_bottom - 0.3)
 vi_left, vi_right = vi_regions[0] - 0.145, vi_regions[-1] + 0.145
-rect(MET1, vi_left - 1.2, src_strap[0], vi_x0 + 16.0, src_strap[1])
+rect(MET1, vi_left - 1.2, src_strap[0], max(vi_x0 + 16.0, vi_x0 + 0.5 + bank_span), src_strap[1])
 tap_strip(vi_left - 0.5, vi_right + 0.5, src_strap[0] + 0.1, "n")
 rect(PSDM, vi_left - 0.125, vi_bottom - 0.125, vi_right + 0.125, vi_top + 0.125)
 rect(NWELL, vi_left - 1.0, src_strap[0] - 0.3, vi_right + 1.0, vi_top + 0.9)
@@ -486,8 +491,6 @@ pin(MET1, "vin", vi_gates[3], vi_top + 0.24, vi_gates[5], vi_top + 0.53)
 
 # Degeneration bank: one resistor a leg, a dummy at each end; tops on src, bottoms on the switches
 # The dummies are shorted and tied to the guard ring, so no net floats.
-bank = [("dummy", 0.35), ("ndf16", 5.73), ("ndf8", 2.85), ("nd4", 5.73), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
-        ("dummy", 0.35)]
 bank_top = src_strap[0] - 2.6
 bank_y0 = bank_top - DEGENERATION_L - 4.16
 bank_x = {}
@@ -513,9 +516,9 @@ cuts(MCON, bank_guard[0] + 0.06, tie_y - 0.2, bank_guard[0] + 0.23, tie_y + 0.2,
 via1(vss_x, tie_y)
 
 # Bank switches under their legs and the limit device beside them, in the vdd well
-switches = [("ndf16", "vss", 2.0, 8), ("ndf8", "vss", 2.0, 4), ("nd4", "bt4", 2.0, 8), ("nd3", "bt3", 2.0, 4),
+switches = [("ndf16", "vss", 4.0, 4), ("ndf8", "vss", 2.0, 4), ("nd4", "bt4", 4.0, 4), ("nd3", "bt3", 2.0, 4),
             ("nd2", "bt2", 2.0, 2), ("nd1", "bt1", 2.0, 1), ("nd0", "bt0", 1.0, 1)]
-sw_y = bank_guard[1] - 1.6 - 2.0
+sw_y = bank_guard[1] - 1.6 - 4.0
 top_y = sw_y + 0.5
 vss_gate_y = sw_y - 0.385
 drains = []
