@@ -470,7 +470,8 @@ vi_x0 = rail_x + 1.8
 vi_top = array_top - 3.0
 vi_bottom = vi_top - VI_FINGER_W
 vi_regions, vi_gates = fingers(vi_x0, vi_bottom, VI_FINGER_W, VI_L, VI_FINGERS + 2, +1, dummies=True)
-src_strap = (vi_bottom - 1.1, vi_bottom - 0.3)
+# 0.35 below the V/I: with the 5.73 um leg tops on it the strap is wide metal, 0.28 um spacing
+src_strap = (vi_bottom - 1.15, vi_bottom - 0.35)
 vi_left, vi_right = vi_regions[0] - 0.145, vi_regions[-1] + 0.145
 rect(MET1, vi_left - 1.2, src_strap[0], max(vi_x0 + 16.0, vi_x0 + 0.5 + bank_span), src_strap[1])
 tap_strip(vi_left - 0.5, vi_right + 0.5, src_strap[0] + 0.1, "n")
@@ -510,7 +511,8 @@ rect(RPM, bank_left - 0.2, bank_y0 - 0.2, bank_right + 0.2, bank_top + 0.2)
 rect(PSDM, bank_left - 0.11, bank_y0 - 0.11, bank_right + 0.11, bank_top + 0.11)
 bank_guard = (bank_left - 1.3, bank_y0 - 1.3, bank_right + 1.3, bank_top + 1.3)
 tap_ring(*bank_guard, "p")
-tie_y = (bank_guard[1] + bank_guard[3]) / 2
+# Tied near the top, which stays clear of the row straps at any leg length
+tie_y = bank_guard[3] - 1.0
 rect(MET1, vss_x - 0.25, tie_y - 0.2, bank_guard[0] + 0.29, tie_y + 0.2)
 cuts(MCON, bank_guard[0] + 0.06, tie_y - 0.2, bank_guard[0] + 0.23, tie_y + 0.2, 0.17, 0.19)
 via1(vss_x, tie_y)
@@ -518,14 +520,17 @@ via1(vss_x, tie_y)
 # Bank switches under their legs and the limit device beside them, in the vdd well
 switches = [("ndf16", "vss", 4.0, 4), ("ndf8", "vss", 2.0, 4), ("nd4", "bt4", 4.0, 4), ("nd3", "bt3", 2.0, 4),
             ("nd2", "bt2", 2.0, 2), ("nd1", "bt1", 2.0, 1), ("nd0", "bt0", 1.0, 1)]
-sw_y = bank_guard[1] - 1.6 - 4.0
+sw_w = max(width for _, _, width, _ in switches)
+sw_y = bank_guard[1] - 1.6 - sw_w
 top_y = sw_y + 0.5
 vss_gate_y = sw_y - 0.385
 drains = []
+sw_x0 = []
 for node, gate, width, count in switches:
     centre, leg_width = bank_x[node]
     span = count * 0.44 + 0.29
-    regions, gates = fingers(centre - span / 2, sw_y, width, 0.15, count, -1)
+    sw_x0.append(centre - span / 2)
+    regions, gates = fingers(sw_x0[-1], sw_y, width, 0.15, count, -1)
     sources = regions[0::2]
     drains += regions[1::2]
     rect(MET1, sources[0] - 0.13, sw_y + width + 0.3, sources[-1] + 0.13, sw_y + width + 0.6)
@@ -554,11 +559,19 @@ rect(MET2, vss_jump_x - 0.185, vss_gate_y - 0.165, vss_gate_x + 0.16, vss_gate_y
 via2_pad(vss_jump_x, vss_gate_y)
 wire(MET3, vss_x, vss_gate_y, vss_jump_x, vss_gate_y, TALL_W)
 via2_pad(vss_x, vss_gate_y)
-rect(MET1, vdd_x - 0.25, vdd_strap[0], limit_regions[-1] + 0.5, vdd_strap[1])
-cuts(VIA1, vdd_x - 0.2, vdd_strap[0] + 0.05, vdd_x + 0.2, vdd_strap[1] - 0.05, 0.15, 0.17)
+# Vdd strap onto the vdd spine on met3, so it cannot meet a row's rail strap at any leg length
+vdd_jump_x = rail_x + 0.8
+rect(MET1, vdd_jump_x - 0.3, vdd_strap[0], limit_regions[-1] + 0.5, vdd_strap[1])
+cuts(VIA1, vdd_jump_x - 0.2, vdd_strap[0] + 0.05, vdd_jump_x + 0.2, vdd_strap[1] - 0.05, 0.15, 0.17)
+for x in (vdd_x, vdd_jump_x):
+    rect(MET2, x - 0.25, vdd_strap[0], x + 0.25, vdd_strap[1])
+    cuts(VIA2, x - 0.1, vdd_strap[0] + 0.15, x + 0.1, vdd_strap[1] - 0.15, 0.2, 0.2)
+rect(MET3, vdd_x - 0.25, vdd_strap[0] + 0.15, vdd_jump_x + 0.25, vdd_strap[1] - 0.15)
 tap_strip(sw_left + 0.2, limit_regions[-1] + 0.3, vdd_strap[0] + 0.4, "n")
-rect(PSDM, sw_left + 0.5, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + LIMIT_FINGER_W + 0.125)
-rect(NWELL, sw_left - 0.2, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + 2.9)
+# Switch implant stops short of the guard ring's, the limit's goes up beside it
+rect(PSDM, min(sw_x0) - 0.125, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + sw_w + 0.125)
+rect(PSDM, limit_x0 - 0.125, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + LIMIT_FINGER_W + 0.125)
+rect(NWELL, sw_left - 0.2, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + sw_w + 0.9)
 rect(NWELL, limit_x0 - 0.9, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + LIMIT_FINGER_W + 0.9)
 pin(MET1, "vdd", sw_left, vdd_strap[0], sw_left + 1.0, vdd_strap[1])
 pin(MET1, "vlim", limit_gates[2], sw_y + LIMIT_FINGER_W + 0.24, limit_gates[4], sw_y + LIMIT_FINGER_W + 0.53)

@@ -8,9 +8,9 @@ xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05
 
 * degeneration bank, R = Ru/(24 + enabled legs), leg k enabled when bt[k] is low
 * one switch per leg, width in step with the leg, so switch resistance scales with R
-xswf16 top vss ndf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.6 pd=10.4 ps=15.2 $ fixed legs, always on, keep the ratio
+xswf16 top vss ndf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fixed legs, always on, keep the ratio
 xswf8 top vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsw4 top bt4 nd4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.6 pd=10.4 ps=15.2
+xsw4 top bt4 nd4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsw3 top bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsw2 top bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsw1 top bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
