@@ -3,23 +3,42 @@
 .subckt bucketphase_replica_bias vdd vss vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 bt4
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
 
-* reference, I = (vdd - Vgs)/Rref, about 100 uA
-* supply-referenced on purpose: the rising current with temperature offsets the ring's slowdown
-xsff16 vdd vss nff16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
-xsff8 vdd vss nff8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsf4 vdd bt4 nf4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
-xsf3 vdd bt3 nf3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
-xsf2 vdd bt2 nf2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
-xsf1 vdd bt1 nf1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsf0 vdd bt0 nf0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrff16 nff16 nref vss sky130_fd_pr__res_high_po_5p73 l=308 $ Rref 7.9k near the typical code, same bank as the degenerations
-xrff8 nff8 nref vss sky130_fd_pr__res_high_po_2p85 l=308
-xrf4 nf4 nref vss sky130_fd_pr__res_high_po_5p73 l=308
-xrf3 nf3 nref vss sky130_fd_pr__res_high_po_2p85 l=308
-xrf2 nf2 nref vss sky130_fd_pr__res_high_po_1p41 l=308
-xrf1 nf1 nref vss sky130_fd_pr__res_high_po_0p69 l=308
-xrf0 nf0 nref vss sky130_fd_pr__res_high_po_0p35 l=308
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ Vgs 0.72 V at 100 uA
+* reference, I = Vgs/Rref, nearly independent of the supply
+* two stacked diodes less the follower's Vgs leave one Vgs across Rref
+xrb vdd nsa vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 10 uA into the stack
+xda nsa nsa nsb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb nsb nsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfol nfd nsa nx vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=4 ad=3.2 as=4 pd=25 ps=31 $ eleven times the stack's width, for its eleven times the current
+xm4 nfd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+xm5 nref nfd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+
+* Rref bank from nx, switches at ground, leg k enabled when bt[k] is low
+xbi0 btb0 bt0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn0 btb0 bt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbi1 btb1 bt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn1 btb1 bt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbi2 btb2 bt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn2 btb2 bt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbi3 btb3 bt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn3 btb3 bt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbi4 btb4 bt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn4 btb4 bt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=222 $ Rref 5.3k near the typical code, same bank as the degenerations
+xrff8 nx nff8 vss sky130_fd_pr__res_high_po_2p85 l=222
+xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=222
+xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=222
+xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=222
+xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=222
+xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=222
+xsff16 nff16 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ switch widths in step with the legs
+xsff8 nff8 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsf4 nf4 btb4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
+xsf3 nf3 btb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
+xsf2 nf2 btb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsf1 nf1 btb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsf0 nf0 btb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ mirror input for the replica, the limit and the DAC
 
 * replica, half the V/I width on twice its degeneration
 xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.2 as=5.8 pd=45.2 ps=50.5
@@ -99,4 +118,5 @@ cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing
 cwrp rail_p vss 20f $ DAC to ring P, about 100 um
 cwrn rail_n vss 20f $ DAC to ring N, about 100 um
 cwref nref vss 5f
+cwnx nx vss 5f
 .ends bucketphase_replica_bias
