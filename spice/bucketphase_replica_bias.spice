@@ -23,13 +23,13 @@ xbi3 btb3 bt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xbn3 btb3 bt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbi4 btb4 bt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn4 btb4 bt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=222 $ Rref 5.3k near the typical code, same bank as the degenerations
-xrff8 nx nff8 vss sky130_fd_pr__res_high_po_2p85 l=222
-xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=222
-xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=222
-xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=222
-xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=222
-xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=222
+xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=155 $ Rref 5.3k near the typical code, same bank as the degenerations
+xrff8 nx nff8 vss sky130_fd_pr__res_high_po_2p85 l=155
+xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=155
+xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=155
+xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=155
+xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=155
+xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=155
 xsff16 nff16 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ switch widths in step with the legs
 xsff8 nff8 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsf4 nf4 btb4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
@@ -50,13 +50,13 @@ xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd
 xsr2 toprep bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsr1 toprep bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr0 toprep bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=80 $ twice the V/I degeneration length
-xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=80
-xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=80
-xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=80
-xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=80
-xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=80
-xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=80
+xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=56 $ twice the V/I degeneration length
+xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=56
+xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=56
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=56
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=56
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=56
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=56
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit 78 nA
