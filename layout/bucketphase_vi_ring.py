@@ -11,7 +11,7 @@ VI_FINGERS = 10
 DEGENERATION_L = 28.0
 LIMIT_FINGER_W = 5.0
 LIMIT_L = 0.25
-LIMIT_FINGERS = 16
+LIMIT_FINGERS = 64
 
 # Ring and ladder
 PHASES = 28
@@ -461,7 +461,7 @@ pin(MET1, "vss", ring_left, row_of[0], ring_left + 1.0, row_of[0] + 1.0)
 pin(MET1, "rail", ring_left, row_of[0] + P_TOP + 0.4, ring_left + 1.0, row_of[0] + P_TOP + 1.0)
 
 # Degeneration legs, a dummy at each end
-bank = [("dummy", 0.35), ("ndf16", 5.73), ("ndf8", 2.85), ("nd4", 5.73), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
+bank = [("dummy", 0.35), ("ndf16", 5.73), ("nd4", 5.73), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
         ("dummy", 0.35)]
 bank_span = sum(width for _, width in bank) + 0.6 * (len(bank) - 1)
 
@@ -518,7 +518,7 @@ cuts(MCON, bank_guard[0] + 0.06, tie_y - 0.2, bank_guard[0] + 0.23, tie_y + 0.2,
 via1(vss_x, tie_y)
 
 # Bank switches under their legs and the limit device beside them, in the vdd well
-switches = [("ndf16", "vss", 4.0, 4), ("ndf8", "vss", 2.0, 4), ("nd4", "bt4", 4.0, 4), ("nd3", "bt3", 2.0, 4),
+switches = [("ndf16", "vss", 4.0, 4), ("nd4", "bt4", 4.0, 4), ("nd3", "bt3", 2.0, 4),
             ("nd2", "bt2", 2.0, 2), ("nd1", "bt1", 2.0, 1), ("nd0", "bt0", 1.0, 1)]
 sw_w = max(width for _, _, width, _ in switches)
 sw_y = bank_guard[1] - 1.6 - sw_w

@@ -23,15 +23,13 @@ xbi3 btb3 bt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xbn3 btb3 bt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbi4 btb4 bt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn4 btb4 bt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=155 $ Rref 5.3k near the typical code, same bank as the degenerations
-xrff8 nx nff8 vss sky130_fd_pr__res_high_po_2p85 l=155
-xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=155
-xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=155
-xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=155
-xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=155
-xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=155
+xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=119 $ Rref 5.3k near the typical code, same bank as the degenerations
+xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=119
+xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=119
+xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=119
+xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=119
+xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=119
 xsff16 nff16 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ switch widths in step with the legs
-xsff8 nff8 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsf4 nf4 btb4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsf3 nf3 btb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsf2 nf2 btb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,17 +39,15 @@ xsf0 nf0 btb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ mirror input for the replica, the limit and the DAC
 
 * replica, half the V/I width on twice its degeneration
-xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.2 as=5.8 pd=45.2 ps=50.5
+xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=20.8 as=21.5 pd=180.8 ps=187
 xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half the reference, 50 uA
 xsrf16 toprep vss nrf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
-xsrf8 toprep vss nrf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsr4 toprep bt4 nr4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsr2 toprep bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsr1 toprep bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr0 toprep bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=56 $ twice the V/I degeneration length
-xrrf8 nrf8 srep vss sky130_fd_pr__res_high_po_2p85 l=56
 xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=56
 xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=56
 xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=56
@@ -111,7 +107,7 @@ xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * current limit bias, not designed yet: limit devices fully on
 xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=3.5 pd=22.3 ps=27.8
+xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=10.4 as=11.6 pd=90.4 ps=101
 
 * wire loads
 cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing

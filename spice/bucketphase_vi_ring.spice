@@ -4,19 +4,17 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27
 
 * current limit, saturates above the full-scale current in overload
-xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ gate from the trimmed reference
+xlim top vlim vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.25 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.2 $ wide, so its drop and knee stay small below the limit
 
-* degeneration bank, R = Ru/(24 + enabled legs), leg k enabled when bt[k] is low
+* degeneration bank, R = Ru/(16 + enabled legs), leg k enabled when bt[k] is low
 * one switch per leg, width in step with the leg, so switch resistance scales with R
 xswf16 top vss ndf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ fixed legs, always on, keep the ratio
-xswf8 top vss ndf8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsw4 top bt4 nd4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsw3 top bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsw2 top bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsw1 top bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 top bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=28 $ 24 fixed units, the kit's widths double in turn
-xrdf8 ndf8 src vss sky130_fd_pr__res_high_po_2p85 l=28
+xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=28 $ 16 fixed units, the kit's widths double in turn
 xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=28
 xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=28
 xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=28
