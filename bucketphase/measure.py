@@ -32,6 +32,11 @@ def crossings(time, x, level=0.0, rising=True):
 
 def sample_codes(time, clk, bits, valid, vdd):
     """Return the two's-complement codes sampled at falling clk edges from the first valid one."""
+    return timed_codes(time, clk, bits, valid, vdd)[1]
+
+
+def timed_codes(time, clk, bits, valid, vdd):
+    """Return the falling clk edges from the first valid one and the two's-complement codes read there."""
     if len(bits) != CODE_BITS:
         raise ValueError(f"{len(bits)} code bits given, the code has {CODE_BITS}")
     instants = crossings(time, clk, vdd / 2, rising=False)
@@ -49,7 +54,7 @@ def sample_codes(time, clk, bits, valid, vdd):
 
     # fold to two's complement
     half = 1 << (CODE_BITS - 1)
-    return np.where(code >= half, code - 2 * half, code)
+    return instants, np.where(code >= half, code - 2 * half, code)
 
 
 def logic_level(time, node, instants, vdd, label):
@@ -194,3 +199,49 @@ def settle_time(starts, lags, t_start, target_deg=90.0, tolerance_deg=6.0, hold_
     if mean.size - first < hold_cycles:
         raise ValueError(f"sub-ring lag not within {target_deg:g} +/- {tolerance_deg:g} deg for the last {hold_cycles} cycles")
     return float(ends[first] - t_start)
+
+
+def window_codes(instants, codes, start, stop, period, latency):
+    """Return the codes whose ring period lies wholly between start and stop.
+
+    The code read at instant t counts the rings' advance over the clock period that ends
+    latency before t.
+    """
+    instants = np.asarray(instants, dtype=float)
+    codes = np.asarray(codes)
+    if instants.shape != codes.shape:
+        raise ValueError(f"{instants.size} read instants for {codes.size} codes")
+    ends = instants - latency
+    inside = (ends - period >= start) & (ends <= stop)
+    if not np.any(inside):
+        raise ValueError(f"no code covers a whole clock period between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return codes[inside]
+
+
+def overload_margin(overload_codes, full_scale_code, sign):
+    """Return the smallest sign x code over the overload codes, less the magnitude of the full-scale code.
+
+    sign is +1 for vinp at the upper rail and -1 for vinp at the lower one, and the full-scale
+    code must have the same sign.
+    """
+    if sign not in (1, -1):
+        raise ValueError(f"overload sign {sign} is neither +1 nor -1")
+    if len(overload_codes) == 0:
+        raise ValueError("no overload codes")
+    if not np.sign(full_scale_code) == sign:
+        raise ValueError(f"full-scale code {full_scale_code:+.3f} does not have the overload's sign {sign:+d}")
+    return float(np.min(sign * np.asarray(overload_codes)) - abs(full_scale_code))
+
+
+def recovery_codes(codes, settled, hold, tolerance=1.0):
+    """Return how many codes pass before the code comes within tolerance of settled and stays there.
+
+    The codes must then stay for at least hold codes, so a window that recovers too late to
+    show it returns its own length.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < hold + 1:
+        raise ValueError(f"{codes.size} codes after the overload, need more than {hold}")
+    outside = np.flatnonzero(np.abs(codes - settled) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return first if codes.size - first >= hold else int(codes.size)
