@@ -71,4 +71,23 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# Mismatch sweep of the ring and the sampler at the typical corner
+# The ring runs at 85 C, where its span is smallest. Every draw is summarised, failed ones too.
+MISMATCH_SAMPLES ?= 30
+MISMATCH_CORES   ?= 4
+MISMATCH_TEMP    ?= 85
+MISMATCH_OUT     := $(BUILD)/mismatch
+
+.PHONY: mismatch
+
+mismatch:
+	@status=0; \
+	signoff sim $(CONFIG) ring --corner tt --at temp=$(MISMATCH_TEMP) --samples $(MISMATCH_SAMPLES) \
+	    -j $(MISMATCH_CORES) --out $(MISMATCH_OUT)/ring || status=1; \
+	signoff sim $(CONFIG) sampler --corner tt --samples $(MISMATCH_SAMPLES) \
+	    -j $(MISMATCH_CORES) --out $(MISMATCH_OUT)/sampler || status=1; \
+	$(PYTHON) -m bucketphase.mismatch --config $(CONFIG) --samples $(MISMATCH_SAMPLES) \
+	    $(MISMATCH_OUT)/ring $(MISMATCH_OUT)/sampler || status=1; \
+	exit $$status
+
 test: pytest signoff
