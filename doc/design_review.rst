@@ -79,7 +79,7 @@ Plan review
    * - In overload a ring can pass fs and the code wraps.
      - major
      - See case 1 of the second review. The over-range corrector was removed.
-     - overload bench (*open*)
+     - ``overload_margin``, ``overload_recovery`` (margin *open* until the current limit is designed)
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - major
      - The logic has no corrector. Each ring must stay below 27/28 fs at every corner with the
        pins at the rails, which the overload bench is to show.
-     - overload bench (*open*)
+     - ``overload_margin`` (*open*), ring frequency at the rails not printed yet
    * - A model bench that refits the correction at each corner hides the drift of a part that
        keeps its 27 C coefficients.
      - major

@@ -70,6 +70,7 @@ scipy, pytest and matplotlib.
 |---|---|
 | `make sndr` | builds the logic for co-simulation, runs the whole circuit at the typical corner, prints the raw SNDR and HD3, and writes the code spectrum to `build/sndr_spectrum.png` |
 | `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows (see Mismatch sweep) |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -168,6 +169,63 @@ search, in code LSB.
 | tt_sample_4 | 8 | 131 | +0.016 | -0.002 |
 | tt_sample_5 | 7 | 129 | -0.016 | -0.013 |
 | fast_hot | 11 | 127 | -0.016 | -0.005 |
+
+## Overload
+
+The `overload` bench drives the whole circuit, with the logic in co-simulation, after the btrim
+search and at trim code 128. The pins go through 100 ohm with 1 ns edges, and one transient
+holds these segments from 58 ns on.
+
+| segment | pins | codes |
+|---|---|---|
+| +FS | vcm + 0.2 V on vinp, vcm - 0.2 V on vinn | 16 |
+| -FS | the reverse | 16 |
+| zero | both at vcm | 12 |
+| positive overload | vinp at vdd, vinn at 0 V | 30 |
+| zero | both at vcm | 12 |
+| negative overload | vinp at 0 V, vinn at vdd | 30 |
+| zero | both at vcm | 12 |
+
+Every edge starts 1.5 ns after a rising clock edge. A code counts the rings' advance over the
+clock period that ended 3.5 periods before it is read at a falling clock edge (the sampler's
+latch, the decoder's phase and advance registers and the code register). The one code whose
+period holds an edge is left out, so a segment of n codes gives n - 1 whole codes, and the bench
+fails when any is missing. The full-scale code of each sign is the mean code of its FS segment.
+
+| figure | definition | row |
+|---|---|---|
+| margin_lsb | the smallest of sign(input) x code over both overload segments, less the magnitude of the full-scale code of that sign | overload_margin, at least 0 |
+| recovery_codes | after either return to zero, the codes before the code comes within 1 LSB of the mean zero-input code taken before the first overload and stays there for 6 codes, the larger of the two | overload_recovery, at most 4 |
+
+The V/I current limit (xlim in vi_ring) is not designed yet and its gate is tied on, so with the
+pins at the rails ring N passes fs and the code wraps. One run of
+`signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` (schematic) gave the
+figures below. The slow_cold and fast_hot runs have not been made.
+
+| corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 15.6 |
+
+That run took 1.6 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
+Simulation cost. It ran on a host shared with other simulations (load average 7 to 14 on 8
+cores), and the share of the host and of the fast ring in overload has not been separated.
+
+## Mismatch sweep
+
+`make mismatch` runs `signoff sim` with `--samples 30` on the ring bench at tt and 85 C, where
+the span is smallest, and on the sampler bench at tt, four runs at once. Each also makes one run
+without mismatch. The summary (`python3 -m bucketphase.mismatch`) then prints the mean, sigma,
+least and greatest of the ring span, the smallest and largest sub-ring phase, and the sampler's
+offset and threshold shift over the draws, with the number of draws outside each row that
+limits the figure. A draw that failed or printed nothing counts as a failure of every figure,
+and the target fails when any binding row fails. You can set `MISMATCH_SAMPLES`,
+`MISMATCH_CORES` and `MISMATCH_TEMP`.
+
+The sampler deck searches both thresholds over ±100 mV, beyond 10 sigma of the flip-flop's
+offset, and prints the offset as `offset_mv`, the mean of the thresholds after a 1 and after a 0.
+Its clock-to-output levels are overdrives of 100 to 1 mV beyond the threshold that the
+flip-flop has after its previous decision, so every draw toggles at every edge, and the deck
+fails when an edge takes more than 3 ns.
 
 ## Simulation cost
 
