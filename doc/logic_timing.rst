@@ -47,8 +47,11 @@ sampler's clock-to-output time from the ``clk`` pin. The sampler bench measured
 0.41 to 1.09 ns over the three analog corners at a 0.4 V input common mode, and
 up to 1.22 ns at slow_cold with a 0.6 V common mode (schematic, ``benches/sampler.sp``
 and scratch runs of the same deck), so 1.2 ns covers all but the last case, which
-still leaves 0.71 ns of setup slack. The flow is to take the earliest and latest
-of these times as its minimum and maximum input delays. To try another delay,
+still leaves 0.71 ns of setup slack. Those times were taken with overdrives
+down to 1 mV. The deck now stops at 20 mV beyond the measured threshold, so that
+every mismatch draw toggles, and its latest time at fast_hot fell from 548 to
+517 ps. The flow is to take the earliest and latest of these times as its minimum
+and maximum input delays. To try another delay,
 pass it in nanoseconds::
 
    make logic-timing INPUT_DELAY_NS=1.5
