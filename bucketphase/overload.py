@@ -7,11 +7,15 @@ import numpy as np
 from . import half, measure, sim, whole
 from .capture import read_capture
 
+# Every input edge starts 1.5 ns after a rising clock edge, so exactly one clock period holds it.
 EDGE_NS = 1
 FIRST_EDGE_NS = 58
 LATENCY_PERIODS = 3.5
 HOLD_CODES = 6
 FULL_SCALE_V = measure.FULL_SCALE_V
+
+# fast ring of each overload, as node and complement
+FAST_RINGS = {"overload_positive": ("xdut.phn0", "xdut.phn14"), "overload_negative": ("xdut.php0", "xdut.php14")}
 
 # input segments from the first edge: name, differential level (V), rails, codes
 # Rails +1 puts vinp at vdd and vinn at 0 V, -1 the reverse.
@@ -67,19 +71,36 @@ def overload(corner):
     margin_lsb is the smallest of sign(input) x code over both overload segments, less the
     full-scale code magnitude of that sign. recovery_codes is the larger count, after either
     return to zero, of codes before the code comes within 1 LSB of the mean zero-input code taken
-    before the first overload and stays there for 6 codes.
+    before the first overload and stays there for 6 codes. ring_max_mhz is the higher frequency
+    of ring N with vinp at vdd and ring P with vinn at vdd, from one clock period after the edge.
     """
     btrim = half.btrim_search(corner)
     edges = edges_ns()
     stop_ns = edges[-1] + (LATENCY_PERIODS + 1) * whole.PERIOD_NS
-    whole.run_codes(corner, "overload", input_lines(), stop_ns, f"alterparam btrim={btrim}")
-    capture = read_capture(corner.folder / "overload.txt", required=("clk", "valid", *whole.CODE_NODES))
+    rings = [node for pair in FAST_RINGS.values() for node in pair]
+    whole.run_codes(corner, "overload", input_lines(), stop_ns, f"alterparam btrim={btrim}", nodes=rings)
+    capture = read_capture(corner.folder / "overload.txt", required=("clk", "valid", *whole.CODE_NODES, *rings))
     instants, codes = measure.timed_codes(capture["time"], capture["clk"],
                                           [capture[node] for node in whole.CODE_NODES],
                                           capture["valid"], float(np.max(capture["clk"])))
-    segments = segment_codes(instants, codes, edges)
-    figures = overload_figures(segments)
+    figures = overload_figures(segment_codes(instants, codes, edges))
+    figures.update(ring_figures(capture, edges))
     figures["btrim"] = btrim
+    return figures
+
+
+def ring_figures(capture, edges):
+    """Return the frequency of the fast ring in each overload, from one clock period after its edge."""
+    figures = {}
+    for (name, _, _, _), start, stop in zip(SEGMENTS, edges[:-1], edges[1:]):
+        if name in FAST_RINGS:
+            node, complement = FAST_RINGS[name]
+            settled = start + EDGE_NS + whole.PERIOD_NS
+            frequency = measure.ring_frequency(capture["time"], capture[node], capture[complement],
+                                               settled * 1e-9, stop * 1e-9)
+            figures[f"ring_{name}_mhz"] = frequency / 1e6
+            print(f"{name}: fast ring at {frequency / 1e6:.1f} MHz, {frequency / sim.FS:.3f} fs", flush=True)
+    figures["ring_max_mhz"] = max(figures.values())
     return figures
 
 

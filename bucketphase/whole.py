@@ -107,8 +107,12 @@ def capture_codes(path):
                                 capture["valid"], vdd)
 
 
-def run_codes(corner, name, input_lines, stop_ns, control_before=""):
-    """Run the whole circuit at the corner's supply and temperature and return its valid codes."""
+def run_codes(corner, name, input_lines, stop_ns, control_before="", nodes=()):
+    """Run the whole circuit at the corner's supply and temperature and return its valid codes.
+
+    The capture also holds the voltages of any extra nodes.
+    """
+    vectors = " ".join(f"v({node})" for node in (*CODE_NODES, *nodes))
     deck = f"""{name} bench
 {whole_circuit(corner, input_lines)}
 .control
@@ -118,9 +122,9 @@ set wr_vecnames
 alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
-save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
+save v(clk) v(valid) {vectors}
 tran 20p {stop_ns}n
-wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
+wrdata {name}.txt v(clk) v(valid) {vectors}
 echo "{sim.TAG} done = 1"
 .endc
 .end

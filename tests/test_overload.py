@@ -178,3 +178,34 @@ def test_schedule_cut_short_fails():
         figures_of(*schedule_codes(drop_after_ns=300))
     with pytest.raises(ValueError, match="no code covers"):
         figures_of(*schedule_codes(drop_after_ns=200))
+
+
+# fast ring in overload
+
+def ring_capture(positive_mhz, negative_mhz):
+    """Return a capture whose ring N runs at positive_mhz and ring P at negative_mhz throughout."""
+    time = np.arange(0, overload.edges_ns()[-1] * 1e-9, 0.05e-9)
+    capture = {"time": time}
+    for ring, megahertz in (("n", positive_mhz), ("p", negative_mhz)):
+        wave = np.sin(2 * np.pi * megahertz * 1e6 * time)
+        capture[f"xdut.ph{ring}0"] = 0.4 + 0.3 * wave
+        capture[f"xdut.ph{ring}14"] = 0.4 - 0.3 * wave
+    return capture
+
+
+@pytest.mark.parametrize("positive, negative", [(260.0, 230.0), (230.0, 260.0)])
+def test_ring_figures_take_the_faster_overload(positive, negative):
+    figures = overload.ring_figures(ring_capture(positive, negative), overload.edges_ns())
+
+    assert figures["ring_overload_positive_mhz"] == pytest.approx(positive, rel=1e-3)
+    assert figures["ring_overload_negative_mhz"] == pytest.approx(negative, rel=1e-3)
+    assert figures["ring_max_mhz"] == pytest.approx(260.0, rel=1e-3)
+
+
+def test_ring_figures_refuse_a_stopped_ring():
+    capture = ring_capture(260.0, 230.0)
+    capture["xdut.php0"] = np.full_like(capture["time"], 0.4)
+    capture["xdut.php14"] = np.full_like(capture["time"], 0.3)
+
+    with pytest.raises(ValueError, match="rising crossings"):
+        overload.ring_figures(capture, overload.edges_ns())

@@ -196,17 +196,18 @@ fails when any is missing. The full-scale code of each sign is the mean code of 
 |---|---|---|
 | margin_lsb | the smallest of sign(input) x code over both overload segments, less the magnitude of the full-scale code of that sign | overload_margin, at least 0 |
 | recovery_codes | after either return to zero, the codes before the code comes within 1 LSB of the mean zero-input code taken before the first overload and stays there for 6 codes, the larger of the two | overload_recovery, at most 4 |
+| ring_max_mhz | the frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two | overload_ring, at most 241.07 MHz (27/28 fs) |
 
 The V/I current limit (xlim in vi_ring) is not designed yet and its gate is tied on, so with the
 pins at the rails ring N passes fs and the code wraps. One run of
 `signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` (schematic) gave the
 figures below. The slow_cold and fast_hot runs have not been made.
 
-| corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | CPU (min) |
-|---|---|---|---|---|---|---|
-| tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 15.6 |
+| corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | ring_max_mhz | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 287.3 | 14.3 |
 
-That run took 1.6 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
+That run took 1.5 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
 Simulation cost. It ran on a host shared with other simulations (load average 7 to 14 on 8
 cores), and the share of the host and of the fast ring in overload has not been separated.
 
