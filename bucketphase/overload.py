@@ -70,8 +70,9 @@ def overload(corner):
     edge starts. The full-scale codes are the mean codes at +FS and -FS (0.4 V differential).
     margin_lsb is the smallest of sign(input) x code over both overload segments, less the
     full-scale code magnitude of that sign. recovery_codes is the larger count, after either
-    return to zero, of codes before the code comes within 1 LSB of the mean zero-input code taken
-    before the first overload and stays there for 6 codes. ring_max_mhz is the higher frequency
+    return to zero, of codes before the code comes within 1 LSB of the settled code and stays
+    there for 6 codes. The settled code is the mean zero-input code taken before the first
+    overload, rounded to the nearest code. ring_max_mhz is the higher frequency
     of ring N with vinp at vdd and ring P with vinn at vdd, from one clock period after the edge.
     """
     btrim = half.btrim_search(corner)
@@ -126,7 +127,10 @@ def overload_figures(segments):
     zero = measure.mean_code(segments["zero"])
     margins = [measure.overload_margin(segments["overload_positive"], positive, 1),
                measure.overload_margin(segments["overload_negative"], negative, -1)]
-    recoveries = [measure.recovery_codes(segments[name], zero, HOLD_CODES)
+
+    # judge recovery against the nearest code, since a settled code dithers by 1 LSB about its mean
+    settled = float(np.round(zero)) + 0.0
+    recoveries = [measure.recovery_codes(segments[name], settled, HOLD_CODES)
                   for name in ("recovery_positive", "recovery_negative")]
     return {
         "margin_lsb": min(margins),
@@ -138,6 +142,7 @@ def overload_figures(segments):
         "code_full_scale_positive": positive,
         "code_full_scale_negative": negative,
         "code_zero": zero,
+        "code_settled": settled,
         "code_overload_positive_min": int(np.min(segments["overload_positive"])),
         "code_overload_negative_max": int(np.max(segments["overload_negative"])),
     }

@@ -165,6 +165,19 @@ def test_schedule_margin_is_the_worse_sign(positive, negative, margin):
     assert figures["margin_lsb"] == pytest.approx(margin)
 
 
+def test_schedule_recovery_allows_a_dither_about_the_settled_code():
+    instants, codes = schedule_codes()
+    dither = np.where(np.arange(codes.size) % 2, 1, -1)
+    zero = np.isin(codes, [0])
+    codes = np.where(zero, dither, codes)
+
+    figures = figures_of(instants, codes)
+
+    assert figures["code_zero"] != 0
+    assert figures["code_settled"] == 0
+    assert figures["recovery_codes"] == 0
+
+
 def test_schedule_recovery_counts_slow_codes():
     figures = figures_of(*schedule_codes(slow_return=3))
 

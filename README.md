@@ -190,24 +190,29 @@ Every edge starts 1.5 ns after a rising clock edge. A code counts the rings' adv
 clock period that ended 3.5 periods before it is read at a falling clock edge (the sampler's
 latch, the decoder's phase and advance registers and the code register). The one code whose
 period holds an edge is left out, so a segment of n codes gives n - 1 whole codes, and the bench
-fails when any is missing. The full-scale code of each sign is the mean code of its FS segment.
+fails when any is missing. The full-scale code of each sign is the mean code of its FS segment. The settled code is the
+mean code of the zero segment rounded to the nearest code, because a settled code dithers by
+1 LSB about its mean (-1 and +1 in turn at fast_hot).
 
 | figure | definition | row |
 |---|---|---|
 | margin_lsb | the smallest of sign(input) x code over both overload segments, less the magnitude of the full-scale code of that sign | overload_margin, at least 0 |
-| recovery_codes | after either return to zero, the codes before the code comes within 1 LSB of the mean zero-input code taken before the first overload and stays there for 6 codes, the larger of the two | overload_recovery, at most 4 |
+| recovery_codes | after either return to zero, the codes before the code comes within 1 LSB of the settled code and stays there for 6 codes, the larger of the two | overload_recovery, at most 4 |
 | ring_max_mhz | the frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two | overload_ring, at most 241.07 MHz (27/28 fs) |
 
 The V/I current limit (xlim in vi_ring) is not designed yet and its gate is tied on, so with the
-pins at the rails ring N passes fs and the code wraps. One run of
-`signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` (schematic) gave the
-figures below. The slow_cold and fast_hot runs have not been made.
+pins at the rails the fast ring passes fs and the code wraps. One run each of
+`signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` and of the same at
+fast_hot (schematic) gave the figures below. The fast_hot recovery is from that run's capture,
+read again after the settled code was changed to the rounded mean. The slow_cold run has not
+been made.
 
 | corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | ring_max_mhz | CPU (min) |
 |---|---|---|---|---|---|---|---|
 | tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 287.3 | 14.3 |
+| fast_hot | 10 | +13.13, -13.07 | +2 to +5, -2 to -5 | -11.13 | 1 | 305.6 | 13.7 |
 
-That run took 1.5 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
+The tt run took 1.5 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
 Simulation cost. It ran on a host shared with other simulations (load average 7 to 14 on 8
 cores), and the share of the host and of the fast ring in overload has not been separated.
 
