@@ -14,6 +14,7 @@ from bucketphase.measure import (
     settle_time,
     sndr,
     subring_phase,
+    timed_codes,
 )
 
 VDD = 1.8
@@ -89,6 +90,16 @@ def test_codes_sampled_mid_cycle():
     time, clk, bits, valid = code_bench(codes, valid_from=2)
 
     assert list(sample_codes(time, clk, bits, valid, VDD)) == codes[2:]
+
+
+def test_timed_codes_are_read_at_falling_edges():
+    codes = [0, 0, 5, -32, 31, -1]
+    time, clk, bits, valid = code_bench(codes, valid_from=2)
+
+    instants, read = timed_codes(time, clk, bits, valid, VDD)
+
+    assert list(read) == codes[2:]
+    assert instants == pytest.approx(3e-9 + CLOCK_PERIOD * np.arange(2, 6), abs=5e-12)
 
 
 def test_codes_refuse_undecided_bit():
