@@ -203,14 +203,17 @@ mean code of the zero segment rounded to the nearest code, because a settled cod
 The V/I current limit (xlim in vi_ring) is not designed yet and its gate is tied on, so with the
 pins at the rails the fast ring passes fs and the code wraps. One run each of
 `signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` and of the same at
-fast_hot (schematic) gave the figures below. The fast_hot recovery is from that run's capture,
-read again after the settled code was changed to the rounded mean. The slow_cold run has not
-been made.
+each other corner (schematic) gave the figures below. The fast_hot recovery is from that run's
+capture, read again after the settled code was changed to the rounded mean.
 
 | corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | ring_max_mhz | CPU (min) |
 |---|---|---|---|---|---|---|---|
+| slow_cold | 0 | +16.20, -16.20 | -2 to 0, 0 to +2 | -18.20 | 0 | 257.8 | 15.2 |
 | tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 287.3 | 14.3 |
 | fast_hot | 10 | +13.13, -13.07 | +2 to +5, -2 to -5 | -11.13 | 1 | 305.6 | 13.7 |
+
+At slow_cold the wrapped code has the wrong sign, and the btrim search ends at code 0, the
+bottom of its range.
 
 The tt run took 1.5 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
 Simulation cost. It ran on a host shared with other simulations (load average 7 to 14 on 8
