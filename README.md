@@ -230,6 +230,11 @@ limits the figure. A draw that failed or printed nothing counts as a failure of 
 and the target fails when any binding row fails. You can set `MISMATCH_SAMPLES`,
 `MISMATCH_CORES` and `MISMATCH_TEMP`.
 
+The 30-draw sweep has not been run yet. A trial with `MISMATCH_SAMPLES=2 MISMATCH_CORES=1` ran
+to the end, and its ring span at tt and 85 C was 119.3 and 119.7 MHz in the two draws and
+119.7 MHz without mismatch, below the 120 MHz of ring_span. Each ring run took about 9.5 CPU
+minutes on that shared host.
+
 The sampler deck searches both thresholds over ±100 mV, beyond 10 sigma of the flip-flop's
 offset, and prints the offset as `offset_mv`, the mean of the thresholds after a 1 and after a 0.
 Its clock-to-output levels are overdrives of 100 to 20 mV beyond the threshold that the
