@@ -72,6 +72,8 @@ scipy, pytest and matplotlib.
 | `make sndr` | builds the logic for co-simulation, runs the whole circuit at the typical corner, prints the raw SNDR and HD3, and writes the code spectrum to `build/sndr_spectrum.png` |
 | `make layout` | draws vi_ring into `build/layout/bucketphase_vi_ring.gds` and its picture into `doc/bucketphase_vi_ring_layout.png` |
 | `make test` | runs the Python and logic tests, draws vi_ring, then `signoff run` on `signoff/bucketphase_vi_ring.toml` and `signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows (see Mismatch sweep) |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -223,6 +225,87 @@ Each is the sum of every extracted capacitor on the net, couplings included. Abo
 phase node's capacitance is to the supplies, and the rest is coupling to other phase nodes, mostly
 between a node's own gate line and drain spine, and between the met3 wires that share a slot. The wiring still lowers the ring frequency by 36 % at a
 fixed bias (116.7 against 182.8 MHz at tt), so the btrim range must take it up.
+## Overload
+
+The `overload` bench drives the whole circuit, with the logic in co-simulation, after the btrim
+search and at trim code 128. The pins go through 100 ohm with 1 ns edges, and one transient
+holds these segments from 58 ns on.
+
+| segment | pins | codes |
+|---|---|---|
+| +FS | vcm + 0.2 V on vinp, vcm - 0.2 V on vinn | 16 |
+| -FS | the reverse | 16 |
+| zero | both at vcm | 12 |
+| positive overload | vinp at vdd, vinn at 0 V | 30 |
+| zero | both at vcm | 12 |
+| negative overload | vinp at 0 V, vinn at vdd | 30 |
+| zero | both at vcm | 12 |
+
+Every edge starts 1.5 ns after a rising clock edge. A code counts the rings' advance over the
+clock period that ended 3.5 periods before it is read at a falling clock edge (the sampler's
+latch, the decoder's phase and advance registers and the code register). The one code whose
+period holds an edge is left out, so a segment of n codes gives n - 1 whole codes, and the bench
+fails when any is missing. The full-scale code of each sign is the mean code of its FS segment. The settled code is the
+mean code of the zero segment rounded to the nearest code, because a settled code dithers by
+1 LSB about its mean (-1 and +1 in turn at fast_hot).
+
+| figure | definition | row |
+|---|---|---|
+| margin_lsb | the smallest of sign(input) x code over both overload segments, less the magnitude of the full-scale code of that sign | overload_margin, at least 0 |
+| recovery_codes | after either return to zero, the codes before the code comes within 1 LSB of the settled code and stays there for 6 codes, the larger of the two | overload_recovery, at most 4 |
+| ring_max_mhz | the frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two | overload_ring, at most 241.07 MHz (27/28 fs) |
+
+The V/I current limit (xlim in vi_ring) is not designed yet and its gate is tied on, so with the
+pins at the rails the fast ring passes fs and the code wraps. One run each of
+`signoff sim signoff/bucketphase.toml overload --corner tt --samples 0` and of the same at
+each other corner (schematic) gave the figures below. The fast_hot recovery is from that run's
+capture, read again after the settled code was changed to the rounded mean.
+
+| corner | btrim | full-scale codes | overload codes | margin_lsb | recovery_codes | ring_max_mhz | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 0 | +16.20, -16.20 | -2 to 0, 0 to +2 | -18.20 | 0 | 257.8 | 15.2 |
+| tt | 6 | +15.07, -15.07 | +1 to +4, -1 to -4 | -14.07 | 0 | 287.3 | 14.3 |
+| fast_hot | 10 | +13.13, -13.07 | +2 to +5, -2 to -5 | -11.13 | 1 | 305.6 | 13.7 |
+
+At slow_cold the wrapped code has the wrong sign, and the btrim search ends at code 0, the
+bottom of its range.
+
+The tt run took 1.5 CPU seconds per simulated nanosecond, against the 0.55 of the slice in
+Simulation cost. It ran on a host shared with other simulations (load average 7 to 14 on 8
+cores), and the share of the host and of the fast ring in overload has not been separated.
+
+## Mismatch sweep
+
+`make mismatch` runs `signoff sim` with `--samples 30` on the ring bench at tt and 85 C, where
+the span is smallest, and on the sampler bench at tt, four runs at once. Each also makes one run
+without mismatch. The summary (`python3 -m bucketphase.mismatch`) then prints the mean, sigma,
+least and greatest of the ring span, the smallest and largest sub-ring phase, and the sampler's
+offset and threshold shift over the draws, with the number of draws outside each row that
+limits the figure. A draw that failed or printed nothing counts as a failure of every figure,
+and the target fails when any binding row fails. You can set `MISMATCH_SAMPLES`,
+`MISMATCH_CORES` and `MISMATCH_TEMP`.
+
+The 30-draw sweep has not been run yet. A trial with `MISMATCH_SAMPLES=2 MISMATCH_CORES=1` ran
+to the end, and its ring span at tt and 85 C was 119.3 and 119.7 MHz in the two draws and
+119.7 MHz without mismatch, below the 120 MHz of ring_span. Each ring run took about 9.5 CPU
+minutes on that shared host.
+
+The sampler deck searches both thresholds over ±100 mV, beyond 10 sigma of the flip-flop's
+offset, and prints the offset as `offset_mv`, the mean of the thresholds after a 1 and after a 0.
+Its clock-to-output levels are overdrives of 100 to 20 mV beyond the threshold that the
+flip-flop has after its previous decision, so every draw toggles at every edge, and the deck
+fails when an edge takes more than 3 ns. A 1 mV overdrive did not toggle one draw at fast_hot.
+`signoff sim signoff/bucketphase.toml sampler --corner fast_hot --samples 5` gave these figures
+(schematic).
+
+| run | offset (mV) | threshold shift (mV) | clock-to-output (ps) |
+|---|---|---|---|
+| fast_hot | +0.18 | 0.10 | 412 to 517 |
+| fast_hot_sample_1 | +19.42 | 0.13 | 413 to 512 |
+| fast_hot_sample_2 | +16.14 | 0.50 | 433 to 503 |
+| fast_hot_sample_3 | +9.97 | 0.01 | 405 to 519 |
+| fast_hot_sample_4 | +11.47 | 0.36 | 416 to 527 |
+| fast_hot_sample_5 | -7.52 | 0.23 | 429 to 520 |
 
 ## Simulation cost
 
