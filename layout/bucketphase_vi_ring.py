@@ -8,7 +8,7 @@ import klayout.db as db
 VI_FINGER_W = 5.0
 VI_L = 0.35
 VI_FINGERS = 10
-DEGENERATION_L = 28.0
+DEGENERATION_L = 23.5
 LIMIT_FINGER_W = 5.0
 LIMIT_L = 0.25
 LIMIT_FINGERS = 64
@@ -461,7 +461,7 @@ pin(MET1, "vss", ring_left, row_of[0], ring_left + 1.0, row_of[0] + 1.0)
 pin(MET1, "rail", ring_left, row_of[0] + P_TOP + 0.4, ring_left + 1.0, row_of[0] + P_TOP + 1.0)
 
 # Degeneration legs, a dummy at each end
-bank = [("dummy", 0.35), ("ndf16", 5.73), ("nd4", 5.73), ("nd3", 2.85), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
+bank = [("dummy", 0.35), ("ndf16", 5.73), ("nd3", 2.85), ("nd4", 5.73), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
         ("dummy", 0.35)]
 bank_span = sum(width for _, width in bank) + 0.6 * (len(bank) - 1)
 

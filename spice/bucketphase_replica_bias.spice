@@ -47,12 +47,12 @@ xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd
 xsr2 toprep bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsr1 toprep bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr0 toprep bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=56 $ twice the V/I degeneration length
-xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=56
-xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=56
-xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=56
-xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=56
-xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=56
+xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=47 $ twice the V/I degeneration length
+xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=47
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=47
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=47
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=47
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=47
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit 78 nA
