@@ -99,7 +99,7 @@ alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
 save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) @m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat]
-tran 20p {stop_ns}n
+{sim.tran(stop_ns)}
 let vsd = v(xvi.src) - v(rail_n)
 let vdsat = abs(@m.xvi.xvi.msky130_fd_pr__pfet_01v8[vdsat])
 wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn)
@@ -153,7 +153,7 @@ alterparam btrim={btrim}
 reset
 option temp={corner.temp}
 save {RING_VECTORS}
-tran 20p {RAMP_UP_NS + window_ns}n uic
+{sim.tran(RAMP_UP_NS + window_ns, uic=True)}
 wrdata startup_{end}.txt {RING_VECTORS}
 echo "{sim.TAG} done = 1"
 .endc
@@ -175,7 +175,7 @@ alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
 save {RING_VECTORS}
-tran 20p {MODE_WINDOW_NS}n
+{sim.tran(MODE_WINDOW_NS)}
 wrdata mode_{name}.txt {RING_VECTORS}
 echo "{sim.TAG} done = 1"
 .endc

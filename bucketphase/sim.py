@@ -13,6 +13,11 @@ FS = 250e6
 F0_TARGET = 0.52 * FS
 PHASES = 28
 
+# Every transient prints at 20 ps but may step up to 100 ps. ngspice's default largest step is the
+# print step, which held the quiet stretches between ring edges to 20 ps for no change in any figure.
+PRINT_STEP = "20p"
+MAX_STEP = "100p"
+
 # search transients: whole ring periods counted from the first rise of ph0 - ph14
 FIRST_RISE = 1
 SEARCH_PERIODS = 3
@@ -80,9 +85,14 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
+def tran(stop_ns, uic=False):
+    """Return the transient line of every bench."""
+    return f"tran {PRINT_STEP} {stop_ns}n 0 {MAX_STEP}" + (" uic" if uic else "")
+
+
 def half_frequency_control(node_prefix, stop_ns=SEARCH_NS):
     """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
-    return f"""tran 20p {stop_ns}n
+    return f"""{tran(stop_ns)}
 let dring = v({node_prefix}0) - v({node_prefix}14)
 meas tran tfirst when dring=0 rise={FIRST_RISE}
 meas tran tlast when dring=0 rise={FIRST_RISE + SEARCH_PERIODS}
@@ -152,7 +162,7 @@ echo "{TAG} btrim = $btrim_found"
 def pair_difference_control(prefix_n, prefix_p, stop_ns=SEARCH_NS):
     """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
     last = FIRST_RISE + SEARCH_PERIODS
-    return f"""tran 20p {stop_ns}n
+    return f"""{tran(stop_ns)}
 let dring_n = v({prefix_n}0) - v({prefix_n}14)
 let dring_p = v({prefix_p}0) - v({prefix_p}14)
 meas tran tn_first when dring_n=0 rise={FIRST_RISE}

@@ -124,7 +124,7 @@ alterparam vdd={corner.vdd if vdd is None else vdd}
 reset
 option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
-tran 20p {stop_ns}n
+{sim.tran(stop_ns)}
 wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
 echo "{sim.TAG} done = 1"
 .endc
@@ -306,7 +306,7 @@ alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
 save i(vsup) {' '.join(f'i(vmeter_{block})' for block in blocks)}
-tran 20p {stop_ns}n
+{sim.tran(stop_ns)}
 meas tran i_total avg i(vsup) from={start_ns}n to={stop_ns}n
 echo "{sim.TAG} i_total = $&i_total"
 {meters}

@@ -47,7 +47,8 @@ Sub-ring phase read 80.5 degrees with the real sampler load
 With the ring sampler as load, one pair of nodes over four or five ring cycles gave a sub-ring lag
 of 80.5 degrees at one input (tt, 85 C), where the stub load had given 90.0. Each sampler decision
 kicks every ring node, so a short window on one pair is noisy. The ring bench now averages the lag
-over all seven pairs of sub-ring A and B nodes and holds each input for 160 ns.
+over all seven pairs of sub-ring A and B nodes, held for 160 ns at each input when this was found
+and for 70 to 110 ns since.
 
 Ring span falls with temperature
 --------------------------------

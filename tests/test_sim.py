@@ -109,3 +109,8 @@ def test_trim_search_finds_the_last_slow_code(tmp_path, balance, expected):
 
     assert code == expected
     assert difference == pytest.approx(127e3 * (expected - balance), rel=1e-4)
+
+
+def test_transients_print_finely_and_step_coarsely():
+    assert sim.tran(40) == "tran 20p 40n 0 100p"
+    assert sim.tran(400, uic=True) == "tran 20p 400n 0 100p uic"

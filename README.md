@@ -69,7 +69,9 @@ scipy, pytest and matplotlib.
 | command | what it does |
 |---|---|
 | `make sndr` | builds the logic for co-simulation, runs the whole circuit at the typical corner, prints the raw SNDR and HD3, and writes the code spectrum to `build/sndr_spectrum.png` |
-| `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make test` | runs the Python and logic tests and the reference run, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make reference` | runs `benches/reference.sp`, a fixed ring of 31 inverters on the kit's tt models, and prints its CPU seconds to `build/reference/reference.txt` |
+| `make cost` | prints each bench's runs and CPU time in the last `signoff run`, the total, and the total divided by the reference run |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -105,16 +107,24 @@ Both searches run at 27 C and 1.8 V, on one part and one mismatch draw.
 
 The bench `trim` runs both searches in one ngspice session on the whole-circuit netlist and then
 takes the 64 codes at the corner's supply and temperature with both codes held, as a shipped part
-is used. The logic's co-simulation does not survive ngspice's `reset`, so the codes come from a
-second session of the same circuit and seed, and the bench checks that both sessions drew the same
-device mismatch. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
+is used. At the typical corner, in the nominal run and in every mismatch draw, it also takes 64
+codes at 0 C and 1.71 V and at 85 C and 1.89 V (rows `zero_code_cold` and `zero_code_hot`). The
+logic's co-simulation does not survive ngspice's `reset`, so every set of codes comes from a
+session of its own with the same circuit and seed, and the bench checks that each session drew the
+same device mismatch as the searches. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
 own process corner.
 
 ## Ring sensitivity
 
 The ring bench drives V/I N with the replica bias and its ring sampler as load, after the btrim
-search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS to +FS for
-160 ns each. The figures are from the `ring` runs above. The span falls by 15 to 17 % from 0 to
+search at 27 C and 1.8 V of the corner's process. It holds five inputs from -FS to +FS for 70 to
+110 ns each, the -FS end longest, and reads each frequency and sub-ring lag after 20 ns of
+settling. It then ties the N pin to 0 V for 60 ns and to vdd for 150 ns through the same 100 ohm.
+Its row `ring_rail_max` holds the faster of the two below 27/28 fs, so the phase difference cannot
+wrap, and `ring.f_rail_min_mhz` shows that the ring of a cut-off V/I still runs on the trim DAC's
+current. That ring is too slow for three crossings of one node pair, so both rail frequencies are
+read over all 14 pairs and both edges, with 0.1 V of hysteresis against the sampler's kicks.
+The figures in the table are from the `ring` runs above, made with 160 ns levels and no rail levels. The span falls by 15 to 17 % from 0 to
 85 C at every corner, because the ring's frequency curve flattens when hot, and the highest rail
 voltage passes the 0.95 V headroom budget by 13 mV at slow_cold and 0 C. These two figures decide
 how the corners close.
