@@ -61,7 +61,7 @@ x30 n30 n0 vdd 0 reference_inverter
 .ic v(n0)=0
 
 .control
-tran 10p 200n
+tran 10p 400n
 meas tran tfirst when v(n0)=0.9 rise=5
 meas tran tlast when v(n0)=0.9 rise=15
 let f_ring = 10/(tlast - tfirst)

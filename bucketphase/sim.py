@@ -14,7 +14,8 @@ F0_TARGET = 0.52 * FS
 PHASES = 28
 
 # Every transient prints at 20 ps but may step up to 100 ps. ngspice's default largest step is the
-# print step, which held the quiet stretches between ring edges to 20 ps for no change in any figure.
+# print step, which held the quiet stretches between ring edges to 20 ps. The ring bench at tt and
+# 0 C moved its frequencies by at most 0.2 % with the larger step, and took half the CPU time.
 PRINT_STEP = "20p"
 MAX_STEP = "100p"
 
