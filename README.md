@@ -187,21 +187,44 @@ search, in code LSB.
 
 ## Simulation cost
 
-The whole circuit (731 transistors, with the logic in co-simulation) ran at 0.55 CPU
-seconds per simulated nanosecond at tt on a 50 ns slice, measured once through `signoff sim`
-from a scratch bench before the long benches were written. The table gives each bench's CPU time
-in the signoff run of this revision, from the `cpu_s` figure that every command bench prints.
+Every command bench prints `cpu_s`, the CPU seconds of its own process and its ngspice runs, and
+`make cost` gathers them from the last `signoff run` (the run's `report.json` and the command log
+of each of its runs) into a table of runs, longest run and total per bench. It divides the total
+by the CPU time of the reference run, a fixed ring of 31 inverters on the kit's tt models
+(`benches/reference.sp`), which `make test` runs before signoff. Hosts of this kind differ in
+speed by two to three times, and `minutes` in the configuration is a wall-clock time-out, so every
+run is kept under a third of its bench's `minutes`.
 
-| bench | runs | longest run (CPU min) | all runs (CPU min) |
-|---|---|---|---|
-| sndr | 1 | 10.2 | 10.2 |
-| step | 3 | 6.0 | 17.8 |
-| trim | 8 | 11.7 | 88.6 |
-| power | 1 | 4.1 | 4.1 |
-| ring | 11 | 4.2 | 42.9 |
-| startup | 3 | 12.4 | 36.7 |
+A sign-off run makes 27 command bench runs: `sndr` and `power` once at tt, `step` and `startup`
+at each corner, `trim` at each corner and in five mismatch draws at tt, and `ring` at 0 and 85 C
+of each corner and in five draws at tt. The whole of CI is to stay under 200 CPU minutes on a host
+as fast as the one of the table below, with room left for the benches still to come.
 
-The sampler bench takes under a minute a corner, and the logic bench about 16 s.
+The figures below are one run of each bench at tt (`signoff sim --samples 0`, `ring` at 0 C), on
+a host that was shared with other simulations at the time and ran about 2.4 times slower than the
+one of the last signoff run (which took 200 CPU minutes for these benches). The reference run took
+34.2 CPU seconds there.
+
+| bench | runs | CPU s a run, 160 ns levels, 20 ps steps | CPU s a run now | what changed |
+|---|---|---|---|---|
+| sndr | 1 | 1448 | SNDR | shorter btrim search, 100 ps steps |
+| step | 3 | 981 | 478 | shorter btrim search, 100 ps steps |
+| trim | 8 | 1528 | 977 at tt, about 530 elsewhere | searches of 40 ns that keep their measured trials, two more sets of codes at tt |
+| power | 1 | 508 | 230 | shorter btrim search, 100 ps steps |
+| ring | 11 | 607 | 182 | levels of 70 to 110 ns and two rail levels |
+| startup | 3 | over 1594 (timed out at 30 minutes) | 317 | 350 and 200 ns after the ramps, 150 ns in each wrong mode |
+
+Scaled by the runs of a sign-off run, these benches took about 480 CPU minutes on this host before
+and are expected to take about TOTAL now, which is about SCALED CPU minutes on the host of the
+last signoff run. The figures they gave at tt moved as follows. The btrim and trim searches found
+the same codes (6 and 127). The trim bench's predicted code agreed with its mean code within
+0.016 LSB, and the mean codes moved by at most one code in 64. The ring frequencies moved by at
+most 0.3 %, and the slow-end startup lock moved by one ring cycle (70.8 to 81.6 ns), because the
+ring starts from numerical noise. SNDR_NOTE
+
+The startup bench reports 1 ms when a ring does not lock within its window, so a window that is
+too short fails the row rather than passing it. The sampler bench takes under a minute a corner,
+and the logic bench about 16 s.
 
 ## Files
 
