@@ -13,9 +13,10 @@ FS = 250e6
 F0_TARGET = 0.52 * FS
 PHASES = 28
 
-# Every transient prints at 20 ps but may step up to 100 ps. ngspice's default largest step is the
-# print step, which held the quiet stretches between ring edges to 20 ps. The ring bench at tt and
-# 0 C moved its frequencies by at most 0.2 % with the larger step, and took half the CPU time.
+# Transients print at 20 ps but may step up to 100 ps. ngspice's default largest step is the print
+# step, which held the quiet stretches between ring edges to 20 ps. The ring bench at tt and 0 C
+# moved its frequencies by at most 0.2 % with the larger step and took half the CPU time, but the
+# sndr bench lost 4.6 dB of SNDR, so it keeps the 20 ps step.
 PRINT_STEP = "20p"
 MAX_STEP = "100p"
 
@@ -86,9 +87,9 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
-def tran(stop_ns, uic=False):
-    """Return the transient line of every bench."""
-    return f"tran {PRINT_STEP} {stop_ns}n 0 {MAX_STEP}" + (" uic" if uic else "")
+def tran(stop_ns, uic=False, max_step=MAX_STEP):
+    """Return the transient line of a bench."""
+    return f"tran {PRINT_STEP} {stop_ns}n 0 {max_step}" + (" uic" if uic else "")
 
 
 def half_frequency_control(node_prefix, stop_ns=SEARCH_NS):

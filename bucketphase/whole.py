@@ -112,7 +112,7 @@ def capture_codes(path):
                                 capture["valid"], vdd)
 
 
-def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None):
+def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None, max_step=sim.MAX_STEP):
     """Run the whole circuit at a supply and temperature, the corner's unless given, and return its valid codes."""
     deck = f"""{name} bench
 {whole_circuit(corner, input_lines)}
@@ -124,7 +124,7 @@ alterparam vdd={corner.vdd if vdd is None else vdd}
 reset
 option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
-{sim.tran(stop_ns)}
+{sim.tran(stop_ns, max_step=max_step)}
 wrdata {name}.txt v(clk) v(valid) {' '.join(f'v({node})' for node in CODE_NODES)}
 echo "{sim.TAG} done = 1"
 .endc
@@ -150,7 +150,8 @@ def dc_input(points):
 def sndr(corner):
     btrim = half.btrim_search(corner)
     stop_ns = (FILL_CYCLES + SKIP_CODES + CODES_SNDR + 2) * PERIOD_NS + RESET_NS
-    codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}")
+    codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}",
+                         max_step=sim.PRINT_STEP)
     if codes.size < SKIP_CODES + CODES_SNDR:
         raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_SNDR}")
     record = codes[SKIP_CODES:SKIP_CODES + CODES_SNDR]

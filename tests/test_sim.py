@@ -114,3 +114,4 @@ def test_trim_search_finds_the_last_slow_code(tmp_path, balance, expected):
 def test_transients_print_finely_and_step_coarsely():
     assert sim.tran(40) == "tran 20p 40n 0 100p"
     assert sim.tran(400, uic=True) == "tran 20p 400n 0 100p uic"
+    assert sim.tran(1090, max_step=sim.PRINT_STEP) == "tran 20p 1090n 0 20p"

@@ -198,7 +198,7 @@ run is kept under a third of its bench's `minutes`.
 A sign-off run makes 27 command bench runs: `sndr` and `power` once at tt, `step` and `startup`
 at each corner, `trim` at each corner and in five mismatch draws at tt, and `ring` at 0 and 85 C
 of each corner and in five draws at tt. The whole of CI is to stay under 200 CPU minutes on a host
-as fast as the one of the table below, with room left for the benches still to come.
+as fast as the one of the last signoff run, with room left for the benches still to come.
 
 The figures below are one run of each bench at tt (`signoff sim --samples 0`, `ring` at 0 C), on
 a host that was shared with other simulations at the time and ran about 2.4 times slower than the
@@ -207,20 +207,23 @@ one of the last signoff run (which took 200 CPU minutes for these benches). The 
 
 | bench | runs | CPU s a run, 160 ns levels, 20 ps steps | CPU s a run now | what changed |
 |---|---|---|---|---|
-| sndr | 1 | 1448 | SNDR | shorter btrim search, 100 ps steps |
+| sndr | 1 | 1448 | about 1390, not run again | shorter btrim search |
 | step | 3 | 981 | 478 | shorter btrim search, 100 ps steps |
-| trim | 8 | 1528 | 977 at tt, about 530 elsewhere | searches of 40 ns that keep their measured trials, two more sets of codes at tt |
+| trim | 8 | 1528 | 977 at tt, about 530 elsewhere | searches of 40 ns that keep their measured trials, 100 ps steps, two more sets of codes at tt |
 | power | 1 | 508 | 230 | shorter btrim search, 100 ps steps |
-| ring | 11 | 607 | 182 | levels of 70 to 110 ns and two rail levels |
-| startup | 3 | over 1594 (timed out at 30 minutes) | 317 | 350 and 200 ns after the ramps, 150 ns in each wrong mode |
+| ring | 11 | 607 | 182 | levels of 70 to 110 ns and two rail levels, 100 ps steps |
+| startup | 3 | over 1594 (timed out at 30 minutes) | 317 | 350 and 200 ns after the ramps, 150 ns in each wrong mode, 100 ps steps |
 
-Scaled by the runs of a sign-off run, these benches took about 480 CPU minutes on this host before
-and are expected to take about TOTAL now, which is about SCALED CPU minutes on the host of the
-last signoff run. The figures they gave at tt moved as follows. The btrim and trim searches found
+Scaled by the runs of a sign-off run, these benches took about 480 CPU minutes on that host before
+and are expected to take about 215 now, which is about 90 CPU minutes on the host of the last
+signoff run. The figures they gave at tt moved as follows. The btrim and trim searches found
 the same codes (6 and 127). The trim bench's predicted code agreed with its mean code within
 0.016 LSB, and the mean codes moved by at most one code in 64. The ring frequencies moved by at
 most 0.3 %, and the slow-end startup lock moved by one ring cycle (70.8 to 81.6 ns), because the
-ring starts from numerical noise. SNDR_NOTE
+ring starts from numerical noise.
+
+With 100 ps steps the `sndr` bench lost 4.6 dB (60.2 to 55.6 dB, HD3 -65.6 to -57.4 dBc), so it
+keeps the 20 ps step. Its transient is then the one of the first column, and it was not run again.
 
 The startup bench reports 1 ms when a ring does not lock within its window, so a window that is
 too short fails the row rather than passing it. The sampler bench takes under a minute a corner,
