@@ -44,9 +44,9 @@ every row that ran was met, and the rows of the parts not built yet are in `sign
 | flow rows | not built yet; the synthesised logic has +0.73 ns setup slack at ss_100C_1v60 | | | pending, `make logic-timing` |
 
 Three project rows came after that run and have not been through a `signoff run` yet. In one
-`signoff sim` of the nominal tt draw, the held codes read -0.016 LSB at 0 C and 1.71 V and 0.000
+`signoff sim` of the nominal tt draw, the held codes read 0.000 LSB at 0 C and 1.71 V and 0.000
 LSB at 85 C and 1.89 V (`zero_code_cold`, `zero_code_hot`). With the N pin at 0 V the ring ran at
-287 MHz at tt and 0 C, above the 241 MHz of `ring_rail_max`, because the current limit is not
+286 MHz at tt and 0 C, above the 241 MHz of `ring_rail_max`, because the current limit is not
 designed yet. With the pin at vdd it ran at 13.8 MHz.
 
 The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
