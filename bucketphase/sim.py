@@ -14,6 +14,13 @@ F0_TARGET = 0.52 * FS
 PHASES = 28
 BTRIM_BITS = 5
 
+# Transients print at 20 ps but may step up to 100 ps. ngspice's default largest step is the print
+# step, which held the quiet stretches between ring edges to 20 ps. The ring bench at tt and 0 C
+# moved its frequencies by at most 0.2 % with the larger step and took half the CPU time, but the
+# sndr bench lost 4.6 dB of SNDR, so it keeps the 20 ps step.
+PRINT_STEP = "20p"
+MAX_STEP = "100p"
+
 # search transients: whole ring periods counted from the first rise of ph0 - ph14
 FIRST_RISE = 1
 SEARCH_PERIODS = 3
@@ -81,9 +88,14 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
+def tran(stop_ns, uic=False, max_step=MAX_STEP):
+    """Return the transient line of a bench."""
+    return f"tran {PRINT_STEP} {stop_ns}n 0 {max_step}" + (" uic" if uic else "")
+
+
 def half_frequency_control(node_prefix, stop_ns=SEARCH_NS):
     """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
-    return f"""tran 20p {stop_ns}n
+    return f"""{tran(stop_ns)}
 let dring = v({node_prefix}0) - v({node_prefix}14)
 meas tran tfirst when dring=0 rise={FIRST_RISE}
 meas tran tlast when dring=0 rise={FIRST_RISE + SEARCH_PERIODS}
@@ -153,7 +165,7 @@ echo "{TAG} btrim = $btrim_found"
 def pair_difference_control(prefix_n, prefix_p, stop_ns=SEARCH_NS):
     """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
     last = FIRST_RISE + SEARCH_PERIODS
-    return f"""tran 20p {stop_ns}n
+    return f"""{tran(stop_ns)}
 let dring_n = v({prefix_n}0) - v({prefix_n}14)
 let dring_p = v({prefix_p}0) - v({prefix_p}14)
 meas tran tn_first when dring_n=0 rise={FIRST_RISE}

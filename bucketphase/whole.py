@@ -112,7 +112,8 @@ def capture_codes(path):
                                 capture["valid"], vdd)
 
 
-def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None, nodes=()):
+def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
+              max_step=sim.MAX_STEP):
     """Run the whole circuit at a supply and temperature, the corner's unless given, and return its valid codes.
 
     The capture also holds the voltages of any extra nodes.
@@ -128,7 +129,7 @@ alterparam vdd={corner.vdd if vdd is None else vdd}
 reset
 option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {vectors}
-tran 20p {stop_ns}n
+{sim.tran(stop_ns, max_step=max_step)}
 wrdata {name}.txt v(clk) v(valid) {vectors}
 echo "{sim.TAG} done = 1"
 .endc
@@ -154,7 +155,8 @@ def dc_input(points):
 def sndr(corner):
     btrim = half.btrim_search(corner)
     stop_ns = (FILL_CYCLES + SKIP_CODES + CODES_SNDR + 2) * PERIOD_NS + RESET_NS
-    codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}")
+    codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}",
+                         max_step=sim.PRINT_STEP)
     if codes.size < SKIP_CODES + CODES_SNDR:
         raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_SNDR}")
     record = codes[SKIP_CODES:SKIP_CODES + CODES_SNDR]
@@ -321,7 +323,7 @@ alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
 save i(vsup) {' '.join(f'i(vmeter_{block})' for block in blocks)}
-tran 20p {stop_ns}n
+{sim.tran(stop_ns)}
 meas tran i_total avg i(vsup) from={start_ns}n to={stop_ns}n
 echo "{sim.TAG} i_total = $&i_total"
 {meters}

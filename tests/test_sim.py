@@ -143,3 +143,9 @@ def test_block_device_refuses_a_missing_device(tmp_path):
         sim.block_device(netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8_lvt")
     with pytest.raises(sim.SimulationError):
         sim.block_device(netlist, "bucketphase_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")
+
+
+def test_transients_print_finely_and_step_coarsely():
+    assert sim.tran(40) == "tran 20p 40n 0 100p"
+    assert sim.tran(400, uic=True) == "tran 20p 400n 0 100p uic"
+    assert sim.tran(1090, max_step=sim.PRINT_STEP) == "tran 20p 1090n 0 20p"

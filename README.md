@@ -46,6 +46,14 @@ every row that ran was met, and the rows of the parts not built yet are in `sign
 The ring rows name extracted figures. These were judged on vi_ring's schematic, before it was
 drawn. vi_ring is now simulated from its layout, and the ring bench on the extracted netlist is
 listed in `signoff/pending` (see Layout). The planted logic fault (the phase step wrapped by 27
+Three project rows came after that run and have not been through a `signoff run` yet. In one
+`signoff sim` of the nominal tt draw, the held codes read 0.000 LSB at 0 C and 1.71 V and 0.000
+LSB at 85 C and 1.89 V (`zero_code_cold`, `zero_code_hot`). With the N pin at 0 V the ring ran at
+286 MHz at tt and 0 C, above the 241 MHz of `ring_rail_max`, because the current limit is not
+designed yet. With the pin at vdd it ran at 13.8 MHz.
+
+The ring rows name extracted figures. vi_ring is not drawn yet, so they are judged on its
+schematic, and `signoff/pending` says so. The planted logic fault (the phase step wrapped by 27
 instead of 28) was caught by the `logic` bench in the same run.
 
 ![code spectrum](doc/sndr_spectrum.png)
@@ -74,6 +82,9 @@ scipy, pytest and matplotlib.
 | `make test` | runs the Python and logic tests, draws vi_ring, then `signoff run` on `signoff/bucketphase_vi_ring.toml` and `signoff/bucketphase.toml`, then prints `signoff/pending` |
 | `make test` | runs the Python and logic tests, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows (see Mismatch sweep) |
+| `make test` | runs the Python and logic tests and the reference run, then `signoff run signoff/bucketphase.toml`, then prints `signoff/pending` |
+| `make reference` | runs `benches/reference.sp`, a fixed ring of 31 inverters on the kit's tt models, and prints its CPU seconds to `build/reference/reference.txt` |
+| `make cost` | prints each bench's runs and CPU time in the last `signoff run`, the total, and the total divided by the reference run |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
 checks. `.ci/run` installs the Python packages and calls `make test`.
@@ -109,16 +120,24 @@ Both searches run at 27 C and 1.8 V, on one part and one mismatch draw.
 
 The bench `trim` runs both searches in one ngspice session on the whole-circuit netlist and then
 takes the 64 codes at the corner's supply and temperature with both codes held, as a shipped part
-is used. The logic's co-simulation does not survive ngspice's `reset`, so the codes come from a
-second session of the same circuit and seed, and the bench checks that both sessions drew the same
-device mismatch. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
+is used. At the typical corner, in the nominal run and in every mismatch draw, it also takes 64
+codes at 0 C and 1.71 V and at 85 C and 1.89 V (rows `zero_code_cold` and `zero_code_hot`). The
+logic's co-simulation does not survive ngspice's `reset`, so every set of codes comes from a
+session of its own with the same circuit and seed, and the bench checks that each session drew the
+same device mismatch as the searches. Every other bench that holds a V/I first runs the btrim search at 27 C and 1.8 V of its
 own process corner.
 
 ## Ring sensitivity
 
 The ring bench drives V/I N with the replica bias and its ring sampler as load, after the btrim
-search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS to +FS for
-160 ns each. The figures are from the `ring` runs above. The span falls by 15 to 17 % from 0 to
+search at 27 C and 1.8 V of the corner's process. It holds five inputs from -FS to +FS for 70 to
+110 ns each, the -FS end longest, and reads each frequency and sub-ring lag after 20 ns of
+settling. It then ties the N pin to 0 V for 60 ns and to vdd for 150 ns through the same 100 ohm.
+Its row `ring_rail_max` holds the faster of the two below 27/28 fs, so the phase difference cannot
+wrap, and `ring.f_rail_min_mhz` shows that the ring of a cut-off V/I still runs on the trim DAC's
+current. That ring is too slow for three crossings of one node pair, so both rail frequencies are
+read over all 14 pairs and both edges, with 0.1 V of hysteresis against the sampler's kicks.
+The figures in the table are from the `ring` runs above, made with 160 ns levels and no rail levels. The span falls by 15 to 17 % from 0 to
 85 C at every corner, because the ring's frequency curve flattens when hot, and the highest rail
 voltage passes the 0.95 V headroom budget by 13 mV at slow_cold and 0 C. These two figures decide
 how the corners close.
@@ -309,21 +328,47 @@ fails when an edge takes more than 3 ns. A 1 mV overdrive did not toggle one dra
 
 ## Simulation cost
 
-The whole circuit (731 transistors, with the logic in co-simulation) ran at 0.55 CPU
-seconds per simulated nanosecond at tt on a 50 ns slice, measured once through `signoff sim`
-from a scratch bench before the long benches were written. The table gives each bench's CPU time
-in the signoff run of this revision, from the `cpu_s` figure that every command bench prints.
+Every command bench prints `cpu_s`, the CPU seconds of its own process and its ngspice runs, and
+`make cost` gathers them from the last `signoff run` (the run's `report.json` and the command log
+of each of its runs) into a table of runs, longest run and total per bench. It divides the total
+by the CPU time of the reference run, a fixed ring of 31 inverters on the kit's tt models
+(`benches/reference.sp`), which `make test` runs before signoff. Hosts of this kind differ in
+speed by two to three times, and `minutes` in the configuration is a wall-clock time-out, so every
+run is kept under a third of its bench's `minutes`.
 
-| bench | runs | longest run (CPU min) | all runs (CPU min) |
-|---|---|---|---|
-| sndr | 1 | 10.2 | 10.2 |
-| step | 3 | 6.0 | 17.8 |
-| trim | 8 | 11.7 | 88.6 |
-| power | 1 | 4.1 | 4.1 |
-| ring | 11 | 4.2 | 42.9 |
-| startup | 3 | 12.4 | 36.7 |
+A sign-off run makes 27 command bench runs: `sndr` and `power` once at tt, `step` and `startup`
+at each corner, `trim` at each corner and in five mismatch draws at tt, and `ring` at 0 and 85 C
+of each corner and in five draws at tt. The whole of CI is to stay under 200 CPU minutes on a host
+as fast as the one of the last signoff run, with room left for the benches still to come.
 
-The sampler bench takes under a minute a corner, and the logic bench about 16 s.
+The figures below are one run of each bench at tt (`signoff sim --samples 0`, `ring` at 0 C), on
+a host that was shared with other simulations at the time and ran about 2.4 times slower than the
+one of the last signoff run (which took 200 CPU minutes for these benches). The reference run took
+34.2 CPU seconds there.
+
+| bench | runs | CPU s a run, 160 ns levels, 20 ps steps | CPU s a run now | what changed |
+|---|---|---|---|---|
+| sndr | 1 | 1448 | about 1390, not run again | shorter btrim search |
+| step | 3 | 981 | 478 | shorter btrim search, 100 ps steps |
+| trim | 8 | 1528 | 977 at tt, about 530 elsewhere | searches of 40 ns that keep their measured trials, 100 ps steps, two more sets of codes at tt |
+| power | 1 | 508 | 230 | shorter btrim search, 100 ps steps |
+| ring | 11 | 607 | 182 | levels of 70 to 110 ns and two rail levels, 100 ps steps |
+| startup | 3 | over 1594 (timed out at 30 minutes) | 317 | 350 and 200 ns after the ramps, 150 ns in each wrong mode, 100 ps steps |
+
+Scaled by the runs of a sign-off run, these benches took about 480 CPU minutes on that host before
+and are expected to take about 215 now, which is about 90 CPU minutes on the host of the last
+signoff run. The figures they gave at tt moved as follows. The btrim and trim searches found
+the same codes (6 and 127). The trim bench's predicted code agreed with its mean code within
+0.016 LSB, and the mean codes moved by at most one code in 64. The ring frequencies moved by at
+most 0.3 %, and the slow-end startup lock moved by one ring cycle (70.8 to 81.6 ns), because the
+ring starts from numerical noise.
+
+With 100 ps steps the `sndr` bench lost 4.6 dB (60.2 to 55.6 dB, HD3 -65.6 to -57.4 dBc), so it
+keeps the 20 ps step. Its transient is then the one of the first column, and it was not run again.
+
+The startup bench reports 1 ms when a ring does not lock within its window, so a window that is
+too short fails the row rather than passing it. The sampler bench takes under a minute a corner,
+and the logic bench about 16 s.
 
 ## Files
 
