@@ -97,7 +97,6 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest reference signoff
 # Mismatch sweep of the ring and the sampler at the typical corner
 # The ring runs at 85 C, where its span is smallest. Every draw is summarised, failed ones too.
 MISMATCH_SAMPLES ?= 30
@@ -117,4 +116,16 @@ mismatch:
 	    $(MISMATCH_OUT)/ring $(MISMATCH_OUT)/sampler || status=1; \
 	exit $$status
 
-test: pytest signoff
+test: pytest reference signoff
+
+# Crossed corners, once outside CI; the figures go in the README's crossing table
+CROSSINGS        := sf_0,sf_85,fs_0,fs_85,ff_1v71_85,ss_1v89_85,ss_lowrc_0,ff_highrc_85,tt_1v71_0,tt_1v71_85,tt_1v89_0,tt_1v89_85
+CROSSINGS_CORES  ?= 4
+
+.PHONY: crossings
+
+crossings: cosim layout
+	@status=0; \
+	signoff sim sweeps/crossings.toml ring --corner $(CROSSINGS) -j $(CROSSINGS_CORES) --out $(BUILD)/crossings/ring || status=1; \
+	signoff sim sweeps/crossings.toml sampler --corner $(CROSSINGS) -j $(CROSSINGS_CORES) --out $(BUILD)/crossings/sampler || status=1; \
+	exit $$status

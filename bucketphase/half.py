@@ -8,7 +8,7 @@ from . import measure, sim
 from .capture import read_capture
 
 # ring bench levels: differential input (V) and time held (ns), the slow end held longest
-INPUT_LEVELS = ((0.0, 70), (-0.4, 110), (-0.2, 80), (0.2, 70), (0.4, 70))
+INPUT_LEVELS = ((0.0, 70), (-0.4, 130), (-0.2, 80), (0.2, 70), (0.4, 70))
 # then the N pin tied to each rail through the driver
 RAIL_LEVELS = (("vss", 60), ("vdd", 150))
 SETTLE_NS = 20

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 250e6
-F0_TARGET = 0.52 * FS
+F0_TARGET = 0.53 * FS
 PHASES = 28
 BTRIM_BITS = 5
 
@@ -103,7 +103,7 @@ let f_ring = {SEARCH_PERIODS}/(tlast - tfirst)"""
 
 
 def btrim_search_control(measure, settle="option temp=27"):
-    """Return control lines for the btrim search: the code whose zero-input ring frequency is nearest 0.52 fs.
+    """Return control lines for the btrim search: the code whose zero-input ring frequency is nearest 0.53 fs.
 
     measure must leave f_ring in the current plot. The search runs at 27 C and 1.8 V, as
     production does, and leaves the code in the variable btrim_found and the parameter set to it.

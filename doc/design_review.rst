@@ -125,3 +125,104 @@ Second review
      - vi_ring is to get a configuration of kind analog that gates DRC and LVS, and the ring bench
        is to read its extracted netlist and fail when it is missing.
      - layout of vi_ring (*open*)
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every transistor row at the three corners on its schematic. These cases
+were read from its netlists and sign-off figures, with a few runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Nothing limits the V/I current. With the pins at the rails the fast ring passes fs, its
+       phase step wraps, and the code reads about +6.6 LSB where full scale is about 15.
+     - major
+     - A current limit above the degeneration bank, biased from the trimmed reference, with a
+       half-size copy in the replica. The ring that is cut off keeps running on its share of
+       the trim DAC's current.
+     - ``overload`` bench: ``overload_margin``, ``overload_recovery``, ``overload_ring``;
+       ``ring`` bench: ``ring_rail_max``
+   * - The span falls 15 to 17 % from 0 to 85 C, so corners and temperatures take 98 % of the
+       120 to 150 MHz window, and mismatch draws that trim one code higher miss it.
+     - blocker
+     - Ring PMOS bulk on vdd, a wide current limit, and a 5-bit bias trim whose steps move the
+       span by about 3 %. The fall is still 11 to 13 % (see the failure notes), so the margin
+       left is small.
+     - ``ring_span`` at 0 and 85 C; ``ring_*_mismatch_fast_hot`` and ``_slow_cold`` with five
+       draws
+   * - The bias trim ended three codes from its end at slow_cold, and more phase wiring would
+       push it off the end.
+     - major
+     - Five bits, R = Ru/(16 + legs), centred on the extracted ring's load.
+     - ``btrim`` printed by every bench that holds a V/I
+   * - CI took 200 CPU-minutes, and on a slower host several runs hit their time-outs.
+     - blocker
+     - Shorter search transients that reuse measured trials, shorter ring levels, 100 ps
+       transient steps except in ``sndr``, shorter startup windows, and a fixed reference run
+       against which the README gives the total.
+     - ``make cost``; README cost table
+   * - Crossed corners of process, supply, passives and temperature missed the span.
+     - blocker
+     - Ring bench run once at the crossings, outside CI, with the final circuit.
+     - README crossing table
+   * - vcm falls to 0.43 V at slow_cold and 0 C, which the driver must reach.
+     - minor
+     - The port table gives the driver's required output range from the ring runs.
+     - ``vcm_v`` printed by the ring bench
+
+Review of the changed bias plan
+-------------------------------
+
+The bias, trim and overload changes were reviewed by a reviewer who saw only the specification
+and the changed plan, by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The search's last step may compare the wrong pair of codes.
+     - major
+     - Not a fault. The last kept trial is the code and the last refused trial is always the
+       code plus one, so the pair compared is adjacent. The unit widths (0.35 to 5.73 um) make
+       the 15 to 16 step 1.23 units instead of 1.
+     - search tests in ``tests/test_sim.py``
+   * - The search's end codes leave no room after extraction.
+     - major
+     - The bank was centred on the extracted ring. A higher code means less current (a leg is
+       enabled when its bit is low).
+     - ``btrim`` printed by the ring bench at each corner
+   * - The overload ceiling leaves about 2.5 % of margin at the worst corner.
+     - major
+     - The limit mirror was trimmed to leave more room and the ring's highest frequency is a
+       row at every corner and temperature. The decoding is not widened to 1..28, because a
+       ring cut off by its pin runs only 10 to 14 MHz, which is near one count.
+     - ``ring_rail_max``, ``overload_ring``
+   * - The limit device's soft knee sits inside full scale and adds higher orders.
+     - major
+     - The device was widened four times (320/0.25 um). The knee's effect on the corrected
+       SNDR is for the model to show.
+     - ``corrected_sndr`` (*open*, model not built yet)
+   * - The span missed 120 MHz on the schematic.
+     - blocker
+     - The degeneration was shortened after the wider limit device. The ring rows are judged on
+       the extracted netlist.
+     - ``ring_span``
+   * - The reference's stack leaves too little on its feed resistor at 1.71 V and 0 C.
+     - major
+     - Found in the extracted ring runs too (zero-input ring at 113 MHz at slow_cold, 0 C). The
+       stack and the follower are lvt.
+     - ``ring`` bench at slow_cold, 0 C
+   * - The V/I may leave saturation at +FS at slow_cold.
+     - major
+     - The ring bench prints the V/I's saturation margin at +FS at every corner.
+     - ``vi_saturation_margin_v`` in the ring bench

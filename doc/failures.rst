@@ -128,3 +128,79 @@ A bench deck that printed a vector which did not exist still exited 0, because n
 ("vector ... is not available"). The runner in ``bucketphase/sim.py`` looked for error lines only,
 so a failed measurement could have passed. It now also fails on that warning, on a missing
 variable, on a failed ``meas`` and on an out-of-interval measure, and a test covers it.
+
+Overload wrapped the code
+------------------------
+
+With the pins at the rails nothing bounded the V/I current, and the fast ring ran at 258 to
+306 MHz, past fs (``overload`` bench, schematic, the three corners). Its phase step wrapped
+modulo 28, so the code read -14 to -18 LSB short of full scale, with the wrong sign at slow_cold.
+A PMOS (``xlim``) now sits between vdd and the degeneration bank. Its gate comes from a diode
+fed by a mirror of the reference, so it saturates near 2.3 times the trimmed reference current
+and follows the bias trim. The replica carries a half-size copy, so that vcm accounts for its
+drop.
+
+The first current limit ate the span
+------------------------------------
+
+An 80/0.25 um limit device dropped about 150 mV at the zero-input current and compressed the
++FS end, so the span read 100 to 117 MHz at the three corners (ring bench, schematic with 10 fF
+phase wiring). The device runs in strong inversion, where its triode resistance adds to the
+degeneration and rises with temperature. It was widened four times (320/0.25 um), with its diode
+and replica copy, and the degeneration was shortened.
+
+Span still fell 13 % from 0 to 85 C
+-----------------------------------
+
+The ring's frequency per unit current falls when hot, and so does the V/I's transconductance, so
+the span fell 13 % from 0 to 85 C at tt (first circuit, 15 to 17 %). Tried on one half at tt
+with the bias trim held (exploration decks, schematic): a V/I twice as wide (-18 %), regular-Vt
+ring NMOS (-20 %), regular-Vt ring PMOS (+6 %, but a 1.26 V rail that the headroom cannot
+take), ring PMOS twice as wide (-18 %), ring PMOS at 0.35, 0.75 and 1 um length (-15, -21 and
+-13 %), ring NMOS of 2.5 and 6.5 um (-16 and -15 %), and the ring PMOS bulk on vdd (-11 %).
+The bulk on vdd was kept. With the current limit and the extracted ring the fall is 11 to 13 %
+at every corner (ring bench, extracted).
+
+Four bits of bias trim could not span the corners
+-------------------------------------------------
+
+With the current limit and 10 fF of phase wiring, the 4-bit search ended at codes 5, 10 and 14 of
+15 at slow_cold, tt and fast_hot (ring bench, schematic). The resistor corner (1.34) times the
+ring's speed spread (1.19 to 1.3) needs a range of about 1.7 in resistance, and R = Ru/(12 +
+legs) over codes 3 to 12 gives 1.6 with no room for mismatch, while a smaller fixed part makes
+the steps too coarse for the span (9 % a step). The trim became 5 bits with R = Ru/(16 + legs),
+legs of 1, 2, 4, 8 and 16 units and 16 fixed units.
+
+The bias current followed the supply
+------------------------------------
+
+The reference I = (vdd - Vgs)/Rref moved 8 % with a 5 % supply step, so a part trimmed at 1.8 V
+ran its zero-input ring at 119 MHz at slow_cold and 1.71 V (ring bench, schematic). The reference
+now puts one Vgs across Rref: a stack of two diodes fed from vdd, less a follower's Vgs. With
+regular-Vt diodes the stack left too little voltage on its feed resistor at 1.71 V and 0 C, and
+the ring fell to 113 MHz there (extracted), so the stack and the follower are lvt.
+
+The drawn phase bus made the ring slow
+--------------------------------------
+
+The first drawing of vi_ring ran every phase node on its own full-width met2 track. Extraction
+gave 30 to 38 fF on each node, mostly coupling between tracks, the ring ran at 86 MHz where the
+schematic ran at 140 MHz at the same bias, and the extracted netlist simulated about 8 times
+slower. The cell was redrawn as four rows of seven inverters with the ladder in bands between
+them, which gives 13.8 to 15.6 fF on every node and simulates 1.2 times slower than the
+schematic. The bias bank was then shortened by 30 % for the extracted load.
+
+Floating dummy resistors slowed the runs
+----------------------------------------
+
+The dummy resistors beside the ladder and the degeneration bank were left unconnected in the
+first drawing, and the extracted netlist gave singular-matrix warnings and slow transients. They
+are now shorted and tied to vss.
+
+Wide bank legs broke DRC and LVS
+--------------------------------
+
+When the trim bank grew to 5.73 um legs, the switch well stopped short of the new 4 um switch
+fingers, whose diffusion then tapped the substrate and put two legs on vss (LVS), and two wide
+legs side by side merged with the src strap into large metal within 0.28 um of the V/I's columns
+(Magic met1.3a). The well now follows the widest switch, and the wide legs are kept apart.

@@ -5,12 +5,13 @@
 
 * reference, I = Vgs/Rref, nearly independent of the supply
 * two stacked diodes less the follower's Vgs leave one Vgs across Rref
-xrb vdd nsa vss sky130_fd_pr__res_high_po_0p35 l=54 $ about 10 uA into the stack
-xda nsa nsa nsb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdb nsb nsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfol nfd nsa nx vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=4 ad=3.2 as=4 pd=25 ps=31 $ eleven times the stack's width, for its eleven times the current
-xm4 nfd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=43 ps=54
-xm5 nref nfd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=7.25 pd=43 ps=54
+* lvt devices keep the stack low enough for its feed resistor at 1.71 V
+xrb vdd nsa vss sky130_fd_pr__res_high_po_0p35 l=54 $ 5 to 8 uA into the stack
+xda nsa nsa nsb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdb nsb nsb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfol nfd nsa nx vss sky130_fd_pr__nfet_01v8_lvt w=44 l=1 nf=8 ad=5.8 as=6.7 pd=49.6 ps=58.2 $ the stack's current density, so its Vgs cancels one diode's
+xm4 nfd nfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=10.4 as=11.6 pd=90.4 ps=101 $ lvt, to leave the follower in saturation at 1.71 V
+xm5 nref nfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=10.4 as=11.6 pd=90.4 ps=101
 
 * Rref bank from nx, switches at ground, leg k enabled when bt[k] is low
 xbi0 btb0 bt0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -23,12 +24,12 @@ xbi3 btb3 bt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xbn3 btb3 bt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbi4 btb4 bt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn4 btb4 bt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=119 $ Rref 5.3k near the typical code, same bank as the degenerations
-xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=119
-xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=119
-xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=119
-xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=119
-xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=119
+xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=165 $ Rref 5.3k near the typical code, same bank as the degenerations
+xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=165
+xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=165
+xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=165
+xrf1 nx nf1 vss sky130_fd_pr__res_high_po_0p69 l=165
+xrf0 nx nf0 vss sky130_fd_pr__res_high_po_0p35 l=165
 xsff16 nff16 vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13 $ switch widths in step with the legs
 xsf4 nf4 btb4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
 xsf3 nf3 btb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
@@ -47,12 +48,12 @@ xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd
 xsr2 toprep bt2 nr2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsr1 toprep bt1 nr1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsr0 toprep bt0 nr0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=47 $ twice the V/I degeneration length
-xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=47
-xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=47
-xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=47
-xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=47
-xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=47
+xrrf16 nrf16 srep vss sky130_fd_pr__res_high_po_5p73 l=35.8 $ twice the V/I degeneration length
+xrr4 nr4 srep vss sky130_fd_pr__res_high_po_5p73 l=35.8
+xrr3 nr3 srep vss sky130_fd_pr__res_high_po_2p85 l=35.8
+xrr2 nr2 srep vss sky130_fd_pr__res_high_po_1p41 l=35.8
+xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=35.8
+xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=35.8
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit 78 nA
@@ -106,7 +107,7 @@ xip7 trb7 tr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current limit bias, not designed yet: limit devices fully on
-xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
 xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=10.4 as=11.6 pd=90.4 ps=101
 
 * wire loads

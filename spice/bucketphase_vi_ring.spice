@@ -14,12 +14,12 @@ xsw3 top bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10
 xsw2 top bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsw1 top bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 top bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=23.5 $ 16 fixed units, the kit's widths double in turn
-xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=23.5
-xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=23.5
-xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=23.5
-xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=23.5
-xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=23.5 $ one unit, 45k, so 1.2k falls near the typical code
+xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=17.9 $ 16 fixed units, the kit's widths double in turn
+xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=17.9
+xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=17.9
+xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=17.9
+xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=17.9
+xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=17.9 $ one unit, 45k, so 1.2k falls near the typical code
 
 * V/I transistor, bulk on its own source to avoid body effect
 xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=31 ps=41 $ Veff 0.29 V at 100 uA, gate near 0.52 V

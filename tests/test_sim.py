@@ -82,7 +82,7 @@ def btrim_search(tmp_path, frequency):
     return sim.tagged_value(tagged, "btrim"), [int(words[1]) for words in tagged if words[0] == "btrim_trial"]
 
 
-@pytest.mark.parametrize("offset_hz, expected", [(161e6, 8), (159e6, 7), (130e6, 0), (122e6, 0), (170e6, 10), (300e6, 31)])
+@pytest.mark.parametrize("offset_hz, expected", [(163.5e6, 8), (161.5e6, 7), (132.5e6, 0), (122e6, 0), (172.5e6, 10), (300e6, 31)])
 def test_btrim_search_picks_the_nearest_code(tmp_path, offset_hz, expected):
     code, trials = btrim_search(tmp_path, f"{offset_hz} - 4e6 * v(b)")
 
