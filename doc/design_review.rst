@@ -79,7 +79,7 @@ Plan review
    * - In overload a ring can pass fs and the code wraps.
      - major
      - See case 1 of the second review. The over-range corrector was removed.
-     - ``overload_margin``, ``overload_recovery`` (margin *open* until the current limit is designed)
+     - ``overload_margin``, ``overload_recovery``, ``overload_ring``
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - major
      - The logic has no corrector. Each ring must stay below 27/28 fs at every corner with the
        pins at the rails, which the overload bench is to show.
-     - ``overload_margin`` (*open*), ring frequency at the rails not printed yet
+     - ``overload_margin``, ``overload_ring``; ``ring_rail_max`` on one half
    * - A model bench that refits the correction at each corner hides the drift of a part that
        keeps its 27 C coefficients.
      - major
@@ -122,9 +122,9 @@ Second review
      - ``sampler`` bench; ``flow_setup_slack``, ``flow_hold_slack`` (*open*, flow not built yet)
    * - The drawn block is judged only in the models configuration, so a layout fault goes unseen.
      - major
-     - vi_ring is to get a configuration of kind analog that gates DRC and LVS, and the ring bench
-       is to read its extracted netlist and fail when it is missing.
-     - layout of vi_ring (*open*)
+     - vi_ring has a configuration of kind analog that gates DRC and LVS with a row of its own on
+       the extracted netlist, and every bench that holds vi_ring reads its extracted netlist.
+     - ``signoff/bucketphase_vi_ring.toml``; the planted ladder fault
 
 Review of the first circuit
 ---------------------------

@@ -204,3 +204,22 @@ When the trim bank grew to 5.73 um legs, the switch well stopped short of the ne
 fingers, whose diffusion then tapped the substrate and put two legs on vss (LVS), and two wide
 legs side by side merged with the src strap into large metal within 0.28 um of the V/I's columns
 (Magic met1.3a). The well now follows the widest switch, and the wide legs are kept apart.
+
+Lower ring end on a slow_cold draw
+----------------------------------
+
+The lower ring end at slow_cold and 0 C and the span at fast_hot and 85 C pull against each
+other: a shorter degeneration raises the span and lowers the end, and the span still falls 10 to
+12 % from 0 to 85 C. Attempts, each a ring run at the three corners on the extracted vi_ring:
+
+* Degeneration 21.2 um with the first Vgs reference: the end read 35.8 MHz at slow_cold and 0 C,
+  because the reference's follower sat in triode at 1.71 V and the zero-input ring fell to
+  112 MHz there.
+* Degeneration 21.7 um with the follower and its mirror fixed: the end read 46.4 MHz, but the
+  span read 111.7 MHz at fast_hot and 85 C.
+* Degeneration 17.9 um: span 122.4 to 139.7 MHz and end 40.5 MHz, both met without mismatch.
+* The same with the trim target raised from 0.52 to 0.53 fs: the end reads 41.5 MHz without
+  mismatch and 39.2 to 43.8 MHz over five draws (sign-off run), so one draw misses 40 MHz, and
+  the span reads 120.7 to 128.1 MHz over the five draws at fast_hot and 85 C.
+
+The row stays in ``signoff/pending`` with the figure of the last attempt.
