@@ -42,7 +42,7 @@ def spectrum(codes_path, image_path):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
     axes.set_ylim(-100, 5)
-    axes.set_title(f"{count} codes, in-band SNDR {result.sndr_db:.1f} dB (schematic, tt)", fontsize=9)
+    axes.set_title(f"{count} codes, in-band SNDR {result.sndr_db:.1f} dB at tt", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image_path)

@@ -165,11 +165,15 @@ were read from its netlists and sign-off figures, with a few runs outside CI.
      - blocker
      - Shorter search transients that reuse measured trials, shorter ring levels, 100 ps
        transient steps except in ``sndr``, shorter startup windows, and a fixed reference run
-       against which the README gives the total.
+       against which the README gives the total. Not met yet: the rows added since (overload,
+       five draws at two corners, held codes at the range ends) bring the sign-off run to 357
+       CPU minutes on a shared host, and three benches run longer than a third of their
+       ``minutes``.
      - ``make cost``; README cost table
    * - Crossed corners of process, supply, passives and temperature missed the span.
      - blocker
-     - Ring bench run once at the crossings, outside CI, with the final circuit.
+     - Ring and sampler benches run once at twelve crossings, outside CI, with the final circuit
+       (``make crossings``). Not every point had finished when this revision was committed.
      - README crossing table
    * - vcm falls to 0.43 V at slow_cold and 0 C, which the driver must reach.
      - minor
@@ -209,8 +213,9 @@ and the changed plan, by reading and arithmetic.
      - ``ring_rail_max``, ``overload_ring``
    * - The limit device's soft knee sits inside full scale and adds higher orders.
      - major
-     - The device was widened four times (320/0.25 um). The knee's effect on the corrected
-       SNDR is for the model to show.
+     - The device was widened four times (320/0.25 um). The raw HD3 at -6 dBFS still rose from
+       -62.4 to -47.5 dBc (``sndr``, sign-off run), and the knee's effect on the corrected SNDR
+       is for the model to show.
      - ``corrected_sndr`` (*open*, model not built yet)
    * - The span missed 120 MHz on the schematic.
      - blocker
