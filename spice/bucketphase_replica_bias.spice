@@ -24,7 +24,7 @@ xbi3 btb3 bt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xbn3 btb3 bt3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbi4 btb4 bt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn4 btb4 bt4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=165 $ Rref 5.3k near the typical code, same bank as the degenerations
+xrff16 nx nff16 vss sky130_fd_pr__res_high_po_5p73 l=165 $ Rref near 4.9k at the typical code, same bank as the degenerations
 xrf4 nx nf4 vss sky130_fd_pr__res_high_po_5p73 l=165
 xrf3 nx nf3 vss sky130_fd_pr__res_high_po_2p85 l=165
 xrf2 nx nf2 vss sky130_fd_pr__res_high_po_1p41 l=165
@@ -40,8 +40,8 @@ xsf0 nf0 btb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.5 as=2.9 pd=11.2 ps=16.6 $ mirror input for the replica, the limit and the DAC
 
 * replica, half the V/I width on twice its degeneration
-xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=20.8 as=21.5 pd=180.8 ps=187
-xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half the reference, 50 uA
+xlimrep toprep vlim vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=32 ad=20.8 as=21.5 pd=180.8 ps=187 $ half of xlim at half the current, so vcm sees its drop
+xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ half the reference
 xsrf16 toprep vss nrf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsr4 toprep bt4 nr4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsr3 toprep bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
@@ -56,7 +56,7 @@ xrr1 nr1 srep vss sky130_fd_pr__res_high_po_0p69 l=35.8
 xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=35.8
 xrep vcm vcm srep srep sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=5 ad=4.35 as=4.35 pd=20.7 ps=20.7 $ gate sets vcm, V/I carries twice this
 
-* trim DAC bias, unit 78 nA
+* trim DAC bias, unit about 1/1300 of the reference
 xnda pda nref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/20 of the reference
 xpda pda pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of 8 LSB
 xpdc ndc pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit feeds the fine diode
@@ -106,9 +106,9 @@ xpn7 rail_n trb7 nc7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xip7 trb7 tr7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* current limit bias, not designed yet: limit devices fully on
-xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12
-xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=10.4 as=11.6 pd=90.4 ps=101
+* current limit bias, xlim saturates near 2.3 times the reference
+xnlim vlim nref vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=1 ad=1.65 as=1.65 pd=12 ps=12 $ 0.57 of the reference
+xplim vlim vlim vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=16 ad=10.4 as=11.6 pd=90.4 ps=101 $ a quarter of xlim
 
 * wire loads
 cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing

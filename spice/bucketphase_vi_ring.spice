@@ -19,10 +19,10 @@ xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=17.9
 xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=17.9
 xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=17.9
 xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=17.9
-xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=17.9 $ one unit, 45k, so 1.2k falls near the typical code
+xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=17.9 $ one unit, 16.6k, so about 540 ohm at the typical code
 
 * V/I transistor, bulk on its own source to avoid body effect
-xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=31 ps=41 $ Veff 0.29 V at 100 uA, gate near 0.52 V
+xvi rail vin src src sky130_fd_pr__pfet_01v8 w=50 l=0.35 nf=10 ad=7.3 as=8.7 pd=31 ps=41 $ wide for a small 1/gm beside the degeneration
 
 * ring, inverter j drives ph[j+16] from ph[j]
 * four seven-stage rings: A on ph 0 mod 4, B on 3 mod 4, complements 14 apart
