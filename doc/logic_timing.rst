@@ -50,7 +50,9 @@ and scratch runs of the same deck), so 1.2 ns covers all but the last case, whic
 still leaves 0.71 ns of setup slack. Those times were taken with overdrives
 down to 1 mV. The deck now stops at 20 mV beyond the measured threshold, so that
 every mismatch draw toggles, and its latest time at fast_hot fell from 548 to
-517 ps. The flow is to take the earliest and latest of these times as its minimum
+517 ps. The project row ``sampler_clock_to_output`` holds the latest time to 1.2 ns at every
+corner, and the sign-off run of the README read 0.90, 0.66 and 0.52 ns at slow_cold, tt and
+fast_hot. The flow is to take the earliest and latest of these times as its minimum
 and maximum input delays. To try another delay,
 pass it in nanoseconds::
 
