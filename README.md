@@ -347,7 +347,7 @@ ring 0 instead of wrapping it, and LVS refuses it. In `signoff/bucketphase.toml`
 `layout` key, so every bench that holds vi_ring simulates its extracted netlist (capacitance
 only), and the ring rows are extracted figures.
 
-| figure (extracted, sign-off run below) | value |
+| figure (extracted, sign-off run of Results) | value |
 |---|---|
 | ring frequency, block alone | 109.2, 198.3, 293.3 MHz at slow_cold, tt, fast_hot |
 | sub-ring lag, block alone | 89.86, 91.28, 89.93 deg at slow_cold, tt, fast_hot |
