@@ -24,7 +24,8 @@ BTRIM_MAX_TRIALS = 10
 # moved its frequencies by at most 0.2 % with the larger step and took half the CPU time, but the
 # sndr bench lost 4.6 dB of SNDR at 100 ps. With the solver options below it read 47.98 dB at
 # 20 ps and 48.35 dB at 40 ps (signoff sim at tt, extracted vi_ring, HD3 -48.1 and -48.7 dBc) in 30 %
-# less CPU, so it steps up to 40 ps.
+# less CPU, so it steps up to 40 ps. Those runs still had trtol at 1 (see below); with xtrtol=7 the
+# same run read 48.02 dB (HD3 -49.3 dBc) in 770 CPU seconds instead of 967.
 PRINT_STEP = "20p"
 MAX_STEP = "100p"
 SNDR_MAX_STEP = "40p"
@@ -33,7 +34,17 @@ SNDR_MAX_STEP = "40p"
 # ring bench at tt and 85 C (signoff sim, extracted vi_ring) the two together took 20 % less CPU than ngspice's defaults, and moved
 # the btrim search's trial frequencies by at most 0.07 %, the span by 0.07 % and the sub-ring lag
 # by at most 0.12 deg; the search picked the same code.
-SOLVER_OPTIONS = ("option klu", "option bypass=1")
+#
+# ngspice lowers trtol from its default of 7 to 1 in any deck that holds an XSPICE instance, and
+# says so in the log ("Reducing trtol to 1 for xspice 'A' devices"); the variable xtrtol sets the
+# value it takes instead. Here the XSPICE instances are the logic's bridges and its co-simulation,
+# which hold no analog state of their own, so the whole-circuit sessions keep the default of 7 that
+# every analog-only bench uses. On a 120 ns whole-circuit deck (extracted vi_ring, signoff's
+# .spiceinit, by hand) trtol=1 took 3209 accepted and 751 rejected timepoints, against 2063 and
+# 265 with xtrtol=7 or with no XSPICE instance at all. At tt (signoff sim, extracted vi_ring) the
+# step, overload and power runs then gave the last sign-off's figures within 0.25 MHz and 0.002 mW,
+# and the trim runs' held means moved by at most one code in 64, in 20 to 36 % less CPU.
+SOLVER_OPTIONS = ("option klu", "option bypass=1", "set xtrtol=7")
 
 # search transients: whole ring periods counted from the first rise of ph0 - ph14
 FIRST_RISE = 1

@@ -181,4 +181,4 @@ def test_transients_print_finely_and_step_coarsely():
 
 
 def test_transients_set_the_solver_first():
-    assert sim.tran(40).splitlines()[:-1] == ["option klu", "option bypass=1"]
+    assert sim.tran(40).splitlines()[:-1] == ["option klu", "option bypass=1", "set xtrtol=7"]
