@@ -92,8 +92,17 @@ class Corner:
             folder=Path(os.environ["SIGNOFF_DIR"]),
             vdd=float(os.environ["SIGNOFF_VDD"]),
             temp=float(os.environ["SIGNOFF_TEMP"]),
-            seed=int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None,
+            seed=seed_from(os.environ.get("SIGNOFF_SEED")),
         )
+
+
+def seed_from(text):
+    """Return signoff's mismatch seed as an integer, or None on a nominal run."""
+    if not text:
+        return None
+    if not text.strip().isdigit():
+        raise SimulationError(f"garbled SIGNOFF_SEED {text!r}")
+    return int(text)
 
 
 def bits(prefix, count, param, resistance="1k"):

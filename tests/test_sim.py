@@ -182,3 +182,28 @@ def test_transients_print_finely_and_step_coarsely():
 
 def test_transients_set_the_solver_first():
     assert sim.tran(40).splitlines()[:-1] == ["option klu", "option bypass=1", "set xtrtol=7"]
+
+
+def corner_environment(monkeypatch, tmp_path, seed):
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                       ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(key, value)
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    return sim.Corner.from_environment()
+
+
+def test_a_seeded_run_is_a_mismatch_draw(monkeypatch, tmp_path):
+    corner = corner_environment(monkeypatch, tmp_path, "3")
+    assert corner.is_draw and corner.seed == 3
+
+
+def test_a_run_without_seed_is_the_nominal_part(monkeypatch, tmp_path):
+    assert not corner_environment(monkeypatch, tmp_path, None).is_draw
+
+
+def test_a_garbled_seed_fails(monkeypatch, tmp_path):
+    with pytest.raises(sim.SimulationError):
+        corner_environment(monkeypatch, tmp_path, "3x")
