@@ -256,3 +256,12 @@ reference run of 33.1 s (407 reference runs) and 243.8 in all; ``sndr`` took 16.
 0.40 of its ``minutes``. The total stays 12 to 37 % over its target, depending on the reference
 run it is scaled by. The largest single part left is the ten held-code
 sessions at the range ends on the trim bench's draws (about 37 CPU minutes).
+
+The cause of the co-simulation's cost was then found in ngspice's log: in any deck that holds an
+XSPICE instance, ngspice lowers ``trtol`` from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), which is why an ``option trtol`` line changed nothing. The variable ``xtrtol`` sets the
+value it takes instead. With ``set xtrtol=7`` the 120 ns deck took 2063 accepted and 265 rejected
+timepoints, exactly as without any XSPICE instance. At tt (``signoff sim``, extracted vi_ring) the
+step, overload and power runs gave the same figures within 0.25 MHz and 0.002 mW in 20 to 36 %
+less CPU, the trim runs' held means moved by at most one code in 64, and ``sndr`` read 48.02 dB
+(HD3 -49.3 dBc) against 48.35 dB in 770 CPU seconds instead of 967.
