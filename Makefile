@@ -118,6 +118,12 @@ mismatch:
 
 test: pytest reference signoff
 
+# Datasheet from the last signoff run
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) -m bucketphase.datasheet datasheet $(LAYOUT_CONFIG) $(CONFIG) $(BUILD)/signoff signoff/pending doc/datasheet.md
+
 # Crossed corners, once outside CI; the figures go in the README's crossing table
 CROSSINGS        := sf_0,sf_85,fs_0,fs_85,ff_1v71_85,ss_1v89_85,ss_lowrc_0,ff_highrc_85,tt_1v71_0,tt_1v71_85,tt_1v89_0,tt_1v89_85
 CROSSINGS_CORES  ?= 4

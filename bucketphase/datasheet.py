@@ -1,7 +1,10 @@
 """Datasheet tables from a finished signoff run"""
 
+import json
 import re
 import sys
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import sim
@@ -85,10 +88,248 @@ def cpu_table(spec_folder):
 
 TABLES = {"ring": ring_table, "trim": trim_table, "power": power_table, "cpu": cpu_table}
 
+# rows of normal operation, in the datasheet's order; every other row is a special case
+NORMAL_ROWS = (
+    "raw_sndr", "corrected_sndr", "corrected_sndr_typical", "model_agreement", "code_step", "zero_code", "power",
+    "ring_span", "ring_low_end", "ring_high_end", "subring_phase_low", "subring_phase_high", "startup",
+    "sampler_clock_to_output", "logic_failures", "logic_cycles", "logic_reset",
+    "flow_setup_slack", "flow_hold_slack", "flow_violations",
+)
+
+# where each bench's figures come from
+SOURCES = {
+    "sndr": "whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation",
+    "step": "whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation",
+    "trim": "whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation",
+    "power": "whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer; logic from its netlist",
+    "overload": "whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation",
+    "ring": "one half: extracted vi_ring, schematic bias, sampler and clock buffer",
+    "startup": "one half: extracted vi_ring, schematic bias, sampler and clock buffer",
+    "alone": "extracted vi_ring alone",
+    "sampler": "schematic flip-flop and clock buffer",
+    "model": "model, from block runs on the extracted vi_ring and schematic blocks",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic netlist",
+}
+
+# signoff's line for a judged row: value, unit, (limits), at where; more after a semicolon
+JUDGED = re.compile(r"^(?:caught by \S+: )?(?P<value>[-+0-9.eE]+) ?(?P<unit>[^(]*?) ?\((?P<limits>[^)]*)\) at (?P<where>[^;]+)")
+STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<text>.*)$")
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    limit: str
+    unit: str
+    figure: float | None
+    margin: float | None
+    status: str
+    source: str
+    run: str
+
+
+def spec_rows(config):
+    """Return the [[spec]] rows of a configuration and of every file it includes, in file order."""
+    path = Path(config)
+    data = tomllib.loads(path.read_text())
+    rows = []
+    for include in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+        rows += spec_rows(path.parent.parent / include if not Path(include).is_absolute() else include)
+    return rows + data.get("spec", [])
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    if not parts:
+        raise ValueError(f"{spec['name']}: the row has neither min nor max")
+    return ", ".join(parts)
+
+
+def margin(spec, value):
+    """Return the distance of value inside its nearer limit, negative outside."""
+    distances = []
+    if "min" in spec:
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    return min(distances)
+
+
+def row_texts(report):
+    """Return {row name: (status, text)} from a report's spec items and its stretch-row notes."""
+    spec = report["checks"]["spec"]
+    texts = {item["name"]: (item["status"], item["text"]) for item in spec["items"]}
+    for note in spec["notes"]:
+        match = STRETCH_NOTE.match(note)
+        if match:
+            text = match.group("text")
+            status = "pass" if text.startswith("met") else "fail"
+            texts[match.group("name")] = (status, text.split(": ", 1)[-1])
+    return texts
+
+
+def datasheet_rows(config, report, pending):
+    """Return one Row for every [[spec]] row of a configuration, from its signoff report."""
+    texts = row_texts(report)
+    rows = []
+    for spec in spec_rows(config):
+        name = spec["name"]
+        bench = spec["figure"].split(".", 1)[0]
+        if bench not in SOURCES:
+            raise ValueError(f"{name}: no source is known for the bench {bench}")
+        if name not in texts:
+            raise ValueError(f"{name}: the report has no line for this row")
+        status, text = texts[name]
+        value = report["figures"].get(f"spec.{name}")
+        match = JUDGED.match(text)
+        if value is None:
+            verdict, where = "not measured: " + text, ""
+        elif not match:
+            raise ValueError(f"{name}: garbled report line {text!r}")
+        else:
+            where = match.group("where").strip()
+            verdict = "met" if status == "pass" else ("open, listed as pending" if name in pending else "missed")
+        if spec.get("stretch"):
+            verdict = "stretch goal, " + verdict
+        run = f"signoff run {config}, bench {bench}" + (f", {where}" if where else "")
+        rows.append(Row(name, spec.get("about", ""), limit_text(spec), spec.get("unit", ""), value,
+                        None if value is None else margin(spec, value), verdict, SOURCES[bench], run))
+    return rows
+
+
+def pending_names(path):
+    """Return the row names listed in a pending file (the part after the configuration's spec: prefix)."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if ":spec:" in key:
+            names.add(key.rsplit(":", 1)[1])
+    return names
+
+
+def number(value):
+    if value is None:
+        return ""
+    return f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def rows_table(rows):
+    return table(["row", "limit", "figure", "margin", "unit", "status", "from", "run"],
+                 [[f"{row.name}: {row.about}", row.limit, number(row.figure), number(row.margin), row.unit,
+                   row.status, row.source, row.run] for row in rows])
+
+
+def datasheet(configs, build, pending_path):
+    """Return the datasheet's markdown from the last signoff run of each configuration."""
+    pending = pending_names(pending_path)
+    rows = []
+    verdicts = []
+    for config in configs:
+        name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
+        report_path = Path(build) / name / "report.json"
+        if not report_path.is_file():
+            raise ValueError(f"{report_path}: no signoff report; run make test first")
+        report = json.loads(report_path.read_text())
+        rows += datasheet_rows(config, report, pending)
+        verdicts.append(f"| {config} | SIGNOFF {report['verdict']} |")
+    known = {row.name for row in rows}
+    missing = [name for name in NORMAL_ROWS if name not in known]
+    if missing:
+        raise ValueError("rows of normal operation not in any configuration: " + ", ".join(missing))
+    normal = sorted((row for row in rows if row.name in NORMAL_ROWS), key=lambda row: NORMAL_ROWS.index(row.name))
+    special = [row for row in rows if row.name not in NORMAL_ROWS]
+    return DATASHEET.format(normal=rows_table(normal), special=rows_table(special),
+                            verdicts="\n".join(["| configuration | verdict |", "|---|---|"] + verdicts))
+
+
+DATASHEET = """<!-- Generated by `make datasheet` (bucketphase/datasheet.py) from the last signoff run under build/signoff. Edit the generator, not this file. -->
+# bucketphase datasheet
+
+bucketphase is a 250 MS/s ring-oscillator delta-sigma ADC macro for a SKY130 microcontroller. Each
+input pin drives a source-degenerated PMOS V/I converter whose current starves a quadrature-coupled
+ring oscillator of 28 phases. Sense-amplifier flip-flops sample both rings on every clock edge, and
+the logic turns the two rings' phase advances into one 6-bit code per clock. After production trim
+and correction in the microcontroller it is meant to resolve a 3.9 MHz band (fs/64).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
+| vinp, vinn | input | vcm +/- 0.2 V at full scale (0.8 V peak to peak differential) |
+| vcm | output | input common mode for the driver, to be sensed at high impedance |
+| clk | input | 250 MHz sample clock |
+| rst_n | input | logic reset, active low |
+| trim[7:0] | input | offset trim, set in production |
+| btrim[4:0] | input | bias trim, set in production |
+| code[5:0] | output | two's complement, one code per rising clock edge |
+| valid | output | high from the sixth rising clock edge after reset is released |
+
+## Normal operation
+
+Apply the supply and the clock, drive btrim and trim with the codes found in production, and
+release rst_n. valid rises on the sixth rising edge after the release, and from then on code
+carries one sample per clock. The driver holds its common mode on vcm and swings each pin by up
+to 0.2 V about it. The code is the first difference of the rings' phase, so it is a first-order
+noise-shaped signal: decimate it in the band of interest, and apply the correction
+y - a2*y^2 - (a3 - 2*a2^2)*(y - a2*y^2)^3 with the part's own G, a2 and a3.
+
+Each row below is a row of the specification or of the project's sign-off configuration, with the
+figure of the last sign-off run. The margin is the distance inside the nearer limit, in the row's
+unit, and is negative outside it.
+
+{normal}
+
+## Special cases
+
+Mismatch draws, the ends of the supply and temperature range, overload and start-up.
+
+{special}
+
+## Production trim
+
+Run both searches at 27 C and 1.8 V with a zero differential input (both pins on vcm).
+
+1. Set trim to 128. Measure the zero-input frequency of ring N (or the code rate that the test
+   program derives from it) and search btrim for the frequency nearest 132.5 MHz (0.53 fs). A
+   higher btrim slows the ring by about 2 % a code. Start at code 16 and step along the line
+   through the last two trials, keeping each trial between the highest code that ran fast and
+   the lowest that ran slow, until those two codes are neighbours. Take the nearer of the two.
+2. Hold btrim. Starting from trim = 0, try each bit from the top (128) down: set it, and keep it
+   while ring N still runs slower than ring P. A high bit steers current to ring N. Eight trials
+   leave the two rings' zero-input frequencies equal to within one step.
+3. Hold both codes, release reset and read 64 codes at zero input. Their mean must lie within
+   0.25 LSB of zero.
+4. Apply DC inputs across the range, fit G, a2 and a3 to the mean codes, and store them with
+   btrim and trim.
+
+## Sign-off
+
+{verdicts}
+
+Only SIGNOFF PASS is signed off. A row marked open is listed with its reason in signoff/pending.
+"""
+
 
 def main(argv):
+    if len(argv) >= 4 and argv[0] == "datasheet":
+        *configs, build, pending_path, out = argv[1:]
+        try:
+            text = datasheet(configs, build, pending_path)
+        except (ValueError, KeyError, OSError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+            sim.fail(f"datasheet: {error}")
+        Path(out).write_text(text)
+        print(f"wrote {out}")
+        return
     if len(argv) != 2 or argv[0] not in TABLES:
-        sim.fail(f"usage: python3 -m bucketphase.datasheet {'|'.join(TABLES)} build/signoff/bucketphase/spec")
+        sim.fail(f"usage: python3 -m bucketphase.datasheet {'|'.join(TABLES)} build/signoff/bucketphase/spec\n"
+                 "       python3 -m bucketphase.datasheet datasheet CONFIG... BUILD PENDING OUT")
     try:
         print(TABLES[argv[0]](argv[1]))
     except (ValueError, KeyError) as error:
@@ -97,3 +338,4 @@ def main(argv):
 
 if __name__ == "__main__":
     main(sys.argv[1:])
+
