@@ -14,7 +14,7 @@ Bucketphase logic co-simulation smoke test
 
 * Decoder logic in Icarus, built by make cosim
 .model bucketphase_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/bucketphase_cosim.vvp"] delay=100p
++ sim_args=["${root}/build/cosim/bucketphase_cosim.vvp"${dump}] delay=100p
 
 * Clock and reset
 vclk clk 0 pulse(0 1.8 1.975n 50p 50p 1.95n 4n)

@@ -2,19 +2,19 @@ Bucketphase reference run: a ring of 31 inverters at the typical corner
 
 * kit models at tt, as signoff's header includes them, without mismatch
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_global.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/corners/tt.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include ${pdk_root}/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 
 * inverter with junction areas and a wire load
 .subckt reference_inverter a y vdd vss

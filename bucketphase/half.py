@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import measure, sim
+from . import measure, search, sim
 from .capture import read_capture
 
 # ring bench levels: differential input (V) and time held (ns), the slow end held longest
@@ -14,8 +14,6 @@ INPUT_LEVELS = ((0.0, 70), (-0.4, 130), (-0.2, 80), (0.2, 70), (0.4, 70))
 RAIL_LEVELS = (("vss", 60), ("vdd", 150))
 SETTLE_NS = 20
 RAMP_NS = 1
-RING_HIGH_V = 0.7
-SAMPLER_CLOCK_LOAD = "60f"
 RAMP_UP_NS = 50
 # input at each end and the time watched after the ramp, longest at the slow end
 RAMP_ENDS = {"low": (0.4, 350), "high": (-0.4, 200)}
@@ -25,49 +23,8 @@ MODE_WINDOW_NS = 150
 NO_LOCK_NS = 1e6
 RING_NODES = tuple(f"ph{j}" for j in range(sim.PHASES))
 RING_VECTORS = " ".join(f"v({node})" for node in RING_NODES)
-WRONG_MODES = (("in_phase", 0, 1), ("opposite", 180, 1), ("minus_90", -90, 1), ("third_harmonic", 90, 3))
-
-
-def half_circuit(corner, input_source, supply="{vdd}", clock_start_ns=0.5):
-    """Return the netlist of V/I N, its ring and sampler, the replica bias and the clock buffer."""
-    return f"""* one half
-.include {corner.header}
-.include {corner.netlist}
-.param btrim=16 trim=128
-
-* supply
-vsup vdd 0 {supply}
-
-* production trim pins
-{sim.bits("bt", sim.BTRIM_BITS, "btrim")}
-{sim.bits("tr", 8, "trim")}
-
-* bias; the absent P ring is a resistor at its rail voltage
-xbias vdd 0 vcm vlim rail_p rail_n bt0 bt1 bt2 bt3 bt4 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7 bucketphase_replica_bias
-rrailp rail_p 0 7k
-
-* driver, common mode from vcm, N pin only
-edrv drv 0 vcm 0 1
-{input_source}
-rinn inn vinn 100
-cinn vinn 0 0.5p
-
-* V/I N, ring and sampler
-xvi vdd 0 vinn rail_n vlim bt0 bt1 bt2 bt3 bt4
-+ {" ".join(f"ph{j}" for j in range(sim.PHASES))} bucketphase_vi_ring
-xsample vdd 0 clk_n
-+ {" ".join(f"ph{j}" for j in range(sim.PHASES))}
-+ {" ".join(f"q{k}" for k in range(14))} bucketphase_ring_sampler
-{chr(10).join(f"cq{k} q{k} 0 5f" for k in range(14))}
-
-* clock, 50 ohm source with 60 ps edges
-vclk clk_src 0 pulse(0 {{vdd}} {clock_start_ns}n 60p 60p 1.94n 4n)
-rclk clk_src clk 50
-xclock vdd 0 clk clk_p clk_n clk_logic bucketphase_clock_buffer
-* the absent P sampler's 14 clock inputs and spine, and the logic's clock input
-cclkp clk_p 0 {SAMPLER_CLOCK_LOAD}
-cclkl clk_logic 0 20f
-"""
+# wrong modes: sub-ring B's lag behind A (deg) and the harmonic the ring is caught in
+WRONG_MODES = {"in_phase": (0, 1), "opposite": (180, 1), "minus_90": (-90, 1), "third_harmonic": (90, 3)}
 
 
 def bench_levels(rails):
@@ -81,6 +38,14 @@ def ring(corner):
     The nominal part's run also ties the pin to both rails.
     """
     rails = not corner.is_draw
+    tagged = sim.run(ring_deck(corner, rails), corner.folder, "ring")
+    btrim = sim.tagged_value(tagged, "btrim")
+    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn"))
+    return ring_figures(capture, btrim, rails)
+
+
+def ring_deck(corner, rails):
+    """Return the ring bench's deck: the btrim search, then the levels at the corner."""
     levels = [level for level, _ in bench_levels(rails)]
     starts = np.cumsum([0] + [hold_ns for _, hold_ns in bench_levels(rails)])
     stop_ns = starts[-1]
@@ -95,16 +60,11 @@ def ring(corner):
     source = "\n".join(f"v{name} {name} 0 {level_pwl(values, starts)}" for name, values in controls.items())
     source += "\nbsig inn 0 v = v(drv) * (1 - v(at_rail)) + v(vdd) * v(at_vdd) + v(offset)"
 
-    measure_lines = sim.half_frequency_control("ph")
     vi = sim.block_device(corner.netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")
     vdsat = f"@m.xvi.{vi}.msky130_fd_pr__pfet_01v8[vdsat]"
-    deck = f"""ring bench
-{half_circuit(corner, source)}
-{sim.ring_start("ph", RING_HIGH_V)}
-.control
-set wr_singlescale
+    control = f"""set wr_singlescale
 set wr_vecnames
-{sim.btrim_search_control(measure_lines)}
+{search.btrim_search_control(search.half_frequency_control("ph"))}
 
 * measurement at the corner
 alterparam vdd={corner.vdd}
@@ -114,14 +74,9 @@ save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) {vdsat}
 {sim.tran(stop_ns)}
 let vsd = v(xvi.src) - v(rail_n)
 let vdsat = abs({vdsat})
-wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn)
-.endc
-.end
-"""
-    tagged = sim.run(deck, corner.folder, "ring")
-    btrim = sim.tagged_value(tagged, "btrim")
-    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn"))
-    return ring_figures(capture, btrim, rails)
+wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn)"""
+    return sim.fill("half", session="ring bench", header=corner.header, netlist=corner.netlist, supply="{vdd}",
+                    source=source, clock_start=0.5, start=sim.ring_start("ph"), control=control)
 
 
 def level_pwl(values, starts):
@@ -134,66 +89,17 @@ def level_pwl(values, starts):
     return f"pwl({' '.join(points)})"
 
 
-def btrim_search(corner):
-    """Return the production btrim code of this process corner, from a one-half run at 27 C and 1.8 V."""
-    deck = f"""btrim search
-{half_circuit(corner, "vsig inn drv 0")}
-{sim.ring_start("ph", RING_HIGH_V)}
-.control
-{sim.btrim_search_control(sim.half_frequency_control("ph"))}
-.endc
-.end
-"""
-    code = sim.tagged_value(sim.run(deck, corner.folder, "btrim_search"), "btrim")
-    print(f"btrim search: code {code:.0f}", flush=True)
-    return int(code)
-
-
 def startup(corner):
     """Return the lock time after a supply ramp from 0 V, and after starts in the wrong modes."""
-    btrim = btrim_search(corner)
+    btrim = search.btrim_search(corner)
     runs = []
-    for end, (volts, window_ns) in RAMP_ENDS.items():
-        # every node discharged, supply and clock rising together from 0 V
-        deck = f"""startup from 0 V, input {end}
-{half_circuit(corner, f"vsig inn drv {volts / 2}", supply=f"pwl(0 0 {RAMP_UP_NS}n {corner.vdd})",
-             clock_start_ns=RAMP_UP_NS)}
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam btrim={btrim}
-reset
-option temp={corner.temp}
-save {RING_VECTORS}
-{sim.tran(RAMP_UP_NS + window_ns, uic=True)}
-wrdata startup_{end}.txt {RING_VECTORS}
-echo "{sim.TAG} done = 1"
-.endc
-.end
-"""
-        sim.run(deck, corner.folder, f"startup_{end}")
+    for end in RAMP_ENDS:
+        sim.run(ramp_deck(corner, btrim, end), corner.folder, f"startup_{end}")
         runs.append((f"ramp, input {end}", corner.folder / f"startup_{end}.txt", RAMP_UP_NS))
 
     # starts caught in each wrong mode, at full supply
-    for name, lag, harmonic in WRONG_MODES:
-        deck = f"""startup in mode {name}
-{half_circuit(corner, "vsig inn drv 0")}
-{sim.ring_start("ph", RING_HIGH_V, lag, harmonic)}
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam btrim={btrim}
-alterparam vdd={corner.vdd}
-reset
-option temp={corner.temp}
-save {RING_VECTORS}
-{sim.tran(MODE_WINDOW_NS)}
-wrdata mode_{name}.txt {RING_VECTORS}
-echo "{sim.TAG} done = 1"
-.endc
-.end
-"""
-        sim.run(deck, corner.folder, f"mode_{name}")
+    for name in WRONG_MODES:
+        sim.run(mode_deck(corner, btrim, name), corner.folder, f"mode_{name}")
         runs.append((f"mode {name}", corner.folder / f"mode_{name}.txt", 0))
 
     figures = {"btrim": btrim}
@@ -202,6 +108,41 @@ echo "{sim.TAG} done = 1"
         key = "lock_ns" if label.startswith("ramp") else "wrong_mode_lock_ns"
         figures[key] = max(figures.get(key, 0.0), lock_ns)
     return figures
+
+
+def ramp_deck(corner, btrim, end):
+    """Return the deck of a start from 0 V, supply and clock rising together, at one end of the input."""
+    volts, window_ns = RAMP_ENDS[end]
+    control = f"""set wr_singlescale
+set wr_vecnames
+alterparam btrim={btrim}
+reset
+option temp={corner.temp}
+save {RING_VECTORS}
+{sim.tran(RAMP_UP_NS + window_ns, uic=True)}
+wrdata startup_{end}.txt {RING_VECTORS}
+echo "{sim.TAG} done = 1\""""
+    return sim.fill("half", session=f"startup from 0 V, input {end}", header=corner.header, netlist=corner.netlist,
+                    supply=f"pwl(0 0 {RAMP_UP_NS}n {corner.vdd})", source=f"vsig inn drv {volts / 2}",
+                    clock_start=RAMP_UP_NS, start="* every node discharged", control=control)
+
+
+def mode_deck(corner, btrim, name):
+    """Return the deck of a start at full supply with the ring caught in a wrong mode."""
+    lag, harmonic = WRONG_MODES[name]
+    control = f"""set wr_singlescale
+set wr_vecnames
+alterparam btrim={btrim}
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save {RING_VECTORS}
+{sim.tran(MODE_WINDOW_NS)}
+wrdata mode_{name}.txt {RING_VECTORS}
+echo "{sim.TAG} done = 1\""""
+    return sim.fill("half", session=f"startup in mode {name}", header=corner.header, netlist=corner.netlist,
+                    supply="{vdd}", source="vsig inn drv 0", clock_start=0.5,
+                    start=sim.ring_start("ph", b_lag_deg=lag, harmonic=harmonic), control=control)
 
 
 def lock_time_ns(capture, start_ns, label):

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import half, measure, sim, whole
+from . import measure, search, sim, whole
 from .capture import read_capture
 
 # Every input edge starts 1.5 ns after a rising clock edge, so exactly one clock period holds it.
@@ -75,7 +75,7 @@ def overload(corner):
     overload, rounded to the nearest code. ring_max_mhz is the higher frequency
     of ring N with vinp at vdd and ring P with vinn at vdd, from one clock period after the edge.
     """
-    btrim = half.btrim_search(corner)
+    btrim = search.btrim_search(corner)
     edges = edges_ns()
     stop_ns = edges[-1] + (LATENCY_PERIODS + 1) * whole.PERIOD_NS
     rings = [node for pair in FAST_RINGS.values() for node in pair]

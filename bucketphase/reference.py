@@ -2,12 +2,9 @@
 
 import os
 import resource
-import sys
-from pathlib import Path
 
 from . import sim
 
-DECK = sim.ROOT / "benches" / "reference.sp"
 FOLDER = sim.ROOT / "build" / "reference"
 # ngspice settings of signoff's own runs, so the kit reads the same
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -23,7 +20,7 @@ def main():
 
     # run the committed deck with the kit's path filled in
     try:
-        tagged = sim.run(DECK.read_text().replace("$PDK_ROOT", pdk), FOLDER, "reference")
+        tagged = sim.run(sim.fill("reference", pdk_root=pdk), FOLDER, "reference")
         frequency = sim.tagged_value(tagged, "f_ring")
     except (OSError, sim.SimulationError) as error:
         sim.fail(str(error))

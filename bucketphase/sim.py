@@ -10,14 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FS = 250e6
-F0_TARGET = 0.53 * FS
 PHASES = 28
-BTRIM_BITS = 5
-# btrim search: first trial, the ring's expected fall per code as a share of its frequency
-# (1.9 to 2.2 % at code 16 over the corners in the last sign-off), and the most trials
-BTRIM_START = 16
-BTRIM_SLOPE = 0.02
-BTRIM_MAX_TRIALS = 10
+RING_HIGH_V = 0.7
+
+# fields of the bench decks; ngspice's own $variables have no braces
+BENCHES = ROOT / "benches"
+FIELD = re.compile(r"\$\{(\w+)\}")
 
 # Transients print at 20 ps but may step up to 100 ps. ngspice's default largest step is the print
 # step, which held the quiet stretches between ring edges to 20 ps. The ring bench at tt and 0 C
@@ -45,14 +43,6 @@ SNDR_MAX_STEP = "40p"
 # step, overload and power runs then gave the last sign-off's figures within 0.25 MHz and 0.002 mW,
 # and the trim runs' held means moved by at most one code in 64, in 20 to 36 % less CPU.
 SOLVER_OPTIONS = ("option klu", "option bypass=1", "set xtrtol=7")
-
-# search transients: whole ring periods counted from the first rise of ph0 - ph14
-FIRST_RISE = 1
-SEARCH_PERIODS = 3
-SEARCH_NS = 40
-# The offset search runs with btrim found, so both rings lie near 0.53 fs and the fourth rise
-# came by 28.2 ns on every run of the last sign-off; its trials stop sooner.
-OFFSET_SEARCH_NS = 32
 
 # lines the deck echoes for Python, kept apart from ngspice's own output
 TAG = "bp:"
@@ -96,20 +86,7 @@ class Corner:
         )
 
 
-def bits(prefix, count, param, resistance="1k"):
-    """Return pin drivers for a binary code held in param, each through its driver's resistance.
-
-    The drivers follow the supply node, as the microcontroller's pins do during a ramp.
-    """
-    lines = []
-    for bit in range(count):
-        level = f"floor({param}/{2 ** bit})-2*floor({param}/{2 ** (bit + 1)})"
-        lines.append(f"e{prefix}{bit} {prefix}{bit}_drv 0 vdd 0 {{{level}}}")
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_drv {prefix}{bit} {resistance}")
-    return "\n".join(lines)
-
-
-def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
+def ring_start(prefix, high=RING_HIGH_V, b_lag_deg=90, harmonic=1):
     """Return .ic lines for a ring caught at one instant, with sub-ring B lagging A by b_lag_deg.
 
     Node ph[j] sits 360/28 degrees behind ph[j-1]; A holds the even nodes and B the odd ones,
@@ -126,164 +103,6 @@ def ring_start(prefix, high, b_lag_deg=90, harmonic=1):
 def tran(stop_ns, uic=False, max_step=MAX_STEP):
     """Return the transient line of a bench, after the solver options."""
     return "\n".join(SOLVER_OPTIONS) + f"\ntran {PRINT_STEP} {stop_ns}n 0 {max_step}" + (" uic" if uic else "")
-
-
-def half_frequency_control(node_prefix, stop_ns=SEARCH_NS):
-    """Return control lines that measure ring frequency f_ring at zero input from ph0 - ph14."""
-    return f"""{tran(stop_ns)}
-let dring = v({node_prefix}0) - v({node_prefix}14)
-meas tran tfirst when dring=0 rise={FIRST_RISE}
-meas tran tlast when dring=0 rise={FIRST_RISE + SEARCH_PERIODS}
-let f_ring = {SEARCH_PERIODS}/(tlast - tfirst)"""
-
-
-def btrim_search_control(measure, settle="option temp=27"):
-    """Return control lines for the btrim search: the code whose zero-input ring frequency is nearest 0.53 fs.
-
-    measure must leave f_ring in the current plot. The search runs at 27 C and 1.8 V, as
-    production does, and leaves the code in the variable btrim_found and the parameter set to it.
-    The ring slows as btrim rises. The search keeps the highest code tried whose ring ran faster
-    than the target and the lowest code tried whose ring did not; it ends when they are
-    neighbours, or when the faster side is code 31 or the slower side code 0, and picks the
-    nearer of the two. Each trial lies strictly between them, at the code that a straight
-    line through the last two trials (after the first, the expected slope) puts at the target,
-    so a smooth ring needs two to four trials where a binary search needs five. A search that
-    has not ended after BTRIM_MAX_TRIALS prints no code, and the bench fails.
-    Vectors live in one plot and every tran makes a new one, so the state is kept in variables.
-    """
-    target = f"{F0_TARGET:.6g}"
-    top = 2 ** BTRIM_BITS - 1
-    return f"""* btrim search at 27 C and 1.8 V
-alterparam vdd=1.8
-set fast_code = -1
-set slow_code = {top + 1}
-set fast_error = 0
-set slow_error = 0
-set trial = {BTRIM_START}
-set trials = 0
-set searching = 1
-while $searching > 0
-  alterparam btrim = $trial
-  reset
-  {settle}
-{indent(measure, 2)}
-  echo "{TAG} btrim_trial $trial $&f_ring"
-  let error_vector = abs(f_ring - {target})
-  if f_ring > {target}
-    set fast_code = $trial
-    set fast_error = "$&error_vector"
-  else
-    set slow_code = $trial
-    set slow_error = "$&error_vector"
-  end
-  let trials_vector = $trials + 1
-  set trials = "$&trials_vector"
-
-  * slope in Hz per code: through the last two trials, else the expected one
-  let slope_vector = -{BTRIM_SLOPE} * f_ring
-  if $trials > 1
-    let secant_vector = (f_ring - $last_f) / ($trial - $last_code)
-    if secant_vector < 0
-      let slope_vector = secant_vector
-    end
-  end
-  set last_code = $trial
-  set last_f = "$&f_ring"
-
-  * next trial: the line's code at the target, kept strictly between the two sides
-  let next_vector = floor($trial + ({target} - f_ring) / slope_vector + 0.5)
-  if next_vector <= $fast_code
-    let next_vector = $fast_code + 1
-  end
-  if next_vector >= $slow_code
-    let next_vector = $slow_code - 1
-  end
-  set trial = "$&next_vector"
-  let gap_vector = $slow_code - $fast_code
-  if gap_vector <= 1
-    set searching = 0
-  end
-  if $trials >= {BTRIM_MAX_TRIALS}
-    set searching = 0
-  end
-end
-
-* nearer of the two sides; no code when they are not neighbours
-let gap_vector = $slow_code - $fast_code
-if gap_vector <= 1
-  set btrim_found = $fast_code
-  if $fast_code < 0
-    set btrim_found = $slow_code
-  end
-  if $slow_code <= {top}
-    if $fast_code >= 0
-      if $slow_error < $fast_error
-        set btrim_found = $slow_code
-      end
-    end
-  end
-  alterparam btrim = $btrim_found
-  echo "{TAG} btrim = $btrim_found"
-else
-  echo "{TAG} btrim_unfinished = $trials"
-end
-"""
-
-
-def pair_difference_control(prefix_n, prefix_p, stop_ns=OFFSET_SEARCH_NS):
-    """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
-    last = FIRST_RISE + SEARCH_PERIODS
-    return f"""{tran(stop_ns)}
-let dring_n = v({prefix_n}0) - v({prefix_n}14)
-let dring_p = v({prefix_p}0) - v({prefix_p}14)
-meas tran tn_first when dring_n=0 rise={FIRST_RISE}
-meas tran tn_last when dring_n=0 rise={last}
-meas tran tp_first when dring_p=0 rise={FIRST_RISE}
-meas tran tp_last when dring_p=0 rise={last}
-let f_difference = {SEARCH_PERIODS}/(tn_last - tn_first) - {SEARCH_PERIODS}/(tp_last - tp_first)"""
-
-
-def trim_search_control(measure, settle="option temp=27"):
-    """Return control lines for the offset trim search, eight bits from the top at 27 C and 1.8 V.
-
-    measure must leave f_difference in the current plot. A high trim bit steers current to
-    ring N, so a bit is kept while ring N is still the slower one. The difference at the
-    found code is that of the last kept trial.
-    """
-    return f"""* offset trim search at 27 C and 1.8 V
-alterparam vdd=1.8
-set trim_code = 0
-set weight = 128
-set trim_measured = 0
-while $weight >= 1
-  let trial_vector = $trim_code + $weight
-  set trial = "$&trial_vector"
-  alterparam trim = $trial
-  reset
-  {settle}
-{indent(measure, 2)}
-  echo "{TAG} trim_trial $trial $&f_difference"
-  if f_difference < 0
-    set trim_code = $trial
-    set difference_kept = "$&f_difference"
-    set trim_measured = 1
-  end
-  let weight_vector = $weight / 2
-  set weight = "$&weight_vector"
-end
-
-* code 0 is never a trial
-if $trim_measured < 1
-  alterparam trim = $trim_code
-  reset
-  {settle}
-{indent(measure, 2)}
-  set difference_kept = "$&f_difference"
-end
-alterparam trim = $trim_code
-echo "{TAG} trim = $trim_code"
-echo "{TAG} trim_f_difference = $difference_kept"
-"""
 
 
 def block_device(netlist, cell, pins, model):
@@ -304,9 +123,22 @@ def block_device(netlist, cell, pins, model):
     raise SimulationError(f"no {model} on {' '.join(pins)} in {cell} of {netlist}")
 
 
-def indent(text, spaces):
-    pad = " " * spaces
-    return "\n".join(pad + line for line in text.splitlines())
+def fill(deck, **fields):
+    """Return the text of benches/<deck>.sp with every ${name} field filled in from fields.
+
+    A field left without a value, or a value for no field, fails.
+    """
+    path = BENCHES / f"{deck}.sp"
+    text = path.read_text()
+    named = set(FIELD.findall(text))
+    problems = []
+    if named - fields.keys():
+        problems.append("no value for " + ", ".join(sorted(named - fields.keys())))
+    if fields.keys() - named:
+        problems.append("no field " + ", ".join(sorted(fields.keys() - named)))
+    if problems:
+        raise SimulationError(f"{path.name}: {'; '.join(problems)}")
+    return FIELD.sub(lambda match: str(fields[match.group(1)]), text)
 
 
 def run(deck_text, folder, name):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import half, measure, sim
+from . import measure, search, sim
 from .capture import read_capture
 
 PERIOD_NS = 4.0
@@ -15,10 +15,10 @@ CODES_MEAN = 64
 FILL_CYCLES = 8
 RESET_NS = 10
 CODE_NODES = [f"code{bit}" for bit in range(6)]
-COSIM = sim.ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
 SKIP_CODES = 4
 POWER_WINDOW_NS = 256
 HALF_SCALE_V = 0.2
+ZERO_INPUT = "vsigp inp drv 0\nvsign inn drv 0"
 HELD_STOP_NS = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
 
 # held trim codes read again at the supply and temperature range's ends, typical corner's draws only
@@ -30,79 +30,18 @@ def analog_top():
     return sim.ROOT / "spice" / "bucketphase_analog.spice"
 
 
-def whole_circuit(corner, input_lines, vcd=None, logic=True, top=None, supplies=""):
-    """Return the whole converter: analog top, logic through d_cosim, pins driven as on a board.
+def whole_deck(corner, session, source, control, vcd=None, top=None, supplies="", meters=""):
+    """Return benches/whole.sp filled in: analog top, logic through d_cosim, pins driven as on a board.
 
     A metered copy of the top can stand in for it, with its block supplies as extra ports.
     """
-    q_p = " ".join(f"qp{k}" for k in range(14))
-    q_n = " ".join(f"qn{k}" for k in range(14))
-    return f"""* whole circuit
-.include {corner.header}
-.include {corner.netlist}
-.include {top or analog_top()}
-.param btrim=16 trim=128
-
-* supply
-vsup vdd 0 {{vdd}}
-
-* production trim pins
-{sim.bits("bt", sim.BTRIM_BITS, "btrim")}
-{sim.bits("tr", 8, "trim")}
-
-* differential driver, common mode from vcm, 100 ohm per side
-edrv drv 0 vcm 0 1
-{input_lines}
-rinp inp vinp 100
-rinn inn vinn 100
-cinp vinp 0 0.5p
-cinn vinn 0 0.5p
-
-* clock, 50 ohm source with 60 ps edges
-vclk clk_src 0 pulse(0 {{vdd}} 0.5n 60p 60p 1.94n {PERIOD_NS}n)
-rclk clk_src clk 50
-
-* reset, released after {RESET_NS} ns
-vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})
-rrst rst_src rst_n 1k
-
-xdut vdd 0 vinp vinn vcm clk bt0 bt1 bt2 bt3 bt4 tr0 tr1 tr2 tr3 tr4 tr5 tr6 tr7
-+ {q_p}
-+ {q_n}
-+ clk_logic{" " + supplies if supplies else ""} bucketphase_analog
-
-* logic input pins
-{chr(10).join(f"clp{k} qp{k} 0 2f" for k in range(14))}
-{chr(10).join(f"cln{k} qn{k} 0 2f" for k in range(14))}
-clogic clk_logic 0 20f
-
-{logic_lines(vcd) if logic else "* logic left out of this session"}
-
-{sim.ring_start("xdut.php", half.RING_HIGH_V)}
-{sim.ring_start("xdut.phn", half.RING_HIGH_V)}
-"""
+    return sim.fill("whole", session=session, header=corner.header, netlist=corner.netlist, top=top or analog_top(),
+                    source=source, supplies=supplies, root=sim.ROOT, dump=f' "+vcd+{vcd}"' if vcd else "",
+                    start=ring_start(), meters=meters, control=control)
 
 
-def logic_lines(vcd=None):
-    """Return the d_cosim instance of the logic with its bridges.
-
-    d_cosim takes the module's inputs and then its outputs, in declaration order, each
-    vector from its most significant bit.
-    """
-    digital_q = [f"d_qp{k}" for k in reversed(range(14))] + [f"d_qn{k}" for k in reversed(range(14))]
-    analog_q = [f"qp{k}" for k in reversed(range(14))] + [f"qn{k}" for k in reversed(range(14))]
-    digital_code = [f"d_code{bit}" for bit in reversed(range(6))]
-    analog_code = [f"code{bit}" for bit in reversed(range(6))]
-    return f"""* logic, compiled from rtl/ by make cosim
-* One threshold per bridge: a clock passing through x would give the Verilog two rising edges.
-.model to_digital adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
-.model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=50p t_fall=50p)
-.model logic_model d_cosim simulation="ivlng" sim_args=["{COSIM}"{f' "+vcd+{vcd}"' if vcd else ''}] delay=100p
-ain [clk_logic rst_n {' '.join(analog_q)}] [d_clk d_rst_n {' '.join(digital_q)}] to_digital
-alogic [d_clk d_rst_n {' '.join(digital_q)}] [{' '.join(digital_code)} d_valid] logic_model
-aout [{' '.join(digital_code)} d_valid] [{' '.join(analog_code)} valid] to_analog
-{chr(10).join(f"ccode{bit} code{bit} 0 5f" for bit in range(6))}
-cvalid valid 0 5f"""
+def ring_start():
+    return sim.ring_start("xdut.php") + "\n" + sim.ring_start("xdut.phn")
 
 
 def capture_codes(path):
@@ -112,17 +51,21 @@ def capture_codes(path):
                                 capture["valid"], vdd)
 
 
-def run_codes(corner, name, input_lines, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
+def run_codes(corner, name, source, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
               max_step=sim.MAX_STEP):
     """Run the whole circuit at a supply and temperature, the corner's unless given, and return its valid codes.
 
     The capture also holds the voltages of any extra nodes.
     """
+    deck = codes_deck(corner, name, source, stop_ns, control_before, vdd, temp, nodes, max_step)
+    tagged = sim.run(deck, corner.folder, name)
+    return capture_codes(corner.folder / f"{name}.txt"), tagged
+
+
+def codes_deck(corner, name, source, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
+               max_step=sim.MAX_STEP):
     vectors = " ".join(f"v({node})" for node in (*CODE_NODES, *nodes))
-    deck = f"""{name} bench
-{whole_circuit(corner, input_lines)}
-.control
-set wr_singlescale
+    control = f"""set wr_singlescale
 set wr_vecnames
 {control_before}
 alterparam vdd={corner.vdd if vdd is None else vdd}
@@ -131,12 +74,8 @@ option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {vectors}
 {sim.tran(stop_ns, max_step=max_step)}
 wrdata {name}.txt v(clk) v(valid) {vectors}
-echo "{sim.TAG} done = 1"
-.endc
-.end
-"""
-    tagged = sim.run(deck, corner.folder, name)
-    return capture_codes(corner.folder / f"{name}.txt"), tagged
+echo "{sim.TAG} done = 1\""""
+    return whole_deck(corner, f"{name} bench", source, control)
 
 
 def sine_input(amplitude_v):
@@ -153,7 +92,7 @@ def dc_input(points):
 
 
 def sndr(corner):
-    btrim = half.btrim_search(corner)
+    btrim = search.btrim_search(corner)
     stop_ns = (FILL_CYCLES + SKIP_CODES + CODES_SNDR + 2) * PERIOD_NS + RESET_NS
     codes, _ = run_codes(corner, "sndr", sine_input(HALF_SCALE_V), stop_ns, f"alterparam btrim={btrim}",
                          max_step=sim.SNDR_MAX_STEP)
@@ -167,7 +106,7 @@ def sndr(corner):
 
 
 def step(corner):
-    btrim = half.btrim_search(corner)
+    btrim = search.btrim_search(corner)
     start_ns = RESET_NS + FILL_CYCLES * PERIOD_NS
     switch_ns = start_ns + (SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
     stop_ns = switch_ns + (FILL_CYCLES + CODES_MEAN + 2) * PERIOD_NS
@@ -189,18 +128,7 @@ def trim(corner):
     On the typical corner's mismatch draws the held codes are also read at both ends of the
     supply and temperature range.
     """
-    zero_input = "vsigp inp drv 0\nvsign inn drv 0"
-    searches = (sim.btrim_search_control(sim.half_frequency_control("xdut.phn"))
-                + sim.trim_search_control(sim.pair_difference_control("xdut.phn", "xdut.php")))
-    deck = f"""trim search
-{whole_circuit(corner, zero_input, logic=False)}
-.control
-{fingerprint_control(corner.netlist)}
-{searches}
-.endc
-.end
-"""
-    tagged = sim.run(deck, corner.folder, "trim_search")
+    tagged = sim.run(trim_search_deck(corner), corner.folder, "trim_search")
     btrim = int(sim.tagged_value(tagged, "btrim"))
     trim_code = int(sim.tagged_value(tagged, "trim"))
     print(f"searches: btrim {btrim}, trim {trim_code}", flush=True)
@@ -210,11 +138,20 @@ def trim(corner):
     # held codes at the corner, then at the range's ends
     held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control(corner.netlist)}"
     for figure, (name, temp, vdd) in held_sets(corner.name, corner.is_draw).items():
-        codes, confirmed = run_codes(corner, name, zero_input, HELD_STOP_NS, held, vdd=vdd, temp=temp)
+        codes, confirmed = run_codes(corner, name, ZERO_INPUT, HELD_STOP_NS, held, vdd=vdd, temp=temp)
         same_draw(tagged, confirmed)
         figures[figure] = zero_code(codes)
         print(f"{name}: mean code {figures[figure]:+.4f} LSB", flush=True)
     return figures
+
+
+def trim_search_deck(corner):
+    """Return the deck of both searches in one session on the whole circuit without the logic, fingerprint first."""
+    control = (fingerprint_control(corner.netlist) + "\n"
+               + search.btrim_search_control(search.half_frequency_control("xdut.phn"))
+               + search.trim_search_control(search.pair_difference_control("xdut.phn", "xdut.php")))
+    return sim.fill("trim_search", header=corner.header, netlist=corner.netlist, root=sim.ROOT, start=ring_start(),
+                    control=control)
 
 
 def held_sets(corner_name, draw):
@@ -309,31 +246,12 @@ POWER_GROUPS = {
 
 def power(corner):
     """Return supply power by block group over a -6 dBFS run, plus the logic's from its activity."""
-    btrim = half.btrim_search(corner)
+    btrim = search.btrim_search(corner)
     top, blocks = metered_top(corner.folder)
     start_ns = RESET_NS + 30
     stop_ns = start_ns + POWER_WINDOW_NS
-    supplies = " ".join(f"vdd_{block}" for block in blocks)
     vcd = corner.folder / "power.vcd"
-    circuit = whole_circuit(corner, sine_input(HALF_SCALE_V), vcd, top=top, supplies=supplies)
-    circuit += "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in blocks)
-    meters = "\n".join(f"meas tran i_{block} avg i(vmeter_{block}) from={start_ns}n to={stop_ns}n\n"
-                        f"echo \"{sim.TAG} i_{block} = $&i_{block}\"" for block in blocks)
-    deck = f"""power bench
-{circuit}
-.control
-alterparam btrim={btrim}
-alterparam vdd={corner.vdd}
-reset
-option temp={corner.temp}
-save i(vsup) {' '.join(f'i(vmeter_{block})' for block in blocks)}
-{sim.tran(stop_ns)}
-meas tran i_total avg i(vsup) from={start_ns}n to={stop_ns}n
-echo "{sim.TAG} i_total = $&i_total"
-{meters}
-.endc
-.end
-"""
+    deck = power_deck(corner, btrim, top, blocks, vcd, start_ns, stop_ns)
     tagged = sim.run(deck, corner.folder, "power")
     figures = {"btrim": btrim}
     for group, members in POWER_GROUPS.items():
@@ -346,6 +264,24 @@ echo "{sim.TAG} i_total = $&i_total"
     figures.update(logic_power(vcd, start_ns, stop_ns - 2 * PERIOD_NS))
     figures["total_mw"] = figures["analog_mw"] + figures["logic_mw"]
     return figures
+
+
+def power_deck(corner, btrim, top, blocks, vcd, start_ns, stop_ns):
+    supplies = " ".join(f"vdd_{block}" for block in blocks)
+    meters = "\n".join(f"vmeter_{block} vdd vdd_{block} 0" for block in blocks)
+    measures = "\n".join(f"meas tran i_{block} avg i(vmeter_{block}) from={start_ns}n to={stop_ns}n\n"
+                          f"echo \"{sim.TAG} i_{block} = $&i_{block}\"" for block in blocks)
+    control = f"""alterparam btrim={btrim}
+alterparam vdd={corner.vdd}
+reset
+option temp={corner.temp}
+save i(vsup) {' '.join(f'i(vmeter_{block})' for block in blocks)}
+{sim.tran(stop_ns)}
+meas tran i_total avg i(vsup) from={start_ns}n to={stop_ns}n
+echo "{sim.TAG} i_total = $&i_total"
+{measures}"""
+    return whole_deck(corner, "power bench", sine_input(HALF_SCALE_V), control, vcd=vcd, top=top, supplies=supplies,
+                      meters=meters)
 
 
 def logic_power(vcd, start_ns, stop_ns):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bucketphase import half, sim
+from bucketphase import half, search
 
 PERIOD = 1 / 130e6
 
@@ -71,7 +71,7 @@ def test_level_windows_follow_the_levels():
 def test_the_search_sees_zero_input():
     # the btrim search runs in the ring deck before the first level ends
     assert half.INPUT_LEVELS[0][0] == 0.0
-    assert half.INPUT_LEVELS[0][1] >= sim.SEARCH_NS
+    assert half.INPUT_LEVELS[0][1] >= search.SEARCH_NS
 
 
 def level_capture(frequencies, step=0.02e-9, rails=True):

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from bucketphase import sim
+
 ROOT = Path(__file__).resolve().parent.parent
-COSIM = ROOT / "build" / "cosim" / "bucketphase_cosim.vvp"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -22,12 +23,8 @@ def smoke_vcd(tmp_path_factory):
     vcd = folder / "smoke.vcd"
     subprocess.run(["make", "cosim"], cwd=ROOT, check=True, capture_output=True)
 
-    # Add the dump plusarg to the smoke deck's model line
-    deck = (ROOT / "benches" / "cosim_smoke.sp").read_text()
-    model = 'sim_args=["$ROOT/build/cosim/bucketphase_cosim.vvp"]'
-    assert model in deck
-    deck = deck.replace(model, f'sim_args=["{COSIM}" "+vcd+{vcd}"]')
-    (folder / "smoke.sp").write_text(deck)
+    # Fill in the logic's path and the dump plusarg
+    (folder / "smoke.sp").write_text(sim.fill("cosim_smoke", root=ROOT, dump=f' "+vcd+{vcd}"'))
 
     print("running the co-simulation smoke deck with a VCD", flush=True)
     result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=folder, capture_output=True, text=True)

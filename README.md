@@ -400,6 +400,31 @@ The capacitances come from `python3 layout/wiring.py` on the netlist that the si
 extracted, each the sum of every extracted capacitor on the net, couplings included. About a third
 of a phase node's capacitance is to the supplies, and the rest is coupling to other phase nodes.
 
+## Bench decks
+
+Every command bench simulates one of three testbenches. `benches/half.sp` holds V/I N with its
+ring and ring sampler, the replica bias and the clock buffer, and `benches/whole.sp` holds the
+analog top with the logic in co-simulation. `benches/trim_search.sp` is the whole circuit at zero
+input without the logic, because the co-simulation does not survive ngspice's `reset`, which
+every search trial calls. Each drives the pins as a board does: trim pins through 1k, the input
+through 100 ohm per pin and the clock through 50 ohm with 60 ps edges.
+
+| deck | sessions |
+|---|---|
+| `benches/half.sp` | the btrim search that every bench with a V/I runs first, `ring`, `startup` |
+| `benches/whole.sp` | `sndr`, `step`, `overload`, `power`, the held codes of `trim` |
+| `benches/trim_search.sp` | both searches of `trim` |
+
+A session fills in the deck's `${name}` fields and writes the complete deck into its run folder.
+The fields hold the corner's header and netlist, the input sources, the rings' starting state
+(`.ic` lines) and the control block, into which the trim searches of `bucketphase/search.py` and
+the session's own transient go. A field left without a value fails the bench. ngspice's own
+variables (`$name` without braces) pass through. If you change the circuit of `benches/whole.sp`,
+change `benches/trim_search.sp` with it; a test checks that the two agree.
+
+To run a filled deck again by hand, set `SPICE_USERINIT_DIR` to the `spice/` folder of the same
+run, so that ngspice reads the kit with signoff's settings.
+
 ## Simulation cost
 
 Every command bench prints `cpu_s`, the CPU seconds of its own process and its ngspice runs, and
@@ -467,8 +492,8 @@ cost stays over its target; the attempts are recorded in `doc/failures.rst`.
 |---|---|
 | spice/ | one block a file: bucketphase_vi_ring, bucketphase_ring_sampler, bucketphase_replica_bias, bucketphase_clock_buffer, and the analog top bucketphase_analog |
 | rtl/ | the logic and its d_cosim wrapper |
-| benches/ | plain ngspice decks: the sampler, vi_ring alone, the reference run |
-| bucketphase/ | Python: measurements, bench decks, trim searches, overload, cost, plots |
+| benches/ | ngspice decks: the sampler, vi_ring alone and the reference run, which run as they are, and the testbenches that the command benches fill in |
+| bucketphase/ | Python: trim searches, bench sessions and measurements, overload, cost, plots |
 | layout/ | the klayout.db script that draws vi_ring, its picture script and its wiring report |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the crossed-corner configuration run by `make crossings` |
