@@ -12,6 +12,10 @@ INPUT_LEVELS = ((0.0, 70), (-0.4, 130), (-0.2, 80), (0.2, 70), (0.4, 70))
 # then the N pin tied to each rail through the driver; only ring_rail_max reads these, and it
 # has no mismatch samples, so runs on mismatch draws leave them out
 RAIL_LEVELS = (("vss", 60), ("vdd", 150))
+# Only the sub-ring lag rows read the inner inputs, and their mismatch draws are at the typical
+# corner, so draws at other corners take zero input and the two ends alone.
+PHASE_CORNER = "tt"
+END_INPUTS = (0.0, -measure.FULL_SCALE_V, measure.FULL_SCALE_V)
 SETTLE_NS = 20
 RAMP_NS = 1
 RAMP_UP_NS = 50
@@ -27,27 +31,32 @@ RING_VECTORS = " ".join(f"v({node})" for node in RING_NODES)
 WRONG_MODES = {"in_phase": (0, 1), "opposite": (180, 1), "minus_90": (-90, 1), "third_harmonic": (90, 3)}
 
 
-def bench_levels(rails):
-    """Return the ring bench's levels: the five inputs, then both rails if rails."""
-    return INPUT_LEVELS + (RAIL_LEVELS if rails else ())
+def bench_levels(corner_name, draw):
+    """Return the ring bench's levels for a run: every input and both rails on the nominal part."""
+    if not draw:
+        return INPUT_LEVELS + RAIL_LEVELS
+    if corner_name == PHASE_CORNER:
+        return INPUT_LEVELS
+    return tuple(level for level in INPUT_LEVELS if level[0] in END_INPUTS)
 
 
 def ring(corner):
     """Return ring frequencies and sub-ring phase of V/I N over five inputs, after the btrim search.
 
-    The nominal part's run also ties the pin to both rails.
+    The nominal part's run also ties the pin to both rails, and a mismatch draw away from the
+    typical corner takes zero input and the two ends alone.
     """
-    rails = not corner.is_draw
-    tagged = sim.run(ring_deck(corner, rails), corner.folder, "ring")
+    levels = bench_levels(corner.name, corner.is_draw)
+    tagged = sim.run(ring_deck(corner, levels), corner.folder, "ring")
     btrim = sim.tagged_value(tagged, "btrim")
     capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn"))
-    return ring_figures(capture, btrim, rails)
+    return ring_figures(capture, btrim, levels)
 
 
-def ring_deck(corner, rails):
+def ring_deck(corner, bench_levels):
     """Return the ring bench's deck: the btrim search, then the levels at the corner."""
-    levels = [level for level, _ in bench_levels(rails)]
-    starts = np.cumsum([0] + [hold_ns for _, hold_ns in bench_levels(rails)])
+    levels = [level for level, _ in bench_levels]
+    starts = np.cumsum([0] + [hold_ns for _, hold_ns in bench_levels])
     stop_ns = starts[-1]
 
     # pin at vcm plus the input, or at a rail, blended over each ramp
@@ -189,24 +198,25 @@ def mean_subring_phase(capture, start, stop):
     return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags))))) % 360.0)
 
 
-def level_windows(rails=True):
+def level_windows(levels=INPUT_LEVELS + RAIL_LEVELS):
     """Yield each ring bench level's input (V) or rail, and its measurement window in s."""
     start_ns = 0
-    for level, hold_ns in bench_levels(rails):
+    for level, hold_ns in levels:
         yield level, (start_ns + SETTLE_NS) * 1e-9, (start_ns + hold_ns) * 1e-9
         start_ns += hold_ns
 
 
-def ring_figures(capture, btrim, rails=True):
+def ring_figures(capture, btrim, levels=INPUT_LEVELS + RAIL_LEVELS):
     time = capture["time"]
-    last_stop = list(level_windows(rails))[-1][2]
+    rails = any(isinstance(level, str) for level, _ in levels)
+    last_stop = list(level_windows(levels))[-1][2]
     if time[-1] < last_stop * (1 - 1e-6):
         raise ValueError(f"the capture ends at {time[-1] * 1e9:.1f} ns, before the last level's window ends at "
                          f"{last_stop * 1e9:.1f} ns")
     frequencies = {}
     rail_frequencies = {}
     phases = []
-    for level, start, stop in level_windows(rails):
+    for level, start, stop in level_windows(levels):
         pin = np.mean(capture["vinn"][(time >= start) & (time <= stop)])
 
         # a cut-off V/I leaves the ring too slow for three crossings of one pair
@@ -223,7 +233,7 @@ def ring_figures(capture, btrim, rails=True):
               flush=True)
 
     # headroom at the highest current within full scale, the +FS level
-    _, start, stop = next(window for window in level_windows() if window[0] == measure.FULL_SCALE_V)
+    _, start, stop = next(window for window in level_windows(levels) if window[0] == measure.FULL_SCALE_V)
     highest = (time >= start) & (time <= stop)
     margin = float(np.min(capture["vsd"][highest] - capture["vdsat"][highest]))
 

@@ -29,8 +29,8 @@ def session_decks(corner):
     top, blocks = whole.metered_top(corner.folder)
     return {
         "btrim search": search.btrim_search_deck(corner),
-        "ring": half.ring_deck(corner, rails=True),
-        "ring on a draw": half.ring_deck(corner, rails=False),
+        "ring": half.ring_deck(corner, half.bench_levels("tt", draw=False)),
+        "ring on a draw": half.ring_deck(corner, half.bench_levels("fast_hot", draw=True)),
         "startup ramp": half.ramp_deck(corner, 7, "low"),
         "startup mode": half.mode_deck(corner, 7, "third_harmonic"),
         "codes": whole.codes_deck(corner, "step", whole.ZERO_INPUT, 400, "alterparam btrim=7"),

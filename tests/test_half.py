@@ -74,9 +74,9 @@ def test_the_search_sees_zero_input():
     assert half.INPUT_LEVELS[0][1] >= search.SEARCH_NS
 
 
-def level_capture(frequencies, step=0.02e-9, rails=True):
+def level_capture(frequencies, step=0.02e-9, levels=half.INPUT_LEVELS + half.RAIL_LEVELS):
     """Return a ring bench capture whose ring runs at frequencies[k] through level k, in quadrature."""
-    windows = list(half.level_windows(rails))
+    windows = list(half.level_windows(levels))
     time = np.arange(0, windows[-1][2] + step, step)
     frequency = np.zeros_like(time)
     for (_, start, _), value in zip(windows, frequencies):
@@ -87,7 +87,8 @@ def level_capture(frequencies, step=0.02e-9, rails=True):
         capture[f"ph{j}"] = np.where((cycles - j / 28) % 1.0 < 0.5, 0.7, 0.0)
 
     # headroom and rail voltage dip only at +FS
-    at_full_scale = (time >= windows[4][1]) & (time <= windows[4][2])
+    full_scale = next(window for window in windows if window[0] == 0.4)
+    at_full_scale = (time >= full_scale[1]) & (time <= full_scale[2])
     capture["vsd"] = np.where(at_full_scale, 0.35, 0.6)
     capture["vdsat"] = np.full_like(time, 0.1)
     capture["rail_n"] = np.where(at_full_scale, 0.93, 0.7)
@@ -114,16 +115,31 @@ def test_ring_figures_refuse_a_stopped_ring_at_a_rail():
         half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6, 260e6, 1e6]), 7)
 
 
-def test_a_draw_reads_the_five_inputs_without_the_rails():
-    assert [level for level, _, _ in half.level_windows(rails=False)] == [0.0, -0.4, -0.2, 0.2, 0.4]
-    figures = half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6], rails=False), 7, rails=False)
+def test_a_typical_draw_reads_the_five_inputs_without_the_rails():
+    levels = half.bench_levels("tt", draw=True)
+    assert [level for level, _, _ in half.level_windows(levels)] == [0.0, -0.4, -0.2, 0.2, 0.4]
+    figures = half.ring_figures(level_capture([130e6, 55e6, 90e6, 165e6, 200e6], levels=levels), 7, levels)
 
     assert figures["span_mhz"] == pytest.approx(145, rel=0.01)
     assert figures["f_low_mhz"] == pytest.approx(55, rel=0.01)
     assert "f_rail_max_mhz" not in figures
 
 
+def test_a_draw_at_another_corner_reads_zero_input_and_the_ends():
+    levels = half.bench_levels("fast_hot", draw=True)
+    assert [level for level, _, _ in half.level_windows(levels)] == [0.0, -0.4, 0.4]
+    figures = half.ring_figures(level_capture([130e6, 55e6, 200e6], levels=levels), 7, levels)
+
+    assert figures["span_mhz"] == pytest.approx(145, rel=0.01)
+    assert figures["f_high_mhz"] == pytest.approx(200, rel=0.01)
+    assert figures["vi_saturation_margin_v"] == pytest.approx(0.25)
+
+
+def test_a_nominal_run_has_every_level():
+    assert half.bench_levels("slow_cold", draw=False) == half.INPUT_LEVELS + half.RAIL_LEVELS
+
+
 def test_a_nominal_run_without_its_rail_levels_fails():
-    capture = level_capture([130e6, 55e6, 90e6, 165e6, 200e6], rails=False)
+    capture = level_capture([130e6, 55e6, 90e6, 165e6, 200e6], levels=half.INPUT_LEVELS)
     with pytest.raises(ValueError, match="before the last level's window ends"):
-        half.ring_figures(capture, 7, rails=True)
+        half.ring_figures(capture, 7)
