@@ -173,8 +173,10 @@ span over temperature (see the failure notes).
 
 The ring bench drives V/I N with the replica bias and its ring sampler as load, after the btrim
 search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS to +FS and then,
-on the nominal part, the N pin at 0 V and at vdd; the draws leave the rail levels out, because
-only `ring_rail_max` reads them and it has no mismatch samples. The figures are from the `ring`
+on the nominal part, the N pin at 0 V and at vdd. The draws leave the rail levels out, because
+only `ring_rail_max` reads them and it has no mismatch samples. Draws away from the typical corner
+also leave out the inputs of -FS/2 and +FS/2, because their rows judge only the span and its ends,
+and the sub-ring lag rows that read every input have their draws at the typical corner. The figures are from the `ring`
 runs of the sign-off run above, on the extracted vi_ring. The span falls 10 to 12 % from 0 to 85 C at every corner (the first
 circuit's fell 15 to 17 %), and the corners lie within 2 % of each other at each temperature.
 The margins left to the locked limits are 4.3 % on the span at fast_hot and 85 C, 3.7 % on the
