@@ -5,6 +5,10 @@ Ring sampler hysteresis and clock-to-output
 .csparam half = {vdd/2}
 .csparam common = {vcm}
 .option noinit
+* KLU with device bypass took a third less CPU at tt and moved clock-to-output by under 0.1 ps
+* and each threshold by under 20 uV.
+.option klu
+.option bypass=1
 
 * supply
 vsupply vdd 0 {vdd}
