@@ -53,6 +53,8 @@ module bucketphase_logic_tb;
         expect_valid = cases[cycle][6];
         expect_code  = cases[cycle][5:0];
 
+        // Icarus 13 reports $isunknown true for some fully known concatenations, so the
+        // reduction XOR tests for x and z instead.
         if ((^{valid, code} === 1'bx) && (expect_valid || ^valid === 1'bx)) begin
             unknown_outputs++;
             failures++;
