@@ -83,7 +83,7 @@ module bucketphase_logic_tb;
         if (!$value$plusargs("words=%s", words_file))
             words_file = "tests/cases/logic_words.txt";
         $readmemh(words_file, cases);
-        if ($isunknown(cases[0]) || $isunknown(cases[CYCLES - 1])) begin
+        if (^cases[0] === 1'bx || ^cases[CYCLES - 1] === 1'bx) begin
             $display("error: %s holds fewer than %0d cycles", words_file, CYCLES);
             $finish;
         end
