@@ -2,6 +2,9 @@
 
 `timescale 1ns / 1ps
 
+// The defaults follow ring N of the typical corner's ring runs at 27 C (extracted vi_ring), with
+// the V/I current normalised to its value at zero input. The view is of a part after production
+// trim, so trim and btrim change nothing here.
 module bucketphase #(
     // V/I current I(u) = I0 + G1 u + G2 u^2 + G3 u^3, u the pin less vcm
     parameter real VI_I0      = 1.0,
