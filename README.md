@@ -427,6 +427,37 @@ change `benches/trim_search.sp` with it; a test checks that the two agree.
 To run a filled deck again by hand, set `SPICE_USERINIT_DIR` to the `spice/` folder of the same
 run, so that ngspice reads the kit with signoff's settings.
 
+## Logic testbench and behavioural view
+
+The logic testbench (`tests/logic/bucketphase_logic_tb.sv`, run by `make logic-check`) drives
+the logic with sampler words from the behavioural model's rings and compares every code with the
+model's own logic stage. `tests/logic/make_logic_words.py` writes the words and the expected
+codes into `tests/cases/logic_words.txt` (121000 cycles, fixed seed), and a test checks that the
+committed file is its output. The rings follow ring N of the typical corner's ring runs at 27 C,
+and the cases cover slow random walks of both rings over the input range, full-scale tones at
+61 kHz to 3.9 MHz, overload with either pin at a rail (one ring at 216.8 MHz, the other at 12 MHz),
+a single wrong bit in about one word in 24, and a reset in the middle. The bench prints its
+failures, the cycles it checked and any unknown output; the reset test
+(`tests/logic/bucketphase_reset_tb.sv`) starts every register unknown.
+
+| figure | value |
+|---|---|
+| failures | 0 |
+| cycles checked | 120980 |
+| unknown outputs | 0 |
+
+These come from `make logic-check` on this revision (Icarus Verilog, RTL).
+
+`views/bucketphase.sv` is a behavioural view of the whole macro for an integrator's simulation.
+Its analog pins (`vinp`, `vinn`, `vcm`) are real-valued, its supplies appear under
+`USE_POWER_PINS`, and it integrates the model's ring frequency curve between clock edges, samples
+both rings with ideal flip-flops in quadrature and decodes them with the RTL logic. Its default
+terms follow ring N at the typical corner and 27 C, and it models a part after production trim,
+so `trim` and `btrim` change nothing. `tests/test_view.py` runs it in Icarus on two tones and
+checks its codes against the model's: at most one code apart, and at least 98 % equal.
+
+`pip install .` installs the measurements and the model as the Python package `bucketphase`.
+
 ## Simulation cost
 
 Every command bench prints `cpu_s`, the CPU seconds of its own process and its ngspice runs, and
@@ -499,5 +530,6 @@ cost stays over its target; the attempts are recorded in `doc/failures.rst`.
 | layout/ | the klayout.db script that draws vi_ring, its picture script and its wiring report |
 | signoff/ | the configurations, the locked limits and the pending list |
 | sweeps/ | the crossed-corner configuration run by `make crossings` |
-| tests/ | pytest, the logic testbenches, test cases, planted faults |
+| tests/ | pytest, the logic testbenches and their word generator, test cases, planted faults |
+| views/ | the behavioural SystemVerilog view of the macro |
 | doc/ | design review, failure notes, logic timing, plots |
