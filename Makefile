@@ -50,6 +50,14 @@ logic-power:
 	    $(if $(FROM_NS),--from-ns $(FROM_NS)) $(if $(TO_NS),--to-ns $(TO_NS)) \
 	    --out $(BUILD)/logic_power $(LOGIC_RTL)
 
+# Stock OpenROAD flow of the logic, from an empty folder each time
+FLOW_WORK       := $(BUILD)/flow
+
+.PHONY: flow
+
+flow:
+	@$(PYTHON) -m bucketphase.flow --work $(FLOW_WORK)
+
 # Layout of vi_ring and its picture
 LAYOUT_PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT_GDS      := $(BUILD)/layout/bucketphase_vi_ring.gds

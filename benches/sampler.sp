@@ -164,6 +164,8 @@ meas tran delay7 trig v(clk) val=$&half rise=1 td=29.5n targ v(q0) val=$&half cr
 meas tran delay8 trig v(clk) val=$&half rise=1 td=33.5n targ v(q0) val=$&half cross=1 td=33.5n
 meas tran delay9 trig v(clk) val=$&half rise=1 td=37.5n targ v(q0) val=$&half cross=1 td=37.5n
 meas tran delay10 trig v(clk) val=$&half rise=1 td=41.5n targ v(q0) val=$&half cross=1 td=41.5n
+* logic clock delay from clk
+meas tran logic_delay trig v(clk) val=$&half rise=1 td=5.5n targ v(clk_logic) val=$&half rise=1 td=5.5n
 compose delays values $&delay1 $&delay2 $&delay3 $&delay4 $&delay5 $&delay6 $&delay7 $&delay8 $&delay9 $&delay10
 let clk_to_q_min = 1e12 * vecmin(delays)
 let clk_to_q_max = 1e12 * vecmax(delays)
@@ -173,6 +175,8 @@ if clk_to_q_max > 3000
 end
 echo "clk_to_q_min_ps = $&clk_to_q_min"
 echo "clk_to_q_max_ps = $&clk_to_q_max"
+let clk_logic_delay = 1e12 * logic_delay
+echo "clk_logic_delay_ps = $&clk_logic_delay"
 .endc
 
 .end

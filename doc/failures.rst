@@ -121,6 +121,16 @@ The first synthesis of the decoder missed setup by 1.2 ns at ss_100C_1v60 with 5
 of majority cells (``make logic-timing``, synthesised netlist without wires). ABC now maps against
 a 1.5 ns delay target with buffering and gate sizing, which gives +0.73 ns.
 
+Routed logic missed setup through full-adder cells
+--------------------------------------------------
+
+The first run of the stock OpenROAD flow on the logic missed setup by 0.71 ns at
+ss_100C_1v60 with 5 % derate (``make flow``, routed layout). The platform's adder map
+had turned the code subtraction into a ripple of ``fa_2`` cells of about 0.75 ns a bit at that
+library, which the flow's repair does not restructure. The flow now leaves the adder map out,
+so ABC maps the subtraction, and a setup repair margin of 0.4 ns raised the worst slack from
+0.19 to 0.39 ns.
+
 ngspice warnings passed as results
 ----------------------------------
 

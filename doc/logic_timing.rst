@@ -6,8 +6,10 @@ single bubbles, encodes each ring's phase, forms the phase advance of each ring
 modulo 28 and subtracts the two advances. Each of these three steps ends in a
 register, and a two-flop synchroniser releases the reset. The figures below
 come from a synthesised netlist at the slow library. The netlist has no
-placement, no clock tree and no wires, so you should expect the routed figures
-of the flow to be lower.
+placement, no clock tree and no wires. The routed logic, with the sampler's
+measured clock-to-output times as input delays and a propagated clock, is
+timed by the OpenROAD flow (see Decoder logic flow), and its figures are the
+ones that the flow rows judge.
 
 Results
 -------
@@ -52,8 +54,9 @@ down to 1 mV. The deck now stops at 20 mV beyond the measured threshold, so that
 every mismatch draw toggles, and its latest time at fast_hot fell from 548 to
 517 ps. The project row ``sampler_clock_to_output`` holds the latest time to 1.2 ns at every
 corner, and the sign-off run of the README read 0.90, 0.66 and 0.52 ns at slow_cold, tt and
-fast_hot. The flow is to take the earliest and latest of these times as its minimum
-and maximum input delays. To try another delay,
+fast_hot. The flow takes the latest of these times as its maximum input delay, and
+the earliest, less the clock buffer's delay to ``clk_logic``, as its minimum
+(see Decoder logic flow). To try another delay,
 pass it in nanoseconds::
 
    make logic-timing INPUT_DELAY_NS=1.5

@@ -54,7 +54,7 @@ at slow_cold, 199.52 against 199.53 MHz).
 | DRC, LVS of vi_ring | 0 errors, match | | | `signoff/bucketphase_vi_ring.toml` |
 | logic_failures, logic_cycles, logic_reset | 0 failures in 120980 cycles, 0 unknown outputs | | Icarus | `logic` |
 | corrected_sndr, model_agreement | not built yet | | | pending |
-| flow rows | not built yet; the synthesised logic has +0.73 ns setup slack at ss_100C_1v60 | | | pending, `make logic-timing` |
+| flow_setup_slack, flow_hold_slack, flow_violations (project rows) | setup +0.385 ns, hold +0.180 ns, 0 violations | slack at least 0, no violation | ss_100C_1v60 and ff_n40C_1v95 libraries, 5 % derate | routed logic, `flow` (`signoff sim` at tt, see `doc/logic_flow.rst`) |
 
 Three planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
 28 (`logic`), the sampler's tail switch drawn at minimum width (`sampler_clock_to_output`, 1440 ps
@@ -95,7 +95,7 @@ Python 3.11 needs numpy, scipy, pytest, matplotlib and klayout, which `.ci/run` 
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
-checks. `.ci/run` installs the Python packages, calls `make test` and then `make cost`, and
+checks, and `make flow` places and routes the logic with the stock OpenROAD flow in `build/flow`. `.ci/run` installs the Python packages, calls `make test` and then `make cost`, and
 prints the CPU time of everything it ran.
 
 ## Ports
@@ -281,7 +281,9 @@ each corner's offsets.
 The sampler deck searches both thresholds over ±100 mV and prints the offset as `offset_mv`, the
 mean of the thresholds after a 1 and after a 0. Its clock-to-output levels are overdrives of 100
 to 20 mV beyond the threshold that the flip-flop has after its previous decision, so every draw
-toggles at every edge, and the deck fails when an edge takes more than 3 ns.
+toggles at every edge, and the deck fails when an edge takes more than 3 ns. It also prints
+`clk_logic_delay_ps`, the clock buffer's delay from `clk` to the logic's clock, from which the
+logic flow takes its earliest input delay (`doc/logic_flow.rst`).
 
 ## Overload
 
