@@ -22,6 +22,7 @@ SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)\s*$", re.MULT
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 ANTENNA_PINS = re.compile(r"\[INFO ANT-0001\] Found (\d+) pin violations\.")
+DRC_COUNT = re.compile(r"\A(\d+)\s*\Z")
 CELL_ROW = re.compile(r"^  (\S.*?)\s+(\d+)\s+(\d+\.\d+)\s*$", re.MULTILINE)
 PHYSICAL_ONLY = ("Fill cell", "Tap cell", "Total")
 
@@ -101,6 +102,12 @@ def figures(work):
     antenna_pins = last_count(ANTENNA_PINS, report_text, str(report_log))
     cells, area = logic_cells(report_text, str(report_log))
 
+    # Layout rule check of the GDS
+    count_path = reports / "6_drc_count.rpt"
+    count = DRC_COUNT.match(read(count_path))
+    if not count:
+        raise ReportError(f"{count_path} holds no violation count")
+
     result = {
         "setup_slack_ns": worst(slacks["setup"]),
         "hold_slack_ns": worst(slacks["hold"]),
@@ -108,6 +115,7 @@ def figures(work):
         "drc_violations": drc,
         "antenna_nets": antenna_nets,
         "antenna_pins": antenna_pins,
+        "klayout_drc_violations": int(count.group(1)),
     }
     for check in CHECKS:
         for corner in CORNERS:
@@ -142,6 +150,16 @@ def main(argv=None):
             shutil.rmtree(work, ignore_errors=True)
             work.mkdir(parents=True)
             run(make, work / "flow.log", environment)
+
+        # Check the GDS against the platform's KLayout rules
+        # The rule deck asks for four threads, so a copy that asks for one is run.
+        deck = Path(flow_home) / "platforms" / "sky130hd" / "drc" / "sky130hd.lydrc"
+        single = work / "sky130hd_single_thread.lydrc"
+        text = read(deck)
+        if "threads(4)" not in text:
+            raise ReportError(f"{deck} sets no thread count")
+        single.write_text(text.replace("threads(4)", "threads(1)"))
+        run([*make, "drc", f"KLAYOUT_DRC_FILE={single}"], work / "flow_drc.log", environment)
 
         # Time the routed design and check its antennas
         run([*make, "run", f"RUN_SCRIPT={REPORT_SCRIPT}", "RUN_LOG_NAME_STEM=flow_report"],

@@ -5,9 +5,10 @@ The decoder logic (``bucketphase_logic``) is placed and routed by the stock
 OpenROAD-flow-scripts flow of the kit (``$FLOW_HOME``, platform ``sky130hd``,
 cells ``sky130_fd_sc_hd``). The flow synthesises the RTL, builds the clock
 tree, repairs setup and hold at a slow and a fast library, routes, inserts
-fill cells and writes the GDS and DEF. A timing session then reads the routed
-design with its extracted parasitics and the committed constraints, and
-reports the worst setup and hold paths at both libraries.
+fill cells and writes the GDS and DEF. KLayout then checks the GDS against the
+platform's rule deck, and a timing session reads the routed design with its
+extracted parasitics and the committed constraints and reports the worst
+setup and hold paths at both libraries.
 
 Running the flow
 ----------------
@@ -29,6 +30,7 @@ Figure                      Meaning
 ``drc_violations``          violations left by the detailed router
 ``antenna_nets``            nets that break the antenna rule (``check_antennas``)
 ``antenna_pins``            pins that break the antenna rule
+``klayout_drc_violations``  violations of the platform's KLayout rule deck
 ``setup_slack_slow_ns``     and the other three: each check at each library
 ``cells``, ``area_um2``     cells other than fill and tap cells, and their area
 ``cpu_s``                   CPU seconds of the flow and the timing session
@@ -115,7 +117,7 @@ Results
 The figures below come from the ``flow`` bench, run by
 ``signoff sim signoff/bucketphase.toml flow --corner tt`` on this revision
 (routed layout, parasitics extracted by OpenRCX with the platform's rules).
-The run took 274 CPU seconds and 3.4 minutes of wall time.
+The run took 347 CPU seconds and 4.4 minutes of wall time.
 
 ==========================  ==============  ==============
 Quantity                    slow            fast
@@ -132,6 +134,7 @@ Cell area                   3137 um²
 Core area                   6756 um² (die 7323 um²)
 Detailed-route violations   0
 Antenna violations          0 nets, 0 pins
+KLayout rule violations     0
 ==========================  ==================================================
 
 The worst setup path runs from a phase register through the modulo-28 step to
@@ -146,5 +149,7 @@ The analog corners lie inside the two libraries: slow_cold runs at 1.71 V
 against the slow library's 1.60 V, and fast_hot at 1.89 V and 85 C against
 the fast library's 1.95 V and -40 C.
 
-Note that the flow was not checked by the flow's KLayout DRC or LVS. The
-violation counts are those of the detailed router and of ``check_antennas``.
+The row ``flow_violations`` counts the detailed router's violations and the
+antenna nets. The KLayout check runs on one thread, from a copy of the
+platform's deck, and is printed beside them. The flow's LVS is not run,
+because its ``make lvs`` fails as installed.

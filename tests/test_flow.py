@@ -64,6 +64,7 @@ def write_work(folder, slacks, drc=0, antenna_nets=0):
     for check, path_type in flow.CHECKS.items():
         for corner in flow.CORNERS:
             (reports / f"{check}_{corner}.rpt").write_text(path(slacks[check][corner], path_type, corner))
+    (reports / "6_drc_count.rpt").write_text("0\n")
     (logs / "5_2_route.log").write_text(
         "[INFO DRT-0199]   Number of violations = 14.\n"
         f"[INFO DRT-0199]   Number of violations = {drc}.\n"
@@ -155,4 +156,12 @@ def test_missing_antenna_line_fails(tmp_path):
     (work / "logs" / DESIGN / "flow_report.log").write_text(CELL_USAGE)
 
     with pytest.raises(flow.ReportError, match="flow_report.log"):
+        flow.figures(work)
+
+
+def test_garbled_drc_count_fails(tmp_path):
+    work = write_work(tmp_path, slack_table(0.4, 2.4, 0.4, 0.2))
+    (work / "reports" / DESIGN / "6_drc_count.rpt").write_text("grep: no such file\n")
+
+    with pytest.raises(flow.ReportError, match="no violation count"):
         flow.figures(work)
