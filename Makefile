@@ -43,20 +43,40 @@ logic-timing:
 	    --period-ns $(CLOCK_PERIOD_NS) --input-delay-ns $(INPUT_DELAY_NS) \
 	    --abc-delay-ps $(ABC_DELAY_PS) --out $(BUILD)/logic_timing $(LOGIC_RTL)
 
-# Power at the typical library from a simulation VCD
-logic-power:
-	@TMPDIR=/tmp $(PYTHON) tests/logic/logic_power.py --liberty $(LIBERTY_TYPICAL) \
-	    --period-ns $(CLOCK_PERIOD_NS) --abc-delay-ps $(ABC_DELAY_PS) --vcd "$(VCD)" \
-	    $(if $(FROM_NS),--from-ns $(FROM_NS)) $(if $(TO_NS),--to-ns $(TO_NS)) \
-	    --out $(BUILD)/logic_power $(LOGIC_RTL)
-
-# Stock OpenROAD flow of the logic, from an empty folder each time
+# Routed logic from the stock OpenROAD flow
+# The flow runs again whenever the routed netlist is older than one of its inputs. The
+# lock keeps the flow, its checks and the power estimate from reading a folder that
+# another of them is rebuilding when they run at once.
 FLOW_WORK       := $(BUILD)/flow
+FLOW_RESULTS    := $(FLOW_WORK)/results/sky130hd/bucketphase_logic/base
+FLOW_NETLIST    := $(FLOW_RESULTS)/6_final.v
+FLOW_INPUTS     := $(LOGIC_RTL) flow/config.mk flow/bucketphase_logic.sdc bucketphase/flow.py
+FLOW_LOCK       := $(BUILD)/flow.lock
 
 .PHONY: flow
 
 flow:
-	@$(PYTHON) -m bucketphase.flow --work $(FLOW_WORK)
+	@mkdir -p $(BUILD)
+	@flock $(FLOW_LOCK) $(PYTHON) -m bucketphase.flow --work $(FLOW_WORK) --inputs $(FLOW_INPUTS)
+
+$(FLOW_NETLIST): $(FLOW_INPUTS)
+	@mkdir -p $(BUILD)
+	@flock $(FLOW_LOCK) $(PYTHON) -m bucketphase.flow --work $(FLOW_WORK) --inputs $(FLOW_INPUTS) --route-only >&2
+
+# Power at the typical library from a simulation VCD
+# The VCD's port activity is replayed on the routed netlist in Icarus with the kit's
+# cell models, and OpenSTA takes every pin's activity from that run.
+CELL_MODELS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_POWER     := $(BUILD)/logic_power
+
+logic-power: $(FLOW_NETLIST)
+	@mkdir -p $(LOGIC_POWER)
+	@flock $(FLOW_LOCK) cp $(FLOW_NETLIST) $(FLOW_RESULTS)/6_final.spef $(LOGIC_POWER)/
+	@TMPDIR=/tmp $(PYTHON) tests/logic/logic_power.py --liberty $(LIBERTY_TYPICAL) \
+	    --netlist $(LOGIC_POWER)/6_final.v --spef $(LOGIC_POWER)/6_final.spef \
+	    --sdc flow/bucketphase_logic.sdc --cell-models $(CELL_MODELS) --vcd "$(VCD)" \
+	    $(if $(FROM_NS),--from-ns $(FROM_NS)) $(if $(TO_NS),--to-ns $(TO_NS)) \
+	    --out $(LOGIC_POWER)
 
 # Layout of vi_ring and its picture
 LAYOUT_PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "flow_report.tcl"
 DESIGN = "sky130hd/bucketphase_logic/base"
+NETLIST = "6_final.v"
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
 
@@ -125,6 +126,20 @@ def figures(work):
     return result
 
 
+def stale(work, inputs):
+    """Return whether the routed netlist is missing or older than any input."""
+    netlist = work / "results" / DESIGN / NETLIST
+    if not netlist.is_file():
+        return True
+    built = netlist.stat().st_mtime
+    for path in inputs:
+        if not path.is_file():
+            raise ReportError(f"no flow input {path}")
+        if path.stat().st_mtime > built:
+            return True
+    return False
+
+
 def run(command, log, environment):
     print(f"flow: running {' '.join(command[:3])} ..., log in {log}", file=sys.stderr, flush=True)
     with open(log, "w") as log_file:
@@ -136,7 +151,8 @@ def run(command, log, environment):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", type=Path, default=Path("build/flow"))
-    parser.add_argument("--report-only", action="store_true")
+    parser.add_argument("--inputs", nargs="+", type=Path, required=True)
+    parser.add_argument("--route-only", action="store_true")
     arguments = parser.parse_args(argv)
 
     work = arguments.work.resolve()
@@ -145,11 +161,15 @@ def main(argv=None):
     environment = dict(os.environ, BUCKETPHASE_ROOT=str(ROOT))
 
     try:
-        # Run the flow from an empty folder
-        if not arguments.report_only:
+        # Run the flow from an empty folder unless its netlist is newer than every input
+        if stale(work, arguments.inputs):
             shutil.rmtree(work, ignore_errors=True)
             work.mkdir(parents=True)
             run(make, work / "flow.log", environment)
+        else:
+            print(f"flow: {work / 'results' / DESIGN / NETLIST} is up to date", file=sys.stderr, flush=True)
+        if arguments.route_only:
+            return
 
         # Check the GDS against the platform's KLayout rules
         # The rule deck asks for four threads, so a copy that asks for one is run.

@@ -349,7 +349,7 @@ echo "{sim.TAG} i_total = $&i_total"
 
 
 def logic_power(vcd, start_ns, stop_ns):
-    """Return the logic's power from its synthesised netlist at the typical library and the run's activity."""
+    """Return the logic's power from its routed netlist at the typical library, with the run's inputs replayed on it."""
     command = ["make", "-s", "-C", str(sim.ROOT), "logic-power", f"VCD={vcd}", f"FROM_NS={start_ns}", f"TO_NS={stop_ns}"]
     print("running make logic-power", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)

@@ -17,9 +17,14 @@ You run the flow from the project's root with::
 
    make -s flow
 
-The target empties ``build/flow``, runs the flow there, and prints its figures
-as ``name = value`` lines. The ``flow`` bench of ``signoff/bucketphase.toml``
-runs the same target. These are the figures:
+The target runs the flow in an emptied ``build/flow`` whenever the routed
+netlist is missing or older than the RTL, ``flow/config.mk``, the constraints
+or ``bucketphase/flow.py``. It then checks and times the routed design and
+prints its figures as ``name = value`` lines. The ``flow`` bench of
+``signoff/bucketphase.toml`` runs the same target. A lock on
+``build/flow.lock`` keeps the flow, its checks and the power estimate below
+from reading a folder that another of them is rebuilding. These are the
+figures:
 
 ==========================  ==================================================
 Figure                      Meaning
@@ -33,7 +38,7 @@ Figure                      Meaning
 ``klayout_drc_violations``  violations of the platform's KLayout rule deck
 ``setup_slack_slow_ns``     and the other three: each check at each library
 ``cells``, ``area_um2``     cells other than fill and tap cells, and their area
-``cpu_s``                   CPU seconds of the flow and the timing session
+``cpu_s``                   CPU seconds of the target, the flow included when it ran
 ==========================  ==================================================
 
 The routed design is left in ``build/flow/results/sky130hd/bucketphase_logic/base``
@@ -92,7 +97,8 @@ The maximum is pessimistic by the buffer's delay, which costs setup slack at
 the inputs only. The minimum pairs the fastest flip-flop with the slowest
 buffer, so hold is judged against the latest logic clock that any corner
 gives. The transitions on the sampler words are 0.26 to 0.41 ns, the rise
-times of the sampler's output stage into its wire and a logic input.
+times that the ring sampler's schematic gives for its output stage into its
+wire and a logic input.
 
 The times come from the ``sampler`` bench (schematic flip-flop and clock
 buffer, 75 ps clock edges through 50 ohm, 20 fF on ``clk_logic``), run by
@@ -117,7 +123,8 @@ Results
 The figures below come from the ``flow`` bench, run by
 ``signoff sim signoff/bucketphase.toml flow --corner tt`` on this revision
 (routed layout, parasitics extracted by OpenRCX with the platform's rules).
-The run took 347 CPU seconds and 4.4 minutes of wall time.
+The run, which rebuilt the flow from an empty folder, took 322 CPU seconds
+and 4.2 minutes of wall time.
 
 ==========================  ==============  ==============
 Quantity                    slow            fast
@@ -153,3 +160,50 @@ The row ``flow_violations`` counts the detailed router's violations and the
 antenna nets. The KLayout check runs on one thread, from a copy of the
 platform's deck, and is printed beside them. The flow's LVS is not run,
 because its ``make lvs`` fails as installed.
+
+Power
+-----
+
+You get the logic's power with ``make logic-power VCD=path``, optionally
+limited to the window ``FROM_NS`` to ``TO_NS``. The VCD is the one that a
+co-simulation writes when its d_cosim model is given the extra argument
+``"+vcd+path"`` in ``sim_args``, as the ``power`` bench does. The target
+depends on the routed netlist, so it runs the flow first when that is missing
+or out of date. It then proceeds as follows:
+
+#. The changes of the logic's ports (``clk``, ``rst_n``, ``q_p``, ``q_n``) are
+   read from the VCD and replayed on the routed netlist (``6_final.v``) in
+   Icarus with the kit's cell models (``FUNCTIONAL``).
+#. The netlist's ``code`` and ``valid`` are compared, 1 ps before every rising
+   clock edge, with the values that the co-simulated RTL held then. A single
+   difference, or no edge compared, fails the target.
+#. OpenSTA reads the routed netlist, its SPEF and the flow's constraints at the
+   typical library (``sky130_fd_sc_hd__tt_025C_1v80``), takes the activity of
+   every cell pin from the gate-level VCD, and reports the power.
+
+The cell models have no delays, so the estimate holds no glitch power. The
+flip-flops are given 10 ps from clock to output, so that the clock tree,
+which has no delay either, cannot race them. The target prints ``logic_mw``,
+its internal, switching and leakage parts, ``annotated_pct`` (the share of
+pins whose activity came from the gate-level run) and ``edges_checked``.
+
+In the ``power`` bench, run by
+``signoff sim signoff/bucketphase.toml power --corner tt`` on this revision
+(extracted vi_ring, the other blocks' schematics, routed logic), the logic
+took 1.849 mW over the window from 40 to 288 ns, with all 1008 pins
+annotated and 73 clock edges compared without a difference:
+
+==========================  ==============
+Part                        Power (mW)
+==========================  ==============
+Sequential cells            0.569
+Combinational cells         0.908
+Clock tree                  0.372
+Total                       1.849
+==========================  ==============
+
+The bench's run took 194 CPU seconds, the flow not included, because its
+netlist was up to date. The synthesised netlist without wires, whose activity
+came from its 37 port pins only (3.6 %) and was propagated by OpenSTA through
+the rest, gave 1.813 mW in the earlier sign-off run recorded in the README.
+

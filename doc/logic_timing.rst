@@ -79,16 +79,4 @@ Constraint                 Value
 The synchroniser's output is timed as usual, through the recovery and removal
 checks of every flip-flop it clears.
 
-Power
------
-
-You get the power of the logic with ``make logic-power VCD=path``, which
-synthesises the logic as above at the typical library
-(``sky130_fd_sc_hd__tt_025C_1v80``) and runs OpenSTA's ``report_power`` with
-the 4 ns clock and the activity that a co-simulation recorded when its d_cosim
-model was given the extra argument ``"+vcd+path"`` in ``sim_args`` (optionally
-limited to the window ``FROM_NS`` to ``TO_NS``). Only the ports of the logic
-have VCD names that match netlist pins, so only 37 of 1018 pins (3.6 %, printed
-as ``annotated_pct``) take their activity from the simulation and OpenSTA
-propagates it through the rest of the netlist. In the ``power`` bench's run at
-tt, recorded in the README, this gives 1.82 mW for the logic.
+The logic's power is estimated on the routed netlist (see Decoder logic flow).

@@ -1,5 +1,7 @@
 """Logic flow report tests"""
 
+import os
+
 import pytest
 
 from bucketphase import flow
@@ -165,3 +167,28 @@ def test_garbled_drc_count_fails(tmp_path):
 
     with pytest.raises(flow.ReportError, match="no violation count"):
         flow.figures(work)
+
+
+def test_flow_reruns_only_when_an_input_is_newer(tmp_path):
+    source = tmp_path / "bucketphase_logic.sv"
+    source.write_text("module bucketphase_logic; endmodule\n")
+    assert flow.stale(tmp_path / "work", [source])
+
+    netlist = tmp_path / "work" / "results" / DESIGN / flow.NETLIST
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module bucketphase_logic; endmodule\n")
+    os.utime(source, (1000, 1000))
+    os.utime(netlist, (2000, 2000))
+    assert not flow.stale(tmp_path / "work", [source])
+
+    os.utime(source, (3000, 3000))
+    assert flow.stale(tmp_path / "work", [source])
+
+
+def test_missing_flow_input_fails(tmp_path):
+    netlist = tmp_path / "work" / "results" / DESIGN / flow.NETLIST
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("module bucketphase_logic; endmodule\n")
+
+    with pytest.raises(flow.ReportError, match="no flow input"):
+        flow.stale(tmp_path / "work", [tmp_path / "absent.sv"])

@@ -51,7 +51,8 @@ def test_power_is_plausible(smoke_vcd):
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
     assert 0.02 < figures["logic_mw"] < 5.0
-    assert 0.0 < figures["annotated_pct"] < 100.0
+    assert figures["annotated_pct"] >= 90.0
+    assert figures["edges_checked"] >= 35
     assert figures["internal_mw"] + figures["switching_mw"] <= figures["logic_mw"] * 1.001
 
 
@@ -88,4 +89,20 @@ def test_truncated_vcd_fails(smoke_vcd, tmp_path):
     result = logic_power(f"VCD={vcd}")
 
     assert result.returncode != 0
+    assert "logic_mw" not in result.stdout
+
+
+def test_routed_netlist_that_disagrees_fails(smoke_vcd, tmp_path):
+    # Flip the traced code's top bit wherever it is set, so the routed netlist no longer matches
+    text = smoke_vcd.read_text()
+    header, body = text.split("$enddefinitions $end", 1)
+    identifier = re.search(r"\$var reg 6 (\S+) code \[5:0\] \$end", header).group(1)
+    changed = re.sub(rf"^b1([01]{{5}}) {re.escape(identifier)}$", rf"b0\1 {identifier}", body, flags=re.MULTILINE)
+    assert changed != body
+    vcd = tmp_path / "disagrees.vcd"
+    vcd.write_text(header + "$enddefinitions $end" + changed)
+    result = logic_power(f"VCD={vcd}")
+
+    assert result.returncode != 0
+    assert "differed from the traced logic" in result.stderr
     assert "logic_mw" not in result.stdout

@@ -1,8 +1,13 @@
-# Logic power at the typical library
+# Routed logic power at the typical library
 
-source [file join [file dirname [info script]] logic_design.tcl]
+read_liberty $::env(LIBERTY)
+read_verilog $::env(NETLIST)
+link_design bucketphase_logic
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(SPEF)
 
-# Annotate the simulated activity
+# Annotate the gate-level activity
 read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
 report_activity_annotation
 

@@ -39,7 +39,7 @@ at slow_cold, 199.52 against 199.53 MHz).
 | zero_code | 0.000, 0.000, 0.000 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
 | zero_code_mismatch | -0.063 to 0.000 LSB | within ±0.25 LSB | tt, 5 draws | extracted vi_ring, `trim` |
 | zero_code_cold, zero_code_hot (project rows) | -0.078 to 0.000 LSB | within ±0.25 LSB | tt draws held at 0 C and 1.71 V, and at 85 C and 1.89 V | extracted vi_ring, `trim` |
-| power | 4.25 mW | at most 5 mW | tt | extracted vi_ring and synthesised logic, `power` |
+| power | 4.28 mW | at most 5 mW | tt | extracted vi_ring and routed logic, `power` (`signoff sim` at tt) |
 | ring_span | 125.1 to 142.1 MHz | 120 to 150 MHz | every corner, 0 and 85 C | extracted, `ring` |
 | ring_low_end, ring_high_end | 41.5 to 197.3 MHz | 40 to 220 MHz | every corner, 0 and 85 C | extracted, `ring` |
 | sub-ring phase | 89.55 to 90.71 deg | 84 to 96 deg | every corner, 0 and 85 C | extracted, `ring` |
@@ -322,18 +322,19 @@ From the `overload` runs of the sign-off run above (extracted vi_ring):
 
 ## Power
 
-From the `power` run of the sign-off run above (extracted vi_ring, the other blocks' schematics): supply current by block over 256 ns of a -6 dBFS
-tone, and the logic's power from its netlist synthesised at the typical library with that run's
-switching activity. Only the logic's ports match netlist pins in the activity file, so OpenSTA
-propagates the activity through the rest of the netlist.
+From the `power` bench, run by `signoff sim signoff/bucketphase.toml power --corner tt` (extracted
+vi_ring, the other blocks' schematics, routed logic): supply current by block over 256 ns of a
+-6 dBFS tone, and the logic's power from its routed netlist at the typical library. The logic's
+inputs in that run are replayed on the routed netlist in Icarus, and every pin takes its activity
+from that gate-level run (`doc/logic_flow.rst`).
 
 | part | power (mW) |
 |---|---|
 | V/I converters and rings | 0.503 |
 | reference, replica, limit bias and trim DAC | 0.887 |
-| samplers and clock buffer | 1.044 |
-| logic (3.6 % of pins annotated) | 1.813 |
-| total | 4.247 |
+| samplers and clock buffer | 1.045 |
+| logic (100 % of pins annotated) | 1.849 |
+| total | 4.284 |
 
 The bias grew from 0.33 mW in the first circuit, because the reference now runs near 170 uA at
 tt to feed the wider mirrors of the replica and the current limit.
