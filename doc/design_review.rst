@@ -39,7 +39,8 @@ Plan review
    * - A 14-bit popcount decoder misses setup by 2.2 ns at ss_100C_1v60 with 5 % derate.
      - blocker
      - The decoder finds the thermometer edge after a bubble filter and encodes its position.
-     - ``doc/logic_timing.rst`` (synthesised slack), logic testbench single-bit errors
+     - ``doc/logic_timing.rst`` (synthesised slack), ``flow_setup_slack`` and ``flow_hold_slack``
+       (routed slack, ``doc/logic_flow.rst``), logic testbench single-bit errors
    * - A one-half ring bench driving the P half measures a negative span.
      - major
      - The ring bench drives V/I N, whose gate falls as the differential input rises.

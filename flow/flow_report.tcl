@@ -8,8 +8,8 @@ read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
 
 # Time against the committed constraints
-# The flow's own copy of the SDC is not read, so that the figures rest on the
-# same constraints as every other run of the logic.
+# The committed SDC is read rather than the copy that the flow rewrites, so
+# that the figures rest on the constraints as written.
 read_sdc $::env(SDC_FILE)
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS_DIR)/6_final.spef
