@@ -74,13 +74,14 @@ cq13 q13 0 2.5f
 
 .control
 * threshold search
-* Both thresholds are bisected in each run, one at each test edge.
+* Both thresholds are bisected in each run, one at each test edge. Twelve runs leave each
+* threshold within 25 uV, far below the hysteresis limit of 2 mV.
 let low_one = -0.1
 let high_one = 0.1
 let low_zero = -0.1
 let high_zero = 0.1
 let pass = 0
-while pass < 16
+while pass < 12
   let half_one = (low_one + high_one) / 4
   let half_zero = (low_zero + high_zero) / 4
   let minus_one = -half_one

@@ -20,8 +20,11 @@ SETTLE_NS = 20
 RAMP_NS = 1
 RAMP_UP_NS = 50
 # input at each end and the time watched after the ramp, longest at the slow end
-RAMP_ENDS = {"low": (0.4, 350), "high": (-0.4, 200)}
-MODE_WINDOW_NS = 150
+# A lock is read once the lag has held for five cycles of a four-cycle average. In the last
+# sign-off run the fast end locked by 20 ns and the wrong modes by 31 ns, so their windows
+# leave that and nine cycles with 40 ns to spare; the slow end locked by 109 ns.
+RAMP_ENDS = {"low": (0.4, 350), "high": (-0.4, 120)}
+MODE_WINDOW_NS = 120
 # Reported when the ring never locks within its window. It lies far above any lock-time limit,
 # so a window shorter than the limit can only fail.
 NO_LOCK_NS = 1e6
