@@ -1,0 +1,337 @@
+"""Model block runs and the model bench"""
+
+import re
+
+import numpy as np
+
+from . import half, measure, model, sim
+from .capture import read_capture
+
+# differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS, which
+# production also uses for the correction; the check levels run first, so that the run at 27 C and
+# 1.8 V can stop after them
+CHECK_LEVELS = (0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4)
+FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
+# the correction fitted over the record's own range instead, printed beside the row for comparison
+NARROW_FIT_V = 0.3
+# held-input timing: zero input while the btrim search's transients run, then each level measured
+# over WINDOW_PERIODS of the slowest ring expected there
+LEAD_NS = sim.SEARCH_NS
+FIRST_SETTLE_NS = 10
+SETTLE_NS = 6
+WINDOW_PERIODS = 2
+# lower bound of the ring frequency over the corners, straight from -0.42 V to +0.42 V
+SLOW_RING_HZ = (33e6, 183e6)
+RING_VECTORS = half.RING_NODES + ("vinn",)
+DECK_TOKEN = re.compile(r"@(\w+)@")
+
+# sampler threshold ramp: differential ends (V), clocks per ramp, start (ns)
+SAMPLER_RAMP_V = 0.002
+SAMPLER_RAMP_CLOCKS = 32
+SAMPLER_START_NS = 10
+SAMPLER_COMMON_V = 0.4
+CLOCK_NS = 4.0
+
+# noise band: the record's lowest bin to the band edge
+RECORD_CODES = 4096
+NOISE_POINTS = 64
+
+# corrected record: -3 dBFS, 17 cycles in 4096 codes (1.038 MHz), band fs/64
+CORRECTED_AMPLITUDE_V = measure.FULL_SCALE_V * 10 ** (-3 / 20)
+CORRECTED_CYCLES = 17
+# raw record as the whole-circuit sndr bench: -6 dBFS, 1 cycle in 256 codes (976.5625 kHz)
+RAW_AMPLITUDE_V = 0.2
+RAW_CODES = 256
+RAW_CYCLES = 1
+PRODUCTION = (1.8, 27.0)
+
+
+def fill(template, **values):
+    """Return a deck template with every @name@ replaced; raise on a token without a value or a value without a token."""
+    text = template.read_text()
+    tokens = set(DECK_TOKEN.findall(text))
+    missing = tokens - values.keys()
+    unused = values.keys() - tokens
+    if missing or unused:
+        raise sim.SimulationError(f"{template.name}: no value for {sorted(missing)}, no token for {sorted(unused)}")
+    return DECK_TOKEN.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def deck(name):
+    return sim.ROOT / "benches" / f"model_{name}.sp"
+
+
+# Level schedule
+def slow_ring_hz(level):
+    low, high = SLOW_RING_HZ
+    return low + (high - low) * (level + FIT_LEVELS[-1]) / (2 * FIT_LEVELS[-1])
+
+
+def schedule(levels):
+    """Return (level, hold start, window start, window stop) in ns for levels held in turn after 1 ns ramps.
+
+    The levels follow LEAD_NS at zero input.
+    """
+    rows = []
+    start = float(LEAD_NS)
+    for index, level in enumerate(levels):
+        settle = FIRST_SETTLE_NS if index == 0 else SETTLE_NS
+        window = WINDOW_PERIODS / slow_ring_hz(level) * 1e9
+        rows.append((level, start, start + settle, start + settle + window))
+        start = float(np.ceil(start + settle + window))
+    return rows
+
+
+def held_source(rows):
+    """Return the N pin's source: vcm at first, then less half of each level, ramped over half.RAMP_NS."""
+    starts = [0.0] + [row[1] for row in rows] + [rows[-1][3]]
+    return f"vsig inn drv {half.level_pwl([0.0] + [-level / 2 for level, *_ in rows], starts)}"
+
+
+def metered_half(corner, source):
+    """Return the one-half netlist with V/I N fed from its own supply source, so its current can be read."""
+    text = half.half_circuit(corner, source)
+    instance = "xvi vdd 0 vinn"
+    if text.count(instance) != 1:
+        raise sim.SimulationError(f"the one-half netlist holds {text.count(instance)} copies of '{instance}', need 1")
+    return text.replace(instance, "xvi vdd_vi 0 vinn") + "vsupvi vdd_vi 0 {vdd}\n"
+
+
+# Held-input measurements
+def level_figures(capture, rows):
+    """Return, for each held level, its ring frequency, V/I current, pin, sub-ring lag and crossing slope."""
+    time = capture["time"]
+    if time[-1] < rows[-1][3] * 1e-9 * (1 - 1e-6):
+        raise sim.SimulationError(f"the capture ends at {time[-1] * 1e9:.1f} ns, before the last window ends at "
+                                  f"{rows[-1][3]:.1f} ns")
+    pairs = [(capture[f"ph{k}"], capture[f"ph{k + model.PAIRS}"]) for k in range(model.PAIRS)]
+    figures = []
+    for level, _, start_ns, stop_ns in rows:
+        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        inside = (time >= start) & (time <= stop)
+        frequency = measure.pair_frequency(time, pairs, start, stop)
+        figures.append({
+            "level": level,
+            "frequency": frequency,
+            "current": window_mean(time, capture["ivi"], start, stop),
+            "pin": float(np.mean(capture["vinn"][inside])),
+            "lag": subring_lag(time, pairs, frequency, start, stop),
+            "slope": crossing_slope(time, pairs, start, stop) / frequency,
+        })
+    return figures
+
+
+def window_mean(time, values, start, stop):
+    """Return the time average of values between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise sim.SimulationError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def subring_lag(time, pairs, frequency, start, stop):
+    """Return the lag in degrees of sub-ring B behind A from every rising crossing of the 28 node pairs.
+
+    Pair j (ph[j] against ph[j + 14], and its reverse as j + 14) crosses j/28 cycle after ph0; the
+    crossings of the odd pairs (sub-ring B) sit a further lag - 90 degrees later.
+    """
+    residual = {0: [], 1: []}
+    for k, (positive, negative) in enumerate(pairs):
+        for j, sign in ((k, 1), (k + model.PAIRS, -1)):
+            times = measure.window_crossings(time, sign * positive, sign * negative, start, stop)
+            residual[j % 2].extend(np.exp(2j * np.pi * (frequency * times - j / model.PHASES)))
+    if not residual[0] or not residual[1]:
+        raise sim.SimulationError(f"no crossing of one sub-ring between {start:.4g} and {stop:.4g} s")
+    shift = np.angle(np.mean(residual[1]) / np.mean(residual[0]))
+    return float(90.0 + np.degrees(shift))
+
+
+def crossing_slope(time, pairs, start, stop):
+    """Return the mean rate (V/s) at which the pair differentials pass through zero."""
+    slopes = []
+    for positive, negative in pairs:
+        differential = np.asarray(positive) - np.asarray(negative)
+        rate = np.gradient(differential, time)
+        for rising in (True, False):
+            at = measure.crossings(time, differential, rising=rising)
+            at = at[(at >= start) & (at <= stop)]
+            slopes.extend(np.abs(np.interp(at, time, rate)))
+    if not slopes:
+        raise sim.SimulationError(f"no pair crosses zero between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(slopes))
+
+
+def ring_error_pct_fs(model_hz, measured_hz):
+    """Return the largest difference of the model's ring frequency from the transistors', in % of fs."""
+    model_hz = np.asarray(model_hz, dtype=float)
+    measured_hz = np.asarray(measured_hz, dtype=float)
+    if model_hz.shape != measured_hz.shape or model_hz.size == 0:
+        raise ValueError(f"{model_hz.size} model frequencies against {measured_hz.size} measured")
+    return float(np.max(np.abs(model_hz - measured_hz)) / model.FS * 100)
+
+
+# Parameters and correction
+def parameters(figures, thresholds, noise_density):
+    """Return the model parameters of one corner from its held levels, sampler thresholds and noise."""
+    fit = [row for row in figures if row["level"] in FIT_LEVELS]
+    pins = np.array([-row["level"] / 2 for row in fit])
+    currents = np.array([row["current"] for row in fit])
+    vi_terms = model.fit_vi_terms(pins, currents)
+    ring_terms = model.fit_ring_terms(currents, [row["frequency"] for row in fit], vi_terms[0])
+    ordered = sorted(figures, key=lambda row: -row["level"])
+    zero = next(row for row in figures if row["level"] == 0.0)
+    return model.Parameters(
+        vi_terms=vi_terms,
+        ring_terms=ring_terms,
+        lag_inputs_v=tuple(-row["level"] / 2 for row in ordered),
+        lag_deg=tuple(row["lag"] for row in ordered),
+        swing_v=zero["slope"] / (2 * np.pi),
+        threshold_one_v=thresholds[0],
+        threshold_zero_v=thresholds[1],
+        noise_density_v2hz=noise_density,
+    )
+
+
+def correction(figures, limit_v=measure.FULL_SCALE_V):
+    """Return G, a2 and a3 from the held check levels within limit_v, ring P at each input being ring N at its negative."""
+    levels = [level for level in CHECK_LEVELS if abs(level) <= limit_v + 1e-9]
+    by_level = {row["level"]: row["frequency"] for row in figures}
+    missing = [level for level in levels if level not in by_level]
+    if missing:
+        raise sim.SimulationError(f"no held frequency at {missing} V for the correction fit")
+    codes = model.mean_code([by_level[level] for level in levels], [by_level[-level] for level in levels])
+    return model.fit_correction(np.array(levels), codes)
+
+
+# Sampler thresholds
+def sampler_ramp():
+    """Return the PWL points of the differential ramp: up over SAMPLER_RAMP_CLOCKS clocks, then down."""
+    ramp_ns = SAMPLER_RAMP_CLOCKS * CLOCK_NS
+    times = [0, SAMPLER_START_NS, SAMPLER_START_NS + ramp_ns, SAMPLER_START_NS + 2 * ramp_ns]
+    values = [-SAMPLER_RAMP_V, -SAMPLER_RAMP_V, SAMPLER_RAMP_V, -SAMPLER_RAMP_V]
+    return times, values
+
+
+def sampler_thresholds(capture, vdd):
+    """Return the flip-flop's threshold (V) after a 1 and after a 0 from the up and down ramps."""
+    time = capture["time"]
+    edges = measure.crossings(time, capture["clk_p"], vdd / 2)
+    differential = np.interp(edges, time, capture["plus_source"] - capture["minus_source"])
+    decided = measure.logic_level(time, capture["q"], edges[:-1] + 0.75 * CLOCK_NS * 1e-9, vdd, "sampler q")
+    differential = differential[:-1]
+    turn = int(np.argmax(differential))
+
+    # first 1 on the way up, first 0 on the way down
+    up = np.flatnonzero(decided[:turn + 1])
+    down = np.flatnonzero(~decided[turn:]) + turn
+    if up.size == 0 or up[0] == 0 or decided[up[0] - 1] or down.size == 0 or not decided[down[0] - 1]:
+        raise sim.SimulationError(f"the sampler threshold lies outside +/-{SAMPLER_RAMP_V * 1e3:.0f} mV")
+    after_zero = (differential[up[0]] + differential[up[0] - 1]) / 2
+    after_one = (differential[down[0]] + differential[down[0] - 1]) / 2
+    return float(after_one), float(after_zero)
+
+
+def run_sampler(corner):
+    times, values = sampler_ramp()
+    plus = " ".join(f"{t}n {SAMPLER_COMMON_V + v / 2:.6f}" for t, v in zip(times, values))
+    minus = " ".join(f"{t}n {SAMPLER_COMMON_V - v / 2:.6f}" for t, v in zip(times, values))
+    stop_ns = times[-1] + CLOCK_NS
+    text = fill(deck("sampler"), header=corner.header, netlist=corner.netlist, plus=plus, minus=minus,
+                stop=f"{stop_ns}n")
+    sim.run(text, corner.folder, "model_sampler")
+    capture = read_capture(corner.folder / "model_sampler.txt", required=("clk_p", "q", "plus_source", "minus_source"))
+    return sampler_thresholds(capture, corner.vdd)
+
+
+# Noise
+def run_noise(corner, btrim):
+    text = fill(deck("noise"), circuit=half.half_circuit(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
+                points=NOISE_POINTS, start=f"{model.FS / RECORD_CODES:.6g}",
+                stop=f"{model.FS / model.BAND_BINS_PER_RECORD:.6g}")
+    tagged = sim.run(text, corner.folder, "model_noise")
+    density = sim.tagged_value(tagged, "input_density")
+    if not density > 0:
+        raise sim.SimulationError(f"input noise density {density:.3g} V^2/Hz is not positive")
+    return density
+
+
+# Ring runs
+def run_rings(corner):
+    """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
+    rows = schedule(CHECK_LEVELS + FIT_LEVELS)
+    production_rows = rows[:len(CHECK_LEVELS)]
+    separate = (corner.vdd, corner.temp) != PRODUCTION
+    vectors = " ".join(f"v({node})" for node in RING_VECTORS)
+    text = fill(deck("ring"), circuit=metered_half(corner, held_source(rows)),
+                ring_start=sim.ring_start("ph", half.RING_HIGH_V),
+                btrim_search=sim.btrim_search_control(sim.half_frequency_control("ph")),
+                production_run=int(separate), vectors=vectors,
+                production_transient=sim.tran(production_rows[-1][3]), corner_transient=sim.tran(rows[-1][3]),
+                vdd=corner.vdd, temp=corner.temp)
+    tagged = sim.run(text, corner.folder, "model_ring")
+    btrim = int(sim.tagged_value(tagged, "btrim"))
+    required = RING_VECTORS + ("ivi",)
+    at_corner = level_figures(read_capture(corner.folder / "model_corner.txt", required=required), rows)
+    if separate:
+        production = level_figures(read_capture(corner.folder / "model_production.txt", required=required),
+                                   production_rows)
+    else:
+        production = at_corner[:len(CHECK_LEVELS)]
+    return btrim, production, at_corner
+
+
+def model_bench(corner):
+    btrim, production, at_corner = run_rings(corner)
+    noise_density = run_noise(corner, btrim)
+    thresholds = run_sampler(corner)
+    print(f"sampler threshold: {thresholds[0] * 1e3:+.3f} mV after a 1, {thresholds[1] * 1e3:+.3f} mV after a 0",
+          flush=True)
+    for row in at_corner:
+        print(f"input {row['level']:+.2f} V: {row['frequency'] / 1e6:7.2f} MHz, V/I {row['current'] * 1e6:6.2f} uA, "
+              f"sub-ring lag {row['lag']:6.2f} deg", flush=True)
+
+    # model and correction
+    values = parameters(at_corner, thresholds, noise_density)
+    fitted = correction(production)
+    narrow = correction(production, NARROW_FIT_V)
+    print(f"correction: G {fitted.gain:.4f} LSB, a2 {fitted.a2:+.5f}, a3 {fitted.a3:+.5f}", flush=True)
+
+    # agreement at the check levels
+    checks = [row for row in at_corner if row["level"] in CHECK_LEVELS]
+    predicted = [model.half_frequency(values, -row["level"] / 2) for row in checks]
+    error = ring_error_pct_fs(predicted, [row["frequency"] for row in checks])
+
+    # corrected record and the raw record of the whole-circuit sndr bench
+    record = model.convert(values, model.tone(CORRECTED_AMPLITUDE_V, RECORD_CODES, CORRECTED_CYCLES), RECORD_CODES)
+    np.savetxt(corner.folder / "model_codes.txt", record, fmt="%d")
+    corrected = model.corrected_sndr(record, fitted, model.BAND_BINS_PER_RECORD)
+    corrected_narrow = model.corrected_sndr(record, narrow, model.BAND_BINS_PER_RECORD)
+    raw_long = measure.sndr(record, model.BAND_BINS_PER_RECORD)
+    raw = measure.sndr(model.convert(values, model.tone(RAW_AMPLITUDE_V, RAW_CODES, RAW_CYCLES), RAW_CODES),
+                       RAW_CODES // model.BAND_BINS_PER_RECORD)
+
+    band_hz = model.FS / model.BAND_BINS_PER_RECORD - model.FS / RECORD_CODES
+    frequencies = {row["level"]: row["frequency"] for row in checks}
+    return {
+        "btrim": btrim,
+        "sndr_db": corrected.sndr_db,
+        "hd3_dbc": corrected.hd3_dbc,
+        "sndr_narrow_fit_db": corrected_narrow.sndr_db,
+        "raw_sndr_4096_db": raw_long.sndr_db,
+        "raw_hd3_4096_dbc": raw_long.hd3_dbc,
+        "raw_sndr_db": raw.sndr_db,
+        "raw_amplitude_lsb": raw.amplitude_lsb,
+        "ring_error_pct_fs": error,
+        "gain_lsb": fitted.gain,
+        "a2": fitted.a2,
+        "a3": fitted.a3,
+        "noise_uv_rms": 1e6 * np.sqrt(2 * noise_density * band_hz),
+        "f0_mhz": frequencies[0.0] / 1e6,
+        "span_mhz": (frequencies[measure.FULL_SCALE_V] - frequencies[-measure.FULL_SCALE_V]) / 1e6,
+        "lag_min_deg": min(values.lag_deg),
+        "lag_max_deg": max(values.lag_deg),
+        "swing_v": values.swing_v,
+        "threshold_one_mv": 1e3 * thresholds[0],
+        "threshold_zero_mv": 1e3 * thresholds[1],
+    }
+

@@ -1,0 +1,204 @@
+"""Model block-run tests"""
+
+import numpy as np
+import pytest
+
+from bucketphase import blocks, model, sim
+from bucketphase.capture import CaptureError, read_capture
+
+VDD = 1.8
+
+
+def ring_nodes(time, phase, b_lag_deg=90.0, high=0.7):
+    """Return the 28 ring nodes for a ring phase in cycles, B nodes moved by b_lag_deg - 90."""
+    nodes = {}
+    for j in range(28):
+        place = phase - j / 28 - ((b_lag_deg - 90) / 360 if j % 2 else 0.0)
+        nodes[f"ph{j}"] = high / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * place)))
+    return nodes
+
+
+def held_capture(frequencies, currents, rows, b_lag_deg=90.0):
+    """Return a capture of rings held at each row's frequency and V/I current."""
+    time = np.arange(0, rows[-1][3] * 1e-9 + 2e-9, 10e-12)
+    starts = np.array([row[1] for row in rows]) * 1e-9
+    index = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(rows) - 1)
+    frequency = np.asarray(frequencies)[index]
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+    capture = {"time": time, **ring_nodes(time, phase, b_lag_deg)}
+    capture["ivi"] = np.asarray(currents)[index] * (1 + 0.05 * np.sin(2 * np.pi * 250e6 * time))
+    capture["vinn"] = 0.6 - np.array([row[0] for row in rows])[index] / 2
+    return capture
+
+
+def test_fill_replaces_every_token(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nv1 a 0 {vdd}\n.tran @stop@\n* @note@\n")
+
+    assert blocks.fill(template, stop="10n", note="x") == "title\nv1 a 0 {vdd}\n.tran 10n\n* x\n"
+
+
+def test_fill_refuses_a_missing_or_unused_value(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.tran @stop@\n")
+    with pytest.raises(sim.SimulationError, match="no value"):
+        blocks.fill(template)
+    with pytest.raises(sim.SimulationError, match="no token"):
+        blocks.fill(template, stop="1n", extra="2")
+
+
+def test_every_deck_template_names_its_tokens():
+    for name in ("ring", "noise", "sampler"):
+        text = blocks.deck(name).read_text()
+        assert blocks.DECK_TOKEN.search(text)
+
+
+def test_schedule_holds_each_level_for_two_slow_periods_after_its_settling():
+    rows = blocks.schedule((-0.42, 0.0, 0.42))
+
+    assert rows[0][1] == blocks.LEAD_NS
+    assert rows[0][2] == blocks.LEAD_NS + blocks.FIRST_SETTLE_NS
+    assert rows[1][2] - rows[1][1] == blocks.SETTLE_NS
+    assert (rows[0][3] - rows[0][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(2)
+    assert (rows[2][3] - rows[2][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(2)
+    assert all(later[1] >= earlier[3] for earlier, later in zip(rows, rows[1:]))
+
+
+def test_check_levels_are_never_fit_levels():
+    assert len(blocks.CHECK_LEVELS) == 9
+    assert not set(blocks.CHECK_LEVELS) & set(blocks.FIT_LEVELS)
+    assert min(blocks.FIT_LEVELS) < min(blocks.CHECK_LEVELS) and max(blocks.FIT_LEVELS) > max(blocks.CHECK_LEVELS)
+
+
+def test_held_source_drives_the_n_pin_with_half_the_negative_input():
+    rows = blocks.schedule((0.4, -0.2))
+
+    assert blocks.held_source(rows).startswith(f"vsig inn drv pwl(0 0.0 {float(blocks.LEAD_NS)}n 0.0 ")
+    assert " -0.2 " in blocks.held_source(rows)
+    assert " 0.1 " in blocks.held_source(rows) + " "
+
+
+def test_level_figures_read_frequency_current_and_lag():
+    rows = blocks.schedule((-0.4, 0.0, 0.4))
+    capture = held_capture([60e6, 130e6, 195e6], [60e-6, 100e-6, 140e-6], rows, b_lag_deg=93)
+
+    figures = blocks.level_figures(capture, rows)
+
+    assert [row["frequency"] for row in figures] == pytest.approx([60e6, 130e6, 195e6], rel=2e-3)
+    assert [row["current"] for row in figures] == pytest.approx([60e-6, 100e-6, 140e-6], rel=5e-3)
+    assert [row["lag"] for row in figures] == pytest.approx([93, 93, 93], abs=0.3)
+    assert [row["pin"] for row in figures] == pytest.approx([0.8, 0.6, 0.4])
+
+
+@pytest.mark.parametrize("lag", [84.0, 96.0])
+def test_subring_lag_reads_both_signs_of_error(lag):
+    time = np.arange(0, 100e-9, 10e-12)
+    nodes = ring_nodes(time, 130e6 * time, lag)
+    pairs = [(nodes[f"ph{k}"], nodes[f"ph{k + 14}"]) for k in range(14)]
+
+    assert blocks.subring_lag(time, pairs, 130e6, 10e-9, 90e-9) == pytest.approx(lag, abs=0.2)
+
+
+def test_crossing_slope_of_a_sine_pair():
+    time = np.arange(0, 100e-9, 5e-12)
+    positive = 0.3 + 0.25 * np.sin(2 * np.pi * 100e6 * time)
+    negative = 0.3 - 0.25 * np.sin(2 * np.pi * 100e6 * time)
+
+    slope = blocks.crossing_slope(time, [(positive, negative)], 5e-9, 95e-9)
+
+    assert slope == pytest.approx(0.5 * 2 * np.pi * 100e6, rel=1e-3)
+
+
+def test_level_figures_refuse_a_capture_that_stops_short():
+    rows = blocks.schedule((-0.4, 0.0, 0.4))
+    capture = held_capture([60e6, 130e6, 195e6], [60e-6, 100e-6, 140e-6], rows)
+    short = {key: values[capture["time"] < rows[-1][2] * 1e-9] for key, values in capture.items()}
+
+    with pytest.raises(sim.SimulationError, match="before the last window"):
+        blocks.level_figures(short, rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_error_is_the_largest_in_both_orders(order):
+    measured = np.array([60e6, 130e6, 195e6])[::order]
+    predicted = measured + np.array([1e6, -3e6, 2e6])[::order]
+
+    assert blocks.ring_error_pct_fs(predicted, measured) == pytest.approx(3e6 / 250e6 * 100)
+
+
+def test_ring_error_refuses_unequal_lists():
+    with pytest.raises(ValueError):
+        blocks.ring_error_pct_fs([1.0, 2.0], [1.0])
+
+
+def figures_from(frequency_of_level, current_of_level, levels):
+    return [{"level": level, "frequency": frequency_of_level(level), "current": current_of_level(level),
+             "pin": 0.6 - level / 2, "lag": 90.0, "slope": 3.0} for level in levels]
+
+
+def test_parameters_and_correction_come_back_from_known_curves():
+    # V/I current and ring curve known, so the model must give back the check levels
+    terms = (100e-6, -150e-6, 20e-6, -40e-6)
+    current = lambda level: np.polyval(terms[::-1], -level / 2)
+    frequency = lambda level: 130e6 + 1.1e12 * (current(level) - 100e-6) - 2e15 * (current(level) - 100e-6) ** 2
+    figures = figures_from(frequency, current, blocks.FIT_LEVELS + blocks.CHECK_LEVELS)
+
+    values = blocks.parameters(figures, (-1e-4, 2e-4), 1e-16)
+    fitted = blocks.correction(figures)
+
+    assert values.vi_terms == pytest.approx(terms, rel=1e-6)
+    for level in blocks.CHECK_LEVELS:
+        assert model.half_frequency(values, -level / 2) == pytest.approx(frequency(level), rel=1e-6)
+    assert values.swing_v == pytest.approx(3.0 / (2 * np.pi))
+    assert (values.threshold_one_v, values.threshold_zero_v) == (-1e-4, 2e-4)
+    assert fitted.gain > 0 and abs(fitted.a2) < 1e-9
+
+
+def test_correction_needs_every_check_level():
+    figures = figures_from(lambda level: 130e6 + 170e6 * level, lambda level: 1e-4, blocks.CHECK_LEVELS[:-1])
+
+    with pytest.raises(sim.SimulationError, match="no held frequency"):
+        blocks.correction(figures)
+
+
+def sampler_capture(threshold_one, threshold_zero):
+    """Return a flip-flop capture on the bench's ramp, deciding with hysteresis."""
+    times, values = blocks.sampler_ramp()
+    time = np.arange(0, (times[-1] + 4) * 1e-9, 20e-12)
+    differential = np.interp(time, np.array(times) * 1e-9, values)
+    clock = np.where(((time * 1e9 - 2.0) % 4.0) < 2.0, VDD, 0.0)
+    q = np.zeros_like(time)
+    state = False
+    for edge in np.arange(2.0, times[-1], 4.0):
+        level = np.interp(edge * 1e-9, time, differential)
+        state = level > (threshold_one if state else threshold_zero)
+        q[time >= edge * 1e-9 + 0.5e-9] = VDD if state else 0.0
+    return {"time": time, "clk_p": clock, "q": q, "plus_source": 0.4 + differential / 2,
+            "minus_source": 0.4 - differential / 2}
+
+
+@pytest.mark.parametrize("after_one, after_zero", [(-0.5e-3, 1.2e-3), (1.2e-3, -0.5e-3)])
+def test_sampler_thresholds_in_both_orders(after_one, after_zero):
+    step = 2 * blocks.SAMPLER_RAMP_V / blocks.SAMPLER_RAMP_CLOCKS
+
+    found = blocks.sampler_thresholds(sampler_capture(after_one, after_zero), VDD)
+
+    assert found == pytest.approx((after_one, after_zero), abs=step)
+
+
+def test_sampler_threshold_out_of_range_fails():
+    with pytest.raises(sim.SimulationError, match="outside"):
+        blocks.sampler_thresholds(sampler_capture(0.01, 0.01), VDD)
+
+
+def test_missing_or_garbled_block_capture_fails(tmp_path):
+    with pytest.raises(CaptureError, match="not found"):
+        read_capture(tmp_path / "model_corner.txt", required=blocks.RING_VECTORS + ("ivi",))
+    garbled = tmp_path / "model_corner.txt"
+    garbled.write_text("time ph0 ivi\n0 0.1 1e-4\n1e-12 0.2 nan\n")
+    with pytest.raises(CaptureError):
+        read_capture(garbled, required=("ph0", "ivi"))
+    partial = tmp_path / "partial.txt"
+    partial.write_text("time ph0\n0 0.1\n1e-12 0.2\n")
+    with pytest.raises(CaptureError, match="no column"):
+        read_capture(partial, required=blocks.RING_VECTORS + ("ivi",))
