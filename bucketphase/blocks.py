@@ -18,8 +18,8 @@ NARROW_FIT_V = 0.3
 # over WINDOW_PERIODS of the slowest ring expected there
 LEAD_NS = sim.SEARCH_NS
 FIRST_SETTLE_NS = 10
-SETTLE_NS = 6
-WINDOW_PERIODS = 2
+SETTLE_NS = 5
+WINDOW_PERIODS = 1.5
 # lower bound of the ring frequency over the corners, straight from -0.42 V to +0.42 V
 SLOW_RING_HZ = (33e6, 183e6)
 RING_VECTORS = half.RING_NODES + ("vinn",)

@@ -53,14 +53,14 @@ def test_every_deck_template_names_its_tokens():
         assert blocks.DECK_TOKEN.search(text)
 
 
-def test_schedule_holds_each_level_for_two_slow_periods_after_its_settling():
+def test_schedule_holds_each_level_for_its_slow_periods_after_its_settling():
     rows = blocks.schedule((-0.42, 0.0, 0.42))
 
     assert rows[0][1] == blocks.LEAD_NS
     assert rows[0][2] == blocks.LEAD_NS + blocks.FIRST_SETTLE_NS
     assert rows[1][2] - rows[1][1] == blocks.SETTLE_NS
-    assert (rows[0][3] - rows[0][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(2)
-    assert (rows[2][3] - rows[2][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(2)
+    assert (rows[0][3] - rows[0][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
+    assert (rows[2][3] - rows[2][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
     assert all(later[1] >= earlier[3] for earlier, later in zip(rows, rows[1:]))
 
 
