@@ -7,12 +7,13 @@ import numpy as np
 from . import half, measure, model, sim
 from .capture import read_capture
 
-# differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS, which
-# production also uses for the correction; the check levels run first, so that the run at 27 C and
-# 1.8 V can stop after them
-CHECK_LEVELS = (0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4)
+# differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS; the
+# fit levels run first, so that the run at 27 C and 1.8 V can stop after them
 FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
-# the correction fitted over the record's own range instead, printed beside the row for comparison
+CHECK_LEVELS = (0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4)
+# correction fit: mean codes of the curves at 27 C and 1.8 V over full scale; the fit over the
+# record's own range is printed beside the row for comparison
+CORRECTION_POINTS = 41
 NARROW_FIT_V = 0.3
 # held-input timing: zero input while the btrim search's transients run, then each level measured
 # over WINDOW_PERIODS of the slowest ring expected there
@@ -171,15 +172,18 @@ def ring_error_pct_fs(model_hz, measured_hz):
 
 
 # Parameters and correction
-def parameters(figures, thresholds, noise_density):
+def parameters(figures, thresholds=(0.0, 0.0), noise_density=0.0):
     """Return the model parameters of one corner from its held levels, sampler thresholds and noise."""
     fit = [row for row in figures if row["level"] in FIT_LEVELS]
+    missing = [level for level in FIT_LEVELS if level not in [row["level"] for row in fit]]
+    if missing:
+        raise sim.SimulationError(f"no held level at {missing} V for the model's curves")
     pins = np.array([-row["level"] / 2 for row in fit])
     currents = np.array([row["current"] for row in fit])
     vi_terms = model.fit_vi_terms(pins, currents)
     ring_terms = model.fit_ring_terms(currents, [row["frequency"] for row in fit], vi_terms[0])
     ordered = sorted(figures, key=lambda row: -row["level"])
-    zero = next(row for row in figures if row["level"] == 0.0)
+    zero = min(figures, key=lambda row: abs(row["level"]))
     return model.Parameters(
         vi_terms=vi_terms,
         ring_terms=ring_terms,
@@ -192,15 +196,16 @@ def parameters(figures, thresholds, noise_density):
     )
 
 
-def correction(figures, limit_v=measure.FULL_SCALE_V):
-    """Return G, a2 and a3 from the held check levels within limit_v, ring P at each input being ring N at its negative."""
-    levels = [level for level in CHECK_LEVELS if abs(level) <= limit_v + 1e-9]
-    by_level = {row["level"]: row["frequency"] for row in figures}
-    missing = [level for level in levels if level not in by_level]
-    if missing:
-        raise sim.SimulationError(f"no held frequency at {missing} V for the correction fit")
-    codes = model.mean_code([by_level[level] for level in levels], [by_level[-level] for level in levels])
-    return model.fit_correction(np.array(levels), codes)
+def correction(production, limit_v=measure.FULL_SCALE_V):
+    """Return G, a2 and a3 fitted to the mean codes of the curves at 27 C and 1.8 V, evenly over +/-limit_v.
+
+    The held frequencies are read over a ring period or two, so the sampler's kicks leave them
+    about 0.3 % apart from run to run; the fitted curves smooth that, as production's long
+    averages of the code would.
+    """
+    inputs = np.linspace(-limit_v, limit_v, CORRECTION_POINTS)
+    codes = model.mean_code(model.half_frequency(production, -inputs / 2), model.half_frequency(production, inputs / 2))
+    return model.fit_correction(inputs, codes)
 
 
 # Sampler thresholds
@@ -258,8 +263,8 @@ def run_noise(corner, btrim):
 # Ring runs
 def run_rings(corner):
     """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
-    rows = schedule(CHECK_LEVELS + FIT_LEVELS)
-    production_rows = rows[:len(CHECK_LEVELS)]
+    rows = schedule(FIT_LEVELS + CHECK_LEVELS)
+    production_rows = rows[:len(FIT_LEVELS)]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
     text = fill(deck("ring"), circuit=metered_half(corner, held_source(rows)),
@@ -276,7 +281,7 @@ def run_rings(corner):
         production = level_figures(read_capture(corner.folder / "model_production.txt", required=required),
                                    production_rows)
     else:
-        production = at_corner[:len(CHECK_LEVELS)]
+        production = at_corner[:len(FIT_LEVELS)]
     return btrim, production, at_corner
 
 
@@ -292,8 +297,8 @@ def model_bench(corner):
 
     # model and correction
     values = parameters(at_corner, thresholds, noise_density)
-    fitted = correction(production)
-    narrow = correction(production, NARROW_FIT_V)
+    fitted = correction(parameters(production))
+    narrow = correction(parameters(production), NARROW_FIT_V)
     print(f"correction: G {fitted.gain:.4f} LSB, a2 {fitted.a2:+.5f}, a3 {fitted.a3:+.5f}", flush=True)
 
     # agreement at the check levels

@@ -144,7 +144,7 @@ def test_parameters_and_correction_come_back_from_known_curves():
     figures = figures_from(frequency, current, blocks.FIT_LEVELS + blocks.CHECK_LEVELS)
 
     values = blocks.parameters(figures, (-1e-4, 2e-4), 1e-16)
-    fitted = blocks.correction(figures)
+    fitted = blocks.correction(values)
 
     assert values.vi_terms == pytest.approx(terms, rel=1e-6)
     for level in blocks.CHECK_LEVELS:
@@ -154,11 +154,25 @@ def test_parameters_and_correction_come_back_from_known_curves():
     assert fitted.gain > 0 and abs(fitted.a2) < 1e-9
 
 
-def test_correction_needs_every_check_level():
-    figures = figures_from(lambda level: 130e6 + 170e6 * level, lambda level: 1e-4, blocks.CHECK_LEVELS[:-1])
+def test_parameters_need_every_fit_level():
+    figures = figures_from(lambda level: 130e6 + 170e6 * level, lambda level: 1e-4 * (1 - level),
+                           blocks.FIT_LEVELS[:-1] + blocks.CHECK_LEVELS)
 
-    with pytest.raises(sim.SimulationError, match="no held frequency"):
-        blocks.correction(figures)
+    with pytest.raises(sim.SimulationError, match="no held level"):
+        blocks.parameters(figures)
+
+
+def test_correction_of_known_curves_maps_the_codes_back_to_the_input():
+    # a ring linear in a V/I current with a cubic term gives a correction that undoes it
+    current = lambda level: 1e-4 * (1 + 2 * level - 0.8 * level ** 3)
+    figures = figures_from(lambda level: 130e6 + 1.2e12 * (current(level) - 1e-4), current, blocks.FIT_LEVELS)
+    values = blocks.parameters(figures)
+    fitted = blocks.correction(values)
+
+    inputs = np.linspace(-0.4, 0.4, 9)
+    codes = model.mean_code(model.half_frequency(values, -inputs / 2), model.half_frequency(values, inputs / 2))
+    assert model.correct(codes, fitted) * model.FULL_SCALE_V == pytest.approx(inputs, abs=2e-3)
+    assert fitted.a3 < 0
 
 
 def sampler_capture(threshold_one, threshold_zero):
