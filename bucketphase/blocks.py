@@ -9,17 +9,20 @@ from .capture import read_capture
 
 # differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS; the
 # fit levels run first, so that the run at 27 C and 1.8 V can stop after them
-FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
-CHECK_LEVELS = (0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4)
+FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, 0.15, 0.25, 0.35, 0.42)
+CHECK_LEVELS = (0.0, 0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4)
 # correction fit: mean codes of the curves at 27 C and 1.8 V over full scale; the fit over the
 # record's own range is printed beside the row for comparison
 CORRECTION_POINTS = 41
 NARROW_FIT_V = 0.3
-# held-input timing: zero input while the btrim search's transients run, then each level measured
-# over WINDOW_PERIODS of the slowest ring expected there
+# held-input timing: zero input while the btrim search's transients run, read as the zero-input
+# level once the ring has settled from its start, then each level measured over WINDOW_PERIODS
+# of the slowest ring expected there
 LEAD_NS = sim.SEARCH_NS
-FIRST_SETTLE_NS = 10
+LEAD_WINDOW_NS = (12, LEAD_NS - 1)
 SETTLE_NS = 5
+LONG_SETTLE_NS = 10
+LONG_STEP_V = 0.2
 WINDOW_PERIODS = 1.5
 # lower bound of the ring frequency over the corners, straight from -0.42 V to +0.42 V
 SLOW_RING_HZ = (33e6, 183e6)
@@ -69,14 +72,17 @@ def slow_ring_hz(level):
 
 
 def schedule(levels):
-    """Return (level, hold start, window start, window stop) in ns for levels held in turn after 1 ns ramps.
+    """Return (level, hold start, window start, window stop) in ns for the zero-input lead, then levels held in turn.
 
-    The levels follow LEAD_NS at zero input.
+    Zero input, where it is one of the levels, is read in the lead; every other level follows a
+    ramp of half.RAMP_NS, and settles longer after a step of more than LONG_STEP_V.
     """
-    rows = []
+    rows = [(0.0, 0.0, *LEAD_WINDOW_NS)] if 0.0 in levels else []
     start = float(LEAD_NS)
-    for index, level in enumerate(levels):
-        settle = FIRST_SETTLE_NS if index == 0 else SETTLE_NS
+    previous = 0.0
+    for level in (level for level in levels if level != 0.0):
+        settle = LONG_SETTLE_NS if abs(level - previous) > LONG_STEP_V else SETTLE_NS
+        previous = level
         window = WINDOW_PERIODS / slow_ring_hz(level) * 1e9
         rows.append((level, start, start + settle, start + settle + window))
         start = float(np.ceil(start + settle + window))
@@ -85,8 +91,9 @@ def schedule(levels):
 
 def held_source(rows):
     """Return the N pin's source: vcm at first, then less half of each level, ramped over half.RAMP_NS."""
-    starts = [0.0] + [row[1] for row in rows] + [rows[-1][3]]
-    return f"vsig inn drv {half.level_pwl([0.0] + [-level / 2 for level, *_ in rows], starts)}"
+    held = [row for row in rows if row[1] >= LEAD_NS]
+    starts = [0.0] + [row[1] for row in held] + [held[-1][3]]
+    return f"vsig inn drv {half.level_pwl([0.0] + [-level / 2 for level, *_ in held], starts)}"
 
 
 def metered_half(corner, source):
@@ -263,15 +270,15 @@ def run_noise(corner, btrim):
 # Ring runs
 def run_rings(corner):
     """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
-    rows = schedule(FIT_LEVELS + CHECK_LEVELS)
-    production_rows = rows[:len(FIT_LEVELS)]
+    rows = schedule(CHECK_LEVELS[:1] + FIT_LEVELS + CHECK_LEVELS[1:])
+    production_rows = [row for row in rows if row[0] in FIT_LEVELS]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
     text = fill(deck("ring"), circuit=metered_half(corner, held_source(rows)),
                 ring_start=sim.ring_start("ph", half.RING_HIGH_V),
                 btrim_search=sim.btrim_search_control(sim.half_frequency_control("ph")),
                 production_run=int(separate), vectors=vectors,
-                production_transient=sim.tran(production_rows[-1][3]), corner_transient=sim.tran(rows[-1][3]),
+                production_transient=sim.tran(max(row[3] for row in production_rows)), corner_transient=sim.tran(rows[-1][3]),
                 vdd=corner.vdd, temp=corner.temp)
     tagged = sim.run(text, corner.folder, "model_ring")
     btrim = int(sim.tagged_value(tagged, "btrim"))
@@ -281,7 +288,7 @@ def run_rings(corner):
         production = level_figures(read_capture(corner.folder / "model_production.txt", required=required),
                                    production_rows)
     else:
-        production = at_corner[:len(FIT_LEVELS)]
+        production = [row for row in at_corner if row["level"] in FIT_LEVELS]
     return btrim, production, at_corner
 
 

@@ -256,3 +256,63 @@ reference run of 33.1 s (407 reference runs) and 243.8 in all; ``sndr`` took 16.
 0.40 of its ``minutes``. The total stays 12 to 37 % over its target, depending on the reference
 run it is scaled by. The largest single part left is the ten held-code
 sessions at the range ends on the trim bench's draws (about 37 CPU minutes).
+
+Corrected SNDR below 58 dB
+--------------------------
+
+The model (``model`` bench, extracted vi_ring, every block run at the corner) reads the corrected
+SNDR of a -3 dBFS tone below 58 dB at tt and fast_hot, with the third harmonic after correction
+as its largest term. The mean-code transfer holds a strong fifth order: the V/I current runs
+from 41 to 236 µA over full scale at tt, the ring's frequency bends with its current, and the
+current limit flattens the V/I current above +0.3 V (25, 17 µA per 0.1 V against 28 near zero).
+A third-order correction fitted over full scale cannot take the fifth order, and one fitted over
+a narrower range is spoilt at 0 and 85 C, because a3 moves between 27 C and the corner's
+temperature. Attempts, each a ``signoff sim ... model`` run at the corners named:
+
+* G, a2 and a3 fitted to the held frequencies at the ten fitting inputs (to ±0.42 V): 47.8 dB at
+  tt.
+* Fitted to the held frequencies at the nine inputs from -0.4 to +0.4 V: 55.4, 47.5 dB at
+  slow_cold and tt, and 60.3, 47.9, 45.7 dB at slow_cold, tt and fast_hot in a run with longer
+  windows. The spread between the two runs comes from the held frequencies, which the sampler's
+  kicks leave about 0.3 % off over a window of one or two ring periods.
+* Fitted to the fitted V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale
+  (the present bench): see the results of the model document. The fit over ±0.3 V, printed beside
+  it, reaches 61.5 dB at tt but misses at slow_cold and fast_hot.
+
+The row stays in ``signoff/pending`` with the worst figure of the present bench. It needs a
+transfer with less fifth order (a smaller current swing per half, or the current limit's knee
+further above full scale) or a correction that the specification's third-order form does not
+cover.
+
+Model sampler threshold toggled near zero
+-----------------------------------------
+
+The model's flip-flop ramp first read thresholds of +1.81 and -1.56 mV after a 1 and a 0 at tt,
+where the sampler bench reads -0.03 and -0.09 mV. Its decisions toggled at random within 2 mV of
+the threshold, because the ramp ran with KLU, device bypass and 100 ps steps, the options of the
+ring transients. The ramp now runs with ngspice's default solver and 20 ps steps, and reads
++0.056 and -0.056 mV at tt (0.125 mV per clock).
+
+Model btrim search at the wrong input
+-------------------------------------
+
+The first model deck held its first input (-0.42 V) from time zero, so the btrim search, which
+measures the ring at the start of the same source, ran at the slow end and its fourth crossing
+never came. The held inputs now follow 40 ns at zero input, the length of a search transient.
+
+No planted fault for the model yet
+----------------------------------
+
+A planted fault must turn a passing row into a failing one. ``corrected_sndr`` is missed at tt
+and fast_hot without any fault, and ``model_agreement`` follows any smooth transfer, because the
+model's curves are fitted on the faulty circuit as on the good one. Two circuit slips were
+tried at tt on a copy of the project (``model`` bench):
+
+* The current limit's bias diode xplim sized as the replica's limit device xlimrep (w=160,
+  nf=32): the span fell from 137 to 17.7 MHz and the corrected SNDR from 47.9 to 40.1 dB, but the
+  ring error stayed at 0.08 % of fs.
+* The replica's fixed degeneration leg at the V/I's length (l=17.9 instead of 35.8): btrim 13
+  instead of 16, span 147.7 MHz, corrected SNDR 50.2 dB at tt and 60.6 dB at slow_cold, ring
+  error 0.18 and 0.19 % of fs.
+
+The fault stays in ``signoff/pending`` until ``corrected_sndr`` is met at every corner.

@@ -76,16 +76,19 @@ Production trim and correction
 ------------------------------
 
 Both halves are taken as alike and trimmed, so the model has no offset. The correction is
-fitted as production does, from DC block runs at 27 C and 1.8 V of the corner's process: the ring
-frequency of V/I N at nine held inputs from -0.4 to +0.4 V in steps of 0.1 V, with ring P at an
-input taken as ring N at its negative. Each mean code is 28 (f_N - f_P)/fs, and G, a2 and a3 are
-the least-squares fit of
+fitted as production does, from DC block runs at 27 C and 1.8 V of the corner's process. The
+same deck holds V/I N at the ten fitting inputs at 27 C and 1.8 V, and the V/I and ring curves
+fitted there give the mean code 28 (f_N - f_P)/fs at 41 inputs evenly spaced from -0.4 to
++0.4 V, with ring P at an input taken as ring N at its negative. G, a2 and a3 are the
+least-squares fit of
 
     x/FS = y - a2 y^2 - (a3 - 2 a2^2) (y - a2 y^2)^3,    y = code/G
 
-over those nine points. At tt the corner's own run serves, and at the other corners the same
-deck runs the nine inputs at 27 C and 1.8 V first. The fit is then applied unchanged to the
-model at the corner's supply and temperature.
+over those points. At tt the corner's own run serves. The fit goes through the curves rather
+than the held frequencies themselves, because each held frequency is read over one or two ring
+periods and the sampler's kicks leave it about 0.3 % off (a few tenths of a MHz from run to
+run), where production would average many codes. The fit is then applied unchanged to the model
+at the corner's supply and temperature.
 
 The correction acts on band-limited codes, as a decimator's output would be: every bin above
 fs/64 is removed from the record, the correction is applied to what is left, and the SNDR is
@@ -104,7 +107,7 @@ Records
    * - ``model.raw_sndr_4096_db``
      - the same record before correction
    * - ``model.sndr_narrow_fit_db``
-     - the same record, corrected with G, a2 and a3 fitted over ±0.3 V only (seven points)
+     - the same record, corrected with G, a2 and a3 fitted over ±0.3 V only
    * - ``model.raw_sndr_db``
      - -6 dBFS tone, 976.5625 kHz, 256 codes, bins 1 to 4, as the whole-circuit ``sndr`` bench
    * - ``model.ring_error_pct_fs`` (row ``model_agreement``)
@@ -196,6 +199,6 @@ run at ±0.2 V give a mean code step of 16.56 LSB, and the whole-circuit ``step`
 16.55 LSB at tt in the sign-off run of the README's results.
 
 The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fifth order (the
-V/I current runs from 40 to 236 µA over full scale at tt, and the current limit bends it near
+V/I current runs from 41 to 236 µA over full scale at tt, and the current limit bends it near
 +FS), which a third-order correction fitted over full scale cannot take, and a3 moves between
 27 C and the corner's temperature. ``doc/failures.rst`` gives the attempts.

@@ -54,13 +54,15 @@ def test_every_deck_template_names_its_tokens():
 
 
 def test_schedule_holds_each_level_for_its_slow_periods_after_its_settling():
-    rows = blocks.schedule((-0.42, 0.0, 0.42))
+    rows = blocks.schedule((0.0, -0.42, -0.35, 0.42))
 
-    assert rows[0][1] == blocks.LEAD_NS
-    assert rows[0][2] == blocks.LEAD_NS + blocks.FIRST_SETTLE_NS
-    assert rows[1][2] - rows[1][1] == blocks.SETTLE_NS
-    assert (rows[0][3] - rows[0][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
-    assert (rows[2][3] - rows[2][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
+    assert rows[0][:3] == (0.0, 0.0, blocks.LEAD_WINDOW_NS[0]) and rows[0][3] < blocks.LEAD_NS
+    assert rows[1][1] == blocks.LEAD_NS
+    assert rows[1][2] - rows[1][1] == blocks.LONG_SETTLE_NS
+    assert rows[2][2] - rows[2][1] == blocks.SETTLE_NS
+    assert rows[3][2] - rows[3][1] == blocks.LONG_SETTLE_NS
+    assert (rows[1][3] - rows[1][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
+    assert (rows[3][3] - rows[3][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
     assert all(later[1] >= earlier[3] for earlier, later in zip(rows, rows[1:]))
 
 
@@ -71,7 +73,7 @@ def test_check_levels_are_never_fit_levels():
 
 
 def test_held_source_drives_the_n_pin_with_half_the_negative_input():
-    rows = blocks.schedule((0.4, -0.2))
+    rows = blocks.schedule((0.0, 0.4, -0.2))
 
     assert blocks.held_source(rows).startswith(f"vsig inn drv pwl(0 0.0 {float(blocks.LEAD_NS)}n 0.0 ")
     assert " -0.2 " in blocks.held_source(rows)
@@ -79,15 +81,15 @@ def test_held_source_drives_the_n_pin_with_half_the_negative_input():
 
 
 def test_level_figures_read_frequency_current_and_lag():
-    rows = blocks.schedule((-0.4, 0.0, 0.4))
-    capture = held_capture([60e6, 130e6, 195e6], [60e-6, 100e-6, 140e-6], rows, b_lag_deg=93)
+    rows = blocks.schedule((0.0, -0.4, 0.4))
+    capture = held_capture([130e6, 60e6, 195e6], [100e-6, 60e-6, 140e-6], rows, b_lag_deg=93)
 
     figures = blocks.level_figures(capture, rows)
 
-    assert [row["frequency"] for row in figures] == pytest.approx([60e6, 130e6, 195e6], rel=2e-3)
-    assert [row["current"] for row in figures] == pytest.approx([60e-6, 100e-6, 140e-6], rel=5e-3)
+    assert [row["frequency"] for row in figures] == pytest.approx([130e6, 60e6, 195e6], rel=2e-3)
+    assert [row["current"] for row in figures] == pytest.approx([100e-6, 60e-6, 140e-6], rel=5e-3)
     assert [row["lag"] for row in figures] == pytest.approx([93, 93, 93], abs=0.3)
-    assert [row["pin"] for row in figures] == pytest.approx([0.8, 0.6, 0.4])
+    assert [row["pin"] for row in figures] == pytest.approx([0.6, 0.8, 0.4])
 
 
 @pytest.mark.parametrize("lag", [84.0, 96.0])
@@ -110,8 +112,8 @@ def test_crossing_slope_of_a_sine_pair():
 
 
 def test_level_figures_refuse_a_capture_that_stops_short():
-    rows = blocks.schedule((-0.4, 0.0, 0.4))
-    capture = held_capture([60e6, 130e6, 195e6], [60e-6, 100e-6, 140e-6], rows)
+    rows = blocks.schedule((0.0, -0.4, 0.4))
+    capture = held_capture([130e6, 60e6, 195e6], [100e-6, 60e-6, 140e-6], rows)
     short = {key: values[capture["time"] < rows[-1][2] * 1e-9] for key, values in capture.items()}
 
     with pytest.raises(sim.SimulationError, match="before the last window"):
