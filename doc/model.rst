@@ -50,8 +50,8 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
        buffer (``benches/model_ring.sp``), at 27 C and 1.8 V.
    * - I0, g1, g2, g3
      - Least-squares cubic of the V/I's supply current (vi_ring's own vdd source) against its pin,
-       averaged over ten held inputs (x = ±0.05, ±0.15, ±0.25, ±0.35 and ±0.42 V) in one
-       transient of the same deck at the corner.
+       averaged over ten held inputs (x = ±0.05, ±0.15, ±0.25, ±0.35 and ±0.42 V) in one transient
+       of the same deck at the corner.
    * - b0 to b3
      - Least-squares cubic of the ring frequency (every node pair, both edges) against that
        current at the same ten inputs.
@@ -66,6 +66,11 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
    * - S
      - ``.noise`` of one half at zero input (``benches/model_noise.sp``), input-referred to the
        N pin's source, averaged over 64 points from fs/4096 to fs/64.
+
+The held inputs follow each other in one transient after 1 ns ramps. Each is read over 1.5
+periods of the slowest ring expected there at any corner, from 5 ns after its ramp (10 ns after a
+step of more than 0.2 V). Zero input is read from 12 to 39 ns, within the 40 ns of zero input at
+the start of the source, which the btrim search's own transients also use.
 
 The noise figure is an estimate. ngspice's devices are silent in transient, and ``.noise`` runs
 at the DC operating point, where the ring is not oscillating, so the ring's own jitter is not in
