@@ -264,25 +264,28 @@ The model (``model`` bench, extracted vi_ring, every block run at the corner) re
 SNDR of a -3 dBFS tone below 58 dB at tt and fast_hot, with the third harmonic after correction
 as its largest term. The mean-code transfer holds a strong fifth order: the V/I current runs
 from 41 to 236 µA over full scale at tt, the ring's frequency bends with its current, and the
-current limit flattens the V/I current above +0.3 V (25, 17 µA per 0.1 V against 28 near zero).
-A third-order correction fitted over full scale cannot take the fifth order, and one fitted over
-a narrower range is spoilt at 0 and 85 C, because a3 moves between 27 C and the corner's
-temperature. Attempts, each a ``signoff sim ... model`` run at the corners named:
+current limit flattens the V/I current above +0.3 V (25 and 17 µA per 0.1 V there, against 28
+near zero). A third-order correction fitted over full scale cannot take the fifth order, and one
+fitted over a narrower range is spoilt at 0 and 85 C, because a3 moves between 27 C and the
+corner's temperature. Attempts, each a ``signoff sim ... model`` run at the corners named:
 
 * G, a2 and a3 fitted to the held frequencies at the ten fitting inputs (to ±0.42 V): 47.8 dB at
   tt.
-* Fitted to the held frequencies at the nine inputs from -0.4 to +0.4 V: 55.4, 47.5 dB at
-  slow_cold and tt, and 60.3, 47.9, 45.7 dB at slow_cold, tt and fast_hot in a run with longer
-  windows. The spread between the two runs comes from the held frequencies, which the sampler's
-  kicks leave about 0.3 % off over a window of one or two ring periods.
-* Fitted to the fitted V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale
-  (the present bench): see the results of the model document. The fit over ±0.3 V, printed beside
-  it, reaches 61.5 dB at tt but misses at slow_cold and fast_hot.
+* Fitted to the held frequencies at the nine inputs from -0.4 to +0.4 V, read over two ring
+  periods: 60.3, 47.9 and 45.7 dB at slow_cold, tt and fast_hot. Read over 1.5 periods: 55.4 and
+  47.5 dB at slow_cold and tt. The spread comes from the held frequencies, which the sampler's
+  kicks leave about 0.3 % off over so short a window.
+* Fitted to the V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale (the
+  present bench): 60.1, 50.6 and 47.6 dB at slow_cold, tt and fast_hot. The same fit over
+  ±0.3 V, printed beside it, reads 50.9, 61.5 and 53.8 dB.
+* The same with the curves fitted at eight inputs (±0.05 V left out): 61.1 and 47.8 dB at
+  slow_cold and tt. The model's raw third harmonic at tt moved from -39.1 to -43.6 dBc, where an
+  odd fifth-order fit to the nine held check frequencies of the same run gives -40.2 dBc, so the
+  ten inputs were kept.
 
-The row stays in ``signoff/pending`` with the worst figure of the present bench. It needs a
+The row stays in ``signoff/pending`` with the figures of the present bench. It needs a
 transfer with less fifth order (a smaller current swing per half, or the current limit's knee
-further above full scale) or a correction that the specification's third-order form does not
-cover.
+further above full scale) or a correction beyond the specification's third-order form.
 
 Model sampler threshold toggled near zero
 -----------------------------------------

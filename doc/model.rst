@@ -32,7 +32,8 @@ at vcm + x/2 for a differential input x, so with u the pin voltage above vcm:
   the code is a_n - a_p. The code after clock edge n counts the rings' advance from edge n - 4 to
   edge n - 3, as in the RTL.
 * Noise: each V/I pin gets white noise held over each clock period, with variance S fs/2, where S
-  is the input-referred density of one half (below).
+  is the input-referred density of one half (below). Through the V/I and the ring it becomes the
+  ring's frequency noise, and its integral in the phase is the ring's phase noise.
 
 Parameters
 ----------
@@ -137,39 +138,39 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 60.3 dB
-     - 47.9 dB
-     - 45.7 dB
+     - 60.1 dB
+     - 50.6 dB
+     - 47.6 dB
      - at least 58 dB, missed
    * - HD3 after correction
-     - -65.9 dBc
-     - -48.1 dBc
-     - -45.8 dBc
+     - -64.7 dBc
+     - -50.9 dBc
+     - -47.9 dBc
      -
    * - SNDR before correction (4096 codes)
-     - 36.2 dB
-     - 39.0 dB
-     - 43.0 dB
+     - 36.5 dB
+     - 39.1 dB
+     - 42.3 dB
      -
    * - SNDR with the ±0.3 V fit
-     - 49.2 dB
-     - 62.1 dB
-     - 50.2 dB
+     - 50.9 dB
+     - 61.5 dB
+     - 53.8 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
-     - 0.21 %
-     - 0.19 %
-     - 0.22 %
+     - 0.30 %
+     - 0.31 %
+     - 0.59 %
      - at most 2 % of fs, met
    * - raw SNDR, -6 dBFS, 256 codes
-     - 41.6 dB
-     - 45.7 dB
-     - 50.6 dB
+     - 43.1 dB
+     - 45.9 dB
+     - 48.2 dB
      -
    * - G, a3 (a2 below 1e-11)
-     - 17.62 LSB, -0.145
-     - 17.20 LSB, -0.143
-     - 16.52 LSB, -0.133
+     - 17.63 LSB, -0.143
+     - 17.12 LSB, -0.131
+     - 16.51 LSB, -0.127
      -
    * - input noise, both halves, fs/4096 to fs/64
      - 116 µV rms
@@ -177,9 +178,9 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 148 µV rms
      -
    * - sub-ring lag over the inputs
-     - 89.94 to 90.13 deg
-     - 89.67 to 90.29 deg
-     - 89.91 to 90.21 deg
+     - 89.76 to 90.15 deg
+     - 89.47 to 90.13 deg
+     - 89.74 to 90.18 deg
      -
    * - sampler threshold after a 1, after a 0
      - +0.055, -0.055 mV
@@ -192,16 +193,21 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 25
      -
    * - CPU of the run
-     - 225 s
-     - 172 s
-     - 222 s
+     - 216 s
+     - 146 s
+     - 244 s
      -
 
-At tt the model's raw SNDR at -6 dBFS over 256 codes is 45.7 dB, against 48.0 dB from the
+At tt the model's raw SNDR at -6 dBFS over 256 codes is 45.9 dB, against 48.0 dB from the
 whole-circuit ``sndr`` bench at tt (extracted vi_ring, transistors and co-simulated logic, last
 run with the solver options of ``bucketphase/sim.py``). The held frequencies of the same model
-run at ±0.2 V give a mean code step of 16.56 LSB, and the whole-circuit ``step`` bench read
+run at ±0.2 V give a mean code step of 16.60 LSB, and the whole-circuit ``step`` bench read
 16.55 LSB at tt in the sign-off run of the README's results.
+
+The held frequencies are read over one or two ring periods, and the sampler's kicks leave them
+about 0.3 % apart from run to run. The model's distortion figures moved by up to 3 dB between
+runs of the same circuit with other windows or fitting inputs (``doc/failures.rst``), so the
+harmonics after correction are known to about that.
 
 The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fifth order (the
 V/I current runs from 41 to 236 µA over full scale at tt, and the current limit bends it near
