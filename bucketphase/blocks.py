@@ -256,11 +256,25 @@ def run_sampler(corner):
 
 
 # Noise
+def quiet_common_mode_half(corner, source):
+    """Return the one-half netlist with the driver's common mode from a source at the parameter common_mode.
+
+    vcm's noise reaches both pins alike through the driver and cancels in the code, so the
+    noise run holds the driver at vcm's operating point instead.
+    """
+    text = half.half_circuit(corner, source)
+    driver = "edrv drv 0 vcm 0 1"
+    if text.count(driver) != 1:
+        raise sim.SimulationError(f"the one-half netlist holds {text.count(driver)} copies of '{driver}', need 1")
+    return text.replace(driver, ".param common_mode=0.6\nvdrv drv 0 {common_mode}")
+
+
 def run_noise(corner, btrim):
-    text = fill(deck("noise"), circuit=half.half_circuit(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
+    text = fill(deck("noise"), circuit=quiet_common_mode_half(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
                 points=NOISE_POINTS, start=f"{model.FS / RECORD_CODES:.6g}",
                 stop=f"{model.FS / model.BAND_BINS_PER_RECORD:.6g}")
     tagged = sim.run(text, corner.folder, "model_noise")
+    sim.tagged_value(tagged, "common_mode")
     density = sim.tagged_value(tagged, "input_density")
     if not density > 0:
         raise sim.SimulationError(f"input noise density {density:.3g} V^2/Hz is not positive")

@@ -66,6 +66,23 @@ def test_schedule_holds_each_level_for_its_slow_periods_after_its_settling():
     assert all(later[1] >= earlier[3] for earlier, later in zip(rows, rows[1:]))
 
 
+def test_noise_netlist_holds_the_driver_at_a_quiet_common_mode(tmp_path):
+    corner = sim.Corner("tt", tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, 1.8, 27)
+    text = blocks.quiet_common_mode_half(corner, "vsig inn drv dc 0 ac 1")
+
+    assert "edrv" not in text
+    assert "vdrv drv 0 {common_mode}" in text and ".param common_mode=" in text
+    assert "vsig inn drv dc 0 ac 1" in text
+
+
+def test_metered_half_feeds_the_vi_from_its_own_supply(tmp_path):
+    corner = sim.Corner("tt", tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, 1.8, 27)
+    text = blocks.metered_half(corner, "vsig inn drv 0")
+
+    assert "xvi vdd_vi 0 vinn" in text and "vsupvi vdd_vi 0 {vdd}" in text
+    assert "xvi vdd 0 vinn" not in text
+
+
 def test_check_levels_are_never_fit_levels():
     assert len(blocks.CHECK_LEVELS) == 9
     assert not set(blocks.CHECK_LEVELS) & set(blocks.FIT_LEVELS)
