@@ -7,8 +7,9 @@ import numpy as np
 from . import half, measure, model, sim
 from .capture import read_capture
 
-# differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS; the
-# fit levels run first, so that the run at 27 C and 1.8 V can stop after them
+# differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS; zero
+# input is read in the search lead and the fit levels come next, so that the run at 27 C and 1.8 V
+# can stop after them
 FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
 CHECK_LEVELS = (0.0, 0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4)
 # correction fit: mean codes of the curves at 27 C and 1.8 V over full scale; the fit over the

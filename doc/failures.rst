@@ -275,9 +275,10 @@ corner's temperature. Attempts, each a ``signoff sim ... model`` run at the corn
   periods: 60.3, 47.9 and 45.7 dB at slow_cold, tt and fast_hot. Read over 1.5 periods: 55.4 and
   47.5 dB at slow_cold and tt. The spread comes from the held frequencies, which the sampler's
   kicks leave about 0.3 % off over so short a window.
-* Fitted to the V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale (the
-  present bench): 60.1, 50.6 and 47.6 dB at slow_cold, tt and fast_hot. The same fit over
-  ±0.3 V, printed beside it, reads 50.9, 61.5 and 53.8 dB.
+* Fitted to the V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale: 60.1,
+  50.6 and 47.6 dB at slow_cold, tt and fast_hot. The same fit over ±0.3 V, printed beside it,
+  reads 50.9, 61.5 and 53.8 dB. With the noise estimate below corrected (the present bench):
+  61.5, 50.3 and 47.4 dB, and 51.0, 63.6 and 53.6 dB over ±0.3 V.
 * The same with the curves fitted at eight inputs (±0.05 V left out): 61.1 and 47.8 dB at
   slow_cold and tt. The model's raw third harmonic at tt moved from -39.1 to -43.6 dBc, where an
   odd fifth-order fit to the nine held check frequencies of the same run gives -40.2 dBc, so the
@@ -302,6 +303,17 @@ Model btrim search at the wrong input
 The first model deck held its first input (-0.42 V) from time zero, so the btrim search, which
 measures the ring at the start of the same source, ran at the slow end and its fourth crossing
 never came. The held inputs now follow 40 ns at zero input, the length of a search transient.
+
+Noise estimate held vcm's noise
+-------------------------------
+
+The first noise estimate read 116, 133 and 148 µV rms in band for both halves at slow_cold, tt
+and fast_hot (``model`` bench), close to the whole noise budget of the design. The one-half noise
+run drove the pin from vcm through the driver, so vcm's noise counted as input noise of each
+half, where in the converter it reaches both pins alike and cancels in the code. The same deck
+with the driver's common mode held at vcm's operating point (0.569 V, tt, by hand with
+signoff's ``.spiceinit``) read 3.3e-16 against 2.3e-15 V^2/Hz. The noise run now holds the driver
+there, and the bench reads 40, 50 and 57 µV rms.
 
 No planted fault for the model yet
 ----------------------------------

@@ -75,8 +75,11 @@ the start of the source, which the btrim search's own transients also use.
 
 The noise figure is an estimate. ngspice's devices are silent in transient, and ``.noise`` runs
 at the DC operating point, where the ring is not oscillating, so the ring's own jitter is not in
-it. The estimate also counts the noise of vcm as input noise of each half, where in the
-converter it is common to both. The ``.noise`` run leaves out KLU, which gives wrong densities.
+it. vcm's noise reaches both pins alike through the driver and cancels in the code, so the
+noise run holds the driver's common mode at vcm's operating point, which an operating point of
+the same session reads. The noise of vlim and of the reference, which both halves share, is
+still counted in each half, and the trim DAC's noise is counted in full. The ``.noise`` run
+leaves out KLU, which gives wrong densities.
 
 Production trim and correction
 ------------------------------
@@ -138,24 +141,24 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 60.1 dB
-     - 50.6 dB
-     - 47.6 dB
+     - 61.5 dB
+     - 50.3 dB
+     - 47.4 dB
      - at least 58 dB, missed
    * - HD3 after correction
-     - -64.7 dBc
-     - -50.9 dBc
-     - -47.9 dBc
+     - -65.0 dBc
+     - -50.5 dBc
+     - -47.6 dBc
      -
    * - SNDR before correction (4096 codes)
      - 36.5 dB
-     - 39.1 dB
-     - 42.3 dB
+     - 39.2 dB
+     - 42.5 dB
      -
    * - SNDR with the ±0.3 V fit
-     - 50.9 dB
-     - 61.5 dB
-     - 53.8 dB
+     - 51.0 dB
+     - 63.6 dB
+     - 53.6 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
      - 0.30 %
@@ -163,9 +166,9 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 0.59 %
      - at most 2 % of fs, met
    * - raw SNDR, -6 dBFS, 256 codes
-     - 43.1 dB
-     - 45.9 dB
-     - 48.2 dB
+     - 43.5 dB
+     - 47.1 dB
+     - 46.9 dB
      -
    * - G, a3 (a2 below 1e-11)
      - 17.63 LSB, -0.143
@@ -173,9 +176,9 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 16.51 LSB, -0.127
      -
    * - input noise, both halves, fs/4096 to fs/64
-     - 116 µV rms
-     - 133 µV rms
-     - 148 µV rms
+     - 40 µV rms
+     - 50 µV rms
+     - 57 µV rms
      -
    * - sub-ring lag over the inputs
      - 89.76 to 90.15 deg
@@ -193,12 +196,12 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 25
      -
    * - CPU of the run
-     - 216 s
-     - 146 s
-     - 244 s
+     - 263 s
+     - 175 s
+     - 257 s
      -
 
-At tt the model's raw SNDR at -6 dBFS over 256 codes is 45.9 dB, against 48.0 dB from the
+At tt the model's raw SNDR at -6 dBFS over 256 codes is 47.1 dB, against 48.0 dB from the
 whole-circuit ``sndr`` bench at tt (extracted vi_ring, transistors and co-simulated logic, last
 run with the solver options of ``bucketphase/sim.py``). The held frequencies of the same model
 run at ±0.2 V give a mean code step of 16.60 LSB, and the whole-circuit ``step`` bench read
@@ -208,6 +211,9 @@ The held frequencies are read over one or two ring periods, and the sampler's ki
 about 0.3 % apart from run to run. The model's distortion figures moved by up to 3 dB between
 runs of the same circuit with other windows or fitting inputs (``doc/failures.rst``), so the
 harmonics after correction are known to about that.
+
+The CPU time of the same runs moves with the load on the host: an earlier run of the same
+ring decks took 216, 146 and 244 s.
 
 The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fifth order (the
 V/I current runs from 41 to 236 µA over full scale at tt, and the current limit bends it near
