@@ -321,13 +321,14 @@ No planted fault for the model yet
 A planted fault must turn a passing row into a failing one. ``corrected_sndr`` is missed at tt
 and fast_hot without any fault, and ``model_agreement`` follows any smooth transfer, because the
 model's curves are fitted on the faulty circuit as on the good one. Two circuit slips were
-tried at tt on a copy of the project (``model`` bench):
+tried on a copy of the project (``model`` bench, with the held-frequency correction of the
+second attempt above):
 
 * The current limit's bias diode xplim sized as the replica's limit device xlimrep (w=160,
   nf=32): the span fell from 137 to 17.7 MHz and the corrected SNDR from 47.9 to 40.1 dB, but the
   ring error stayed at 0.08 % of fs.
 * The replica's fixed degeneration leg at the V/I's length (l=17.9 instead of 35.8): btrim 13
-  instead of 16, span 147.7 MHz, corrected SNDR 50.2 dB at tt and 60.6 dB at slow_cold, ring
-  error 0.18 and 0.19 % of fs.
+  instead of 16, span 147.7 MHz, corrected SNDR 50.2 dB at tt and 60.6 dB at slow_cold (47.9
+  and 60.3 dB without it), ring error 0.18 and 0.19 % of fs.
 
 The fault stays in ``signoff/pending`` until ``corrected_sndr`` is met at every corner.

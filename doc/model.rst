@@ -68,6 +68,10 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
      - ``.noise`` of one half at zero input (``benches/model_noise.sp``), input-referred to the
        N pin's source, averaged over 64 points from fs/4096 to fs/64.
 
+The V/I current and the ring frequency come from the same transient, with the ring running as
+the V/I's load. A DC sweep would hold the ring at its switching point, where it loads the V/I
+otherwise, and an ideal current into the ring would stand in for the V/I.
+
 The held inputs follow each other in one transient after 1 ns ramps. Each is read over 1.5
 periods of the slowest ring expected there at any corner, from 5 ns after its ramp (10 ns after a
 step of more than 0.2 V). Zero input is read from 12 to 39 ns, within the 40 ns of zero input at
