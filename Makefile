@@ -146,6 +146,15 @@ mismatch:
 
 test: pytest reference signoff
 
+# Behavioural model at each corner, outside CI until CI's CPU has room for it
+MODEL_CORNERS ?= tt,slow_cold,fast_hot
+MODEL_CORES   ?= 3
+
+.PHONY: model
+
+model: layout
+	signoff sim sweeps/model.toml model --corner $(MODEL_CORNERS) -j $(MODEL_CORES) --out $(BUILD)/model
+
 # Datasheet from the last signoff run
 .PHONY: datasheet
 

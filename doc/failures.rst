@@ -275,3 +275,79 @@ timepoints, exactly as without any XSPICE instance. At tt (``signoff sim``, extr
 step, overload and power runs gave the same figures within 0.25 MHz and 0.002 mW in 20 to 36 %
 less CPU, the trim runs' held means moved by at most one code in 64, and ``sndr`` read 48.02 dB
 (HD3 -49.3 dBc) against 48.35 dB in 770 CPU seconds instead of 967.
+
+Corrected SNDR below 58 dB
+--------------------------
+
+The model (``model`` bench, extracted vi_ring, every block run at the corner) reads the corrected
+SNDR of a -3 dBFS tone below 58 dB at tt and fast_hot, with the third harmonic after correction
+as its largest term. The mean-code transfer holds a strong fifth order: the V/I current runs
+from 41 to 236 µA over full scale at tt, the ring's frequency bends with its current, and the
+current limit flattens the V/I current above +0.3 V (25 and 17 µA per 0.1 V there, against 28
+near zero). A third-order correction fitted over full scale cannot take the fifth order, and one
+fitted over a narrower range is spoilt at 0 and 85 C, because a3 moves between 27 C and the
+corner's temperature. Attempts, each a ``signoff sim ... model`` run at the corners named:
+
+* G, a2 and a3 fitted to the held frequencies at the ten fitting inputs (to ±0.42 V): 47.8 dB at
+  tt.
+* Fitted to the held frequencies at the nine inputs from -0.4 to +0.4 V, read over two ring
+  periods: 60.3, 47.9 and 45.7 dB at slow_cold, tt and fast_hot. Read over 1.5 periods: 55.4 and
+  47.5 dB at slow_cold and tt. The spread comes from the held frequencies, which the sampler's
+  kicks leave about 0.3 % off over so short a window.
+* Fitted to the V/I and ring curves of the run at 27 C and 1.8 V, evenly over full scale: 60.1,
+  50.6 and 47.6 dB at slow_cold, tt and fast_hot. The same fit over ±0.3 V, printed beside it,
+  reads 50.9, 61.5 and 53.8 dB. With the noise estimate below corrected (the present bench):
+  61.5, 50.3 and 47.4 dB, and 51.0, 63.6 and 53.6 dB over ±0.3 V.
+* The same with the curves fitted at eight inputs (±0.05 V left out): 61.1 and 47.8 dB at
+  slow_cold and tt. The model's raw third harmonic at tt moved from -39.1 to -43.6 dBc, where an
+  odd fifth-order fit to the nine held check frequencies of the same run gives -40.2 dBc, so the
+  ten inputs were kept.
+
+The row stays in ``signoff/pending`` with the figures of the present bench. It needs a
+transfer with less fifth order (a smaller current swing per half, or the current limit's knee
+further above full scale) or a correction beyond the specification's third-order form.
+
+Model sampler threshold toggled near zero
+-----------------------------------------
+
+The model's flip-flop ramp first read thresholds of +1.81 and -1.56 mV after a 1 and a 0 at tt,
+where the sampler bench reads -0.03 and -0.09 mV. Its decisions toggled at random within 2 mV of
+the threshold, because the ramp ran with KLU, device bypass and 100 ps steps, the options of the
+ring transients. The ramp now runs with ngspice's default solver and 20 ps steps, and reads
++0.056 and -0.056 mV at tt (0.125 mV per clock).
+
+Model btrim search at the wrong input
+-------------------------------------
+
+The first model deck held its first input (-0.42 V) from time zero, so the btrim search, which
+measures the ring at the start of the same source, ran at the slow end and its fourth crossing
+never came. The held inputs now follow 40 ns at zero input, the length of a search transient.
+
+Noise estimate held vcm's noise
+-------------------------------
+
+The first noise estimate read 116, 133 and 148 µV rms in band for both halves at slow_cold, tt
+and fast_hot (``model`` bench), close to the whole noise budget of the design. The one-half noise
+run drove the pin from vcm through the driver, so vcm's noise counted as input noise of each
+half, where in the converter it reaches both pins alike and cancels in the code. The same deck
+with the driver's common mode held at vcm's operating point (0.569 V, tt, by hand with
+signoff's ``.spiceinit``) read 3.3e-16 against 2.3e-15 V^2/Hz. The noise run now holds the driver
+there, and the bench reads 40, 50 and 57 µV rms.
+
+No planted fault for the model yet
+----------------------------------
+
+A planted fault must turn a passing row into a failing one. ``corrected_sndr`` is missed at tt
+and fast_hot without any fault, and ``model_agreement`` follows any smooth transfer, because the
+model's curves are fitted on the faulty circuit as on the good one. Two circuit slips were
+tried on a copy of the project (``model`` bench, with the held-frequency correction of the
+second attempt above):
+
+* The current limit's bias diode xplim sized as the replica's limit device xlimrep (w=160,
+  nf=32): the span fell from 137 to 17.7 MHz and the corrected SNDR from 47.9 to 40.1 dB, but the
+  ring error stayed at 0.08 % of fs.
+* The replica's fixed degeneration leg at the V/I's length (l=17.9 instead of 35.8): btrim 13
+  instead of 16, span 147.7 MHz, corrected SNDR 50.2 dB at tt and 60.6 dB at slow_cold (47.9
+  and 60.3 dB without it), ring error 0.18 and 0.19 % of fs.
+
+The fault stays in ``signoff/pending`` until ``corrected_sndr`` is met at every corner.

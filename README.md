@@ -92,6 +92,8 @@ Python 3.11 needs numpy, scipy, pytest, matplotlib and klayout, which `.ci/run` 
 | `make layout` | draws vi_ring into `build/layout/bucketphase_vi_ring.gds` and its picture into `doc/bucketphase_vi_ring_layout.png` |
 | `make cost` | prints each bench's runs and CPU time in the last `signoff run`, the total, and the total divided by the reference run |
 | `make crossings` | runs the ring and sampler benches once at the crossed corners of `sweeps/crossings.toml` |
+| `make model` | runs the behavioural model's bench at the three corners, outside CI for now (see `doc/model.rst`) |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` |
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
