@@ -167,12 +167,11 @@ were read from its netlists and sign-off figures, with a few runs outside CI.
      - Shorter search transients that reuse measured trials, shorter ring levels, 100 ps
        transient steps except in ``sndr``, shorter startup windows, and a fixed reference run
        against which the README gives the total. Then KLU with device bypass, a btrim search of
-       two or three trials, range-end codes and rail levels only where their rows read them:
-       216.9 and 224.3 CPU minutes of benches in two CI runs (325 and 407 reference runs,
-       against 529 before), and every run but ``sndr`` under a third of its ``minutes``. Not
-       met: the total stays 12 to 37 % over 200 CPU minutes and ``sndr`` takes 0.40 of its
-       ``minutes``, mostly through the co-simulated
-       logic's cost in ngspice and the held codes at the range ends (see the failure notes).
+       two or three trials, range-end codes, rail levels and the ring's inner inputs only where
+       their rows read them, and ``xtrtol=7`` in the co-simulated sessions, where ngspice had
+       lowered ``trtol`` to 1. The last CI run took 208.3 CPU minutes of benches (359 reference
+       runs, against 529 before any of this) and 230.2 in all. Not met: the total stays 15 %
+       over 200 CPU minutes and ``sndr`` takes 0.38 of its ``minutes`` (see the failure notes).
      - ``make cost``; README cost table
    * - Crossed corners of process, supply, passives and temperature missed the span.
      - blocker
@@ -220,9 +219,12 @@ and the changed plan, by reading and arithmetic.
    * - The limit device's soft knee sits inside full scale and adds higher orders.
      - major
      - The device was widened four times (320/0.25 um). The raw HD3 at -6 dBFS still rose from
-       -62.4 to -47.5 dBc (``sndr``, sign-off run), and the knee's effect on the corrected SNDR
-       is for the model to show.
-     - ``corrected_sndr`` (*open*, model not built yet)
+       -62.4 to -47.5 dBc (``sndr``, sign-off run). The model now shows the knee's effect: the
+       corrected SNDR reads 61.5, 50.3 and 47.4 dB at slow_cold, tt and fast_hot (``make
+       model``, extracted vi_ring), because the transfer's fifth order is beyond the third-order
+       correction. No fix yet; it needs less current swing per half or the knee further above
+       full scale.
+     - ``corrected_sndr`` (*open*; the model bench runs outside CI for now)
    * - The span missed 120 MHz on the schematic.
      - blocker
      - The degeneration was shortened after the wider limit device. The ring rows are judged on

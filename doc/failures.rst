@@ -276,6 +276,14 @@ step, overload and power runs gave the same figures within 0.25 MHz and 0.002 mW
 less CPU, the trim runs' held means moved by at most one code in 64, and ``sndr`` read 48.02 dB
 (HD3 -49.3 dBc) against 48.35 dB in 770 CPU seconds instead of 967.
 
+The next CI run, with ``xtrtol``, the ring's inner inputs only on the typical corner's draws,
+shorter startup windows, a sampler deck with KLU, device bypass and twelve bisection runs, and
+the new ``flow`` bench, took 208.3 CPU minutes of benches against a reference run of 34.9 s (359
+reference runs, against 407) and 230.2 in all, and ``sndr`` took 15.3 CPU minutes (0.38 of its
+``minutes``). The savings measured with five runs on the host shrank with eight: ``sndr`` took 918
+CPU seconds there against 770, and the ring runs cost more than in the run before although they
+simulate less. Both targets stay missed.
+
 Corrected SNDR below 58 dB
 --------------------------
 

@@ -21,58 +21,61 @@ modulator. After production trim and correction by the microcontroller it is mea
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/bucketphase_vi_ring.toml` and
-`signoff/bucketphase.toml`, made by `.ci/run` in a clean clone of this revision's circuit and
-benches (`make test`). The ring rows are judged on vi_ring's extracted netlist (capacitance only),
-and every other row on the schematic of the other blocks with the extracted vi_ring, with the
-logic in co-simulation where the circuit is whole. The model and the flow are not built yet, so
-no figure comes from them. The run ended SIGNOFF PASS for vi_ring's configuration and SIGNOFF
-OPEN for the converter's, with exit 0: every locked row that ran was met, and the one project row
-missed and the parts not built yet are in `signoff/pending`. Its spec check took 33 minutes of
-wall time on 8 cores. A CI run of the revision before, which differed only in longer time-outs
-and in how a short ring capture fails, gave the same figures but one (the fast ring in overload
-at slow_cold, 199.52 against 199.53 MHz).
+`signoff/bucketphase.toml`, made by `.ci/run` in a clean clone of this revision (`make test`). The
+ring rows are judged on vi_ring's extracted netlist (capacitance only), every other analog row on
+the schematic of the other blocks with the extracted vi_ring, with the logic in co-simulation
+where the circuit is whole, and the flow rows on the routed logic. The run ended SIGNOFF PASS for
+vi_ring's configuration and SIGNOFF OPEN for the converter's, with exit 0: every locked row that
+ran was met, and the one project row missed and the parts not in CI yet are in `signoff/pending`.
+Its spec check took 30.5 minutes of wall time on 8 cores, and the whole of `.ci/run` 40 minutes.
+The model's figures come from `make model`, outside CI (see `doc/model.rst`). `doc/datasheet.md`
+holds every row with its limit, figure, margin and run.
 
 | row | figure | limit | where | source |
 |---|---|---|---|---|
-| raw_sndr | 48.4 dB, HD3 -48.7 dBc, tone 8.3 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
-| code_step | 17.55, 16.55, 14.55 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
+| raw_sndr | 48.0 dB, HD3 -49.3 dBc, tone 8.3 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
+| code_step | 17.52, 16.55, 14.55 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
 | zero_code | 0.000, 0.000, 0.000 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
 | zero_code_mismatch | -0.063 to 0.000 LSB | within ±0.25 LSB | tt, 5 draws | extracted vi_ring, `trim` |
-| zero_code_cold, zero_code_hot (project rows) | -0.078 to 0.000 LSB | within ±0.25 LSB | tt draws held at 0 C and 1.71 V, and at 85 C and 1.89 V | extracted vi_ring, `trim` |
-| power | 4.28 mW | at most 5 mW | tt | extracted vi_ring and routed logic, `power` (`signoff sim` at tt) |
+| zero_code_cold, zero_code_hot (project rows) | -0.063 to 0.000 LSB | within ±0.25 LSB | tt draws held at 0 C and 1.71 V, and at 85 C and 1.89 V | extracted vi_ring, `trim` |
+| power | 4.28 mW | at most 5 mW | tt | extracted vi_ring and routed logic (100 % of pins annotated), `power` |
 | ring_span | 125.1 to 142.1 MHz | 120 to 150 MHz | every corner, 0 and 85 C | extracted, `ring` |
 | ring_low_end, ring_high_end | 41.5 to 197.3 MHz | 40 to 220 MHz | every corner, 0 and 85 C | extracted, `ring` |
-| sub-ring phase | 89.55 to 90.71 deg | 84 to 96 deg | every corner, 0 and 85 C | extracted, `ring` |
-| ring rows on five draws (project rows) | span 120.7 to 128.2 MHz at fast_hot and 85 C; lower end 39.2 to 43.8 MHz at slow_cold and 0 C (one draw misses, pending) | as the ring rows | fast_hot 85 C, slow_cold 0 C | extracted, `ring` |
+| sub-ring phase | 89.71 to 90.19 deg | 84 to 96 deg | every corner, 0 and 85 C, and 5 draws at tt | extracted, `ring` |
+| ring rows on five draws (project rows) | span 120.6 to 129.0 MHz at fast_hot and 85 C; lower end 39.2 to 43.8 MHz at slow_cold and 0 C (one draw misses, pending) | as the ring rows | fast_hot 85 C, slow_cold 0 C | extracted, `ring` |
 | ring_rail_max (project row) | 199.0 to 230.6 MHz | at most 241 MHz | every corner, 0 and 85 C | extracted, `ring` |
-| overload rows (project rows) | margin +4.2, +6.6, +9.1 LSB; recovery 0, 0, 0 codes; fast ring 199.5, 217.0, 230.8 MHz (slow_cold, tt, fast_hot) | margin at least 0, recovery at most 4 codes, ring at most 241 MHz | every corner | extracted vi_ring, `overload` |
-| startup | 109.3, 80.7, 56.8 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
-| startup_wrong_mode (project row) | 30.5, 28.6, 27.6 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
-| sampler_clock_to_output (project row) | 898.8, 663.9, 516.8 ps | at most 1200 ps | slow_cold, tt, fast_hot | schematic, `sampler` |
-| sampler_hysteresis (stretch) | 0.02, 0.06, 0.10 mV | at most 2 mV | slow_cold, tt, fast_hot | schematic, `sampler` |
+| overload rows (project rows) | margin +4.2, +6.6, +9.1 LSB; recovery 0, 0, 0 codes; fast ring 199.3, 216.8, 230.7 MHz (slow_cold, tt, fast_hot) | margin at least 0, recovery at most 4 codes, ring at most 241 MHz | every corner | extracted vi_ring, `overload` |
+| startup | 109.4, 80.7, 56.9 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
+| startup_wrong_mode (project row) | 30.4, 28.6, 27.6 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
+| sampler_clock_to_output (project row) | 898.8, 663.8, 516.9 ps | at most 1200 ps | slow_cold, tt, fast_hot | schematic, `sampler` |
+| sampler_hysteresis (stretch) | 0.00, 0.05, 0.15 mV | at most 2 mV | slow_cold, tt, fast_hot | schematic, `sampler` |
 | alone_subring_lag (vi_ring's own row) | 89.86, 91.28, 89.93 deg | 84 to 96 deg | slow_cold, tt, fast_hot | extracted, `alone` |
 | DRC, LVS of vi_ring | 0 errors, match | | | `signoff/bucketphase_vi_ring.toml` |
-| logic_failures, logic_cycles, logic_reset | 0 failures in 120980 cycles, 0 unknown outputs | | Icarus | `logic` |
-| corrected_sndr, model_agreement | not built yet | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_violations (project rows) | setup +0.385 ns, hold +0.180 ns, 0 violations | slack at least 0, no violation | ss_100C_1v60 and ff_n40C_1v95 libraries, 5 % derate | routed logic, `flow` (`signoff sim` at tt, see `doc/logic_flow.rst`) |
+| logic_failures, logic_cycles, logic_reset | 0 failures in 120980 cycles of the model's sampler words, 0 unknown outputs | | Icarus | `logic` |
+| flow_setup_slack, flow_hold_slack, flow_violations | setup +0.385 ns, hold +0.180 ns, 0 violations | slack at least 0, no violation | ss_100C_1v60 and ff_n40C_1v95 libraries, 5 % derate | routed logic, `flow` (see `doc/logic_flow.rst`) |
+| corrected_sndr (outside CI) | 61.5, 50.3, 47.4 dB (missed at tt and fast_hot, pending) | at least 58 dB | slow_cold, tt, fast_hot | model, `make model` |
+| model_agreement (outside CI) | 0.30, 0.31, 0.59 % of fs | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `make model` |
 
 Three planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
-28 (`logic`), the sampler's tail switch drawn at minimum width (`sampler_clock_to_output`, 1440 ps
-at slow_cold in a scratch run), and the far stage of vi_ring's ladder links from ring 3 to ring 0
-drawn clamped instead of wrapped (LVS). The fourth, a circuit fault that moves a figure of the model, waits for the model.
+28 (`logic`, 68330 failing codes), the sampler's tail switch drawn at minimum width
+(`sampler_clock_to_output`, 1441 ps at slow_cold), and the far stage of vi_ring's ladder links
+from ring 3 to ring 0 drawn clamped instead of wrapped (LVS). The fourth, a circuit fault that
+moves a figure of the model, is not entered yet (see `signoff/pending`).
 
-The raw spectrum holds more third harmonic than the first circuit's (-48.7 against -62.4 dBc at
+The raw spectrum holds more third harmonic than the first circuit's (-49.3 against -62.4 dBc at
 -6 dBFS), because the current limit's triode drop and the shorter degeneration bend the transfer
-near +FS. The correction fit (G, a2, a3) is to take it, and the model is to show what is left.
-The code step at slow_cold sits 0.3 % inside its limit (17.55 against 17.6 LSB).
+near +FS. The model shows that the third-order correction cannot take all of it: the transfer
+holds a strong fifth order, so the corrected SNDR misses 58 dB at tt and fast_hot
+(`doc/model.rst`, and the failure notes). The code step at slow_cold sits 0.5 % inside its limit
+(17.52 against 17.6 LSB).
 
 ![code spectrum](doc/sndr_spectrum.png)
 
 The code spectrum of the `sndr` run above (extracted vi_ring, tt): 256 valid codes of a -6 dBFS
 tone at 976.5625 kHz, drawn by `python3 -m bucketphase.plots spectrum` from the run's codes. The
-band edge (fs/64) is dashed. ngspice's devices are silent in transient, so the spectrum holds quantization and
-distortion only. A noise figure for this clocked circuit will be an estimate from `.noise`,
-which the model is to take.
+band edge (fs/64) is dashed. ngspice's devices are silent in transient, so the spectrum holds
+quantization and distortion only. The model takes the noise of this clocked circuit as an
+estimate from a `.noise` run of one half (40 to 57 µV rms in band, `doc/model.rst`).
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
@@ -476,53 +479,50 @@ spec check ran its benches in parallel on 8 cores):
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` |
 |---|---|---|---|---|---|
-| sndr | 1 | 16.1 | 16.1 | 40 | 0.40 |
-| step | 3 | 8.6 | 25.2 | 30 | 0.29 |
-| trim | 8 | 15.4 | 97.8 | 50 | 0.31 |
-| power | 1 | 3.9 | 3.9 | 30 | 0.13 |
-| overload | 3 | 7.2 | 20.9 | 50 | 0.14 |
-| ring | 21 | 2.9 | 45.3 | 15 | 0.19 |
-| startup | 3 | 5.0 | 14.6 | 30 | 0.17 |
-| logic | 1 | 0.5 | 0.5 | | |
-| total | 41 | | 224.3 | | |
+| sndr | 1 | 15.3 | 15.3 | 40 | 0.38 |
+| step | 3 | 6.5 | 19.5 | 30 | 0.22 |
+| trim | 8 | 13.8 | 87.4 | 50 | 0.28 |
+| power | 1 | 3.4 | 3.4 | 30 | 0.11 |
+| overload | 3 | 6.1 | 17.8 | 50 | 0.12 |
+| ring | 21 | 3.6 | 49.4 | 15 | 0.24 |
+| startup | 3 | 5.0 | 14.3 | 30 | 0.17 |
+| logic | 1 | 0.9 | 0.9 | | |
+| flow | 1 | 0.4 | 0.4 | 20 | 0.02 |
+| total | 42 | | 208.3 | | |
 
-The reference run took 33.1 CPU seconds in the same CI run, so the benches' total is 407
-reference runs. The CI run before it, on the same circuit and benches but with longer time-outs,
-took 216.9 CPU minutes of benches against a reference run of 40.0 s (325 reference runs), and the
-landing before this work took 357.1 minutes against 40.5 s (529). The reference runs idle before
-the spec check, while the benches share the host, so the ratio moves with the load as much as
-with the host. `.ci/run` prints the CPU time of everything it ran: 242.0 minutes of user time and
-1.8 of system time, 37.6 minutes of wall time. The rest beyond the benches is the sampler deck at
-three corners, the planted faults (151 s of wall time), vi_ring's own configuration (DRC, LVS and
-three block runs) and the builds and tests. The spec check took 33.4 minutes of wall time.
+The reference run took 34.9 CPU seconds in the same CI run, so the benches' total is 359
+reference runs, against 407 in the CI run before this revision (224.3 minutes against 33.1 s).
+`.ci/run` printed 227.9 minutes of user time and 2.3 of system time, 40 minutes of wall time.
+Beyond the benches that is the sampler deck at three corners, the planted faults (113 s of wall
+time), vi_ring's own configuration (DRC, LVS and three block runs), and pytest, which builds the
+routed logic for the logic power test (about 5.5 CPU minutes; the `flow` bench then reuses it).
 
-Every run but `sndr` takes less than a third of its bench's `minutes`; `sndr`'s one run takes
-0.40 of its 40 minutes, so it could time out on a host 2.5 times slower. (An earlier revision
-raised `minutes` for `sndr`, `step` and `trim` to bring them under a third; that loosened the
-time-outs and was taken back.)
+Both cost targets are still missed: the whole run takes 230 CPU minutes against 200, and `sndr`'s
+one run takes 0.38 of its 40 minutes against a third. The CPU time of a run grows with the load
+on the host: the same `sndr` run took 770 CPU seconds with five runs on the host and 918 in this
+run with eight, and the 21 ring runs took 49.4 CPU minutes here against 45.3 in the run before,
+though they now simulate less. (An earlier revision raised `minutes` for `sndr`, `step` and
+`trim` to bring them under a third; that loosened the time-outs and was taken back.) What was
+cut, measured on this host:
 
-The total is still over the 200 CPU minutes that CI is to stay under, by 12 to 37 % depending on
-which reference run it is scaled by. What was cut,
-measured on this host:
-
-- KLU and device bypass (`bucketphase/sim.py`): 20 % less CPU on the ring bench at tt and 85 C
-  (`signoff sim`, extracted vi_ring), 15 to 30 % on a whole-circuit trim deck of the previous
-  sign-off run (extracted vi_ring) cut to 120 ns, with the same btrim code and frequencies within
-  0.1 %.
+- KLU and device bypass (`bucketphase/sim.py`, and the sampler deck): 20 % less CPU on the ring
+  bench at tt and 85 C, a third less on the sampler deck at tt, with the same btrim codes,
+  frequencies within 0.1 %, clock-to-output within 0.1 ps and thresholds within 20 µV.
 - The btrim search steps along a line through its last two trials: two or three trials at each
   corner instead of five.
-- The held codes at the range ends are read only on the typical corner's draws, and the ring's
-  rail levels only on the nominal runs, where their rows judge them. The offset search's trials
-  stop at 32 ns instead of 40, and the `sndr` transient steps up to 40 ps instead of 20.
+- The held codes at the range ends are read only on the typical corner's draws, the ring's rail
+  levels only on the nominal runs, and the inputs of ±FS/2 only on the typical corner's runs,
+  where their rows judge them. The offset search's trials stop at 32 ns instead of 40, the `sndr`
+  transient steps up to 40 ps instead of 20, the startup windows that lock within 31 ns are
+  120 ns long, and the sampler's thresholds are bisected in twelve runs instead of sixteen.
+- ngspice lowers `trtol` from 7 to 1 in any deck that holds an XSPICE instance. The whole-circuit
+  sessions set `xtrtol=7` (`bucketphase/sim.py`), so the co-simulated logic no longer costs extra
+  timepoints: at tt the step, overload, power and trim runs took 20 to 36 % less CPU with the same
+  figures (the held means within one code in 64), and `sndr` read 48.02 against 48.35 dB.
 
-What is left is mostly in the whole-circuit sessions with the logic in co-simulation: 18 held-code
-sessions of the trim bench, and the step, overload, sndr and power transients. On that 120 ns
-whole-circuit deck (extracted vi_ring, run by hand with signoff's `.spiceinit`), any XSPICE
-instance at all, even one adc_bridge on a quiet node, made ngspice take 3209 accepted and 751 rejected timepoints instead of 2063 and 265, with the same
-ring frequencies, and neither `trtol` nor `itl4` changed those counts; the logic's co-simulation
-therefore costs about 40 % of each such session. The ten range-end sessions on the draws cost
-about 37 CPU minutes. No remedy was found for either that keeps the rows as they stand, so the
-cost stays over its target; the attempts are recorded in `doc/failures.rst`.
+What is left is spread over many runs of about equal cost: the 18 held-code sessions and eight
+searches of `trim`, the 21 ring runs, and the step, overload and startup runs. The attempts are
+recorded in `doc/failures.rst`.
 
 ## Files
 
