@@ -155,11 +155,13 @@ MODEL_CORES   ?= 3
 model: layout
 	signoff sim sweeps/model.toml model --corner $(MODEL_CORNERS) -j $(MODEL_CORES) --out $(BUILD)/model
 
-# Datasheet from the last signoff run
+# Datasheet and plots from the last signoff run and the last model run at tt
 .PHONY: datasheet
 
 datasheet:
 	$(PYTHON) -m bucketphase.datasheet datasheet $(LAYOUT_CONFIG) $(CONFIG) $(BUILD)/signoff signoff/pending doc/datasheet.md
+	$(PYTHON) -m bucketphase.plots spectrum $(BUILD)/signoff/bucketphase/spec/sndr/tt/sndr_codes.txt doc/sndr_spectrum.png
+	$(PYTHON) -m bucketphase.plots model $(BUILD)/model/spec/model/tt doc tt
 
 # Crossed corners, once outside CI; the figures go in the README's crossing table
 CROSSINGS        := sf_0,sf_85,fs_0,fs_85,ff_1v71_85,ss_1v89_85,ss_lowrc_0,ff_highrc_85,tt_1v71_0,tt_1v71_85,tt_1v89_0,tt_1v89_85

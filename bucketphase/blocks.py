@@ -1,6 +1,8 @@
 """Model block runs and the model bench"""
 
+import json
 import re
+from dataclasses import asdict
 
 import numpy as np
 
@@ -49,6 +51,7 @@ RAW_AMPLITUDE_V = 0.2
 RAW_CODES = 256
 RAW_CYCLES = 1
 PRODUCTION = (1.8, 27.0)
+RUN_FILE = "model_run.json"
 
 
 def fill(template, **values):
@@ -315,6 +318,27 @@ def run_rings(corner):
     return btrim, production, at_corner
 
 
+def write_run(path, values, production, fitted, checks):
+    """Write the corner's model, its 27 C and 1.8 V curves, the correction and the check frequencies for the plots."""
+    record = {"parameters": asdict(values), "production": asdict(production), "correction": asdict(fitted),
+              "checks": [{"level": row["level"], "frequency": row["frequency"]} for row in checks]}
+    path.write_text(json.dumps(record, indent=1))
+
+
+def read_run(path):
+    """Return the model, production curves, correction and check frequencies written by write_run."""
+    try:
+        record = json.loads(path.read_text())
+        values, production = (model.Parameters(**{key: tuple(value) if isinstance(value, list) else value
+                                                  for key, value in record[part].items()})
+                              for part in ("parameters", "production"))
+        fitted = model.Correction(**record["correction"])
+        checks = [(float(row["level"]), float(row["frequency"])) for row in record["checks"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise sim.SimulationError(f"{path}: missing or garbled model run ({error})") from None
+    return values, production, fitted, checks
+
+
 def model_bench(corner):
     btrim, production, at_corner = run_rings(corner)
     noise_density = run_noise(corner, btrim)
@@ -347,6 +371,7 @@ def model_bench(corner):
 
     band_hz = model.FS / model.BAND_BINS_PER_RECORD - model.FS / RECORD_CODES
     frequencies = {row["level"]: row["frequency"] for row in checks}
+    write_run(corner.folder / RUN_FILE, values, parameters(production), fitted, checks)
     return {
         "btrim": btrim,
         "sndr_db": corrected.sndr_db,

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, sim
+from . import blocks, measure, model, sim
 
 
 def read_codes(path):
@@ -51,12 +51,118 @@ def spectrum(codes_path, image_path):
     print(f"wrote {image_path}")
 
 
+# model plots: input amplitudes (dBFS) of the SNDR sweep and points of the transfer curves
+AMPLITUDES_DBFS = (-40, -30, -20, -12, -9, -6, -3, -1)
+TRANSFER_POINTS = 41
+
+
+def transfer_errors(production, fitted, points=TRANSFER_POINTS):
+    """Return inputs in full scales and the transfer error in % of full scale before and after correction.
+
+    Both are taken on the mean code of the curves at 27 C and 1.8 V, before correction as the
+    code over the fitted gain.
+    """
+    inputs = np.linspace(-1.0, 1.0, points)
+    codes = model.mean_code(model.half_frequency(production, -inputs * model.FULL_SCALE_V / 2),
+                            model.half_frequency(production, inputs * model.FULL_SCALE_V / 2))
+    before = 100 * (codes / fitted.gain - inputs)
+    after = 100 * (model.correct(codes, fitted) - inputs)
+    return inputs, before, after
+
+
+def sndr_sweep(values, fitted, amplitudes_dbfs=AMPLITUDES_DBFS):
+    """Return the model's raw and corrected SNDR at each amplitude, -3 dBFS record of the model bench."""
+    raw, corrected = [], []
+    for dbfs in amplitudes_dbfs:
+        amplitude = model.FULL_SCALE_V * 10 ** (dbfs / 20)
+        codes = model.convert(values, model.tone(amplitude, blocks.RECORD_CODES, blocks.CORRECTED_CYCLES),
+                              blocks.RECORD_CODES)
+        raw.append(measure.sndr(codes, model.BAND_BINS_PER_RECORD).sndr_db)
+        corrected.append(model.corrected_sndr(codes, fitted, model.BAND_BINS_PER_RECORD).sndr_db)
+    return np.array(raw), np.array(corrected)
+
+
+def model_plots(run_folder, image_folder, corner):
+    """Draw the model's corrected spectrum, SNDR sweep, ring curve and transfer error from one model run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run_folder, image_folder = Path(run_folder), Path(image_folder)
+    values, production, fitted, checks = blocks.read_run(run_folder / blocks.RUN_FILE)
+    codes = read_codes(run_folder / "model_codes.txt")
+
+    def save(figure, name):
+        figure.tight_layout()
+        figure.savefig(image_folder / name)
+        plt.close(figure)
+        print(f"wrote {image_folder / name}")
+
+    # corrected spectrum of the -3 dBFS record
+    corrected = model.correct(model.band_limited(codes, model.BAND_BINS_PER_RECORD), fitted)
+    result = measure.sndr(corrected, model.BAND_BINS_PER_RECORD)
+    power = np.abs(np.fft.rfft(corrected - np.mean(corrected))) ** 2
+    power_db = 10 * np.log10(np.maximum(power / power[result.signal_bin], 1e-15))
+    frequency_mhz = np.arange(power.size) * sim.FS / codes.size / 1e6
+    band = slice(1, model.BAND_BINS_PER_RECORD + 1)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(frequency_mhz[band], power_db[band], drawstyle="steps-mid", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBc)")
+    axes.set_ylim(-120, 5)
+    axes.set_title(f"model at {corner}, corrected, {codes.size} codes, SNDR {result.sndr_db:.1f} dB", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "model_corrected_spectrum.png")
+
+    # SNDR against amplitude
+    raw, corrected_db = sndr_sweep(values, fitted)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(AMPLITUDES_DBFS, raw, "o-", label="raw")
+    axes.plot(AMPLITUDES_DBFS, corrected_db, "s-", label="corrected")
+    axes.axhline(58, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SNDR to fs/64 (dB)")
+    axes.set_title(f"model at {corner}, 4096 codes", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "model_sndr_amplitude.png")
+
+    # ring frequency against input: transistors and model
+    inputs = np.linspace(-model.FULL_SCALE_V, model.FULL_SCALE_V, TRANSFER_POINTS)
+    levels, measured = zip(*checks)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(inputs, model.half_frequency(values, -inputs / 2) / 1e6, label="model")
+    axes.plot(levels, np.array(measured) / 1e6, "o", label="extracted transistors")
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("ring N frequency (MHz)")
+    axes.set_title(f"ring N at {corner}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "model_ring_frequency.png")
+
+    # transfer error before and after correction
+    fractions, before, after = transfer_errors(production, fitted)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(fractions, before, label="before correction")
+    axes.plot(fractions, after, label="after correction")
+    axes.set_xlabel("input (full scales)")
+    axes.set_ylabel("error (% of full scale)")
+    axes.set_title(f"mean-code transfer at 27 C and 1.8 V, {corner} process", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    save(figure, "model_transfer_error.png")
+
+
 def main(argv):
-    if len(argv) != 3 or argv[0] != "spectrum":
-        sim.fail("usage: python3 -m bucketphase.plots spectrum CODES PNG")
     try:
-        spectrum(argv[1], argv[2])
-    except ValueError as error:
+        if len(argv) == 3 and argv[0] == "spectrum":
+            spectrum(argv[1], argv[2])
+        elif len(argv) == 4 and argv[0] == "model":
+            model_plots(argv[1], argv[2], argv[3])
+        else:
+            sim.fail("usage: python3 -m bucketphase.plots spectrum CODES PNG\n"
+                     "       python3 -m bucketphase.plots model RUN_FOLDER IMAGE_FOLDER CORNER")
+    except (ValueError, sim.SimulationError) as error:
         sim.fail(str(error))
 
 

@@ -226,3 +226,22 @@ The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fi
 V/I current runs from 41 to 236 µA over full scale at tt, and the current limit bends it near
 +FS), which a third-order correction fitted over full scale cannot take, and a3 moves between
 27 C and the corner's temperature. ``doc/failures.rst`` gives the attempts.
+
+Plots
+-----
+
+``make datasheet`` draws these from the last ``make model`` run at tt (model built from the
+extracted vi_ring and schematic blocks). The points in the ring plot are the extracted
+transistors' frequencies at the nine check inputs of the same run.
+
+.. image:: model_ring_frequency.png
+
+.. image:: model_transfer_error.png
+
+.. image:: model_corrected_spectrum.png
+
+.. image:: model_sndr_amplitude.png
+
+The transfer error is that of the mean code of the curves at 27 C and 1.8 V, before correction
+as the code over the fitted gain, after it through y - a2*y^2 - (a3 - 2*a2^2)*(y - a2*y^2)^3.
+What is left after correction near the ends of the range is the fifth order described above.

@@ -96,7 +96,7 @@ Python 3.11 needs numpy, scipy, pytest, matplotlib and klayout, which `.ci/run` 
 | `make cost` | prints each bench's runs and CPU time in the last `signoff run`, the total, and the total divided by the reference run |
 | `make crossings` | runs the ring and sampler benches once at the crossed corners of `sweeps/crossings.toml` |
 | `make model` | runs the behavioural model's bench at the three corners, outside CI for now (see `doc/model.rst`) |
-| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run` |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run`, the code spectrum from its `sndr` run, and the model's plots in `doc/model.rst` from the last `make model` run at tt |
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
