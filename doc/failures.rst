@@ -282,7 +282,10 @@ the new ``flow`` bench, took 208.3 CPU minutes of benches against a reference ru
 reference runs, against 407) and 230.2 in all, and ``sndr`` took 15.3 CPU minutes (0.38 of its
 ``minutes``). The savings measured with five runs on the host shrank with eight: ``sndr`` took 918
 CPU seconds there against 770, and the ring runs cost more than in the run before although they
-simulate less. Both targets stay missed.
+simulate less. A second CI run of the same figures (only the model's plots added) took 189.0 CPU
+minutes of benches and 209.9 in all against a reference run of 41.9 s, and ``sndr`` took 13.1
+(0.327 of its ``minutes``). Scaled to a reference run of 33.1 s, the two runs give 218 and 166 CPU
+minutes, so the targets are met in one run and missed in the other, and neither holds with margin.
 
 Corrected SNDR below 58 dB
 --------------------------

@@ -27,7 +27,7 @@ the schematic of the other blocks with the extracted vi_ring, with the logic in 
 where the circuit is whole, and the flow rows on the routed logic. The run ended SIGNOFF PASS for
 vi_ring's configuration and SIGNOFF OPEN for the converter's, with exit 0: every locked row that
 ran was met, and the one project row missed and the parts not in CI yet are in `signoff/pending`.
-Its spec check took 30.5 minutes of wall time on 8 cores, and the whole of `.ci/run` 40 minutes.
+Its spec check took 27.6 minutes of wall time on 8 cores, and the whole of `.ci/run` 40 minutes.
 The model's figures come from `make model`, outside CI (see `doc/model.rst`). `doc/datasheet.md`
 holds every row with its limit, figure, margin and run.
 
@@ -479,31 +479,36 @@ spec check ran its benches in parallel on 8 cores):
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` |
 |---|---|---|---|---|---|
-| sndr | 1 | 15.3 | 15.3 | 40 | 0.38 |
-| step | 3 | 6.5 | 19.5 | 30 | 0.22 |
-| trim | 8 | 13.8 | 87.4 | 50 | 0.28 |
-| power | 1 | 3.4 | 3.4 | 30 | 0.11 |
-| overload | 3 | 6.1 | 17.8 | 50 | 0.12 |
-| ring | 21 | 3.6 | 49.4 | 15 | 0.24 |
-| startup | 3 | 5.0 | 14.3 | 30 | 0.17 |
-| logic | 1 | 0.9 | 0.9 | | |
+| sndr | 1 | 13.1 | 13.1 | 40 | 0.33 |
+| step | 3 | 5.8 | 17.3 | 30 | 0.19 |
+| trim | 8 | 12.1 | 78.1 | 50 | 0.24 |
+| power | 1 | 2.9 | 2.9 | 30 | 0.10 |
+| overload | 3 | 5.2 | 14.9 | 50 | 0.10 |
+| ring | 21 | 2.9 | 46.5 | 15 | 0.19 |
+| startup | 3 | 5.0 | 14.8 | 30 | 0.17 |
+| logic | 1 | 1.0 | 1.0 | | |
 | flow | 1 | 0.4 | 0.4 | 20 | 0.02 |
-| total | 42 | | 208.3 | | |
+| total | 42 | | 189.0 | | |
 
-The reference run took 34.9 CPU seconds in the same CI run, so the benches' total is 359
-reference runs, against 407 in the CI run before this revision (224.3 minutes against 33.1 s).
-`.ci/run` printed 227.9 minutes of user time and 2.3 of system time, 40 minutes of wall time.
-Beyond the benches that is the sampler deck at three corners, the planted faults (113 s of wall
+`.ci/run` printed 207.7 minutes of user time and 2.2 of system time, 40 minutes of wall time.
+Beyond the benches that is the sampler deck at three corners, the planted faults (106 s of wall
 time), vi_ring's own configuration (DRC, LVS and three block runs), and pytest, which builds the
 routed logic for the logic power test (about 5.5 CPU minutes; the `flow` bench then reuses it).
+The reference run took 41.9 CPU seconds in the same run, so the benches' total is 271 reference
+runs. A CI run of the revision before, which differed only in the model's plots and gave every
+figure the same, took 230.2 CPU minutes in all, 208.3 of benches against a reference run of
+34.9 s (359 reference runs), and `sndr` took 15.3 CPU minutes there. The run before this work
+took 243.8 minutes in all and 224.3 of benches against 33.1 s (407).
 
-Both cost targets are still missed: the whole run takes 230 CPU minutes against 200, and `sndr`'s
-one run takes 0.38 of its 40 minutes against a third. The CPU time of a run grows with the load
-on the host: the same `sndr` run took 770 CPU seconds with five runs on the host and 918 in this
-run with eight, and the 21 ring runs took 49.4 CPU minutes here against 45.3 in the run before,
-though they now simulate less. (An earlier revision raised `minutes` for `sndr`, `step` and
-`trim` to bring them under a third; that loosened the time-outs and was taken back.) What was
-cut, measured on this host:
+Both cost targets are met in the last run and missed in the one before it, so neither holds with
+any margin. Scaled by its reference run to a host as fast as that of the run before this work
+(33.1 s), the whole of CI took 166 CPU minutes in the last run and 218 in the one before it,
+against 200 (unscaled, 210 and 230), and `sndr` took 0.327 and 0.38 of its 40 minutes, against a
+third. The host's speed and the CPU time of a run both move with what else runs on it: the
+reference run idles before the spec check, and the same `sndr` run took 770 CPU seconds with five
+runs on the host and 918 with eight. (An earlier revision raised `minutes` for `sndr`, `step` and
+`trim` to bring them under a third; that loosened the time-outs and was taken back.) What was cut,
+measured on this host:
 
 - KLU and device bypass (`bucketphase/sim.py`, and the sampler deck): 20 % less CPU on the ring
   bench at tt and 85 C, a third less on the sampler deck at tt, with the same btrim codes,
