@@ -52,8 +52,8 @@ Plan review
    * - A sub-ring phase error of 6 degrees costs about 3 dB of SQNR, which a model with uniform
        thresholds cannot see.
      - major
-     - The design target is 90 +/- 2 degrees. The model is to take each corner's measured phase
-       and sampler offsets (model not built yet).
+     - The design target is 90 +/- 2 degrees. The model takes each corner's measured sub-ring lag
+       and the nominal flip-flop's thresholds (``make model``, outside CI for now).
      - ``subring_phase_*`` rows; ``corrected_sndr`` (*open*)
    * - Logic with 64 flops and a popcount, plus a fine-step trim DAC, puts power at 5.1 to 5.6 mW.
      - major
@@ -102,9 +102,9 @@ Second review
    * - A model bench that refits the correction at each corner hides the drift of a part that
        keeps its 27 C coefficients.
      - major
-     - The model is to fit G, a2 and a3 from block runs at 27 C and 1.8 V of the same process
-       corner and apply them unchanged at the corner's conditions.
-     - ``corrected_sndr`` (*open*, model not built yet)
+     - The model bench fits G, a2 and a3 to the curves of a block run at 27 C and 1.8 V of the
+       same process corner and applies them unchanged at the corner's conditions.
+     - ``corrected_sndr`` (*open*; the model bench runs outside CI for now)
    * - Start-up shown from one initial state can miss a stable wrong lock mode.
      - major
      - The ``startup`` bench also starts the ring with sub-ring B at 0, 180 and -90 degrees and
@@ -118,9 +118,10 @@ Second review
    * - The sampler's clock-to-output time is not budgeted against the logic's input delay.
      - major
      - The sampler bench prints the earliest and latest clock-to-output times from the ``clk``
-       pin. The flow is to use them as minimum and maximum input delays with the propagated
-       logic clock.
-     - ``sampler`` bench; ``flow_setup_slack``, ``flow_hold_slack`` (*open*, flow not built yet)
+       pin and the clock buffer's delay to ``clk_logic``. The flow takes the latest as the
+       maximum input delay and the earliest less that delay as the minimum, with the propagated
+       logic clock (``doc/logic_flow.rst``).
+     - ``sampler`` bench; ``flow_setup_slack``, ``flow_hold_slack``
    * - The drawn block is judged only in the models configuration, so a layout fault goes unseen.
      - major
      - vi_ring has a configuration of kind analog that gates DRC and LVS with a row of its own on

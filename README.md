@@ -282,8 +282,8 @@ The room left to the span at fast_hot and 85 C, where the nominal part reads 125
 sigma about that figure puts about 0.8 % of parts below 120 MHz there. That is an estimate from
 these two figures, not a simulation at fast_hot; the five draws that the sign-off run takes at
 fast_hot and 85 C read 120.7 to 128.2 MHz. The sampler's offset, sigma 9.7 mV, is not limited by
-a row; it acts as a static error in the phase that its flip-flop reads, and the model is to take
-each corner's offsets.
+a row; it acts as a static error in the phase that its flip-flop reads. The model takes each
+corner's thresholds from a nominal flip-flop, so it does not hold this spread.
 
 The sampler deck searches both thresholds over ±100 mV and prints the offset as `offset_mv`, the
 mean of the thresholds after a 1 and after a 0. Its clock-to-output levels are overdrives of 100
