@@ -1,7 +1,7 @@
 Model block runs: sampler flip-flop threshold after each decision
 
-.include @header@
-.include @netlist@
+.include ${header}
+.include ${netlist}
 
 * supply
 vsupply vdd 0 {vdd}
@@ -16,8 +16,8 @@ cclkn clk_n 0 60f
 clogic clk_logic 0 20f
 
 * ring nodes, a slow differential ramp up and back about their common mode
-vplus plus_source 0 pwl(@plus@)
-vminus minus_source 0 pwl(@minus@)
+vplus plus_source 0 pwl(${plus})
+vminus minus_source 0 pwl(${minus})
 rplus plus_source plus 4k
 rminus minus_source minus 4k
 
@@ -31,7 +31,7 @@ set wr_vecnames
 save v(clk_p) v(q) v(plus_source) v(minus_source)
 * Default solver without bypass, 20 ps steps: with KLU, bypass and 100 ps steps the
 * flip-flop's decisions toggled at random within 2 mV of its threshold.
-tran 20p @stop@ 0 20p
+tran 20p ${stop} 0 20p
 wrdata model_sampler.txt v(clk_p) v(q) v(plus_source) v(minus_source)
 echo "bp: ramp = 1"
 .endc

@@ -1,7 +1,6 @@
 """Model block runs and the model bench"""
 
 import json
-import re
 from dataclasses import asdict
 
 import numpy as np
@@ -10,7 +9,7 @@ from . import half, measure, model, search, sim
 from .capture import read_capture
 
 # differential inputs (V): the curves are fitted at FIT_LEVELS and compared at CHECK_LEVELS; zero
-# input is read in the search lead and the fit levels come next, so that the run at 27 C and 1.8 V
+# input is read in the opening stretch and the fit levels come next, so that the run at 27 C and 1.8 V
 # can stop after them
 FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
 CHECK_LEVELS = (0.0, 0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4)
@@ -21,8 +20,8 @@ NARROW_FIT_V = 0.3
 # held-input timing: zero input while the btrim search's transients run, read as the zero-input
 # level once the ring has settled from its start, then each level measured over WINDOW_PERIODS
 # of the slowest ring expected there
-LEAD_NS = search.SEARCH_NS
-LEAD_WINDOW_NS = (12, LEAD_NS - 1)
+OPENING_NS = search.SEARCH_NS
+OPENING_WINDOW_NS = (12, OPENING_NS - 1)
 SETTLE_NS = 5
 LONG_SETTLE_NS = 10
 LONG_STEP_V = 0.2
@@ -30,7 +29,6 @@ WINDOW_PERIODS = 1.5
 # lower bound of the ring frequency over the corners, straight from -0.42 V to +0.42 V
 SLOW_RING_HZ = (33e6, 183e6)
 RING_VECTORS = half.RING_NODES + ("vinn",)
-DECK_TOKEN = re.compile(r"@(\w+)@")
 
 # sampler threshold ramp: differential ends (V), clocks per ramp, start (ns)
 SAMPLER_RAMP_V = 0.002
@@ -54,21 +52,6 @@ PRODUCTION = (1.8, 27.0)
 RUN_FILE = "model_run.json"
 
 
-def fill(template, **values):
-    """Return a deck template with every @name@ replaced; raise on a token without a value or a value without a token."""
-    text = template.read_text()
-    tokens = set(DECK_TOKEN.findall(text))
-    missing = tokens - values.keys()
-    unused = values.keys() - tokens
-    if missing or unused:
-        raise sim.SimulationError(f"{template.name}: no value for {sorted(missing)}, no token for {sorted(unused)}")
-    return DECK_TOKEN.sub(lambda match: str(values[match.group(1)]), text)
-
-
-def deck(name):
-    return sim.ROOT / "benches" / f"model_{name}.sp"
-
-
 # Level schedule
 def slow_ring_hz(level):
     low, high = SLOW_RING_HZ
@@ -76,13 +59,13 @@ def slow_ring_hz(level):
 
 
 def schedule(levels):
-    """Return (level, hold start, window start, window stop) in ns for the zero-input lead, then levels held in turn.
+    """Return (level, hold start, window start, window stop) in ns for the zero-input opening, then levels held in turn.
 
-    Zero input, where it is one of the levels, is read in the lead; every other level follows a
+    Zero input, where it is one of the levels, is read in the opening; every other level follows a
     ramp of half.RAMP_NS, and settles longer after a step of more than LONG_STEP_V.
     """
-    rows = [(0.0, 0.0, *LEAD_WINDOW_NS)] if 0.0 in levels else []
-    start = float(LEAD_NS)
+    rows = [(0.0, 0.0, *OPENING_WINDOW_NS)] if 0.0 in levels else []
+    start = float(OPENING_NS)
     previous = 0.0
     for level in (level for level in levels if level != 0.0):
         settle = LONG_SETTLE_NS if abs(level - previous) > LONG_STEP_V else SETTLE_NS
@@ -95,7 +78,7 @@ def schedule(levels):
 
 def held_source(rows):
     """Return the N pin's source: vcm at first, then less half of each level, ramped over half.RAMP_NS."""
-    held = [row for row in rows if row[1] >= LEAD_NS]
+    held = [row for row in rows if row[1] >= OPENING_NS]
     starts = [0.0] + [row[1] for row in held] + [held[-1][3]]
     return f"vsig inn drv {half.level_pwl([0.0] + [-level / 2 for level, *_ in held], starts)}"
 
@@ -260,7 +243,7 @@ def run_sampler(corner):
     plus = " ".join(f"{t}n {SAMPLER_COMMON_V + v / 2:.6f}" for t, v in zip(times, values))
     minus = " ".join(f"{t}n {SAMPLER_COMMON_V - v / 2:.6f}" for t, v in zip(times, values))
     stop_ns = times[-1] + CLOCK_NS
-    text = fill(deck("sampler"), header=corner.header, netlist=corner.netlist, plus=plus, minus=minus,
+    text = sim.fill("model_sampler", header=corner.header, netlist=corner.netlist, plus=plus, minus=minus,
                 stop=f"{stop_ns}n")
     sim.run(text, corner.folder, "model_sampler")
     capture = read_capture(corner.folder / "model_sampler.txt", required=("clk_p", "q", "plus_source", "minus_source"))
@@ -282,7 +265,7 @@ def quiet_common_mode_half(corner, source):
 
 
 def run_noise(corner, btrim):
-    text = fill(deck("noise"), circuit=quiet_common_mode_half(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
+    text = sim.fill("model_noise", circuit=quiet_common_mode_half(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
                 points=NOISE_POINTS, start=f"{model.FS / RECORD_CODES:.6g}",
                 stop=f"{model.FS / model.BAND_BINS_PER_RECORD:.6g}")
     tagged = sim.run(text, corner.folder, "model_noise")
@@ -300,7 +283,7 @@ def run_rings(corner):
     production_rows = [row for row in rows if row[0] in FIT_LEVELS]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
-    text = fill(deck("ring"), circuit=metered_half(corner, held_source(rows)),
+    text = sim.fill("model_ring", circuit=metered_half(corner, held_source(rows)),
                 ring_start=sim.ring_start("ph"),
                 btrim_search=search.btrim_search_control(search.half_frequency_control("ph")),
                 production_run=int(separate), vectors=vectors,

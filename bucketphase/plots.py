@@ -114,44 +114,38 @@ def model_plots(run_folder, image_folder, corner):
     axes.grid(True, linewidth=0.3)
     save(figure, "model_corrected_spectrum.png")
 
+    def curves(lines, xlabel, ylabel, title):
+        figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+        for x, y, style, label in lines:
+            axes.plot(x, y, style, label=label)
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel(ylabel)
+        axes.set_title(title, fontsize=9)
+        axes.legend(fontsize=8)
+        axes.grid(True, linewidth=0.3)
+        return figure, axes
+
     # SNDR against amplitude
     raw, corrected_db = sndr_sweep(values, fitted)
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(AMPLITUDES_DBFS, raw, "o-", label="raw")
-    axes.plot(AMPLITUDES_DBFS, corrected_db, "s-", label="corrected")
+    figure, axes = curves([(AMPLITUDES_DBFS, raw, "o-", "raw"), (AMPLITUDES_DBFS, corrected_db, "s-", "corrected")],
+                          "input (dBFS)", "SNDR to fs/64 (dB)", f"model at {corner}, 4096 codes")
     axes.axhline(58, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("input (dBFS)")
-    axes.set_ylabel("SNDR to fs/64 (dB)")
-    axes.set_title(f"model at {corner}, 4096 codes", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, linewidth=0.3)
     save(figure, "model_sndr_amplitude.png")
 
     # ring frequency against input: transistors and model
     inputs = np.linspace(-model.FULL_SCALE_V, model.FULL_SCALE_V, TRANSFER_POINTS)
     levels, measured = zip(*checks)
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(inputs, model.half_frequency(values, -inputs / 2) / 1e6, label="model")
-    axes.plot(levels, np.array(measured) / 1e6, "o", label="extracted transistors")
-    axes.set_xlabel("differential input (V)")
-    axes.set_ylabel("ring N frequency (MHz)")
-    axes.set_title(f"ring N at {corner}", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, linewidth=0.3)
+    figure, _ = curves([(inputs, model.half_frequency(values, -inputs / 2) / 1e6, "-", "model"),
+                                (levels, np.array(measured) / 1e6, "o", "extracted transistors")],
+                       "differential input (V)", "ring N frequency (MHz)", f"ring N at {corner}")
     save(figure, "model_ring_frequency.png")
 
     # transfer error before and after correction
     fractions, before, after = transfer_errors(production, fitted)
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(fractions, before, label="before correction")
-    axes.plot(fractions, after, label="after correction")
-    axes.set_xlabel("input (full scales)")
-    axes.set_ylabel("error (% of full scale)")
-    axes.set_title(f"mean-code transfer at 27 C and 1.8 V, {corner} process", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(True, linewidth=0.3)
+    figure, _ = curves([(fractions, before, "-", "before correction"), (fractions, after, "-", "after correction")],
+                       "input (full scales)", "error (% of full scale)",
+                       f"mean-code transfer at 27 C and 1.8 V, {corner} process")
     save(figure, "model_transfer_error.png")
-
 
 def main(argv):
     try:

@@ -287,6 +287,16 @@ minutes of benches and 209.9 in all against a reference run of 41.9 s, and ``snd
 (0.327 of its ``minutes``). Scaled to a reference run of 33.1 s, the two runs give 218 and 166 CPU
 minutes, so the targets are met in one run and missed in the other, and neither holds with margin.
 
+A conditional in the whole-circuit deck broke the kit's parameters
+----------------------------------------------------------------
+
+When the bench netlists moved into decks, the first whole-circuit deck left the logic out of the
+search session with ngspice's ``.if``. The first ``step`` run on it stopped with "Undefined
+parameter [rrdl]" and the like: any ``.if`` in a deck makes ngspice read the SKY130 parameters in
+file order, and some are used before they are set. The search session now has a deck of its own
+(``benches/trim_search.sp``), and a test checks that it equals ``benches/whole.sp`` without the
+logic. The ``step`` run then gave the figures of the run before at tt.
+
 Corrected SNDR below 58 dB
 --------------------------
 

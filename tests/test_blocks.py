@@ -31,33 +31,16 @@ def held_capture(frequencies, currents, rows, b_lag_deg=90.0):
     return capture
 
 
-def test_fill_replaces_every_token(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title\nv1 a 0 {vdd}\n.tran @stop@\n* @note@\n")
-
-    assert blocks.fill(template, stop="10n", note="x") == "title\nv1 a 0 {vdd}\n.tran 10n\n* x\n"
-
-
-def test_fill_refuses_a_missing_or_unused_value(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("title\n.tran @stop@\n")
-    with pytest.raises(sim.SimulationError, match="no value"):
-        blocks.fill(template)
-    with pytest.raises(sim.SimulationError, match="no token"):
-        blocks.fill(template, stop="1n", extra="2")
-
-
-def test_every_deck_template_names_its_tokens():
-    for name in ("ring", "noise", "sampler"):
-        text = blocks.deck(name).read_text()
-        assert blocks.DECK_TOKEN.search(text)
+def test_every_model_deck_names_its_fields():
+    for name in ("model_ring", "model_noise", "model_sampler"):
+        assert sim.FIELD.search((sim.BENCHES / f"{name}.sp").read_text())
 
 
 def test_schedule_holds_each_level_for_its_slow_periods_after_its_settling():
     rows = blocks.schedule((0.0, -0.42, -0.35, 0.42))
 
-    assert rows[0][:3] == (0.0, 0.0, blocks.LEAD_WINDOW_NS[0]) and rows[0][3] < blocks.LEAD_NS
-    assert rows[1][1] == blocks.LEAD_NS
+    assert rows[0][:3] == (0.0, 0.0, blocks.OPENING_WINDOW_NS[0]) and rows[0][3] < blocks.OPENING_NS
+    assert rows[1][1] == blocks.OPENING_NS
     assert rows[1][2] - rows[1][1] == blocks.LONG_SETTLE_NS
     assert rows[2][2] - rows[2][1] == blocks.SETTLE_NS
     assert rows[3][2] - rows[3][1] == blocks.LONG_SETTLE_NS
@@ -92,7 +75,7 @@ def test_check_levels_are_never_fit_levels():
 def test_held_source_drives_the_n_pin_with_half_the_negative_input():
     rows = blocks.schedule((0.0, 0.4, -0.2))
 
-    assert blocks.held_source(rows).startswith(f"vsig inn drv pwl(0 0.0 {float(blocks.LEAD_NS)}n 0.0 ")
+    assert blocks.held_source(rows).startswith(f"vsig inn drv pwl(0 0.0 {float(blocks.OPENING_NS)}n 0.0 ")
     assert " -0.2 " in blocks.held_source(rows)
     assert " 0.1 " in blocks.held_source(rows) + " "
 
