@@ -170,11 +170,10 @@ were read from its netlists and sign-off figures, with a few runs outside CI.
        against which the README gives the total. Then KLU with device bypass, a btrim search of
        two or three trials, range-end codes, rail levels and the ring's inner inputs only where
        their rows read them, and ``xtrtol=7`` in the co-simulated sessions, where ngspice had
-       lowered ``trtol`` to 1. The last two CI runs took 208.3 and 189.0 CPU minutes of benches
-       (359 and 271 reference runs, against 529 before any of this) and 230.2 and 209.9 in all,
-       and ``sndr`` 0.38 and 0.327 of its ``minutes``. Scaled to the earlier reference run, the
-       total is 218 and 166 CPU minutes, so the targets hold in one run only (see the failure
-       notes).
+       lowered ``trtol`` to 1. Three CI runs of the same figures took 230.2, 209.9 and 194.1 CPU
+       minutes in all (218, 166 and 189.5 scaled to the earlier reference run), and ``sndr``
+       0.38, 0.327 and 0.315 of its ``minutes``. The last two meet both targets, with little
+       room (see the failure notes).
      - ``make cost``; README cost table
    * - Crossed corners of process, supply, passives and temperature missed the span.
      - blocker

@@ -286,6 +286,9 @@ simulate less. A second CI run of the same figures (only the model's plots added
 minutes of benches and 209.9 in all against a reference run of 41.9 s, and ``sndr`` took 13.1
 (0.327 of its ``minutes``). Scaled to a reference run of 33.1 s, the two runs give 218 and 166 CPU
 minutes, so the targets are met in one run and missed in the other, and neither holds with margin.
+A third run, after small changes outside CI, took 176.5 CPU minutes of benches and 194.1 in all
+against 33.9 s (189.5 scaled), and ``sndr`` 12.6 (0.315 of its ``minutes``): both targets met, with
+little room.
 
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------

@@ -27,7 +27,7 @@ the schematic of the other blocks with the extracted vi_ring, with the logic in 
 where the circuit is whole, and the flow rows on the routed logic. The run ended SIGNOFF PASS for
 vi_ring's configuration and SIGNOFF OPEN for the converter's, with exit 0: every locked row that
 ran was met, and the one project row missed and the parts not in CI yet are in `signoff/pending`.
-Its spec check took 27.6 minutes of wall time on 8 cores, and the whole of `.ci/run` 40 minutes.
+Its spec check took 25.7 minutes of wall time on 8 cores, and the whole of `.ci/run` 38 minutes.
 The model's figures come from `make model`, outside CI (see `doc/model.rst`). `doc/datasheet.md`
 holds every row with its limit, figure, margin and run.
 
@@ -479,35 +479,40 @@ spec check ran its benches in parallel on 8 cores):
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` |
 |---|---|---|---|---|---|
-| sndr | 1 | 13.1 | 13.1 | 40 | 0.33 |
-| step | 3 | 5.8 | 17.3 | 30 | 0.19 |
-| trim | 8 | 12.1 | 78.1 | 50 | 0.24 |
-| power | 1 | 2.9 | 2.9 | 30 | 0.10 |
-| overload | 3 | 5.2 | 14.9 | 50 | 0.10 |
-| ring | 21 | 2.9 | 46.5 | 15 | 0.19 |
-| startup | 3 | 5.0 | 14.8 | 30 | 0.17 |
-| logic | 1 | 1.0 | 1.0 | | |
+| sndr | 1 | 12.6 | 12.6 | 40 | 0.315 |
+| step | 3 | 5.4 | 16.0 | 30 | 0.18 |
+| trim | 8 | 11.3 | 73.3 | 50 | 0.23 |
+| power | 1 | 2.6 | 2.6 | 30 | 0.09 |
+| overload | 3 | 5.5 | 16.2 | 50 | 0.11 |
+| ring | 21 | 3.0 | 42.1 | 15 | 0.20 |
+| startup | 3 | 4.2 | 12.6 | 30 | 0.14 |
+| logic | 1 | 0.8 | 0.8 | | |
 | flow | 1 | 0.4 | 0.4 | 20 | 0.02 |
-| total | 42 | | 189.0 | | |
+| total | 42 | | 176.5 | | |
 
-`.ci/run` printed 207.7 minutes of user time and 2.2 of system time, 40 minutes of wall time.
-Beyond the benches that is the sampler deck at three corners, the planted faults (106 s of wall
+`.ci/run` printed 192.1 minutes of user time and 2.0 of system time, 38 minutes of wall time.
+Beyond the benches that is the sampler deck at three corners, the planted faults (89 s of wall
 time), vi_ring's own configuration (DRC, LVS and three block runs), and pytest, which builds the
 routed logic for the logic power test (about 5.5 CPU minutes; the `flow` bench then reuses it).
-The reference run took 41.9 CPU seconds in the same run, so the benches' total is 271 reference
-runs. A CI run of the revision before, which differed only in the model's plots and gave every
-figure the same, took 230.2 CPU minutes in all, 208.3 of benches against a reference run of
-34.9 s (359 reference runs), and `sndr` took 15.3 CPU minutes there. The run before this work
-took 243.8 minutes in all and 224.3 of benches against 33.1 s (407).
+The reference run took 33.9 CPU seconds in the same run, so the benches' total is 312 reference
+runs, and the whole run scaled to the reference run of the landing before this work (33.1 s)
+is 189.5 CPU minutes.
 
-Both cost targets are met in the last run and missed in the one before it, so neither holds with
-any margin. Scaled by its reference run to a host as fast as that of the run before this work
-(33.1 s), the whole of CI took 166 CPU minutes in the last run and 218 in the one before it,
-against 200 (unscaled, 210 and 230), and `sndr` took 0.327 and 0.38 of its 40 minutes, against a
-third. The host's speed and the CPU time of a run both move with what else runs on it: the
-reference run idles before the spec check, and the same `sndr` run took 770 CPU seconds with five
-runs on the host and 918 with eight. (An earlier revision raised `minutes` for `sndr`, `step` and
-`trim` to bring them under a third; that loosened the time-outs and was taken back.) What was cut,
+Two earlier CI runs of this work gave every figure the same:
+
+| run | whole run (CPU min) | benches (CPU min) | reference run (s) | whole run scaled to 33.1 s (CPU min) | `sndr` / `minutes` |
+|---|---|---|---|---|---|
+| before the model's plots | 230.2 | 208.3 | 34.9 | 218 | 0.38 |
+| with the plots | 209.9 | 189.0 | 41.9 | 166 | 0.327 |
+| this revision (above) | 194.1 | 176.5 | 33.9 | 189.5 | 0.315 |
+| the landing before this work | 243.8 | 224.3 | 33.1 | 244 | 0.40 |
+
+The last two runs meet both targets and the first missed both, so neither holds with much
+margin: `sndr` sits at 0.315 of its `minutes` against a third. The host's speed and the CPU time
+of a run both move with what else runs on it: the reference run idles before the spec check, and
+the same `sndr` run took 770 CPU seconds with five runs on the host and 918 with eight. (An
+earlier revision raised `minutes` for `sndr`, `step` and `trim` to bring them under a third; that
+loosened the time-outs and was taken back.) What was cut,
 measured on this host:
 
 - KLU and device bypass (`bucketphase/sim.py`, and the sampler deck): 20 % less CPU on the ring
