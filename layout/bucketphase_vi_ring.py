@@ -1,17 +1,19 @@
 """bucketphase_vi_ring layout"""
 
+import json
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# Bias sizes still open
+# Sizes that the bias design sets, finger counts even
 VI_FINGER_W = 5.0
-VI_L = 0.35
-VI_FINGERS = 10
-DEGENERATION_L = 17.9
-LIMIT_FINGER_W = 5.0
-LIMIT_L = 0.25
-LIMIT_FINGERS = 64
+VI_L = 0.5
+VI_FINGERS = 8
+DEGENERATION_L = 34.0
+FOOT_FINGER_W = 5.0
+FOOT_L = 0.5
+FOOT_FINGERS = 24
 
 # Ring and ladder
 PHASES = 28
@@ -49,10 +51,13 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*layer)).insert(db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
 
 
+def label(layer, name, x, y):
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(name, db.Trans(grid(x), grid(y))))
+
+
 def pin(layer, name, x1, y1, x2, y2):
     rect(PIN[layer], x1, y1, x2, y2)
-    text = db.Text(name, db.Trans(grid((x1 + x2) / 2), grid((y1 + y2) / 2)))
-    top.shapes(layout.layer(*LABEL[layer])).insert(text)
+    label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
@@ -221,6 +226,8 @@ N_TOP = YN + RING_N_W
 YP = N_TOP + 3.2
 P_TOP = YP + RING_P_W
 SPINE_LOW, SPINE_HIGH = YN + 0.2, P_TOP - 0.2
+VSS_STRAP = (0.0, 0.75)
+FOOT_STRAP = (0.92, 1.4)
 BAND_GAP = 1.0
 BAND_H = LADDER_L + 4.16
 BOTTOM_MARGIN = 1.83
@@ -242,8 +249,8 @@ array_top = y + TOP_MARGIN
 row_of = {ring: row_y[index] for index, ring in enumerate(ROW_ORDER)}
 
 # Supply spines right of the array
-vss_x, vdd_x, rail_x = x0 + 15.7, x0 + 16.7, x0 + 17.7
-for x in (vss_x, vdd_x, rail_x):
+vss_x, foot_x, vdd_x, rail_x = x0 + 15.7, x0 + 16.7, x0 + 17.7, x0 + 18.7
+for x in (vss_x, foot_x, vdd_x, rail_x):
     rect(MET2, x - 0.25, 0.5, x + 0.25, array_top - 0.5)
 
 
@@ -255,7 +262,7 @@ def inverter(x, y0):
         rect(DIFF, xs - 0.145, bottom, xd + 0.145, bottom + width)
         sd_column(xs, bottom, width, 0.13)
         sd_column(xd, bottom, width, 0.13)
-    rect(MET1, xs - 0.13, y0 + 0.5, xs + 0.13, yn + 0.1)
+    rect(MET1, xs - 0.13, y0 + FOOT_STRAP[0], xs + 0.13, yn + 0.1)
     rect(MET1, xs - 0.13, p_top - 0.1, xs + 0.13, p_top + 0.6)
     rect(POLY, xg - RING_N_L / 2, yn - 0.13, xg + RING_N_L / 2, n_top + 0.2)
     rect(POLY, xg - 0.135, n_top + 0.13, xg + 0.135, n_top + 0.55)
@@ -280,7 +287,9 @@ def row(y0):
     rect(NWELL, ring_left - 0.4, yp - 0.9, ring_right + 0.4, y0 + ROW_H)
     tap_strip(ring_left, ring_right, y0 + 0.35, "p")
     tap_strip(ring_left, ring_right, p_top + 1.3, "n")
-    for low, high, spine in ((y0, y0 + 1.0, vss_x), (p_top + 0.4, p_top + 1.0, rail_x), (p_top + 1.15, p_top + 1.75, vdd_x)):
+    straps = ((y0 + VSS_STRAP[0], y0 + VSS_STRAP[1], vss_x), (y0 + FOOT_STRAP[0], y0 + FOOT_STRAP[1], foot_x),
+              (p_top + 0.4, p_top + 1.0, rail_x), (p_top + 1.15, p_top + 1.75, vdd_x))
+    for low, high, spine in straps:
         rect(MET1, ring_left - 0.3, low, spine + 0.25, high)
         cuts(VIA1, spine - 0.2, low + 0.05, spine + 0.2, high - 0.05, 0.15, 0.17)
 
@@ -457,20 +466,26 @@ for layer, index, x in bottom_pins:
     pin(layer, f"ph{index}", x - 0.15, 0.0, x + 0.15, 0.4)
 for layer, index, x in top_pins:
     pin(layer, f"ph{index}", x - 0.15, array_top - 0.4, x + 0.15, array_top)
-pin(MET1, "vss", ring_left, row_of[0], ring_left + 1.0, row_of[0] + 1.0)
+pin(MET1, "vss", ring_left, row_of[0] + VSS_STRAP[0], ring_left + 1.0, row_of[0] + VSS_STRAP[1])
+label(MET1, "foot", ring_left + 0.5, row_of[0] + sum(FOOT_STRAP) / 2)
 pin(MET1, "rail", ring_left, row_of[0] + P_TOP + 0.4, ring_left + 1.0, row_of[0] + P_TOP + 1.0)
 
 # Degeneration legs, a dummy at each end
+# A wide leg joins src through a neck narrower than 3 um, so the strap never becomes wide metal,
+# whose 0.28 um spacing the V/I's source columns would break wherever they land near a leg's edge.
+NECK_W = 2.0
 bank = [("dummy", 0.35), ("ndf16", 5.73), ("nd3", 2.85), ("nd4", 5.73), ("nd2", 1.41), ("nd1", 0.69), ("nd0", 0.35),
         ("dummy", 0.35)]
 bank_span = sum(width for _, width in bank) + 0.6 * (len(bank) - 1)
+
+# Both outer regions of a fingered device with end dummies must be sources
+assert VI_FINGERS % 2 == 0 and FOOT_FINGERS % 2 == 0, "V/I and foot finger counts must be even"
 
 # V/I transistor with a dummy gate at each end, in its own well on src
 vi_x0 = rail_x + 1.8
 vi_top = array_top - 3.0
 vi_bottom = vi_top - VI_FINGER_W
 vi_regions, vi_gates = fingers(vi_x0, vi_bottom, VI_FINGER_W, VI_L, VI_FINGERS + 2, +1, dummies=True)
-# 0.35 below the V/I: with the 5.73 um leg tops on it the strap is wide metal, 0.28 um spacing
 src_strap = (vi_bottom - 1.15, vi_bottom - 0.35)
 vi_left, vi_right = vi_regions[0] - 0.145, vi_regions[-1] + 0.145
 rect(MET1, vi_left - 1.2, src_strap[0], max(vi_x0 + 16.0, vi_x0 + 0.5 + bank_span), src_strap[1])
@@ -489,6 +504,7 @@ for gx, side in ((vi_gates[0], -1), (vi_gates[-1], 1)):
     rect(MET1, min(gx, outer) - 0.13, vi_top + 0.24, max(gx, outer) + 0.13, vi_top + 0.53)
     rect(MET1, outer - 0.13, src_strap[0], outer + 0.13, vi_top + 0.53)
 pin(MET1, "vin", vi_gates[3], vi_top + 0.24, vi_gates[5], vi_top + 0.53)
+label(MET1, "src", vi_left - 0.7, sum(src_strap) / 2)
 
 # Degeneration bank: one resistor a leg, a dummy at each end; tops on src, bottoms on the switches
 # The dummies are shorted and tied to the guard ring, so no net floats.
@@ -504,7 +520,8 @@ for index, (node, width) in enumerate(bank):
         rect(MCON, centre - 0.085, bank_y0 - 1.24, centre + 0.085, bank_y0 - 1.07)
     else:
         bank_x[node] = (centre, width)
-        rect(MET1, centre - width / 2 + 0.05, bank_top - 1.0, centre + width / 2 - 0.05, src_strap[0] + 0.1)
+        neck = min(width - 0.1, NECK_W) / 2
+        rect(MET1, centre - neck, bank_top - 1.0, centre + neck, src_strap[0] + 0.1)
     x += width + 0.6
 bank_left, bank_right = vi_x0 + 0.5, x - 0.6
 rect(RPM, bank_left - 0.2, bank_y0 - 0.2, bank_right + 0.2, bank_top + 0.2)
@@ -517,7 +534,7 @@ rect(MET1, vss_x - 0.25, tie_y - 0.2, bank_guard[0] + 0.29, tie_y + 0.2)
 cuts(MCON, bank_guard[0] + 0.06, tie_y - 0.2, bank_guard[0] + 0.23, tie_y + 0.2, 0.17, 0.19)
 via1(vss_x, tie_y)
 
-# Bank switches under their legs and the limit device beside them, in the vdd well
+# Bank switches under their legs, drains on vdd, in their own vdd well
 switches = [("ndf16", "vss", 4.0, 4), ("nd4", "bt4", 4.0, 4), ("nd3", "bt3", 2.0, 4),
             ("nd2", "bt2", 2.0, 2), ("nd1", "bt1", 2.0, 1), ("nd0", "bt0", 1.0, 1)]
 sw_w = max(width for _, _, width, _ in switches)
@@ -526,11 +543,13 @@ top_y = sw_y + 0.5
 vss_gate_y = sw_y - 0.385
 drains = []
 sw_x0 = []
+sw_right = sw_left = bank_x["ndf16"][0] - 1.5
 for node, gate, width, count in switches:
     centre, leg_width = bank_x[node]
     span = count * 0.44 + 0.29
     sw_x0.append(centre - span / 2)
     regions, gates = fingers(sw_x0[-1], sw_y, width, 0.15, count, -1)
+    sw_right = max(sw_right, regions[-1] + 0.145)
     sources = regions[0::2]
     drains += regions[1::2]
     rect(MET1, sources[0] - 0.13, sw_y + width + 0.3, sources[-1] + 0.13, sw_y + width + 0.6)
@@ -543,37 +562,91 @@ for node, gate, width, count in switches:
         via1(vss_gate_x, vss_gate_y)
     else:
         pin(MET1, gate, gate_left, sw_y - 0.53, gate_right, sw_y - 0.24)
-limit_x0 = bank_guard[2] + 2.0
-limit_regions, limit_gates = fingers(limit_x0, sw_y, LIMIT_FINGER_W, LIMIT_L, LIMIT_FINGERS, +1)
-drains += limit_regions[1::2]
 for x in drains:
     via1(x, top_y)
 vdd_strap = (sw_y - 1.9, sw_y - 0.8)
-for x in limit_regions[0::2]:
-    rect(MET1, x - 0.13, vdd_strap[1] - 0.1, x + 0.13, sw_y + 0.1)
-sw_left = bank_x["ndf16"][0] - 1.5
-rect(MET2, drains[0] - 0.2, top_y - 0.2, drains[-1] + 0.2, top_y + 0.2)
-# Tie the fixed legs' gates to vss on met3, over the rail and vdd spines
+
+# Take the drain bar down to the vdd strap past the last switch
+drop_x = sw_right + 0.6
+rect(MET2, drains[0] - 0.2, top_y - 0.2, drop_x + 0.2, top_y + 0.2)
+rect(MET2, drop_x - 0.2, vdd_strap[0] + 0.05, drop_x + 0.2, top_y + 0.2)
+cuts(VIA1, drop_x - 0.2, vdd_strap[0] + 0.05, drop_x + 0.2, vdd_strap[1] - 0.05, 0.15, 0.17)
+
+# Tie the fixed legs' gates to vss on met3, over the foot, rail and vdd spines
 vss_jump_x = sw_left - 0.3
 rect(MET2, vss_jump_x - 0.185, vss_gate_y - 0.165, vss_gate_x + 0.16, vss_gate_y + 0.165)
 via2_pad(vss_jump_x, vss_gate_y)
 wire(MET3, vss_x, vss_gate_y, vss_jump_x, vss_gate_y, TALL_W)
 via2_pad(vss_x, vss_gate_y)
+
 # Vdd strap onto the vdd spine on met3, so it cannot meet a row's rail strap at any leg length
 vdd_jump_x = rail_x + 0.8
-rect(MET1, vdd_jump_x - 0.3, vdd_strap[0], limit_regions[-1] + 0.5, vdd_strap[1])
+rect(MET1, vdd_jump_x - 0.3, vdd_strap[0], drop_x + 0.5, vdd_strap[1])
 cuts(VIA1, vdd_jump_x - 0.2, vdd_strap[0] + 0.05, vdd_jump_x + 0.2, vdd_strap[1] - 0.05, 0.15, 0.17)
 for x in (vdd_x, vdd_jump_x):
     rect(MET2, x - 0.25, vdd_strap[0], x + 0.25, vdd_strap[1])
     cuts(VIA2, x - 0.1, vdd_strap[0] + 0.15, x + 0.1, vdd_strap[1] - 0.15, 0.2, 0.2)
 rect(MET3, vdd_x - 0.25, vdd_strap[0] + 0.15, vdd_jump_x + 0.25, vdd_strap[1] - 0.15)
-tap_strip(sw_left + 0.2, limit_regions[-1] + 0.3, vdd_strap[0] + 0.4, "n")
-# Switch implant stops short of the guard ring's, the limit's goes up beside it
-rect(PSDM, min(sw_x0) - 0.125, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + sw_w + 0.125)
-rect(PSDM, limit_x0 - 0.125, sw_y - 0.125, limit_regions[-1] + 0.27, sw_y + LIMIT_FINGER_W + 0.125)
-rect(NWELL, sw_left - 0.2, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + sw_w + 0.9)
-rect(NWELL, limit_x0 - 0.9, vdd_strap[0] - 0.2, limit_regions[-1] + 0.9, sw_y + LIMIT_FINGER_W + 0.9)
-pin(MET1, "vdd", sw_left, vdd_strap[0], sw_left + 1.0, vdd_strap[1])
-pin(MET1, "vlim", limit_gates[2], sw_y + LIMIT_FINGER_W + 0.24, limit_gates[4], sw_y + LIMIT_FINGER_W + 0.53)
+tap_strip(sw_left + 0.2, drop_x + 0.3, vdd_strap[0] + 0.4, "n")
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else "bucketphase_vi_ring.gds")
+# Switch implant stops short of the guard ring's
+rect(PSDM, min(sw_x0) - 0.125, sw_y - 0.125, sw_right + 0.125, sw_y + sw_w + 0.125)
+rect(NWELL, sw_left - 0.2, vdd_strap[0] - 0.2, drop_x + 0.9, sw_y + sw_w + 0.9)
+pin(MET1, "vdd", sw_left, vdd_strap[0], sw_left + 1.0, vdd_strap[1])
+
+
+def jump(spine_x, land_x, y):
+    """Met3 from a met2 spine to a met2 landing, with two via2 cuts at each end."""
+    rect(MET3, spine_x - 0.3, y - 0.4, land_x + 0.3, y + 0.4)
+    for x in (spine_x, land_x):
+        rect(MET2, x - 0.25, y - 0.35, x + 0.25, y + 0.35)
+        cuts(VIA2, x - 0.1, y - 0.3, x + 0.1, y + 0.3, 0.2, 0.2)
+
+
+# Current limit at the ring's foot, right of the bank in its own p-tap guard ring
+foot_x0 = bank_guard[2] + 3.0
+foot_y = sw_y
+foot_top = foot_y + FOOT_FINGER_W
+foot_regions, foot_gates = fingers(foot_x0, foot_y, FOOT_FINGER_W, FOOT_L, FOOT_FINGERS + 2, -1, dummies=True)
+foot_left, foot_right = foot_regions[0] - 0.145, foot_regions[-1] + 0.145
+rect(NSDM, foot_left - 0.125, foot_y - 0.125, foot_right + 0.125, foot_top + 0.125)
+
+# Put sources and guard ring on a vss strap above the device, drains on a met2 bar
+foot_vss = (foot_top + 0.35, foot_top + 1.15)
+foot_guard = (foot_left - 1.2, foot_y - 1.3, foot_right + 1.2, foot_vss[1] - 0.1)
+tap_ring(*foot_guard, "p")
+cuts(MCON, foot_guard[0] + 0.12, foot_guard[3] - 0.23, foot_guard[2] - 0.12, foot_guard[3] - 0.06, 0.17, 0.19)
+land_x = foot_guard[0] - 0.8
+rect(MET1, land_x - 0.4, foot_vss[0], foot_guard[2], foot_vss[1])
+foot_drain_y = foot_y + FOOT_FINGER_W / 2
+rect(MET2, land_x - 0.25, foot_drain_y - 0.2, foot_regions[-3] + 0.2, foot_drain_y + 0.2)
+for index, x in enumerate(foot_regions):
+    if 1 < index < len(foot_regions) - 1 and index % 2 == 0:
+        via1(x, foot_drain_y)
+    else:
+        rect(MET1, x - 0.13, foot_top - 0.1, x + 0.13, foot_vss[0] + 0.1)
+
+# Tie the dummy gates out to the vss strap
+for gx, side in ((foot_gates[0], -1), (foot_gates[-1], 1)):
+    outer = gx + side * 1.0
+    rect(MET1, min(gx, outer) - 0.13, foot_y - 0.53, max(gx, outer) + 0.13, foot_y - 0.24)
+    rect(MET1, outer - 0.13, foot_y - 0.53, outer + 0.13, foot_vss[1])
+pin(MET1, "vlim", foot_gates[2], foot_y - 0.53, foot_gates[4], foot_y - 0.24)
+
+# Join foot and vss to their spines on met3, over the switches and the spines between
+jump(foot_x, land_x, foot_drain_y)
+jump(vss_x, land_x, sum(foot_vss) / 2)
+cuts(VIA1, land_x - 0.2, sum(foot_vss) / 2 - 0.3, land_x + 0.2, sum(foot_vss) / 2 + 0.3, 0.15, 0.17)
+
+# Write the cell and the outlines that the snapshot labels
+out = Path(sys.argv[1] if len(sys.argv) > 1 else "bucketphase_vi_ring.gds")
+layout.write(str(out))
+regions = {
+    "ring array": (ring_left - 0.4, 0.0, ring_right + 0.4, array_top),
+    "V/I": (vi_left - 1.0, src_strap[0] - 0.3, vi_right + 1.0, vi_top + 0.9),
+    "degeneration bank": (bank_guard[0], vdd_strap[0] - 0.2, bank_guard[2], bank_guard[3]),
+    "limit (xfoot)": foot_guard,
+}
+out.with_suffix(".json").write_text(json.dumps({name: [round(v, 3) for v in box] for name, box in regions.items()}) + "\n")
+size = top.bbox().to_dtype(layout.dbu)
+print(f"wrote {out}, {size.width():.2f} x {size.height():.2f} um")
