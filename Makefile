@@ -81,6 +81,7 @@ logic-power: $(FLOW_NETLIST)
 # Layout of vi_ring and its picture
 LAYOUT_PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT_GDS      := $(BUILD)/layout/bucketphase_vi_ring.gds
+LAYOUT_REGIONS  := $(BUILD)/layout/bucketphase_vi_ring.json
 LAYOUT_PNG      := doc/bucketphase_vi_ring_layout.png
 
 .PHONY: layout
@@ -92,7 +93,7 @@ $(LAYOUT_GDS): layout/bucketphase_vi_ring.py
 	$(LAYOUT_PYTHON) $< $@
 
 $(LAYOUT_PNG): $(LAYOUT_GDS) layout/snapshot.py
-	klayout -zz -rd gds=$< -rd png=$@ -r layout/snapshot.py
+	klayout -zz -rd gds=$< -rd regions=$(LAYOUT_REGIONS) -rd png=$@ -r layout/snapshot.py
 
 # Main job and tests
 CONFIG := signoff/bucketphase.toml
