@@ -7,6 +7,7 @@ V/I converter and quadrature ring alone, extracted
 vsupply vdd 0 {vdd}
 
 * bias trim pins and the current-limit gate, each through its driver's resistance
+* The limit's gate sits at vdd, so the foot is fully on and the V/I alone sets the ring current.
 vbt4 bt4_drv 0 {vdd}
 rbt4 bt4_drv bt4 1k
 vbt3 bt3_drv 0 0
@@ -17,7 +18,7 @@ vbt1 bt1_drv 0 0
 rbt1 bt1_drv bt1 1k
 vbt0 bt0_drv 0 0
 rbt0 bt0_drv bt0 1k
-vlimit vlim_drv 0 0
+vlimit vlim_drv 0 {vdd}
 rlimit vlim_drv vlim 1k
 
 * V/I gate at the common-mode level, from the driver's 100 ohm and pin capacitance
