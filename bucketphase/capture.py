@@ -18,29 +18,30 @@ def vector_key(name):
     return key
 
 
-def read_capture(path, required=("time",)):
+def read_capture(path, required=("time",), scale="time"):
     """Read a wrdata file into a dict of vector key -> array.
 
     Keys are the header names lowercased without v(), and every name in
-    required is also a key exactly as spelled.
+    required is also a key exactly as spelled. The first column is the
+    plot's scale: time for a transient, frequency for an AC run.
     """
     path = Path(path)
     lines = read_lines(path)
-    names = parse_header(path, lines[0])
+    names = parse_header(path, lines[0], scale)
     table = parse_rows(path, lines[1:], len(names))
     columns = dict(zip(names, table.T))
 
     # look up the required vectors
-    wanted = ["time"] + [name for name in required if vector_key(name) != "time"]
+    wanted = [scale] + [name for name in required if vector_key(name) != scale]
     for name in wanted:
         if vector_key(name) not in columns:
             raise CaptureError(f"{path}: no column {name!r} in header {' '.join(names)}")
 
-    # drop repeated breakpoints, refuse time going back
-    keep = strictly_increasing(path, columns["time"])
+    # drop repeated points, refuse the scale going back
+    keep = strictly_increasing(path, columns[scale])
     capture = {key: values[keep] for key, values in columns.items()}
-    if len(capture["time"]) < 2:
-        raise CaptureError(f"{path}: fewer than two distinct time points")
+    if len(capture[scale]) < 2:
+        raise CaptureError(f"{path}: fewer than two distinct {scale} points")
 
     for name in required:
         capture[name] = capture[vector_key(name)]
@@ -57,15 +58,15 @@ def read_lines(path):
     return lines
 
 
-def parse_header(path, numbered_line):
+def parse_header(path, numbered_line, scale="time"):
     number, line = numbered_line
     fields = line.split()
     if all(is_number(field) for field in fields):
         raise CaptureError(f"{path}:{number}: no header line of vector names (set wr_vecnames)")
 
     names = [vector_key(field) for field in fields]
-    if names[0] != "time":
-        raise CaptureError(f"{path}:{number}: first column is {fields[0]!r}, not time (set wr_singlescale)")
+    if names[0] != scale:
+        raise CaptureError(f"{path}:{number}: first column is {fields[0]!r}, not {scale} (set wr_singlescale)")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise CaptureError(f"{path}:{number}: repeated column names {repeated}")

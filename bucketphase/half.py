@@ -1,6 +1,7 @@
 """One-half benches: ring and startup"""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -30,6 +31,10 @@ MODE_WINDOW_NS = 120
 NO_LOCK_NS = 1e6
 RING_NODES = tuple(f"ph{j}" for j in range(sim.PHASES))
 RING_VECTORS = " ".join(f"v({node})" for node in RING_NODES)
+# zero-input ring frequency at 27 C over the supply range, read on the nominal part after the btrim search
+SUPPLY_ENDS = (1.71, 1.89)
+# inputs at which the V/I's gm times its degeneration is printed
+DEGENERATION_INPUTS = (-measure.FULL_SCALE_V, 0.0, measure.FULL_SCALE_V)
 # wrong modes: sub-ring B's lag behind A (deg) and the harmonic the ring is caught in
 WRONG_MODES = {"in_phase": (0, 1), "opposite": (180, 1), "minus_90": (-90, 1), "third_harmonic": (90, 3)}
 
@@ -50,14 +55,44 @@ def ring(corner):
     typical corner takes zero input and the two ends alone.
     """
     levels = bench_levels(corner.name, corner.is_draw)
-    tagged = sim.run(ring_deck(corner, levels), corner.folder, "ring")
+    fingers = vi_fingers(corner.netlist)
+    tagged = sim.run(ring_deck(corner, levels, supply_ends=not corner.is_draw), corner.folder, "ring")
     btrim = sim.tagged_value(tagged, "btrim")
-    capture = read_capture(corner.folder / "ring.txt", required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn"))
-    return ring_figures(capture, btrim, levels)
+    capture = read_capture(corner.folder / "ring.txt",
+                           required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn", "gm_r"))
+    capture["gm_r"] = capture["gm_r"] * fingers
+    figures = ring_figures(capture, btrim, levels)
+    if not corner.is_draw:
+        figures.update(supply_figures({vdd: sim.tagged_value(tagged, f"f0_{label}")
+                                       for vdd, label in zip((1.8,) + SUPPLY_ENDS, ("nominal", "low", "high"))}))
+    return figures
 
 
-def ring_deck(corner, bench_levels):
-    """Return the ring bench's deck: the btrim search, then the levels at the corner."""
+def vi_fingers(netlist):
+    """Return how many V/I devices vi_ring holds; the extracted netlist splits the transistor by finger."""
+    text = Path(netlist).read_text(errors="replace").replace("\n+", " ").lower()
+    inside = False
+    count = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "bucketphase_vi_ring"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0].startswith("x") and words[1:6] == ["rail", "vin", "src", "src",
+                                                                              "sky130_fd_pr__pfet_01v8"]:
+            count += int(next((word.split("=")[1] for word in words if word.startswith("nf=")), "1"))
+    if count == 0:
+        raise sim.SimulationError(f"no V/I transistor in bucketphase_vi_ring of {netlist}")
+    return count
+
+
+def ring_deck(corner, bench_levels, supply_ends=False):
+    """Return the ring bench's deck: the btrim search, then the levels at the corner.
+
+    With supply_ends, the zero-input frequency is also read at 27 C at 1.8 V and at both ends of
+    the supply range.
+    """
     levels = [level for level, _ in bench_levels]
     starts = np.cumsum([0] + [hold_ns for _, hold_ns in bench_levels])
     stop_ns = starts[-1]
@@ -74,21 +109,41 @@ def ring_deck(corner, bench_levels):
 
     vi = sim.block_device(corner.netlist, "bucketphase_vi_ring", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8")
     vdsat = f"@m.xvi.{vi}.msky130_fd_pr__pfet_01v8[vdsat]"
+    gm = f"@m.xvi.{vi}.msky130_fd_pr__pfet_01v8[gm]"
     control = f"""set wr_singlescale
 set wr_vecnames
 {search.btrim_search_control(search.half_frequency_control("ph"))}
-
+{supply_control() if supply_ends else ""}
 * measurement at the corner
 alterparam vdd={corner.vdd}
 reset
 option temp={corner.temp}
-save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) {vdsat}
+save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) v(vdd) vsupvi#branch {vdsat} {gm}
 {sim.tran(stop_ns)}
 let vsd = v(xvi.src) - v(rail_n)
 let vdsat = abs({vdsat})
-wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn)"""
-    return sim.fill("half", session="ring bench", header=corner.header, netlist=corner.netlist, supply="{vdd}",
+let gm_r = -{gm} * (v(vdd) - v(xvi.src)) / vsupvi#branch
+wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn) gm_r"""
+    text = sim.fill("half", session="ring bench", header=corner.header, netlist=corner.netlist, supply="{vdd}",
                     source=source, clock_start=0.5, start=sim.ring_start("ph"), control=control)
+    return metered(text)
+
+
+def metered(text):
+    """Return the one-half deck with V/I N fed from its own supply source, so its current can be read."""
+    instance = "xvi vdd 0 vinn"
+    if text.count(instance) != 1:
+        raise sim.SimulationError(f"the one-half deck holds {text.count(instance)} copies of '{instance}', need 1")
+    return text.replace(instance, "xvi vdd_vi 0 vinn").replace("\n.control", "\nvsupvi vdd_vi 0 {vdd}\n\n.control", 1)
+
+
+def supply_control():
+    """Return control lines that read the zero-input frequency at 27 C at 1.8 V and at the supply's ends."""
+    lines = ["* zero input at 27 C over the supply range, btrim held", "* The source holds zero input over the first level, which these transients stay within."]
+    for vdd, label in zip((1.8,) + SUPPLY_ENDS, ("nominal", "low", "high")):
+        lines += [f"alterparam vdd={vdd}", "reset", "option temp=27",
+                  search.half_frequency_control("ph"), f'echo "{sim.TAG} f0_{label} = $&f_ring"']
+    return "\n".join(lines)
 
 
 def level_pwl(values, starts):
@@ -246,9 +301,25 @@ def ring_figures(capture, btrim, levels=INPUT_LEVELS + RAIL_LEVELS):
         figures.update(measure.rail_figures(rail_frequencies))
     figures.update(measure.phase_figures(phases))
     figures["vi_saturation_margin_v"] = margin
+    for level, name in zip(DEGENERATION_INPUTS, ("low", "zero", "high")):
+        _, start, stop = next(window for window in level_windows(levels) if window[0] == level)
+        inside = (time >= start) & (time <= stop)
+        figures[f"gm_r_{name}"] = float(np.mean(capture["gm_r"][inside]))
     figures["rail_max_v"] = float(np.max(capture["rail_n"][highest]))
     figures["vcm_v"] = float(np.mean(capture["vcm"][highest]))
     return figures
+
+
+def supply_figures(frequencies):
+    """Return the zero-input frequency at the supply's ends as a change in % from that at 1.8 V."""
+    missing = [vdd for vdd in (1.8,) + SUPPLY_ENDS if vdd not in frequencies]
+    if missing:
+        raise ValueError(f"no zero-input frequency at {', '.join(f'{vdd} V' for vdd in missing)}")
+    nominal = float(frequencies[1.8])
+    if not nominal > 0:
+        raise ValueError(f"zero-input frequency {nominal:.4g} Hz at 1.8 V")
+    low, high = (100 * (float(frequencies[vdd]) / nominal - 1) for vdd in SUPPLY_ENDS)
+    return {"f0_27c_mhz": nominal / 1e6, "f0_supply_low_pct": low, "f0_supply_high_pct": high}
 
 
 def main(argv):

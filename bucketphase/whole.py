@@ -179,7 +179,7 @@ FINGERPRINT = (
     ("xdut.xhalfp", ("rail", "vin", "src", "src"), "sky130_fd_pr__pfet_01v8"),
     "xdut.xbias.xrep.msky130_fd_pr__pfet_01v8",
     ("xdut.xhalfn", ("ph16", "ph0", "rail", "vdd"), "sky130_fd_pr__pfet_01v8_lvt"),
-    ("xdut.xhalfp", ("ph15", "ph27", "vss", "vss"), "sky130_fd_pr__nfet_01v8_lvt"),
+    ("xdut.xhalfp", ("ph15", "ph27", "foot", "vss"), "sky130_fd_pr__nfet_01v8_lvt"),
     "xdut.xsamplen.xflop0.xinplus.msky130_fd_pr__pfet_01v8",
     "xdut.xsamplep.xflop13.xinminus.msky130_fd_pr__pfet_01v8",
 )

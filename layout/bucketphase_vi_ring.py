@@ -9,11 +9,11 @@ import klayout.db as db
 # Sizes that the bias design sets, finger counts even
 VI_FINGER_W = 5.0
 VI_L = 0.5
-VI_FINGERS = 8
-DEGENERATION_L = 34.0
+VI_FINGERS = 24
+DEGENERATION_L = 40.5
 FOOT_FINGER_W = 5.0
 FOOT_L = 0.5
-FOOT_FINGERS = 24
+FOOT_FINGERS = 48
 
 # Ring and ladder
 PHASES = 28

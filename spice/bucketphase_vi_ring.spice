@@ -11,20 +11,20 @@ xsw3 vdd bt3 nd3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10
 xsw2 vdd bt2 nd2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.6 as=1.2 pd=5.3 ps=8.6
 xsw1 vdd bt1 nd1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw0 vdd bt0 nd0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=34 $ 16 fixed units, the kit's widths double in turn
-xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=34
-xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=34
-xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=34
-xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=34
-xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=34 $ one unit, placeholder length
+xrdf16 ndf16 src vss sky130_fd_pr__res_high_po_5p73 l=40.5 $ 16 fixed units, the kit's widths double in turn
+xrd4 nd4 src vss sky130_fd_pr__res_high_po_5p73 l=40.5
+xrd3 nd3 src vss sky130_fd_pr__res_high_po_2p85 l=40.5
+xrd2 nd2 src vss sky130_fd_pr__res_high_po_1p41 l=40.5
+xrd1 nd1 src vss sky130_fd_pr__res_high_po_0p69 l=40.5
+xrd0 nd0 src vss sky130_fd_pr__res_high_po_0p35 l=40.5 $ one unit
 
 * V/I transistor, bulk on its own source to avoid body effect
-xvi rail vin src src sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=6.67 pd=46.9 ps=54.2 $ placeholder size
+xvi rail vin src src sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide, so 1/gm is small beside the degeneration
 
 * current limit at the ring's foot, outside the V/I's loop
 * In normal operation it is in triode and only lifts the ring by its drop, which the V/I's
 * drain absorbs. In overload it saturates and the V/I falls into triode.
-xfoot foot vlim vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=18.1 pd=143 ps=149 $ placeholder size
+xfoot foot vlim vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5 $ wide, so its drop stays small at full scale
 
 * ring, inverter j drives ph[j+16] from ph[j]
 * four seven-stage rings: A on ph 0 mod 4, B on 3 mod 4, complements 14 apart

@@ -87,3 +87,13 @@ def test_missing_column_refused(tmp_path):
 
 def test_capture_error_is_value_error():
     assert issubclass(CaptureError, ValueError)
+
+
+def test_frequency_scale_read_when_named(tmp_path):
+    path = write(tmp_path, " frequency real_part\n 1.0e1 0.2\n 1.0e2 0.1\n 1.0e3 0.05\n")
+
+    capture = read_capture(path, required=("real_part",), scale="frequency")
+    assert list(capture["frequency"]) == [10.0, 100.0, 1000.0]
+    assert list(capture["real_part"]) == [0.2, 0.1, 0.05]
+    with pytest.raises(CaptureError, match="not time"):
+        read_capture(path, required=("real_part",))
