@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from bucketphase import half, search
+from bucketphase import half, search, sim
 
 PERIOD = 1 / 130e6
 
@@ -94,6 +94,12 @@ def level_capture(frequencies, step=0.02e-9, levels=half.INPUT_LEVELS + half.RAI
     capture["rail_n"] = np.where(at_full_scale, 0.93, 0.7)
     capture["vcm"] = np.where(at_full_scale, 0.55, 0.6)
     capture["vinn"] = np.full_like(time, 0.6)
+
+    # gm times degeneration: 0.5 at -FS, 1.2 at zero, 2.0 at +FS
+    capture["gm_r"] = np.full_like(time, 1.2)
+    for level, value in ((-0.4, 0.5), (0.4, 2.0)):
+        window = next(window for window in windows if window[0] == level)
+        capture["gm_r"][(time >= window[1]) & (time <= window[2])] = value
     return capture
 
 
@@ -108,6 +114,7 @@ def test_ring_figures_read_each_level():
     assert figures["vi_saturation_margin_v"] == pytest.approx(0.25)
     assert figures["rail_max_v"] == pytest.approx(0.93)
     assert figures["vcm_v"] == pytest.approx(0.55)
+    assert (figures["gm_r_low"], figures["gm_r_zero"], figures["gm_r_high"]) == pytest.approx((0.5, 1.2, 2.0))
 
 
 def test_ring_figures_refuse_a_stopped_ring_at_a_rail():
@@ -143,3 +150,70 @@ def test_a_nominal_run_without_its_rail_levels_fails():
     capture = level_capture([130e6, 55e6, 90e6, 165e6, 200e6], levels=half.INPUT_LEVELS)
     with pytest.raises(ValueError, match="before the last level's window ends"):
         half.ring_figures(capture, 7)
+
+
+def test_supply_figures_in_percent_of_the_nominal_frequency():
+    figures = half.supply_figures({1.8: 130e6, 1.71: 128.7e6, 1.89: 131.95e6})
+
+    assert figures["f0_27c_mhz"] == pytest.approx(130)
+    assert figures["f0_supply_low_pct"] == pytest.approx(-1.0)
+    assert figures["f0_supply_high_pct"] == pytest.approx(1.5)
+
+
+def test_supply_figures_keep_the_sign_of_each_end():
+    figures = half.supply_figures({1.8: 130e6, 1.71: 132.6e6, 1.89: 127.4e6})
+
+    assert figures["f0_supply_low_pct"] == pytest.approx(2.0)
+    assert figures["f0_supply_high_pct"] == pytest.approx(-2.0)
+
+
+def test_supply_figures_refuse_a_missing_or_stopped_ring():
+    with pytest.raises(ValueError, match="1.89 V"):
+        half.supply_figures({1.8: 130e6, 1.71: 128e6})
+    with pytest.raises(ValueError, match="at 1.8 V"):
+        half.supply_figures({1.8: 0.0, 1.71: 128e6, 1.89: 131e6})
+
+
+SCHEMATIC_VI = """.subckt bucketphase_vi_ring vdd vss vin rail
+xvi rail vin src src sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24
+.ends bucketphase_vi_ring
+"""
+
+EXTRACTED_VI = """.subckt bucketphase_vi_ring vdd vss vin rail
+X1 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.5
+X2 src src src src sky130_fd_pr__pfet_01v8 w=5 l=0.5
+X3 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.5
+X4 rail vin src src sky130_fd_pr__pfet_01v8
++ w=5 l=0.5
+.ends bucketphase_vi_ring
+.subckt other rail vin src
+X1 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.5
+.ends other
+"""
+
+
+def test_vi_fingers_counts_fingers_of_either_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_VI)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_VI)
+
+    assert half.vi_fingers(schematic) == 24
+    assert half.vi_fingers(extracted) == 3
+
+
+def test_vi_fingers_fails_without_the_transistor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_VI.replace("rail vin src src", "rail vin src vdd"))
+    with pytest.raises(sim.SimulationError, match="no V/I transistor"):
+        half.vi_fingers(netlist)
+
+
+def test_metered_deck_feeds_the_vi_from_its_own_source():
+    deck = "title\nxvi vdd 0 vinn rail_n vlim\n.control\ntran 1n 2n\n.endc\n.end\n"
+    text = half.metered(deck)
+
+    assert "xvi vdd_vi 0 vinn rail_n vlim" in text
+    assert text.index("vsupvi vdd_vi 0 {vdd}") < text.index(".control")
+    with pytest.raises(sim.SimulationError, match="holds 0 copies"):
+        half.metered(deck.replace("xvi vdd 0", "xvi vdd_vi 0"))
