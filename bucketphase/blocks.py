@@ -1,6 +1,7 @@
 """Model block runs and the model bench"""
 
 import json
+import sys
 from dataclasses import asdict
 
 import numpy as np
@@ -378,3 +379,10 @@ def model_bench(corner):
         "threshold_zero_mv": 1e3 * thresholds[1],
     }
 
+
+def main(argv):
+    sim.bench_main({"model": model_bench}, argv, "bucketphase.blocks")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,6 +1,5 @@
 """Behavioural model of the converter"""
 
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -269,12 +268,3 @@ def band_limited(codes, band_bins):
 def corrected_sndr(codes, correction, band_bins):
     """Return the spectrum of a record corrected after band-limiting, in full scales."""
     return measure.sndr(correct(band_limited(codes, band_bins), correction), band_bins)
-
-
-def main(argv):
-    from . import blocks
-    sim.bench_main({"model": blocks.model_bench}, argv or ["model"], "bucketphase.model")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

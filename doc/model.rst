@@ -12,8 +12,9 @@ bench at the three corners with ``make model``, which calls::
 The bench is not in ``signoff/bucketphase.toml`` yet, because CI is at its CPU budget and the
 bench adds about 11 CPU-minutes, so its rows stay in ``signoff/pending`` until it is.
 
-The bench is ``python3 -m bucketphase.model`` (``bucketphase/model.py`` holds the equations and
-``bucketphase/blocks.py`` the block runs). Nothing is cached between runs.
+The bench is ``python3 -m bucketphase.blocks model``. ``bucketphase/model.py`` holds the equations
+and ``bucketphase/blocks.py`` the block runs and the bench, and only the block runs import the
+equations. Nothing is cached between runs.
 
 Equations
 ---------

@@ -1,5 +1,10 @@
 """Model block-run tests"""
 
+import ast
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -29,6 +34,53 @@ def held_capture(frequencies, currents, rows, b_lag_deg=90.0):
     capture["ivi"] = np.asarray(currents)[index] * (1 + 0.05 * np.sin(2 * np.pi * 250e6 * time))
     capture["vinn"] = 0.6 - np.array([row[0] for row in rows])[index] / 2
     return capture
+
+
+def imported_modules(path):
+    """Return the package modules that a source file imports."""
+    names = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            names.update([node.module] if node.module else [alias.name for alias in node.names])
+        elif isinstance(node, ast.ImportFrom) and (node.module or "").startswith("bucketphase"):
+            names.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.Import):
+            names.update(alias.name.split(".")[-1] for alias in node.names if alias.name.startswith("bucketphase"))
+    return names
+
+
+def test_the_equations_never_import_the_block_runs():
+    package = sim.ROOT / "bucketphase"
+
+    assert "model" in imported_modules(package / "blocks.py")
+    assert not imported_modules(package / "model.py") & {"blocks", "half", "search", "whole", "plots"}
+
+
+def test_imported_modules_sees_every_form_of_import(tmp_path):
+    source = tmp_path / "source.py"
+    source.write_text("from . import blocks\nfrom .half import ring\nimport bucketphase.whole\n"
+                      "from bucketphase import plots\nimport numpy\n")
+
+    assert imported_modules(source) == {"blocks", "half", "whole", "plots"}
+
+
+def bench_command(*arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "bucketphase.blocks", *arguments], cwd=sim.ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def test_bench_entry_refuses_a_missing_or_unknown_bench():
+    for arguments in ((), ("ring",)):
+        result = bench_command(*arguments)
+        assert result.returncode != 0 and "usage: python3 -m bucketphase.blocks model" in result.stderr
+
+
+def test_bench_entry_fails_outside_signoff():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+
+    result = bench_command("model", environment=environment)
+
+    assert result.returncode != 0 and "not run by signoff" in result.stderr
 
 
 def test_every_model_deck_names_its_fields():
