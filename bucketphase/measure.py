@@ -146,6 +146,100 @@ def pair_frequency(time, pairs, t_start, t_stop, hysteresis_v=0.1):
     return float(np.mean(estimates))
 
 
+def confirmed_crossings(time, x, hysteresis_v):
+    """Return the rising zero crossings of x that go on through +hysteresis_v before x falls below -hysteresis_v.
+
+    A sampler kick on a slow edge can take it through zero several times; the last of them is kept.
+    """
+    confirmed = hysteresis_crossings(time, x, hysteresis_v)
+    zeros = crossings(time, x, 0.0)
+    index = np.searchsorted(zeros, confirmed, side="right") - 1
+    return zeros[index[index >= 0]]
+
+
+def ring_events(time, pairs, t_start, t_stop, hysteresis_v=0.1):
+    """Return the times and phase steps j of every node-pair crossing in the window, in time order.
+
+    pairs holds the node pairs (ph[k], ph[k + 14]) of a ring of 2 len(pairs) phases. Pair k rising
+    is step k of the ring's cycle and pair k falling is step k + len(pairs).
+    """
+    times, steps = [], []
+    for k, (vpos, vneg) in enumerate(pairs):
+        differential = np.asarray(vpos, dtype=float) - np.asarray(vneg, dtype=float)
+        for sign, step in ((1, k), (-1, k + len(pairs))):
+            found = confirmed_crossings(time, sign * differential, hysteresis_v)
+            found = found[(found >= t_start) & (found <= t_stop)]
+            times.append(found)
+            steps.append(np.full(found.size, step))
+    times, steps = np.concatenate(times), np.concatenate(steps)
+    order = np.argsort(times, kind="stable")
+    return times[order], steps[order]
+
+
+def clocked_frequency(times, steps, phases, clock_period, harmonics=4):
+    """Return the ring frequency from its crossing events, with the clock's pull on its phase fitted out.
+
+    Event i lies at ring phase steps[i]/phases plus whole cycles. The sampler's kicks move the
+    ring's phase to and fro within every clock period (about 1 % of a cycle), so the phase is
+    fitted as a straight line in time plus a Fourier series of the clock phase, and an offset of
+    the odd steps for the second sub-ring's lag. A window of whole clock periods suits the fit best.
+    """
+    times = np.asarray(times, dtype=float)
+    steps = np.asarray(steps)
+    unknowns = 3 + 2 * harmonics
+    if times.shape != steps.shape or times.ndim != 1:
+        raise ValueError(f"{times.size} event times for {steps.size} phase steps")
+    if times.size < 2 * unknowns or np.unique(steps % 2).size < 2:
+        raise ValueError(f"{times.size} ring crossings, need {2 * unknowns} on both sub-rings")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise ValueError("ring crossing times are not finite and rising")
+
+    # regressors: time, offset, odd steps, clock harmonics
+    middle = (times[0] + times[-1]) / 2
+    columns = [(times - middle) / clock_period, np.ones_like(times), (steps % 2).astype(float)]
+    for k in range(1, harmonics + 1):
+        angle = 2 * np.pi * k * times / clock_period
+        columns += [np.cos(angle), np.sin(angle)]
+    design = np.column_stack(columns)
+
+    # count whole cycles along the line, then again along the fitted line
+    frequency = (times.size - 1) / phases / (times[-1] - times[0])
+    start = steps[0] / phases - frequency * (times[0] - middle)
+    for _ in range(3):
+        cycles = np.round(frequency * (times - middle) + start - steps / phases)
+        phase = steps / phases + cycles
+        terms, *_ = np.linalg.lstsq(design, phase, rcond=None)
+        frequency, start = terms[0] / clock_period, terms[1]
+    residual = phase - design @ terms
+    if np.max(np.abs(residual)) > 0.25 or not frequency > 0:
+        raise ValueError(f"the ring's crossings do not follow one running phase (residual up to "
+                         f"{np.max(np.abs(residual)):.2f} cycle)")
+    return float(frequency)
+
+
+def window_average(time, values, t_start, t_stop):
+    """Return the exact time average of a piecewise-linear waveform from t_start to t_stop.
+
+    The ends fall between time points, so the area is taken up to them, not to the nearest point;
+    the supply current's spikes at the clock edges make the difference.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise ValueError(f"{time.size} time points for {values.size} values")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"window {t_start:.4g} to {t_stop:.4g} s is empty or outside {time[0]:.4g} to {time[-1]:.4g} s")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+    def area_to(instant):
+        k = min(int(np.searchsorted(time, instant, side="right")) - 1, time.size - 2)
+        elapsed = instant - time[k]
+        slope = (values[k + 1] - values[k]) / (time[k + 1] - time[k])
+        return area[k] + values[k] * elapsed + slope * elapsed ** 2 / 2
+
+    return float((area_to(t_stop) - area_to(t_start)) / (t_stop - t_start))
+
+
 def subring_phase(time, a_pos, a_neg, b_pos, b_neg, t_start, t_stop):
     """Return the circular mean lag in degrees (0 to 360) of sub-ring B behind sub-ring A."""
     frequency = ring_frequency(time, a_pos, a_neg, t_start, t_stop)
