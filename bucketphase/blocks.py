@@ -19,16 +19,20 @@ CHECK_LEVELS = (0.0, 0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4)
 CORRECTION_POINTS = 41
 NARROW_FIT_V = 0.3
 # held-input timing: zero input while the btrim search's transients run, read as the zero-input
-# level once the ring has settled from its start, then each level measured over WINDOW_PERIODS
-# of the slowest ring expected there
+# level once the ring has settled from its start, then each level after its ramp and settling,
+# read over whole clock periods, so that the sampler's kicks and the supply current's clock spikes
+# fall alike into every window
+CLOCK_NS = 4.0
 OPENING_NS = search.SEARCH_NS
-OPENING_WINDOW_NS = (12, OPENING_NS - 1)
+OPENING_SETTLED_NS = 11
+OPENING_END_NS = OPENING_NS - 1
 SETTLE_NS = 5
 LONG_SETTLE_NS = 10
 LONG_STEP_V = 0.2
-WINDOW_PERIODS = 1.5
-# lower bound of the ring frequency over the corners, straight from -0.42 V to +0.42 V
-SLOW_RING_HZ = (33e6, 183e6)
+WINDOW_CLOCKS = 6
+LONG_WINDOW_CLOCKS = 8
+# clock-periodic terms of the ring phase fit
+CLOCK_HARMONICS = 4
 RING_VECTORS = half.RING_NODES + ("vinn",)
 
 # sampler threshold ramp: differential ends (V), clocks per ramp, start (ns)
@@ -36,7 +40,6 @@ SAMPLER_RAMP_V = 0.002
 SAMPLER_RAMP_CLOCKS = 32
 SAMPLER_START_NS = 10
 SAMPLER_COMMON_V = 0.4
-CLOCK_NS = 4.0
 
 # noise band: the record's lowest bin to the band edge
 RECORD_CODES = 4096
@@ -54,24 +57,23 @@ RUN_FILE = "model_run.json"
 
 
 # Level schedule
-def slow_ring_hz(level):
-    low, high = SLOW_RING_HZ
-    return low + (high - low) * (level + FIT_LEVELS[-1]) / (2 * FIT_LEVELS[-1])
-
-
-def schedule(levels):
+def schedule(levels, window_clocks=WINDOW_CLOCKS):
     """Return (level, hold start, window start, window stop) in ns for the zero-input opening, then levels held in turn.
 
-    Zero input, where it is one of the levels, is read in the opening; every other level follows a
-    ramp of half.RAMP_NS, and settles longer after a step of more than LONG_STEP_V.
+    Zero input, where it is one of the levels, is read at the end of the opening, over as many of
+    window_clocks clock periods as fit there; every other level follows a ramp of half.RAMP_NS,
+    settles longer after a step of more than LONG_STEP_V, and is read over window_clocks periods.
     """
-    rows = [(0.0, 0.0, *OPENING_WINDOW_NS)] if 0.0 in levels else []
+    if window_clocks < 1 or window_clocks != int(window_clocks):
+        raise ValueError(f"a window of {window_clocks} clock periods is not a whole number of at least one")
+    opening_clocks = min(window_clocks, int((OPENING_END_NS - OPENING_SETTLED_NS) // CLOCK_NS))
+    rows = [(0.0, 0.0, OPENING_END_NS - opening_clocks * CLOCK_NS, float(OPENING_END_NS))] if 0.0 in levels else []
     start = float(OPENING_NS)
     previous = 0.0
     for level in (level for level in levels if level != 0.0):
         settle = LONG_SETTLE_NS if abs(level - previous) > LONG_STEP_V else SETTLE_NS
         previous = level
-        window = WINDOW_PERIODS / slow_ring_hz(level) * 1e9
+        window = window_clocks * CLOCK_NS
         rows.append((level, start, start + settle, start + settle + window))
         start = float(np.ceil(start + settle + window))
     return rows
@@ -111,26 +113,19 @@ def level_figures(capture, rows):
     pairs = [(capture[f"ph{k}"], capture[f"ph{k + model.PAIRS}"]) for k in range(model.PAIRS)]
     figures = []
     for level, _, start_ns, stop_ns in rows:
-        start, stop = start_ns * 1e-9, stop_ns * 1e-9
+        start, stop = start_ns * 1e-9, min(stop_ns * 1e-9, time[-1])
         inside = (time >= start) & (time <= stop)
-        frequency = measure.pair_frequency(time, pairs, start, stop)
+        events = measure.ring_events(time, pairs, start, stop)
+        frequency = measure.clocked_frequency(*events, model.PHASES, CLOCK_NS * 1e-9, CLOCK_HARMONICS)
         figures.append({
             "level": level,
             "frequency": frequency,
-            "current": window_mean(time, capture["ivi"], start, stop),
+            "current": measure.window_average(time, capture["ivi"], start, stop),
             "pin": float(np.mean(capture["vinn"][inside])),
             "lag": subring_lag(time, pairs, frequency, start, stop),
             "slope": crossing_slope(time, pairs, start, stop) / frequency,
         })
     return figures
-
-
-def window_mean(time, values, start, stop):
-    """Return the time average of values between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise sim.SimulationError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def subring_lag(time, pairs, frequency, start, stop):
@@ -165,13 +160,28 @@ def crossing_slope(time, pairs, start, stop):
     return float(np.mean(slopes))
 
 
-def ring_error_pct_fs(model_hz, measured_hz):
-    """Return the largest difference of the model's ring frequency from the transistors', in % of fs."""
+def ring_error_hz(model_hz, measured_hz):
+    """Return the largest difference of the model's ring frequency from the transistors'."""
     model_hz = np.asarray(model_hz, dtype=float)
     measured_hz = np.asarray(measured_hz, dtype=float)
-    if model_hz.shape != measured_hz.shape or model_hz.size == 0:
+    if model_hz.shape != measured_hz.shape or model_hz.ndim != 1 or model_hz.size == 0:
         raise ValueError(f"{model_hz.size} model frequencies against {measured_hz.size} measured")
-    return float(np.max(np.abs(model_hz - measured_hz)) / model.FS * 100)
+    if not (np.all(np.isfinite(model_hz)) and np.all(np.isfinite(measured_hz))):
+        raise ValueError("a ring frequency is not a number")
+    return float(np.max(np.abs(model_hz - measured_hz)))
+
+
+def ring_error_pct_fs(model_hz, measured_hz):
+    """Return the largest difference of the model's ring frequency from the transistors', in % of fs."""
+    return ring_error_hz(model_hz, measured_hz) / model.FS * 100
+
+
+def ring_error_lsb(model_hz, measured_hz):
+    """Return the largest difference of the model's ring frequency from the transistors', in code LSB.
+
+    One ring's advance of one phase step in a clock period is one code, so 1 LSB is fs/28.
+    """
+    return ring_error_hz(model_hz, measured_hz) * model.PHASES / model.FS
 
 
 # Parameters and correction
@@ -200,12 +210,7 @@ def parameters(figures, thresholds=(0.0, 0.0), noise_density=0.0):
 
 
 def correction(production, limit_v=measure.FULL_SCALE_V):
-    """Return G, a2 and a3 fitted to the mean codes of the curves at 27 C and 1.8 V, evenly over +/-limit_v.
-
-    The held frequencies are read over a ring period or two, so the sampler's kicks leave them
-    about 0.3 % apart from run to run; the fitted curves smooth that, as production's long
-    averages of the code would.
-    """
+    """Return G, a2 and a3 fitted to the mean codes of the curves at 27 C and 1.8 V, evenly over +/-limit_v."""
     inputs = np.linspace(-limit_v, limit_v, CORRECTION_POINTS)
     codes = model.mean_code(model.half_frequency(production, -inputs / 2), model.half_frequency(production, inputs / 2))
     return model.fit_correction(inputs, codes)
@@ -278,9 +283,9 @@ def run_noise(corner, btrim):
 
 
 # Ring runs
-def run_rings(corner):
+def run_rings(corner, window_clocks=WINDOW_CLOCKS):
     """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
-    rows = schedule(CHECK_LEVELS[:1] + FIT_LEVELS + CHECK_LEVELS[1:])
+    rows = schedule(CHECK_LEVELS[:1] + FIT_LEVELS + CHECK_LEVELS[1:], window_clocks)
     production_rows = [row for row in rows if row[0] in FIT_LEVELS]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
@@ -323,8 +328,8 @@ def read_run(path):
     return values, production, fitted, checks
 
 
-def model_bench(corner):
-    btrim, production, at_corner = run_rings(corner)
+def model_bench(corner, window_clocks=WINDOW_CLOCKS):
+    btrim, production, at_corner = run_rings(corner, window_clocks)
     noise_density = run_noise(corner, btrim)
     thresholds = run_sampler(corner)
     print(f"sampler threshold: {thresholds[0] * 1e3:+.3f} mV after a 1, {thresholds[1] * 1e3:+.3f} mV after a 0",
@@ -342,7 +347,7 @@ def model_bench(corner):
     # agreement at the check levels
     checks = [row for row in at_corner if row["level"] in CHECK_LEVELS]
     predicted = [model.half_frequency(values, -row["level"] / 2) for row in checks]
-    error = ring_error_pct_fs(predicted, [row["frequency"] for row in checks])
+    measured = [row["frequency"] for row in checks]
 
     # corrected record and the raw record of the whole-circuit sndr bench
     record = model.convert(values, model.tone(CORRECTED_AMPLITUDE_V, RECORD_CODES, CORRECTED_CYCLES), RECORD_CODES)
@@ -365,7 +370,9 @@ def model_bench(corner):
         "raw_hd3_4096_dbc": raw_long.hd3_dbc,
         "raw_sndr_db": raw.sndr_db,
         "raw_amplitude_lsb": raw.amplitude_lsb,
-        "ring_error_pct_fs": error,
+        "ring_error_pct_fs": ring_error_pct_fs(predicted, measured),
+        "ring_error_lsb": ring_error_lsb(predicted, measured),
+        "window_clocks": window_clocks,
         "gain_lsb": fitted.gain,
         "a2": fitted.a2,
         "a3": fitted.a3,
@@ -380,8 +387,13 @@ def model_bench(corner):
     }
 
 
+def long_window_bench(corner):
+    """Return the model bench's figures with every level read over LONG_WINDOW_CLOCKS, to check their repeatability."""
+    return model_bench(corner, LONG_WINDOW_CLOCKS)
+
+
 def main(argv):
-    sim.bench_main({"model": model_bench}, argv, "bucketphase.blocks")
+    sim.bench_main({"model": model_bench, "model_long": long_window_bench}, argv, "bucketphase.blocks")
 
 
 if __name__ == "__main__":

@@ -24,14 +24,16 @@ def ring_nodes(time, phase, b_lag_deg=90.0, high=0.7):
 
 
 def held_capture(frequencies, currents, rows, b_lag_deg=90.0):
-    """Return a capture of rings held at each row's frequency and V/I current."""
+    """Return a capture of rings held at each row's frequency and V/I current, both pulled by the clock."""
     time = np.arange(0, rows[-1][3] * 1e-9 + 2e-9, 10e-12)
-    starts = np.array([row[1] for row in rows]) * 1e-9
+    # each level takes over halfway through its ramp
+    starts = (np.array([row[1] for row in rows]) + 0.5) * 1e-9
     index = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, len(rows) - 1)
     frequency = np.asarray(frequencies)[index]
-    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time))))
+    clock = 2 * np.pi * 250e6 * time
+    phase = np.concatenate(([0.0], np.cumsum(frequency[:-1] * np.diff(time)))) + 0.01 * np.sin(clock + 0.3)
     capture = {"time": time, **ring_nodes(time, phase, b_lag_deg)}
-    capture["ivi"] = np.asarray(currents)[index] * (1 + 0.05 * np.sin(2 * np.pi * 250e6 * time))
+    capture["ivi"] = np.asarray(currents)[index] * (1 + 0.05 * np.sin(clock) + 0.03 * np.sin(2 * clock))
     capture["vinn"] = 0.6 - np.array([row[0] for row in rows])[index] / 2
     return capture
 
@@ -75,10 +77,11 @@ def test_bench_entry_refuses_a_missing_or_unknown_bench():
         assert result.returncode != 0 and "usage: python3 -m bucketphase.blocks model" in result.stderr
 
 
-def test_bench_entry_fails_outside_signoff():
+@pytest.mark.parametrize("bench", ["model", "model_long"])
+def test_bench_entry_fails_outside_signoff(bench):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 
-    result = bench_command("model", environment=environment)
+    result = bench_command(bench, environment=environment)
 
     assert result.returncode != 0 and "not run by signoff" in result.stderr
 
@@ -88,17 +91,25 @@ def test_every_model_deck_names_its_fields():
         assert sim.FIELD.search((sim.BENCHES / f"{name}.sp").read_text())
 
 
-def test_schedule_holds_each_level_for_its_slow_periods_after_its_settling():
-    rows = blocks.schedule((0.0, -0.42, -0.35, 0.42))
+@pytest.mark.parametrize("clocks", [blocks.WINDOW_CLOCKS, blocks.LONG_WINDOW_CLOCKS])
+def test_schedule_reads_each_level_over_whole_clock_periods_after_its_settling(clocks):
+    rows = blocks.schedule((0.0, -0.42, -0.35, 0.42), clocks)
 
-    assert rows[0][:3] == (0.0, 0.0, blocks.OPENING_WINDOW_NS[0]) and rows[0][3] < blocks.OPENING_NS
+    opening = rows[0][3] - rows[0][2]
+    assert rows[0][:2] == (0.0, 0.0) and rows[0][3] == blocks.OPENING_END_NS < blocks.OPENING_NS
+    assert rows[0][2] >= blocks.OPENING_SETTLED_NS and opening == min(clocks, 7) * blocks.CLOCK_NS
     assert rows[1][1] == blocks.OPENING_NS
     assert rows[1][2] - rows[1][1] == blocks.LONG_SETTLE_NS
     assert rows[2][2] - rows[2][1] == blocks.SETTLE_NS
     assert rows[3][2] - rows[3][1] == blocks.LONG_SETTLE_NS
-    assert (rows[1][3] - rows[1][2]) * blocks.SLOW_RING_HZ[0] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
-    assert (rows[3][3] - rows[3][2]) * blocks.SLOW_RING_HZ[1] * 1e-9 == pytest.approx(blocks.WINDOW_PERIODS)
+    assert all(row[3] - row[2] == clocks * blocks.CLOCK_NS for row in rows[1:])
     assert all(later[1] >= earlier[3] for earlier, later in zip(rows, rows[1:]))
+
+
+def test_schedule_refuses_a_window_of_no_or_part_periods():
+    for clocks in (0, 2.5):
+        with pytest.raises(ValueError, match="whole number"):
+            blocks.schedule((0.0, 0.4), clocks)
 
 
 def test_noise_netlist_holds_the_driver_at_a_quiet_common_mode(tmp_path):
@@ -138,8 +149,8 @@ def test_level_figures_read_frequency_current_and_lag():
 
     figures = blocks.level_figures(capture, rows)
 
-    assert [row["frequency"] for row in figures] == pytest.approx([130e6, 60e6, 195e6], rel=2e-3)
-    assert [row["current"] for row in figures] == pytest.approx([100e-6, 60e-6, 140e-6], rel=5e-3)
+    assert [row["frequency"] for row in figures] == pytest.approx([130e6, 60e6, 195e6], rel=2e-5)
+    assert [row["current"] for row in figures] == pytest.approx([100e-6, 60e-6, 140e-6], rel=1e-5)
     assert [row["lag"] for row in figures] == pytest.approx([93, 93, 93], abs=0.3)
     assert [row["pin"] for row in figures] == pytest.approx([0.6, 0.8, 0.4])
 
@@ -180,9 +191,23 @@ def test_ring_error_is_the_largest_in_both_orders(order):
     assert blocks.ring_error_pct_fs(predicted, measured) == pytest.approx(3e6 / 250e6 * 100)
 
 
-def test_ring_error_refuses_unequal_lists():
-    with pytest.raises(ValueError):
-        blocks.ring_error_pct_fs([1.0, 2.0], [1.0])
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_error_in_code_lsb_is_the_largest_in_both_orders(order):
+    measured = np.array([60e6, 130e6, 195e6])[::order]
+    predicted = measured + np.array([-1e6, 3e6, -2e6])[::order]
+
+    assert blocks.ring_error_lsb(predicted, measured) == pytest.approx(3e6 * 28 / 250e6)
+    assert blocks.ring_error_lsb(predicted, measured) == pytest.approx(0.28 * blocks.ring_error_pct_fs(predicted, measured))
+
+
+def test_ring_error_refuses_unequal_empty_or_garbled_lists():
+    for function in (blocks.ring_error_pct_fs, blocks.ring_error_lsb):
+        with pytest.raises(ValueError, match="model frequencies"):
+            function([1.0, 2.0], [1.0])
+        with pytest.raises(ValueError, match="model frequencies"):
+            function([], [])
+        with pytest.raises(ValueError, match="not a number"):
+            function([1.0, np.nan], [1.0, 2.0])
 
 
 def figures_from(frequency_of_level, current_of_level, levels):
