@@ -146,22 +146,24 @@ mismatch:
 
 test: pytest reference signoff
 
-# Behavioural model at each corner, outside CI until CI's CPU has room for it
+# Behavioural model at each corner, as signoff runs it; MODEL_BENCH=model_long reads every level
+# over longer windows, to check the figures' repeatability
 MODEL_CORNERS ?= tt,slow_cold,fast_hot
 MODEL_CORES   ?= 3
+MODEL_BENCH   ?= model
 
 .PHONY: model
 
 model: layout
-	signoff sim sweeps/model.toml model --corner $(MODEL_CORNERS) -j $(MODEL_CORES) --out $(BUILD)/model
+	signoff sim sweeps/model.toml $(MODEL_BENCH) --corner $(MODEL_CORNERS) -j $(MODEL_CORES) --out $(BUILD)/$(MODEL_BENCH)
 
-# Datasheet and plots from the last signoff run and the last model run at tt
+# Datasheet and plots from the last signoff run, its model run at tt included
 .PHONY: datasheet
 
 datasheet:
 	$(PYTHON) -m bucketphase.datasheet datasheet $(LAYOUT_CONFIG) $(CONFIG) $(BUILD)/signoff signoff/pending doc/datasheet.md
 	$(PYTHON) -m bucketphase.plots spectrum $(BUILD)/signoff/bucketphase/spec/sndr/tt/sndr_codes.txt doc/sndr_spectrum.png
-	$(PYTHON) -m bucketphase.plots model $(BUILD)/model/spec/model/tt doc tt
+	$(PYTHON) -m bucketphase.plots model $(BUILD)/signoff/bucketphase/spec/model/tt doc tt
 
 # Crossed corners, once outside CI; the figures go in the README's crossing table
 CROSSINGS        := sf_0,sf_85,fs_0,fs_85,ff_1v71_85,ss_1v89_85,ss_lowrc_0,ff_highrc_85,tt_1v71_0,tt_1v71_85,tt_1v89_0,tt_1v89_85

@@ -53,7 +53,7 @@ Plan review
        thresholds cannot see.
      - major
      - The design target is 90 +/- 2 degrees. The model takes each corner's measured sub-ring lag
-       and the nominal flip-flop's thresholds (``make model``, outside CI for now).
+       and the nominal flip-flop's thresholds (``model`` bench, in the sign-off configuration).
      - ``subring_phase_*`` rows; ``corrected_sndr`` (*open*)
    * - Logic with 64 flops and a popcount, plus a fine-step trim DAC, puts power at 5.1 to 5.6 mW.
      - major
@@ -222,11 +222,11 @@ and the changed plan, by reading and arithmetic.
      - major
      - The device was widened four times (320/0.25 um). The raw HD3 at -6 dBFS still rose from
        -62.4 to -47.5 dBc (``sndr``, sign-off run). The model now shows the knee's effect: the
-       corrected SNDR reads 61.5, 50.3 and 47.4 dB at slow_cold, tt and fast_hot (``make
-       model``, extracted vi_ring), because the transfer's fifth order is beyond the third-order
-       correction. No fix yet; it needs less current swing per half or the knee further above
-       full scale.
-     - ``corrected_sndr`` (*open*; the model bench runs outside CI for now)
+       corrected SNDR reads 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot (``model``
+       bench by ``signoff sim``, extracted vi_ring, levels read over six clock periods), because
+       the transfer's fifth order is beyond the third-order correction. No fix yet; it needs less
+       current swing per half or the knee further above full scale.
+     - ``corrected_sndr`` (*open*)
    * - The span missed 120 MHz on the schematic.
      - blocker
      - The degeneration was shortened after the wider limit device. The ring rows are judged on
