@@ -42,7 +42,8 @@ SNDR_MAX_STEP = "40p"
 # 265 with xtrtol=7 or with no XSPICE instance at all. At tt (signoff sim, extracted vi_ring) the
 # step, overload and power runs then gave the last sign-off's figures within 0.25 MHz and 0.002 mW,
 # and the trim runs' held means moved by at most one code in 64, in 20 to 36 % less CPU.
-SOLVER_OPTIONS = ("option klu", "option bypass=1", "set xtrtol=7")
+SOLVER_OPTIONS = ("option klu", "option bypass=1")
+TRTOL = 7
 
 # lines the deck echoes for Python, kept apart from ngspice's own output
 TAG = "bp:"
@@ -109,9 +110,10 @@ def ring_start(prefix, high=RING_HIGH_V, b_lag_deg=90, harmonic=1):
     return ".ic " + " ".join(values)
 
 
-def tran(stop_ns, uic=False, max_step=MAX_STEP):
+def tran(stop_ns, uic=False, max_step=MAX_STEP, trtol=TRTOL):
     """Return the transient line of a bench, after the solver options."""
-    return "\n".join(SOLVER_OPTIONS) + f"\ntran {PRINT_STEP} {stop_ns}n 0 {max_step}" + (" uic" if uic else "")
+    return ("\n".join(SOLVER_OPTIONS) + f"\nset xtrtol={trtol}\ntran {PRINT_STEP} {stop_ns}n 0 {max_step}"
+            + (" uic" if uic else ""))
 
 
 def block_device(netlist, cell, pins, model):

@@ -104,6 +104,7 @@ def test_transients_print_finely_and_step_coarsely():
 
 def test_transients_set_the_solver_first():
     assert sim.tran(40).splitlines()[:-1] == ["option klu", "option bypass=1", "set xtrtol=7"]
+    assert sim.tran(40, max_step="500p", trtol=14).splitlines()[-2:] == ["set xtrtol=14", "tran 20p 40n 0 500p"]
 
 
 def corner_environment(monkeypatch, tmp_path, seed):
