@@ -14,9 +14,13 @@ BTRIM_MAX_TRIALS = 10
 FIRST_RISE = 1
 SEARCH_PERIODS = 3
 SEARCH_NS = 40
-# The offset search runs with btrim found, so both rings lie near 0.53 fs and the fourth rise
-# came by 28.2 ns on every run of the last sign-off; its trials stop sooner.
-OFFSET_SEARCH_NS = 32
+# The offset search runs with btrim found, so both rings lie near 0.53 fs, and only the sign of
+# their difference steers it. Both rings start alike in every trial, so the clock's pull on their
+# phases cancels in the difference, and one ring period gives the same sign as three (at tt the
+# trials at codes 120, 127 and 128 read -0.999, -0.056 and +0.061 MHz over one period, -1.122,
+# -0.059 and +0.064 MHz over three). The second rise came at 12.1 ns there.
+OFFSET_SEARCH_PERIODS = 1
+OFFSET_SEARCH_NS = 16
 
 
 def btrim_search(corner):
@@ -136,7 +140,7 @@ end
 
 def pair_difference_control(prefix_n, prefix_p, stop_ns=OFFSET_SEARCH_NS):
     """Return control lines that leave f_difference = f(ring N) - f(ring P) at zero input."""
-    last = FIRST_RISE + SEARCH_PERIODS
+    last = FIRST_RISE + OFFSET_SEARCH_PERIODS
     return f"""{sim.tran(stop_ns)}
 let dring_n = v({prefix_n}0) - v({prefix_n}14)
 let dring_p = v({prefix_p}0) - v({prefix_p}14)
@@ -144,7 +148,7 @@ meas tran tn_first when dring_n=0 rise={FIRST_RISE}
 meas tran tn_last when dring_n=0 rise={last}
 meas tran tp_first when dring_p=0 rise={FIRST_RISE}
 meas tran tp_last when dring_p=0 rise={last}
-let f_difference = {SEARCH_PERIODS}/(tn_last - tn_first) - {SEARCH_PERIODS}/(tp_last - tp_first)"""
+let f_difference = {OFFSET_SEARCH_PERIODS}/(tn_last - tn_first) - {OFFSET_SEARCH_PERIODS}/(tp_last - tp_first)"""
 
 
 def trim_search_control(measure, settle="option temp=27"):

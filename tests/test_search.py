@@ -72,3 +72,13 @@ def test_trim_search_finds_the_last_slow_code(tmp_path, balance, expected):
 
     assert code == expected
     assert difference == pytest.approx(127e3 * (expected - balance), rel=1e-4)
+
+
+def test_offset_trials_time_one_period_of_each_ring_and_stop_soon_after():
+    text = search.pair_difference_control("xdut.phn", "xdut.php")
+
+    assert "tran 20p 16n 0 100p" in text
+    for ring in "np":
+        assert f"meas tran t{ring}_first when dring_{ring}=0 rise=1" in text
+        assert f"meas tran t{ring}_last when dring_{ring}=0 rise=2" in text
+    assert "let f_difference = 1/(tn_last - tn_first) - 1/(tp_last - tp_first)" in text
