@@ -19,7 +19,32 @@ SKIP_CODES = 4
 POWER_WINDOW_NS = 256
 HALF_SCALE_V = 0.2
 ZERO_INPUT = "vsigp inp drv 0\nvsign inn drv 0"
-HELD_STOP_NS = RESET_NS + (FILL_CYCLES + SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
+# The clock rises at 0.5 + 4k ns and reset is released at 10.1 ns, so valid rises with the edge at
+# 32.5 ns and is first read high at the falling edge at 34.5 ns. A session stops a little after
+# the falling edge of the last code it reads.
+FIRST_CODE_NS = 34.5
+READ_MARGIN_NS = 1.5
+# A code counts the rings' advance over the clock period that ended 3.5 periods before it is read.
+LATENCY_NS = 3.5 * PERIOD_NS
+SWITCH_MARGIN_NS = 3.5
+STEP_SETTLE_NS = 22
+# The held zero-input codes of the trim bench step up to 500 ps with ngspice's trtol at 14, in place
+# of 100 ps and 7. Both rings run at one frequency there and the coarser steps move them alike, so
+# the mean codes moved by one code in 64 at most. The step bench keeps the finer steps: its rings
+# run apart, and the same setting moved its code step by 0.2 LSB (README, Simulation cost).
+HELD_MAX_STEP = "500p"
+HELD_TRTOL = 14
+
+
+def read_stop_ns(codes):
+    """Return the stop time of a session that reads codes valid codes from its first."""
+    return FIRST_CODE_NS + (codes - 1) * PERIOD_NS + READ_MARGIN_NS
+
+
+# Both rings start from one state and run at one frequency at zero input, so whatever settles in
+# the first valid codes settles alike in both, and the held sessions average from the first code.
+HELD_SKIP_CODES = 0
+HELD_STOP_NS = read_stop_ns(HELD_SKIP_CODES + CODES_MEAN)
 
 # held trim codes read again at the supply and temperature range's ends, typical corner's draws only
 RANGE_CORNER = "tt"
@@ -52,18 +77,18 @@ def capture_codes(path):
 
 
 def run_codes(corner, name, source, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
-              max_step=sim.MAX_STEP):
+              max_step=sim.MAX_STEP, trtol=sim.TRTOL):
     """Run the whole circuit at a supply and temperature, the corner's unless given, and return its valid codes.
 
     The capture also holds the voltages of any extra nodes.
     """
-    deck = codes_deck(corner, name, source, stop_ns, control_before, vdd, temp, nodes, max_step)
+    deck = codes_deck(corner, name, source, stop_ns, control_before, vdd, temp, nodes, max_step, trtol)
     tagged = sim.run(deck, corner.folder, name)
     return capture_codes(corner.folder / f"{name}.txt"), tagged
 
 
 def codes_deck(corner, name, source, stop_ns, control_before="", vdd=None, temp=None, nodes=(),
-               max_step=sim.MAX_STEP):
+               max_step=sim.MAX_STEP, trtol=sim.TRTOL):
     vectors = " ".join(f"v({node})" for node in (*CODE_NODES, *nodes))
     control = f"""set wr_singlescale
 set wr_vecnames
@@ -72,7 +97,7 @@ alterparam vdd={corner.vdd if vdd is None else vdd}
 reset
 option temp={corner.temp if temp is None else temp}
 save v(clk) v(valid) {vectors}
-{sim.tran(stop_ns, max_step=max_step)}
+{sim.tran(stop_ns, max_step=max_step, trtol=trtol)}
 wrdata {name}.txt v(clk) v(valid) {vectors}
 echo "{sim.TAG} done = 1\""""
     return whole_deck(corner, f"{name} bench", source, control)
@@ -105,11 +130,23 @@ def sndr(corner):
             "amplitude_lsb": spectrum.amplitude_lsb}
 
 
+def step_times():
+    """Return the switch from +0.2 V to -0.2 V and the stop, in ns.
+
+    The input switches once the clock period of the last code averaged at +0.2 V has ended, and
+    the codes averaged at -0.2 V, the last before the stop, start counting STEP_SETTLE_NS or more
+    after the switch.
+    """
+    last_high_ns = FIRST_CODE_NS + (SKIP_CODES + CODES_MEAN - 1) * PERIOD_NS
+    switch_ns = last_high_ns - LATENCY_NS + SWITCH_MARGIN_NS
+    first_low_ns = switch_ns + STEP_SETTLE_NS + LATENCY_NS + PERIOD_NS
+    stop_ns = FIRST_CODE_NS + np.ceil((first_low_ns - FIRST_CODE_NS) / PERIOD_NS + CODES_MEAN - 1) * PERIOD_NS
+    return switch_ns, float(stop_ns + READ_MARGIN_NS)
+
+
 def step(corner):
     btrim = search.btrim_search(corner)
-    start_ns = RESET_NS + FILL_CYCLES * PERIOD_NS
-    switch_ns = start_ns + (SKIP_CODES + CODES_MEAN + 2) * PERIOD_NS
-    stop_ns = switch_ns + (FILL_CYCLES + CODES_MEAN + 2) * PERIOD_NS
+    switch_ns, stop_ns = step_times()
     points = [(0, 0.2), (switch_ns, 0.2), (switch_ns + 1, -0.2), (stop_ns, -0.2)]
     codes, _ = run_codes(corner, "step", dc_input(points), stop_ns, f"alterparam btrim={btrim}")
     positive, negative = split_codes(codes, CODES_MEAN)
@@ -138,7 +175,8 @@ def trim(corner):
     # held codes at the corner, then at the range's ends
     held = f"alterparam btrim={btrim}\nalterparam trim={trim_code}\n{fingerprint_control(corner.netlist)}"
     for figure, (name, temp, vdd) in held_sets(corner.name, corner.is_draw).items():
-        codes, confirmed = run_codes(corner, name, ZERO_INPUT, HELD_STOP_NS, held, vdd=vdd, temp=temp)
+        codes, confirmed = run_codes(corner, name, ZERO_INPUT, HELD_STOP_NS, held, vdd=vdd, temp=temp,
+                                     max_step=HELD_MAX_STEP, trtol=HELD_TRTOL)
         same_draw(tagged, confirmed)
         figures[figure] = zero_code(codes)
         print(f"{name}: mean code {figures[figure]:+.4f} LSB", flush=True)
@@ -167,10 +205,10 @@ def held_sets(corner_name, draw):
 
 
 def zero_code(codes):
-    """Return the mean of CODES_MEAN codes after the first SKIP_CODES valid ones."""
-    if codes.size < SKIP_CODES + CODES_MEAN:
-        raise sim.SimulationError(f"{codes.size} valid codes, need {SKIP_CODES + CODES_MEAN}")
-    return measure.mean_code(codes[SKIP_CODES:SKIP_CODES + CODES_MEAN])
+    """Return the mean of CODES_MEAN codes from the first valid one, HELD_SKIP_CODES left out."""
+    if codes.size < HELD_SKIP_CODES + CODES_MEAN:
+        raise sim.SimulationError(f"{codes.size} valid codes, need {HELD_SKIP_CODES + CODES_MEAN}")
+    return measure.mean_code(codes[HELD_SKIP_CODES:HELD_SKIP_CODES + CODES_MEAN])
 
 
 # devices whose threshold offsets identify a mismatch draw; the vi_ring ones are found by connection
