@@ -4,13 +4,12 @@ Behavioural model
 The model is a Python copy of the converter that runs long records in seconds. It is built at
 each corner from block runs of the transistors at that corner, and it stands in for the whole
 circuit where a record is too long for ngspice: the corrected SNDR is read from it, and its ring
-frequency is held to the transistors' by the ``model_agreement`` row. You run it as the ``model``
-bench at the three corners with ``make model``, which calls::
+frequency is held to the transistors' by the ``model_agreement`` row. The ``model`` bench runs
+in ``signoff/bucketphase.toml`` at the three corners, so CI judges ``corrected_sndr``,
+``corrected_sndr_typical`` and ``model_agreement``. You can run it alone with ``make model``,
+which calls::
 
     signoff sim sweeps/model.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/model
-
-The bench is not in ``signoff/bucketphase.toml`` yet, because CI is at its CPU budget and the
-bench adds about 11 CPU-minutes, so its rows stay in ``signoff/pending`` until it is.
 
 The bench is ``python3 -m bucketphase.blocks model``. ``bucketphase/model.py`` holds the equations
 and ``bucketphase/blocks.py`` the block runs and the bench, and only the block runs import the
@@ -58,8 +57,8 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
        averaged over ten held inputs (x = ±0.05, ±0.15, ±0.25, ±0.35 and ±0.42 V) in one transient
        of the same deck at the corner.
    * - b0 to b3
-     - Least-squares cubic of the ring frequency (every node pair, both edges) against that
-       current at the same ten inputs.
+     - Least-squares cubic of the ring frequency (below) against that current at the same ten
+       inputs.
    * - lag
      - Sub-ring B's lag behind A at each held input, from the rising crossings of all 28 node
        pairs, interpolated in u.
@@ -76,10 +75,30 @@ The V/I current and the ring frequency come from the same transient, with the ri
 the V/I's load. A DC sweep would hold the ring at its switching point, where it loads the V/I
 otherwise, and an ideal current into the ring would stand in for the V/I.
 
-The held inputs follow each other in one transient after 1 ns ramps. Each is read over 1.5
-periods of the slowest ring expected there at any corner, from 5 ns after its ramp (10 ns after a
-step of more than 0.2 V). Zero input is read from 12 to 39 ns, within the 40 ns of zero input at
-the start of the source, which the btrim search's own transients also use.
+The held inputs follow each other in one transient after 1 ns ramps. Each is read over six
+clock periods (24 ns), from 5 ns after its ramp (10 ns after a step of more than 0.2 V). Zero
+input is read from 15 to 39 ns, within the 40 ns of zero input at the start of the source, which
+the btrim search's own transients also use.
+
+Every sampler decision kicks the ring's nodes, and the ring's phase swings by about ±0.01 cycle
+within each clock period, much the same at every input. A frequency read from a ring period or
+two of crossings lands anywhere in that swing, and the V/I's supply current carries 10 to 20 µA
+at each harmonic of the clock. Both are read so that the clock's part drops out:
+
+* Frequency. The zero crossings of the 14 node pairs in both directions give 28 events a ring
+  cycle, each at a known step of the cycle (an edge is counted once it passes ±0.1 V, so that a
+  kick on a slow edge is not taken for another cycle). The ring's phase at the events is fitted
+  by least squares as a straight line in time, plus an offset of the odd steps (sub-ring B's
+  lag), plus a Fourier series of the clock phase up to the fourth harmonic. The slope is the
+  frequency.
+* Current. The supply current is averaged exactly over the window of whole clock periods, the
+  area being taken up to the window's ends rather than to the nearest time points.
+
+What is left is a slow wander of the ring's phase by about ±0.001 cycle, where a harmonic of the
+ring beats with the clock. Over 24 ns it leaves each held frequency within 90 kHz of one read
+over 190 ns (0.01 code LSB), and each current within 0.08 % (0.4 % at the slowest ring). These
+spreads come from one run of the bench's ring deck with -0.42, -0.05, +0.25 and +0.42 V held for
+200 ns each (``signoff sim`` at tt, extracted vi_ring), read over windows started every 1.3 ns.
 
 The noise figure is an estimate. ngspice's devices are silent in transient, and ``.noise`` runs
 at the DC operating point, where the ring is not oscillating, so the ring's own jitter is not in
@@ -102,10 +121,9 @@ least-squares fit of
     x/FS = y - a2 y^2 - (a3 - 2 a2^2) (y - a2 y^2)^3,    y = code/G
 
 over those points. At tt the corner's own run serves. The fit goes through the curves rather
-than the held frequencies themselves, because each held frequency is read over one or two ring
-periods and the sampler's kicks leave it about 0.3 % off (a few tenths of a MHz from run to
-run), where production would average many codes. The fit is then applied unchanged to the model
-at the corner's supply and temperature.
+than the held frequencies themselves, which smooths what is left of each level's wander, as
+production's long averages of the code would. The fit is then applied unchanged to the model at
+the corner's supply and temperature.
 
 The correction acts on band-limited codes, as a decimator's output would be: every bin above
 fs/64 is removed from the record, the correction is applied to what is left, and the SNDR is
@@ -131,14 +149,17 @@ Records
      - largest difference, in % of fs, between the model's f(I(u)) and the extracted
        transistors' ring frequency at x = -0.4 to +0.4 V in steps of 0.1 V, none of which
        is a fitting point
+   * - ``model.ring_error_lsb``
+     - the same difference in code LSB (times 28/fs)
 
 Results
 -------
 
 Every figure below is from the model, built from block runs on the extracted vi_ring with the
-other blocks as schematics, in one ``signoff sim ... model --corner CORNER`` run at each corner.
-The same bench run at tt through ``sweeps/model.toml`` gave the same figures. The agreement
-figures compare the model with the extracted vi_ring's transistors in the same run.
+other blocks as schematics, in one ``signoff sim sweeps/model.toml model --corner CORNER`` run at
+each corner, with every level read over six clock periods. The same bench run at tt through
+``signoff/bucketphase.toml`` gave the same figures. The agreement figures compare the model with
+the extracted vi_ring's transistors in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -149,39 +170,44 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 61.5 dB
+     - 63.5 dB
      - 50.3 dB
-     - 47.4 dB
-     - at least 58 dB, missed
+     - 46.7 dB
+     - at least 58 dB, missed at tt and fast_hot
    * - HD3 after correction
-     - -65.0 dBc
+     - -67.8 dBc
      - -50.5 dBc
-     - -47.6 dBc
+     - -46.8 dBc
      -
    * - SNDR before correction (4096 codes)
-     - 36.5 dB
-     - 39.2 dB
-     - 42.5 dB
+     - 36.6 dB
+     - 39.5 dB
+     - 44.7 dB
      -
    * - SNDR with the ±0.3 V fit
-     - 51.0 dB
-     - 63.6 dB
-     - 53.6 dB
+     - 50.8 dB
+     - 65.8 dB
+     - 52.2 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
-     - 0.30 %
-     - 0.31 %
-     - 0.59 %
+     - 0.20 %
+     - 0.20 %
+     - 0.12 %
      - at most 2 % of fs, met
+   * - ring error in code LSB (``ring_error_lsb``)
+     - 0.057
+     - 0.056
+     - 0.034
+     -
    * - raw SNDR, -6 dBFS, 256 codes
-     - 43.5 dB
+     - 42.7 dB
      - 47.1 dB
-     - 46.9 dB
+     - 52.3 dB
      -
    * - G, a3 (a2 below 1e-11)
-     - 17.63 LSB, -0.143
-     - 17.12 LSB, -0.131
-     - 16.51 LSB, -0.127
+     - 17.58 LSB, -0.137
+     - 17.09 LSB, -0.127
+     - 16.39 LSB, -0.112
      -
    * - input noise, both halves, fs/4096 to fs/64
      - 40 µV rms
@@ -189,9 +215,9 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 57 µV rms
      -
    * - sub-ring lag over the inputs
-     - 89.76 to 90.15 deg
-     - 89.47 to 90.13 deg
-     - 89.74 to 90.18 deg
+     - 89.80 to 90.24 deg
+     - 89.36 to 90.12 deg
+     - 89.79 to 90.13 deg
      -
    * - sampler threshold after a 1, after a 0
      - +0.055, -0.055 mV
@@ -203,37 +229,108 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 16
      - 25
      -
-   * - CPU of the run
-     - 263 s
-     - 175 s
-     - 257 s
-     -
 
 At tt the model's raw SNDR at -6 dBFS over 256 codes is 47.1 dB, against 48.0 dB from the
-whole-circuit ``sndr`` bench at tt (extracted vi_ring, transistors and co-simulated logic, last
-run with the solver options of ``bucketphase/sim.py``). The held frequencies of the same model
-run at ±0.2 V give a mean code step of 16.60 LSB, and the whole-circuit ``step`` bench read
-16.55 LSB at tt in the sign-off run of the README's results.
-
-The held frequencies are read over one or two ring periods, and the sampler's kicks leave them
-about 0.3 % apart from run to run. The model's distortion figures moved by up to 3 dB between
-runs of the same circuit with other windows or fitting inputs (``doc/failures.rst``), so the
-harmonics after correction are known to about that.
-
-The CPU time of the same runs moves with the load on the host: an earlier run of the same
-ring decks took 216, 146 and 244 s.
+whole-circuit ``sndr`` bench at tt (extracted vi_ring, transistors and co-simulated logic, the
+sign-off run recorded in the README). The held frequencies of the same model run at ±0.2 V give a
+mean code step of 16.56 LSB, and the whole-circuit ``step`` bench read 16.55 LSB at tt in the
+same sign-off run.
 
 The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fifth order (the
-V/I current runs from 41 to 236 µA over full scale at tt, and the current limit bends it near
-+FS), which a third-order correction fitted over full scale cannot take, and a3 moves between
-27 C and the corner's temperature. ``doc/failures.rst`` gives the attempts.
+V/I current runs from 37 to 240 µA over the fitting inputs at tt, and the current limit bends it
+near +FS), which a third-order correction fitted over full scale cannot take, and a3 moves
+between 27 C and the corner's temperature. ``doc/failures.rst`` gives the attempts.
+
+Repeatability
+-------------
+
+The bench ``model_long`` of ``sweeps/model.toml`` is the same bench with every level read over
+eight clock periods (32 ns) instead of six. Both were run at the three corners on the present
+circuit (extracted vi_ring, schematic blocks), each with ``signoff sim sweeps/model.toml BENCH
+--corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Windows
+     - slow_cold
+     - tt
+     - fast_hot
+   * - corrected SNDR
+     - six periods
+     - 63.5 dB
+     - 50.3 dB
+     - 46.7 dB
+   * -
+     - eight periods
+     - 60.4 dB
+     - 50.0 dB
+     - 46.7 dB
+   * - ring error
+     - six periods
+     - 0.057 LSB
+     - 0.056 LSB
+     - 0.034 LSB
+   * -
+     - eight periods
+     - 0.054 LSB
+     - 0.056 LSB
+     - 0.035 LSB
+   * - largest difference of a held frequency at the corner between the two
+     -
+     - 90 kHz
+     - 120 kHz
+     - 80 kHz
+   * - largest difference of the corner's mean-code transfer between the two
+     -
+     - 0.014 LSB
+     - 0.009 LSB
+     - 0.003 LSB
+
+The corrected SNDR of the two runs agrees within 0.3 dB at tt and 0.1 dB at fast_hot, where the
+fifth order sets it, and differs by 3.1 dB at slow_cold, where the third-order correction leaves
+little and HD3 lies near -65 dBc. There an error of 0.005 LSB in the transfer moves HD3 by
+several dB. The curves of the eight-period run at slow_cold were refitted with every fitting
+frequency moved by a random 10, 20 and 40 kHz rms, 30 draws each, and the model's corrected SNDR
+then spread with a standard deviation of 0.7, 0.8 and 1.5 dB (a script outside the bench). The
+figure at slow_cold is therefore known to about ±1.5 dB with these windows, and it lies above
+58 dB in both runs. The earlier bench, which read each level over 1.5 ring periods, gave 61.5,
+50.3 and 47.4 dB on the same circuit with ring errors of 0.30, 0.31 and 0.59 % of fs, and at tt
+its held frequencies lay up to 0.8 MHz and its currents up to 1.1 % from those read over six
+clock periods.
+
+The table gives the bench's CPU time (``cpu_s``). The runs of each corner were made side by side
+on a shared host. At tt the bench ran beside the earlier bench in one pair of runs, and
+``model_long`` beside it in another, where the earlier bench took 145 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held-level windows
+     - slow_cold
+     - tt
+     - fast_hot
+   * - 1.5 ring periods (the earlier bench)
+     - 248 s
+     - 140 s
+     - 216 s
+   * - six clock periods (the bench)
+     - 288 s
+     - 158 s
+     - 260 s
+   * - eight clock periods (``model_long``)
+     - 325 s
+     - 197 s
+     - 306 s
 
 Plots
 -----
 
-``make datasheet`` draws these from the last ``make model`` run at tt (model built from the
-extracted vi_ring and schematic blocks). The points in the ring plot are the extracted
-transistors' frequencies at the nine check inputs of the same run.
+``make datasheet`` draws these from the ``model`` run at tt of the last ``signoff run``. The ones
+below come from the run at tt of the Results section (model built from the extracted vi_ring and
+schematic blocks), drawn by ``python3 -m bucketphase.plots model``. The points in the ring plot
+are the extracted transistors' frequencies at the nine check inputs of the same run.
 
 .. image:: model_ring_frequency.png
 
