@@ -290,6 +290,40 @@ A third run, after small changes outside CI, took 176.5 CPU minutes of benches a
 against 33.9 s (189.5 scaled), and ``sndr`` 12.6 (0.315 of its ``minutes``): both targets met, with
 little room.
 
+The ``model`` bench then had to join CI, at about 12 CPU minutes for the three corners and as
+much again for a planted fault on one of its rows. Its held levels, read over six clock periods
+for repeatable figures, cost 13 to 20 % more than before. Room was made in the whole-circuit
+sessions, each change measured at tt with its deck before and after run side by side (CPU
+seconds) and its figures from ``signoff sim`` (``trim`` with two draws):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU of the session, before and after
+     - Figures, before and after
+   * - Held zero-input sessions: stop 1.5 ns after the 64th code, average from the first valid
+       code, steps up to 500 ps with trtol 14 (288 ns instead of 322)
+     - 178.3 s, 118.7 s
+     - held means of the nominal part and two draws 0, 0/0/0, -4/-4/-3 and 0, 0/0/-1, -4/-3/-3
+       codes in 64; the same btrim and trim codes
+   * - Offset search over one ring period, trials stopped at 16 ns instead of 32
+     - 183.2 s, 137.9 s (search session)
+     - the same codes; last kept difference -0.007, -0.005, -0.060 and -0.006, -0.002, -0.047 LSB
+   * - Step bench switched 3.5 ns after the period of its last +0.2 V code and stopped 1.5 ns
+       after its last code (588 ns instead of 618)
+     - 293.3 s, 270.2 s
+     - code step 16.55 and 16.56 LSB
+
+Over CI's 18 held sessions, eight searches and three step runs that is about 25 CPU minutes. The
+held sessions' coarser steps were tried on the step bench too and moved its code step to 16.34
+LSB, because its two rings run at different frequencies and the steps move them unequally, so
+the step bench keeps 100 ps and trtol 7. A largest step of 1 ns took more CPU than 500 ps on a
+held session (161 against 149 s), and trtol 25 saved 4 % more than 14. Averaging the held codes
+from the fifth valid code or from the first moved the means by one or two codes in 64 on the
+sessions above, which is the spread of a 64-code mean itself; the CI run of the results in the
+README read -5 codes in 64 where the same code here read -4.
+
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------
 
@@ -326,10 +360,37 @@ corner's temperature. Attempts, each a ``signoff sim ... model`` run at the corn
   slow_cold and tt. The model's raw third harmonic at tt moved from -39.1 to -43.6 dBc, where an
   odd fifth-order fit to the nine held check frequencies of the same run gives -40.2 dBc, so the
   ten inputs were kept.
+* Every level read over six clock periods, with the clock's pull on the ring's phase fitted out
+  of the frequency and the current averaged exactly over the window (the present bench, see
+  below): 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot. Over eight periods: 60.4, 50.0
+  and 46.7 dB.
 
 The row stays in ``signoff/pending`` with the figures of the present bench. It needs a
 transfer with less fifth order (a smaller current swing per half, or the current limit's knee
 further above full scale) or a correction beyond the specification's third-order form.
+
+Held model levels scattered with their windows
+----------------------------------------------
+
+The model's held levels were read over 1.5 periods of the slowest ring expected at each input,
+which is 8 ns, two clock periods, at the fast end. Over a 200 ns hold at four inputs (model deck,
+tt, extracted vi_ring) the ring's phase turned out to swing by about ±0.01 cycle within every
+clock period, in step with the sampler's decisions, and the V/I's supply current to carry 10 to
+20 µA at each harmonic of the clock. A window that cuts the clock period anywhere takes a part
+of that swing: frequencies read that way at +0.42 V spread by 0.6 MHz rms, and current averages
+over windows one nanosecond longer than whole clock periods by 0.1 to 4 % rms. The window's current
+average also stopped at the time points inside it, which at a clock spike is the same error.
+
+Each level is now read over six clock periods. The frequency is the slope of a least-squares fit
+of the ring's phase at all 28 node-pair crossings, with a Fourier series of the clock phase and
+an offset of sub-ring B beside it, and the current is the exact average over the window. The
+same 200 ns holds then gave 18 to 35 kHz rms (at most 88 kHz) for the frequency and 0.015 to
+0.06 % rms (at most 0.4 %) for the current. Against the earlier bench on the same circuit, the
+held frequencies at tt moved by up to 0.8 MHz and the currents by up to 1.1 %, the ring error fell from
+0.30, 0.31 and 0.59 % of fs to 0.20, 0.20 and 0.12 %, and the corrected SNDR moved from 61.5,
+50.3 and 47.4 dB to 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot. The bench took 13 to 20
+% more CPU. The repeatability of the figures is given in the model document (Behavioural model,
+Repeatability).
 
 Model sampler threshold toggled near zero
 -----------------------------------------

@@ -95,8 +95,8 @@ Python 3.11 needs numpy, scipy, pytest, matplotlib and klayout, which `.ci/run` 
 | `make layout` | draws vi_ring into `build/layout/bucketphase_vi_ring.gds` and its picture into `doc/bucketphase_vi_ring_layout.png` |
 | `make cost` | prints each bench's runs and CPU time in the last `signoff run`, the total, and the total divided by the reference run |
 | `make crossings` | runs the ring and sampler benches once at the crossed corners of `sweeps/crossings.toml` |
-| `make model` | runs the behavioural model's bench at the three corners, outside CI for now (see `doc/model.rst`) |
-| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run`, the code spectrum from its `sndr` run, and the model's plots in `doc/model.rst` from the last `make model` run at tt |
+| `make model` | runs the behavioural model's bench at the three corners on its own, as `signoff run` does; `MODEL_BENCH=model_long` reads every held level over longer windows, to check the figures' repeatability (Behavioural model, Repeatability) |
+| `make datasheet` | writes `doc/datasheet.md` from the last `signoff run`, the code spectrum from its `sndr` run, and the model's plots in `doc/model.rst` from its `model` run at tt |
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
@@ -533,6 +533,34 @@ measured on this host:
 What is left is spread over many runs of about equal cost: the 18 held-code sessions and eight
 searches of `trim`, the 21 ring runs, and the step, overload and startup runs. The attempts are
 recorded in `doc/failures.rst`.
+
+The `model` bench joined the sign-off configuration after that run, and these cuts make room for
+it. Each was measured at tt on this host (extracted vi_ring) with the deck before and after run
+side by side, and its figures from `signoff sim signoff/bucketphase.toml BENCH --corner tt`, with
+`--samples 2` for `trim`:
+
+- The held zero-input sessions of `trim` stop 1.5 ns after their 64th code, average from the
+  first valid code instead of the fifth, and step up to 500 ps with trtol 14 instead of 100 ps
+  and 7 (288 ns instead of 322). The nominal part's session took 118.7 CPU seconds against
+  178.3. The btrim and trim codes stayed the same, and the held means of the nominal part and
+  two draws read 0, 0/0/-1 and -4/-3/-3 codes in 64, against 0, 0/0/0 and -4/-4/-3 before. The
+  CI run of the results above, with the code before these cuts, read 0, 0/0/-1 and -4/-5/-3, so
+  the means move by one code in 64 between runs anyway.
+- The offset search times each trial over one ring period instead of three and stops it at
+  16 ns instead of 32. The search session took 137.9 CPU seconds against 183.2, with the same
+  codes. The last kept difference, printed as `predicted_code_lsb`, now comes from one period and
+  read -0.006, -0.002 and -0.047 LSB against -0.007, -0.005 and -0.060.
+- The step bench switches its input 3.5 ns after the clock period of its last +0.2 V code and
+  stops 1.5 ns after its last code (588 ns instead of 618). Its session took 270.2 CPU seconds
+  against 293.3, and the code step read 16.56 LSB against 16.55. The held sessions' coarser
+  steps moved the code step to 16.34 LSB, so the step bench keeps 100 ps and trtol 7.
+
+Over CI's 18 held sessions, eight searches and three step runs these save about 25 CPU minutes.
+The three `trim` runs took 1180 CPU seconds in all against 1776, though not side by side. The
+`model` bench took 288, 158 and 260 CPU seconds at slow_cold, tt and fast_hot on this host,
+about 12 CPU minutes, and a planted fault on one of its rows would run it again at the three
+corners. From these figures, and not from a CI run, the next CI run should take about 181 CPU
+minutes, or about 193 with such a fault.
 
 ## Files
 
