@@ -41,7 +41,8 @@ SNDR_MAX_STEP = "40p"
 # .spiceinit, by hand) trtol=1 took 3209 accepted and 751 rejected timepoints, against 2063 and
 # 265 with xtrtol=7 or with no XSPICE instance at all. At tt (signoff sim, extracted vi_ring) the
 # step, overload and power runs then gave the last sign-off's figures within 0.25 MHz and 0.002 mW,
-# and the trim runs' held means moved by at most one code in 64, in 20 to 36 % less CPU.
+# and the trim runs' held means moved by at most one code in 64, in 20 to 36 % less CPU. Only the
+# trim bench's held zero-input sessions take a looser trtol (whole.HELD_TRTOL).
 SOLVER_OPTIONS = ("option klu", "option bypass=1")
 TRTOL = 7
 
