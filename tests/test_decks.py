@@ -3,6 +3,7 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
 from bucketphase import half, search, sim, whole
@@ -113,6 +114,16 @@ def test_reset_releases_at_the_bench_time():
     line = next(line for line in (sim.BENCHES / "whole.sp").read_text().splitlines() if line.startswith("vrst "))
 
     assert f"{whole.RESET_NS}n 0 {whole.RESET_NS + 0.1}n" in line
+
+
+def test_the_first_valid_code_is_read_where_the_sessions_expect_it():
+    # valid rises with the sixth rising clock edge after reset's release and is read at a falling edge
+    line = next(line for line in (sim.BENCHES / "whole.sp").read_text().splitlines() if line.startswith("vclk "))
+    delay_ns = float(line.split("pulse(")[1].split()[2].rstrip("n"))
+    released_ns = whole.RESET_NS + 0.1
+    first_edge_ns = delay_ns + whole.PERIOD_NS * np.ceil((released_ns - delay_ns) / whole.PERIOD_NS)
+
+    assert whole.FIRST_CODE_NS == pytest.approx(first_edge_ns + 5 * whole.PERIOD_NS + whole.PERIOD_NS / 2)
 
 
 def cards(text):
