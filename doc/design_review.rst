@@ -224,9 +224,10 @@ and the changed plan, by reading and arithmetic.
        -62.4 to -47.5 dBc (``sndr``, sign-off run). The model now shows the knee's effect: the
        corrected SNDR reads 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot (``model``
        bench by ``signoff sim``, extracted vi_ring, levels read over six clock periods), because
-       the transfer's fifth order is beyond the third-order correction. No fix yet; it needs less
-       current swing per half or the knee further above full scale.
-     - ``corrected_sndr`` (*open*)
+       the transfer's fifth order is beyond the third-order correction. Fixed by the next
+       circuit, which moves the limit out of the V/I's loop (see the review of the converter
+       with its model below).
+     - ``corrected_sndr``
    * - The span missed 120 MHz on the schematic.
      - blocker
      - The degeneration was shortened after the wider limit device. The ring rows are judged on
@@ -241,3 +242,110 @@ and the changed plan, by reading and arithmetic.
      - major
      - The ring bench prints the V/I's saturation margin at +FS at every corner.
      - ``vi_saturation_margin_v`` in the ring bench
+
+Review of the converter with its model
+--------------------------------------
+
+The converter with its drawn vi_ring and its model was reviewed by one reviewer who had the
+specification, the README, the netlists and the model notes. A DC sweep of V/I N with its rail held
+at 0.95 V checked the first case. The circuit that answers these cases is described in the README
+under Bias and current limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The series current limit bends the transfer inside full scale. Its triode drop ran from 9 to
+       109 mV over full scale at tt, the V/I's transconductance fell from 0.56 mS at zero input
+       to 0.31 mS at +FS, and the model read 50.5 dBc of HD3 after correction at tt.
+     - blocker
+     - The limit is an NMOS at the ring's foot, outside the loop that sets the V/I current, so its
+       drop only lifts the ring. The degeneration is 2.3 times longer and the V/I three times
+       wider. The model reads -89 dBc of HD3 after correction at tt and the raw HD3 of the -6 dBFS
+       tone is a project row.
+     - ``corrected_sndr``; ``raw_hd3`` (at most -50 dBc); ``gm_r_*`` printed by the ring bench
+   * - The correction divides by the gain fitted at 27 C, and the code gain fell 9 % at fast_hot,
+       where a3 of -0.127 then leaves -52.8 dBc.
+     - blocker
+     - a3 fell to about -0.02, so the gain's drift leaves little cubic. The gain still falls about
+       9 % from 27 to 85 C, most of it from the ring, whose slope at a fixed frequency falls 8 %
+       from 0 to 85 C. The third order that is left at fast_hot comes from the ring's
+       compression, which grows when hot; a reference that falls less when hot reduces it (see
+       the failure notes).
+     - ``corrected_sndr`` at every corner; the model bench prints G and a3
+   * - The reference follows the supply through its feed resistor, so the lower ring end moved
+       from 42.8 to 54.9 MHz over 1.71 to 1.89 V at tt and 0 C.
+     - major
+     - The diode stack is fed from the reference's own mirror. That closes a loop, which has a
+       start-up circuit, a loop-gain row and a start-up row. The mirrors are long, and the
+       replica's drain is held near the rail's level. f0 moves about -1.5 and +1.1 % over the
+       supply, against the +-1 % aimed at (*open*).
+     - ``reference_loop_gain``, ``reference_start``, ``ring_f0_supply_low``,
+       ``ring_f0_supply_high``
+   * - The model's held frequencies scatter by 0.3 %, so its corrected figures moved by 3 dB
+       between runs.
+     - major
+     - Each level is held for six clock periods and its frequency fitted to every pair crossing
+       with the clock's pull removed; the current is averaged exactly over the window. The model
+       notes give the repeatability of two window lengths.
+     - ``model_agreement`` and ``ring_error_lsb``; the model notes
+   * - The mismatch estimate at fast_hot and 85 C used the sigma of the draws at tt.
+     - minor
+     - The README's mismatch table gives the statistics of each point from the draws at that
+       point.
+     - README mismatch table
+
+Review of the changed V/I, limit and reference
+----------------------------------------------
+
+The changed plan (foot limit, degeneration, self-biased reference) was reviewed by one reviewer
+who saw only the specification, the locked limits, the changed plan and the netlists of the
+changed blocks, and who worked by arithmetic and by ngspice runs of the schematics at nominal
+resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - At slow_cold and 0 C with the N pin at +FS the foot drops 89 mV, which leaves the V/I
+       31 mV above saturation against the 40 mV budget, and the current falls 0.8 %.
+     - blocker
+     - Not fixed. Widening the foot does not help near its knee, and a higher limit ratio leaves
+       less room to 27/28 fs at fast_hot and 0 C. The model judges what the term does to the
+       transfer at slow_cold and 0 C (*open* budget, see the failure notes).
+     - ``vi_saturation_margin_v`` printed by the ring bench; ``corrected_sndr`` at slow_cold
+   * - f0 moves -1.47 and +1.13 % over 1.71 to 1.89 V, against the +-1 % rows, because the
+       replica's current sink has its drain on vcm, which follows the supply.
+     - major
+     - Not fixed. An NMOS mirror lengthened from 4 to 8 um brought f0 to -1.1 and +0.9 % but moved
+       the span at slow_cold and 85 C to 118.9 MHz, below its limit, so it was not kept. The rows
+       stay open (see the failure notes).
+     - ``ring_f0_supply_low``, ``ring_f0_supply_high``
+   * - With a pin at 0 V the ring reaches 230.9 MHz at fast_hot and 0 C, 4.4 % below 27/28 fs,
+       where a 3 sigma error of the limit current is about 10 %.
+     - major
+     - Not fixed. The limit and its copy are 240/0.5 and 13/0.5 um, and the nominal margin is
+       checked at every corner and temperature. No mismatch draw reads the rail levels, because
+       of CI's CPU budget.
+     - ``ring_rail_max``, ``overload_ring``
+   * - The follower xfol runs in triode (76 mV against a saturation voltage of 200 mV), because
+       the cascode xcas shares its gate, so the pair acts as one self-cascoded device.
+     - minor
+     - Kept. Without the cascode the follower saturates and the reference falls less when hot,
+       which raised the corrected SNDR at fast_hot by 2.7 dB, but the span then spread to 118.3 to
+       147.7 MHz over the corners, past the 120 MHz limit at slow_cold and 85 C (see the failure
+       notes).
+     - ``ring_span``, ``reference_loop_gain``
+   * - The replica's drain sits between 0.94 and 1.32 V over the corners, not near 1.1 V, and at
+       slow_cold the replica is 54 mV above triode.
+     - minor
+     - Not fixed. The error is common to every code and is trimmed at 27 C with f0.
+     - ``f0_mhz`` printed by the ring bench at every corner

@@ -48,13 +48,13 @@ xsf2 nf2 btb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsf1 nf1 btb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsf0 nf0 btb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=4 ad=11.6 as=17.4 pd=83 ps=124.5 $ mirror input for the replica and the DAC, long to hold the copies over the supply range
+xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=43 ps=55 $ mirror input for the replica and the DAC, long to hold the copies over the supply range
 
 * replica, half the V/I width on twice its degeneration
-* The cascode holds the replica's drain near the rail's level, so the V/I and the replica see the
-* same drain voltage as the supply moves.
-xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=2 ad=5.8 as=11.6 pd=42.6 ps=85.2 $ half the reference
-xrepc vcm nsb drep drep sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=10.15 pd=65.8 ps=76.7 $ drain near 1.1 V from the stack's lower diode
+* The cascode holds the replica's drain at a level set from the reference, so it does not follow
+* the supply, as the V/I's drain on the ring's rail does not.
+xnrep vcm nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2 $ half the reference
+xrepc vcm nsb drep drep sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=10.15 pd=65.8 ps=76.7 $ drain one Vsg above the stack's lower diode, about 1.15 V at tt
 xsrf16 vdd vss nrf16 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsr4 vdd bt4 nr4 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.4 as=2.8 pd=20.8 ps=24.2
 xsr3 vdd bt3 nr3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.2 as=1.6 pd=10.5 ps=13
@@ -70,7 +70,7 @@ xrr0 nr0 srep vss sky130_fd_pr__res_high_po_0p35 l=81
 xrep drep vcm srep srep sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ gate sets vcm, V/I carries twice this
 
 * trim DAC bias, unit about 1/1300 of the reference
-xnda pda nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/20 of the reference
+xnda pda nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/20 of the reference
 xpda pda pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of 8 LSB
 xpdc ndc pda vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit feeds the fine diode
 xndc ndc ndc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -121,7 +121,7 @@ xin7 trb7 tr7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * current limit bias, the foot saturates near 2.3 times the reference
 xpla vlim nfd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=42.3 ps=84.6 $ an eighth of the reference
-xnlim vlim vlim vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ the foot's length, so its copy holds at the foot's drain voltage
+xnlim vlim vlim vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ the foot's length, so its copy matches the foot
 
 * wire loads
 cwvcm vcm vss 10f $ vcm to the pins and both V/I gates' routing

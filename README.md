@@ -10,10 +10,10 @@ modulator. After production trim and correction by the microcontroller it is mea
 
 ```
  vinp ──► V/I P ──rail_p──► ring P ──ph_p[27:0]──► sampler P ──q_p[13:0]──┐
-            ▲ vlim                                                          ├─► logic ──► code[5:0], valid
+                              ▲ foot limit (vlim)                           ├─► logic ──► code[5:0], valid
  vinn ──► V/I N ──rail_n──► ring N ──ph_n[27:0]──► sampler N ──q_n[13:0]──┘
-            ▲ vlim
- vcm ◄── replica bias ◄── reference (btrim[4:0]) ──► current limit bias (vlim)
+                              ▲ foot limit (vlim)
+ vcm ◄── replica bias ◄── reference (btrim[4:0]) ──► foot limit bias (vlim)
                   └────── trim DAC (trim[7:0], steers between rail_p and rail_n)
  clk ──► clock buffer ──► both samplers, logic
 ```
@@ -155,21 +155,34 @@ btrim search at 27 C and 1.8 V of its own process corner.
 
 ## Bias and current limit
 
-The reference puts one Vgs across the Rref bank: a stack of two lvt diodes fed from vdd through a
-resistor, less the Vgs of an lvt follower run at the stack's current density. The current then
-barely follows the supply, and it follows the NMOS threshold, so a slow part starts with a little
-more current before trim. A PMOS diode at the follower's drain is mirrored into `nref`, from which
-the replica (half), the limit bias and the trim DAC are mirrored. No loop is closed, so the
-reference needs no start-up circuit and has no stability condition, and the `startup` bench ramps
-it from 0 V with the rest of the half.
+Each V/I converter is a pfet_01v8 of 120/0.5 um (24 fingers) with its bulk on its source, degenerated
+by a bank of res_high_po legs hung from vdd. The bank is R = Ru/(16 + enabled legs) with legs of
+1, 2, 4, 8 and 16 units of 40.5 um and 16 fixed units, which gives about 1.2 kohm at btrim 16. The
+V/I's gm times its degeneration is about 1.2 at zero input (ring bench, tt), so the degeneration
+sets most of the transconductance.
 
-The current limit is a wide PMOS (320/0.25 um) between vdd and the top of each degeneration bank.
-Its gate `vlim` comes from a diode fed by a mirror of the reference, so it saturates at about 2.3
-times the trimmed reference current and follows the bias trim. In normal operation it is in
-triode and drops a little, and the replica carries a half-size copy so that vcm accounts for that
-drop. With a pin at 0 V it holds the fast ring below 27/28 fs, so the logic's phase difference
-never wraps. A V/I cut off by a pin at vdd leaves its ring running on its share of the trim DAC's
-current, about 10 to 14 MHz.
+The reference puts one Vgs across the Rref bank (the same switched structure, 125 um legs): a stack
+of two lvt diodes less the Vgs of an lvt follower at the stack's current density. The follower's
+current is mirrored by long lvt PMOS (320/2 um) into the replica's and the trim DAC's mirror
+(`nref`), into the limit's bias, and back into the diode stack (1/32 of the reference). The stack's
+current therefore does not follow the supply, and the reference closes a loop whose gain is 0.17
+to 0.24 at DC (`reference` bench). A start-up branch pulls the mirror on while the stack is off
+and is held off once it conducts. The reference falls about 10 % from 27 to 85 C, and the
+zero-input ring follows it (see Ring over corners).
+
+The replica is half the V/I on twice its degeneration, with its gate on `vcm`. An lvt PMOS cascode
+holds its drain about 1.15 V above ground at tt, so that the V/I, whose drain is the ring's rail,
+and the replica see drain voltages that do not follow the supply. The V/I then carries twice the
+replica's current at zero input.
+
+The overload limit is an nfet_01v8 of 240/0.5 um (48 fingers) between the ring's NMOS sources (the
+net `foot`) and vss, with its gate on `vlim`. `vlim` is an NMOS diode of 13/0.5 um fed with an
+eighth of the reference, so the foot saturates near 2.3 times the reference current. In normal
+operation the foot is in triode and lifts the ring by its drop. That drop lies outside the loop that
+sets the V/I current, so it costs headroom but does not bend the transfer. With a pin at 0 V the
+foot saturates, the rail rises and the V/I falls into triode, which holds the fast ring below
+27/28 fs, so the logic's phase difference never wraps. A V/I cut off by a pin at vdd leaves its
+ring running on its share of the trim DAC's current, about 11 to 12 MHz.
 
 The ring PMOS take their bulk from vdd. The body effect raises their threshold, which flattens the
 span over temperature (see the failure notes).
