@@ -107,6 +107,7 @@ SOURCES = {
     "startup": "one half: extracted vi_ring, schematic bias, sampler and clock buffer",
     "alone": "extracted vi_ring alone",
     "sampler": "schematic flip-flop and clock buffer",
+    "reference": "schematic replica bias alone with its loads",
     "model": "model, from block runs on the extracted vi_ring and schematic blocks",
     "logic": "RTL in Icarus",
     "flow": "routed logic netlist",

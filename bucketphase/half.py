@@ -59,8 +59,8 @@ def ring(corner):
     tagged = sim.run(ring_deck(corner, levels, supply_ends=not corner.is_draw), corner.folder, "ring")
     btrim = sim.tagged_value(tagged, "btrim")
     capture = read_capture(corner.folder / "ring.txt",
-                           required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn", "gm_r"))
-    capture["gm_r"] = capture["gm_r"] * fingers
+                           required=RING_NODES + ("vsd", "vdsat", "rail_n", "vcm", "vinn", "gm", "drop", "ivi"))
+    capture["gm"] = capture["gm"] * fingers
     figures = ring_figures(capture, btrim, levels)
     if not corner.is_draw:
         figures.update(supply_figures({vdd: sim.tagged_value(tagged, f"f0_{label}")
@@ -122,8 +122,10 @@ save {RING_VECTORS} v(rail_n) v(xvi.src) v(vcm) v(vinn) v(vdd) vsupvi#branch {vd
 {sim.tran(stop_ns)}
 let vsd = v(xvi.src) - v(rail_n)
 let vdsat = abs({vdsat})
-let gm_r = -{gm} * (v(vdd) - v(xvi.src)) / vsupvi#branch
-wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn) gm_r"""
+let gm = {gm}
+let drop = v(vdd) - v(xvi.src)
+let ivi = -vsupvi#branch
+wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn) gm drop ivi"""
     text = sim.fill("half", session="ring bench", header=corner.header, netlist=corner.netlist, supply="{vdd}",
                     source=source, clock_start=0.5, start=sim.ring_start("ph"), control=control)
     return metered(text)
@@ -303,11 +305,22 @@ def ring_figures(capture, btrim, levels=INPUT_LEVELS + RAIL_LEVELS):
     figures["vi_saturation_margin_v"] = margin
     for level, name in zip(DEGENERATION_INPUTS, ("low", "zero", "high")):
         _, start, stop = next(window for window in level_windows(levels) if window[0] == level)
-        inside = (time >= start) & (time <= stop)
-        figures[f"gm_r_{name}"] = float(np.mean(capture["gm_r"][inside]))
+        figures[f"gm_r_{name}"] = degeneration_ratio(capture, start, stop)
     figures["rail_max_v"] = float(np.max(capture["rail_n"][highest]))
     figures["vcm_v"] = float(np.mean(capture["vcm"][highest]))
     return figures
+
+
+def degeneration_ratio(capture, start, stop):
+    """Return the V/I's gm times its degeneration over a window, from the means of gm, drop and current.
+
+    The current dips with every ring edge, so the ratio is taken of the means rather than averaged.
+    """
+    inside = (capture["time"] >= start) & (capture["time"] <= stop)
+    gm, drop, current = (float(np.mean(capture[name][inside])) for name in ("gm", "drop", "ivi"))
+    if not current > 0:
+        raise ValueError(f"V/I current {current:.3g} A between {start:.4g} and {stop:.4g} s")
+    return gm * drop / current
 
 
 def supply_figures(frequencies):

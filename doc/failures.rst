@@ -232,7 +232,10 @@ other: a shorter degeneration raises the span and lowers the end, and the span s
   mismatch and 39.2 to 43.8 MHz over five draws (sign-off run), so one draw misses 40 MHz, and
   the span reads 120.7 to 128.1 MHz over the five draws at fast_hot and 85 C.
 
-The row stays in ``signoff/pending`` with the figure of the last attempt.
+The row stayed in ``signoff/pending`` with the figure of the last attempt until the limit moved
+to the ring's foot and the reference was fed from its own mirror. With that circuit the lower end
+reads 62.9 MHz on the nominal part at slow_cold and 0 C (ring bench by ``signoff sim``, extracted
+vi_ring), and the row is met.
 
 CI over its CPU budget
 ----------------------
@@ -365,9 +368,26 @@ corner's temperature. Attempts, each a ``signoff sim ... model`` run at the corn
   below): 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot. Over eight periods: 60.4, 50.0
   and 46.7 dB.
 
-The row stays in ``signoff/pending`` with the figures of the present bench. It needs a
-transfer with less fifth order (a smaller current swing per half, or the current limit's knee
-further above full scale) or a correction beyond the specification's third-order form.
+The row stayed in ``signoff/pending`` until the transfer changed. The current limit moved out of
+the V/I's loop to the ring's foot, the degeneration grew from 17.9 to 40.5 um and the V/I from 50
+to 120 um. A DC sweep of the V/I composed with the ring's measured curve first showed a3 falling
+from -0.13 to about -0.02 with the limit out of the loop. The model bench then read, on the
+extracted vi_ring with its levels read over six clock periods:
+
+* Foot limit 120/0.5 um, V/I 40/0.5 um, degeneration 32 um: 62.4 dB at tt, HD3 after correction
+  -83 dBc, with the held levels read over 1.5 ring periods.
+* Foot 240/0.5 um, V/I 120/0.5 um, degeneration 40.5 um (the present circuit), held levels over
+  1.5 ring periods: 65.6, 61.5 and 57.6 dB at tt, slow_cold and fast_hot. The third harmonic
+  after correction read -58.7 dBc at fast_hot, because the ring compresses more when hot (its
+  slope at a fixed frequency falls 8 % from 0 to 85 C) and the reference, which falls 10 % when
+  hot, deepens each ring's modulation there.
+* A reference that falls 5 % instead of 10 % when hot (follower 176/1 um without its cascode,
+  upper diode and follower with their bulk on their source, NMOS mirror 8 um long): 60.3 and
+  58.5 dB at fast_hot and slow_cold, but the span spread to 118.3 to 147.7 MHz, below 120 MHz at
+  slow_cold and 85 C. Not kept.
+* The present circuit with the held levels read over six clock periods: 62.9, 61.2 and 60.0 dB
+  at tt, slow_cold and fast_hot, with -71, -64 and -63 dBc of third harmonic after correction.
+  The row is met at every corner, and the stretch row at tt.
 
 Held model levels scattered with their windows
 ----------------------------------------------
@@ -435,4 +455,68 @@ second attempt above):
   instead of 16, span 147.7 MHz, corrected SNDR 50.2 dB at tt and 60.6 dB at slow_cold (47.9
   and 60.3 dB without it), ring error 0.18 and 0.19 % of fs.
 
-The fault stays in ``signoff/pending`` until ``corrected_sndr`` is met at every corner.
+With the present circuit ``corrected_sndr`` is met at every corner, and the planted fault is the
+limit's bias diode drawn at the minimum length (13/0.15 um instead of 13/0.5 um). On a copy of the
+project the ``model`` bench read 37.7 dB of corrected SNDR at tt against 62.9 dB without it, a span
+of 77.8 MHz, and a ring error of 2.8 % of fs, so ``model_agreement`` fails too.
+
+Span margin with a straight transfer
+------------------------------------
+
+With the limit out of the V/I's loop, the span no longer loses its top at the cold corners, and it
+spreads wider over the corners. The first foot-limit circuit (V/I 120/0.5 um, degeneration 42 um)
+read 117.9 MHz at slow_cold and 85 C, below 120 MHz, and 144.8 MHz at fast_hot and 0 C (ring bench
+by ``signoff sim``, extracted vi_ring). The spread has two parts:
+
+* Temperature. The span falls 13 % from 0 to 85 C at every corner. The ring's slope at a fixed
+  frequency falls 8 % (0.693 to 0.639 MHz per uA at 132 MHz, tt, current injected into the rail),
+  and the degeneration's resistance rises 4 %. A sweep of V/I widths from 20 to 200 um and of
+  references that fall 2 to 18 % when hot left the code gain's ratio between 85 C and 27 C
+  between 0.90 and 0.92 (DC sweeps of the V/I composed with the ring's measured curves, outside
+  the project).
+* Process. The reference's Vgs follows the NMOS threshold, so the span at the slow process is
+  3 % below the typical one and at the fast process 4 % above it.
+
+The degeneration was shortened to 40.5 um, which centres the span: 120.6 MHz at slow_cold and 85 C
+and 148.3 MHz at fast_hot and 0 C. Both rows are met with under 1 % of room. A btrim search aimed
+at the ring's frequency at +FS, rather than at zero input, would take about half of the process
+part; it is not built.
+
+The V/I's headroom at slow_cold
+-------------------------------
+
+The ring bench prints the V/I's source-drain voltage less its saturation voltage at +FS. At
+slow_cold and 0 C it reads -0.001 V, against the +0.04 V that the headroom budget asks. The
+foot's drop near its knee takes about 80 mV there (the review of the changed plan measured 89 mV
+by simulation). Widening the foot from 120 to 240 um did not help, because near the knee the drop
+depends on the current's ratio to the limit, not on the width. A higher limit ratio would leave
+less than 4 % of room to 27/28 fs at fast_hot and 0 C. The budget stays missed. The model reads
+61.2 dB of corrected SNDR at slow_cold with this term in the transfer.
+
+The reference started slowly
+----------------------------
+
+The first start-up branch of the self-biased reference pulled its mirror on through a 0.42/20 um
+pull-up and a 0.42/1 um switch. After a 50 ns supply ramp the reference took 186 ns to settle
+within 2 % (``reference`` bench, tt), and the ring bench's start from 0 V at the fast input end
+did not lock inside its 120 ns window. A 0.42/5 um pull-up and a 4/0.5 um switch settle it in 18
+to 33 ns over the corners, and the ring locks 72 to 73 ns after the ramp.
+
+Ring frequency over the supply
+------------------------------
+
+The zero-input ring frequency must hold within 1 % of its value at 1.8 V from 1.71 to 1.89 V at
+27 C. Attempts, each a ring run by ``signoff sim`` on the extracted vi_ring at the three corners:
+
+* The reference of the previous circuit, with its stack fed from vdd through a resistor: about
+  -6 and +5 % (DC sweep of the V/I and the reference composed with the ring's curve, tt, outside
+  the project).
+* The stack fed from the reference's own mirror (320/2 um mirrors), and the replica's drain held
+  by a cascode: -1.23 to -1.43 % and +0.94 to +1.05 % over the processes (the present circuit).
+* The replica's NMOS mirror lengthened from 4 to 8 um: -1.05 to -1.11 % and +0.83 to +0.94 %, but
+  the span fell to 118.9 MHz at slow_cold and 85 C. Not kept.
+* The reference that falls less when hot, of the note on corrected SNDR: -1.01 to -1.11 % and
+  +0.79 to +0.95 %, with the span spread given there.
+
+What is left comes from the replica's current sink, whose drain is vcm and so follows the supply,
+and from the ring PMOS, whose bulk is on vdd. Both rows stay in ``signoff/pending``.

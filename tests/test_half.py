@@ -95,11 +95,13 @@ def level_capture(frequencies, step=0.02e-9, levels=half.INPUT_LEVELS + half.RAI
     capture["vcm"] = np.where(at_full_scale, 0.55, 0.6)
     capture["vinn"] = np.full_like(time, 0.6)
 
-    # gm times degeneration: 0.5 at -FS, 1.2 at zero, 2.0 at +FS
-    capture["gm_r"] = np.full_like(time, 1.2)
+    # gm times degeneration: 0.5 at -FS, 1.2 at zero, 2.0 at +FS, with the current dipping to zero
+    capture["drop"] = np.full_like(time, 0.24)
+    capture["ivi"] = 200e-6 * (1 + np.sin(2 * np.pi * 1e9 * time))
+    capture["gm"] = np.full_like(time, 1.2 * 200e-6 / 0.24)
     for level, value in ((-0.4, 0.5), (0.4, 2.0)):
         window = next(window for window in windows if window[0] == level)
-        capture["gm_r"][(time >= window[1]) & (time <= window[2])] = value
+        capture["gm"][(time >= window[1]) & (time <= window[2])] = value * 200e-6 / 0.24
     return capture
 
 
@@ -217,3 +219,11 @@ def test_metered_deck_feeds_the_vi_from_its_own_source():
     assert text.index("vsupvi vdd_vi 0 {vdd}") < text.index(".control")
     with pytest.raises(sim.SimulationError, match="holds 0 copies"):
         half.metered(deck.replace("xvi vdd 0", "xvi vdd_vi 0"))
+
+
+def test_degeneration_ratio_refuses_a_dead_vi():
+    time = np.linspace(0, 1e-8, 101)
+    capture = {"time": time, "gm": np.full_like(time, 1e-3), "drop": np.full_like(time, 0.2),
+               "ivi": np.zeros_like(time)}
+    with pytest.raises(ValueError, match="V/I current"):
+        half.degeneration_ratio(capture, 0, 1e-8)

@@ -381,7 +381,7 @@ The range ends are read on the draws only, where their rows judge them.
 ## Layout
 
 vi_ring is drawn by `layout/bucketphase_vi_ring.py`, a klayout.db script that places every shape
-from the kit's rules. The cell is 80.7 um wide and 118.7 um tall (9580 um²).
+from the kit's rules. The cell is 88.2 um wide and 118.7 um tall (10475 um²).
 
 ![vi_ring layout](doc/bucketphase_vi_ring_layout.png)
 
@@ -395,17 +395,22 @@ ends. Every node carries the same set of wires: a met2 jumper or pin stub at eac
 wire across one band and one row, and one met2 jog over a band padded to 5 um. Bands A and C hold
 a dummy resistor beside every ladder resistor, so that each resistor has the same neighbours.
 
-The ring PMOS sit in n-wells on `vdd`. The V/I transistor, the degeneration bank with its
-switches and the current limit are placed to the right of the array. The V/I transistor has a
-dummy gate at each end tied to `src`, the bank has a dummy resistor at each end, and every dummy
-resistor is shorted and tied to `vss`, so no net floats. The 5.73 um legs are kept apart, because
-two side by side merge with the `src` strap into large metal. The sizes that the bias design sets
-(V/I, degeneration length, current limit) are constants at the top of the script.
+The ring PMOS sit in n-wells on `vdd`. In each row the NMOS sources end on their own met1 strap,
+`foot`, between the row's vss strap with its substrate taps and the NMOS diffusion, and the four
+foot straps meet on a met2 spine beside the vss, vdd and rail spines. The V/I transistor (24
+fingers), the degeneration bank with its switches, and the foot limit (48 fingers, in its own
+p-tap guard ring) are placed to the right of the array. The V/I and the foot each have a dummy
+gate at each end, tied to `src` and to vss, the bank has a dummy resistor at each end, and every
+dummy resistor is shorted and tied to `vss`, so no net floats. The wide legs reach the `src`
+strap through a 2 um neck, because a wide leg beside the V/I's source columns broke Magic's
+wide-metal spacing rule. The sizes that the bias design sets (V/I fingers and length,
+degeneration length, foot fingers and length) are constants at the top of the script, and the
+picture labels the V/I, the limit, the bank and the ring array.
 
 `signoff/bucketphase_vi_ring.toml` checks the cell on its own: zero errors in the kit's KLayout
 deck and in Magic's full rules, an LVS match, and one row on the extracted netlist. Its bench
-(`benches/vi_ring_alone.sp`) holds the V/I gate at 0.45 V, btrim at 16 and `vlim` at 0 V through
-driver resistances, loads the phases with the ring sampler clocked through the clock buffer, and
+(`benches/vi_ring_alone.sp`) holds the V/I gate at 0.45 V, btrim at 16 and `vlim` at vdd, so the
+foot is fully on, through driver resistances, loads the phases with the ring sampler clocked through the clock buffer, and
 starts the ring in quadrature. The planted fault clamps the far stage of the links from ring 3 to
 ring 0 instead of wrapping it, and LVS refuses it. In `signoff/bucketphase.toml` the cell has its
 `layout` key, so every bench that holds vi_ring simulates its extracted netlist (capacitance

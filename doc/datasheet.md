@@ -36,19 +36,19 @@ unit, and is negative outside it.
 
 | row | limit | figure | margin | unit | status | from | run |
 |---|---|---|---|---|---|---|---|
-| raw_sndr: transistors and logic, -6 dBFS tone at 976.5625 kHz, 256 coherent codes, SNDR over bins 1 to 4 (to fs/64 = 3.906 MHz, DC excluded), before correction | at least 40 | 48.02 | 8.024 | dB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
-| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 |  |  | dB | not measured: there is no [[bench]] named model yet | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model |
-| corrected_sndr_typical: as corrected_sndr, typical corner | at least 62 |  |  | dB | stretch goal, not measured: there is no [[bench]] named model yet | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model |
-| model_agreement: largest difference between the model's ring frequency and the transistors' V/I and ring at nine inputs from -FS to +FS | at most 2 |  |  | % of fs | not measured: there is no [[bench]] named model yet | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model |
-| code_step: transistors and logic, mean code at +0.2 V differential DC less mean code at -0.2 V, 64 codes each, after production trim; the span limits give 13.4 to 16.8 LSB for a straight transfer, widened 5 % each way for the curvature that correction removes | at least 12.8, at most 17.6 | 17.52 | 0.0844 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench step, slow_cold |
-| zero_code: transistors and logic, mean code over 64 samples at zero differential input, after the bias trim and the binary search of the offset trim | at least -0.25, at most 0.25 | 0 | 0.25 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt |
-| power: transistor supply power averaged over a transient at 250 MS/s with a -6 dBFS tone, plus the logic's power from its netlist at the typical library with the switching activity of the same run | at most 5 | 4.284 | 0.7157 | mW | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer; logic from its netlist | signoff run signoff/bucketphase.toml, bench power, tt |
-| ring_span: extracted V/I N and ring after production trim at 27 C, ring frequency at +FS less that at -FS (0.8 V peak to peak differential) | at least 120, at most 150 | 125.1 | 5.111 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 |
-| ring_low_end: extracted V/I N and ring after production trim, lower of the ring frequencies at -FS and +FS | at least 40 | 41.5 | 1.495 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 |
-| ring_high_end: extracted V/I N and ring after production trim, higher of the ring frequencies at -FS and +FS | at most 220 | 197.3 | 22.67 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=0 |
-| subring_phase_low: extracted V/I N and ring after production trim, smallest lag of sub-ring B behind sub-ring A at five inputs from -FS to +FS | at least 84 | 89.82 | 5.822 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 |
-| subring_phase_high: extracted V/I N and ring after production trim, largest lag of sub-ring B behind sub-ring A at five inputs from -FS to +FS | at most 96 | 90.19 | 5.808 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt temp=0 |
-| startup: V/I N, ring, replica bias and ring sampler as transistors, supply ramped from 0 V with every node discharged; time from the end of the ramp until the ring runs with sub-ring phase within 90 +/- 6 deg, the longer of the two input ends | at most 500 | 109.4 | 390.6 | ns | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench startup, slow_cold |
+| raw_sndr: transistors and logic, -6 dBFS tone at 976.5625 kHz, 256 coherent codes, SNDR over bins 1 to 4 (to fs/64 = 3.906 MHz, DC excluded), before correction | at least 40 | 57.6 | 17.6 | dB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
+| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 | 60.01 | 2.01 | dB | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot |
+| corrected_sndr_typical: as corrected_sndr, typical corner | at least 62 | 62.87 | 0.8685 | dB | stretch goal, met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, tt |
+| model_agreement: largest difference between the model's ring frequency and the transistors' V/I and ring at nine inputs from -FS to +FS | at most 2 | 0.1767 | 1.823 | % of fs | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, slow_cold |
+| code_step: transistors and logic, mean code at +0.2 V differential DC less mean code at -0.2 V, 64 codes each, after production trim; the span limits give 13.4 to 16.8 LSB for a straight transfer, widened 5 % each way for the curvature that correction removes | at least 12.8, at most 17.6 | 14.62 | 1.825 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench step, fast_hot |
+| zero_code: transistors and logic, mean code over 64 samples at zero differential input, after the bias trim and the binary search of the offset trim | at least -0.25, at most 0.25 | -0.01562 | 0.2344 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt |
+| power: transistor supply power averaged over a transient at 250 MS/s with a -6 dBFS tone, plus the logic's power from its netlist at the typical library with the switching activity of the same run | at most 5 | 4.161 | 0.8392 | mW | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer; logic from its netlist | signoff run signoff/bucketphase.toml, bench power, tt |
+| ring_span: extracted V/I N and ring after production trim at 27 C, ring frequency at +FS less that at -FS (0.8 V peak to peak differential) | at least 120, at most 150 | 120.6 | 0.552 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=85 |
+| ring_low_end: extracted V/I N and ring after production trim, lower of the ring frequencies at -FS and +FS | at least 40 | 54.63 | 14.63 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 |
+| ring_high_end: extracted V/I N and ring after production trim, higher of the ring frequencies at -FS and +FS | at most 220 | 208.7 | 11.26 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=0 |
+| subring_phase_low: extracted V/I N and ring after production trim, smallest lag of sub-ring B behind sub-ring A at five inputs from -FS to +FS | at least 84 | 89.78 | 5.775 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=0 |
+| subring_phase_high: extracted V/I N and ring after production trim, largest lag of sub-ring B behind sub-ring A at five inputs from -FS to +FS | at most 96 | 90.09 | 5.913 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt temp=85 |
+| startup: V/I N, ring, replica bias and ring sampler as transistors, supply ramped from 0 V with every node discharged; time from the end of the ramp until the ring runs with sub-ring phase within 90 +/- 6 deg, the longer of the two input ends | at most 500 | 73.17 | 426.8 | ns | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench startup, tt |
 | sampler_clock_to_output: schematic flip-flop driven through the clock buffer from the clk pin, latest time from the clk pin's rising edge to q0 crossing half the supply, over overdrives of 20 to 100 mV beyond the flip-flop's own threshold; the logic's timing takes 1.2 ns as the sampler's input delay | at most 1200 | 898.8 | 301.2 | ps | met | schematic flip-flop and clock buffer | signoff run signoff/bucketphase.toml, bench sampler, slow_cold |
 | logic_failures: self-checking bench: codes of the RTL that differ from the reference model | at most 0 | 0 | 0 |  | met | RTL in Icarus | signoff run signoff/bucketphase.toml, bench logic, tt |
 | logic_cycles: self-checking bench: clock cycles compared against the reference model | at least 100000 | 120980 | 20980 |  | met | RTL in Icarus | signoff run signoff/bucketphase.toml, bench logic, tt |
@@ -63,24 +63,29 @@ Mismatch draws, the ends of the supply and temperature range, overload and start
 
 | row | limit | figure | margin | unit | status | from | run |
 |---|---|---|---|---|---|---|---|
-| alone_subring_lag: extracted block alone with the ring sampler as its load, V/I gate held at 0.45 V and btrim 16 through driver resistances; lag of sub-ring B behind A averaged over seven node pairs and two cycles from 25 ns | at least 84, at most 96 | 91.28 | 4.722 | deg | met | extracted vi_ring alone | signoff run signoff/bucketphase_vi_ring.toml, bench alone, tt |
-| zero_code_mismatch: as zero_code, one mismatch draw per sample, search and confirmation on the same draw | at least -0.25, at most 0.25 | -0.0625 | 0.1875 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 2 |
-| subring_phase_low_mismatch: as subring_phase_low, one mismatch draw per sample | at least 84 | 89.71 | 5.707 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt sample 3 |
-| subring_phase_high_mismatch: as subring_phase_high, one mismatch draw per sample | at most 96 | 90.18 | 5.824 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt sample 1 |
+| alone_subring_lag: extracted block alone with the ring sampler as its load, V/I gate held at 0.45 V, btrim 16 and vlim at vdd (foot fully on) through driver resistances; lag of sub-ring B behind A averaged over seven node pairs and two cycles from 25 ns | at least 84, at most 96 | 90.19 | 5.814 | deg | met | extracted vi_ring alone | signoff run signoff/bucketphase_vi_ring.toml, bench alone, fast_hot |
+| zero_code_mismatch: as zero_code, one mismatch draw per sample, search and confirmation on the same draw | at least -0.25, at most 0.25 | -0.04688 | 0.2031 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 5 |
+| subring_phase_low_mismatch: as subring_phase_low, one mismatch draw per sample | at least 84 | 89.68 | 5.684 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt sample 4 |
+| subring_phase_high_mismatch: as subring_phase_high, one mismatch draw per sample | at most 96 | 90.2 | 5.799 | deg | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt sample 1 |
 | sampler_hysteresis: schematic flip-flop, shift of its decision threshold between prior decisions 1 and 0 | at most 2 | 0.1465 | 1.854 | mV | stretch goal, met | schematic flip-flop and clock buffer | signoff run signoff/bucketphase.toml, bench sampler, fast_hot |
-| startup_wrong_mode: V/I N, ring, replica bias and ring sampler at full supply, started with sub-ring B at 0, 180 and -90 degrees and in the third harmonic; time until the ring runs with sub-ring phase within 90 +/- 6 deg, the longest of the four starts at zero input | at most 500 | 30.44 | 469.6 | ns | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench startup, slow_cold |
-| zero_code_cold: as zero_code_mismatch, with both trim codes from the searches at 27 C and 1.8 V held and the 64 codes read at 0 C and 1.71 V; typical process | at least -0.25, at most 0.25 | -0.0625 | 0.1875 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 2 |
-| zero_code_hot: as zero_code_mismatch, with both trim codes from the searches at 27 C and 1.8 V held and the 64 codes read at 85 C and 1.89 V; typical process | at least -0.25, at most 0.25 | -0.04688 | 0.2031 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 2 |
-| ring_rail_max: V/I N, ring, replica bias and ring sampler after production trim, the higher ring frequency with the N pin at 0 V or at vdd through the driver's 100 ohm; at most 27/28 fs, so the phase difference of the rings cannot wrap | at most 241 | 230.6 | 10.41 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 |
-| ring_span_mismatch_fast_hot: as ring_span, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 120, at most 150 | 120.6 | 0.562 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 2 |
-| ring_low_end_mismatch_fast_hot: as ring_low_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 40 | 65.23 | 25.23 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 5 |
-| ring_high_end_mismatch_fast_hot: as ring_high_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at most 220 | 194.9 | 25.1 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 3 |
-| ring_span_mismatch_slow_cold: as ring_span, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 120, at most 150 | 147 | 3.016 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 5 |
-| ring_low_end_mismatch_slow_cold: as ring_low_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 40 | 39.17 | -0.8303 | MHz | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 5 |
-| ring_high_end_mismatch_slow_cold: as ring_high_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at most 220 | 186.2 | 33.85 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 5 |
-| overload_margin: transistors and logic at trim 128, pins through 100 ohm with 1 ns edges: 30 codes with vinp at vdd and vinn at 0 V, then 30 with the pins swapped, zero input between; the smallest of sign(input) x code over the codes whose clock period lies wholly inside the overload, less the magnitude of the mean code at full scale of that sign (0.4 V differential, 16 codes, same run); a code counts the rings' advance over the clock period that ended 3.5 periods before it is read | at least 0 | 4.2 | 4.2 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, slow_cold |
-| overload_recovery: as overload_margin, after either return to zero input: codes, from the first whose clock period lies wholly after the return edge, before the code comes within 1 LSB of the settled code (the mean zero-input code before the overload, rounded to the nearest code) and stays there for 6 codes; the larger of the two returns | at most 4 | 0 | 4 | codes | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, tt |
-| overload_ring: as overload_margin, frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two; 27/28 fs, so the logic's phase difference stays unambiguous without an over-range corrector | at most 241.07 | 230.7 | 10.38 | MHz | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
+| startup_wrong_mode: V/I N, ring, replica bias and ring sampler at full supply, started with sub-ring B at 0, 180 and -90 degrees and in the third harmonic; time until the ring runs with sub-ring phase within 90 +/- 6 deg, the longest of the four starts at zero input | at most 500 | 30.86 | 469.1 | ns | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench startup, fast_hot |
+| zero_code_cold: as zero_code_mismatch, with both trim codes from the searches at 27 C and 1.8 V held and the 64 codes read at 0 C and 1.71 V; typical process | at least -0.25, at most 0.25 | -0.03125 | 0.2188 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 5 |
+| zero_code_hot: as zero_code_mismatch, with both trim codes from the searches at 27 C and 1.8 V held and the 64 codes read at 85 C and 1.89 V; typical process | at least -0.25, at most 0.25 | -0.04688 | 0.2031 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt sample 5 |
+| ring_rail_max: V/I N, ring, replica bias and ring sampler after production trim, the higher ring frequency with the N pin at 0 V or at vdd through the driver's 100 ohm; at most 27/28 fs, so the phase difference of the rings cannot wrap | at most 241 | 231 | 10.04 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=0 |
+| ring_span_mismatch_fast_hot: as ring_span, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 120, at most 150 | 127.6 | 7.621 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 1 |
+| ring_low_end_mismatch_fast_hot: as ring_low_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 40 | 53 | 13 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 3 |
+| ring_high_end_mismatch_fast_hot: as ring_high_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at most 220 | 183.9 | 36.09 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, fast_hot temp=85 sample 2 |
+| ring_span_mismatch_slow_cold: as ring_span, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 120, at most 150 | 141.2 | 8.799 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 2 |
+| ring_low_end_mismatch_slow_cold: as ring_low_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at least 40 | 60.82 | 20.82 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 2 |
+| ring_high_end_mismatch_slow_cold: as ring_high_end, one mismatch draw per sample, with the bias trim searched on each draw at 27 C and 1.8 V of the corner's process | at most 220 | 202 | 17.98 | MHz | met | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 sample 2 |
+| reference_loop_gain: replica bias alone with its loads, the reference's loop opened for AC at the gates of the stack's feed by a series source with no DC value; largest magnitude of the returned voltage from 10 Hz to 10 GHz. The loop feeds back positively, so a magnitude below 1 at every frequency keeps it stable | at most 0.5 | 0.2387 | 0.2613 |  | met | schematic replica bias alone with its loads | signoff run signoff/bucketphase.toml, bench reference, fast_hot |
+| reference_start: replica bias alone with its loads, supply ramped from 0 V in 50 ns and in 5 us with every node discharged; time from the end of the ramp until the voltage across Rref stays within 2 % of its final value, the longer of the two ramps | at most 500 | 31.85 | 468.1 | ns | met | schematic replica bias alone with its loads | signoff run signoff/bucketphase.toml, bench reference, fast_hot |
+| ring_f0_supply_low: V/I N, ring, replica bias and ring sampler after production trim, nominal part: zero-input ring frequency at 27 C and 1.71 V against that at 27 C and 1.8 V, read in each ring run | at least -1, at most 1 | -1.432 | -0.4318 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 |
+| ring_f0_supply_high: as ring_f0_supply_low, at 27 C and 1.89 V | at least -1, at most 1 | 1.05 | -0.05045 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt temp=0 |
+| raw_hd3: as raw_sndr, third harmonic of the -6 dBFS tone before correction | at most -50 | -74.99 | 24.99 | dBc | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
+| overload_margin: transistors and logic at trim 128, pins through 100 ohm with 1 ns edges: 30 codes with vinp at vdd and vinn at 0 V, then 30 with the pins swapped, zero input between; the smallest of sign(input) x code over the codes whose clock period lies wholly inside the overload, less the magnitude of the mean code at full scale of that sign (0.4 V differential, 16 codes, same run); a code counts the rings' advance over the clock period that ended 3.5 periods before it is read | at least 0 | 5.667 | 5.667 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
+| overload_recovery: as overload_margin, after either return to zero input: codes, from the first whose clock period lies wholly after the return edge, before the code comes within 1 LSB of the settled code (the mean zero-input code before the overload, rounded to the nearest code) and stays there for 6 codes; the larger of the two returns | at most 4 | 2 | 2 | codes | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
+| overload_ring: as overload_margin, frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two; 27/28 fs, so the logic's phase difference stays unambiguous without an over-range corrector | at most 241.07 | 216.7 | 24.32 | MHz | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, tt |
 
 ## Production trim
 
