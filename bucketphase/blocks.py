@@ -216,6 +216,12 @@ def correction(production, limit_v=measure.FULL_SCALE_V):
     return model.fit_correction(inputs, codes)
 
 
+def gain_drift(corner_values, fitted):
+    """Return the corner's own code gain over the gain of the 27 C fit, and the corner's own a3."""
+    own = correction(corner_values)
+    return own.gain / fitted.gain, own.a3
+
+
 # Sampler thresholds
 def sampler_ramp():
     """Return the PWL points of the differential ramp: up over SAMPLER_RAMP_CLOCKS clocks, then down."""
@@ -343,6 +349,8 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
     fitted = correction(parameters(production))
     narrow = correction(parameters(production), NARROW_FIT_V)
     print(f"correction: G {fitted.gain:.4f} LSB, a2 {fitted.a2:+.5f}, a3 {fitted.a3:+.5f}", flush=True)
+    gain_ratio, corner_a3 = gain_drift(values, fitted)
+    print(f"at the corner: gain {gain_ratio:.4f} of the 27 C fit's, a3 {corner_a3:+.5f}", flush=True)
 
     # agreement at the check levels
     checks = [row for row in at_corner if row["level"] in CHECK_LEVELS]
@@ -376,6 +384,8 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
         "gain_lsb": fitted.gain,
         "a2": fitted.a2,
         "a3": fitted.a3,
+        "gain_ratio": gain_ratio,
+        "corner_a3": corner_a3,
         "noise_uv_rms": 1e6 * np.sqrt(2 * noise_density * band_hz),
         "f0_mhz": frequencies[0.0] / 1e6,
         "span_mhz": (frequencies[measure.FULL_SCALE_V] - frequencies[-measure.FULL_SCALE_V]) / 1e6,

@@ -241,6 +241,20 @@ def test_parameters_need_every_fit_level():
         blocks.parameters(figures)
 
 
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_gain_drift_reads_a_ring_that_runs_slower_or_faster_per_unit_current(scale):
+    current = lambda level: 1e-4 * (1 + 2 * level - 0.8 * level ** 3)
+    production = blocks.parameters(figures_from(lambda level: 130e6 + 1.2e12 * (current(level) - 1e-4), current,
+                                                blocks.FIT_LEVELS))
+    corner = blocks.parameters(figures_from(lambda level: 130e6 + scale * 1.2e12 * (current(level) - 1e-4), current,
+                                            blocks.FIT_LEVELS))
+    fitted = blocks.correction(production)
+
+    ratio, corner_a3 = blocks.gain_drift(corner, fitted)
+    assert ratio == pytest.approx(scale, rel=1e-3)
+    assert corner_a3 == pytest.approx(fitted.a3, rel=1e-3)
+
+
 def test_correction_of_known_curves_maps_the_codes_back_to_the_input():
     # a ring linear in a V/I current with a cubic term gives a correction that undoes it
     current = lambda level: 1e-4 * (1 + 2 * level - 0.8 * level ** 3)

@@ -24,50 +24,55 @@ Every figure below comes from one `signoff run` of `signoff/bucketphase_vi_ring.
 `signoff/bucketphase.toml`, made by `.ci/run` in a clean clone of this revision (`make test`). The
 ring rows are judged on vi_ring's extracted netlist (capacitance only), every other analog row on
 the schematic of the other blocks with the extracted vi_ring, with the logic in co-simulation
-where the circuit is whole, and the flow rows on the routed logic. The run ended SIGNOFF PASS for
-vi_ring's configuration and SIGNOFF OPEN for the converter's, with exit 0: every locked row that
-ran was met, and the one project row missed and the parts not in CI yet are in `signoff/pending`.
-Its spec check took 25.7 minutes of wall time on 8 cores, and the whole of `.ci/run` 38 minutes.
-The model's figures come from `make model`, outside CI (see `doc/model.rst`). `doc/datasheet.md`
+where the circuit is whole, the model's rows on the model built from block runs at each corner, and
+the flow rows on the routed logic. The run ended SIGNOFF PASS for vi_ring's configuration and
+SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the two project rows
+that are missed (the ring frequency over the supply) are in `signoff/pending`. Its spec check took
+28.9 minutes of wall time on 8 cores, and the whole of `.ci/run` 42 minutes. `doc/datasheet.md`
 holds every row with its limit, figure, margin and run.
 
 | row | figure | limit | where | source |
 |---|---|---|---|---|
-| raw_sndr | 48.0 dB, HD3 -49.3 dBc, tone 8.3 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
-| code_step | 17.52, 16.55, 14.55 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
-| zero_code | 0.000, 0.000, 0.000 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
-| zero_code_mismatch | -0.063 to 0.000 LSB | within ±0.25 LSB | tt, 5 draws | extracted vi_ring, `trim` |
-| zero_code_cold, zero_code_hot (project rows) | -0.063 to 0.000 LSB | within ±0.25 LSB | tt draws held at 0 C and 1.71 V, and at 85 C and 1.89 V | extracted vi_ring, `trim` |
-| power | 4.28 mW | at most 5 mW | tt | extracted vi_ring and routed logic (100 % of pins annotated), `power` |
-| ring_span | 125.1 to 142.1 MHz | 120 to 150 MHz | every corner, 0 and 85 C | extracted, `ring` |
-| ring_low_end, ring_high_end | 41.5 to 197.3 MHz | 40 to 220 MHz | every corner, 0 and 85 C | extracted, `ring` |
-| sub-ring phase | 89.71 to 90.19 deg | 84 to 96 deg | every corner, 0 and 85 C, and 5 draws at tt | extracted, `ring` |
-| ring rows on five draws (project rows) | span 120.6 to 129.0 MHz at fast_hot and 85 C; lower end 39.2 to 43.8 MHz at slow_cold and 0 C (one draw misses, pending) | as the ring rows | fast_hot 85 C, slow_cold 0 C | extracted, `ring` |
-| ring_rail_max (project row) | 199.0 to 230.6 MHz | at most 241 MHz | every corner, 0 and 85 C | extracted, `ring` |
-| overload rows (project rows) | margin +4.2, +6.6, +9.1 LSB; recovery 0, 0, 0 codes; fast ring 199.3, 216.8, 230.7 MHz (slow_cold, tt, fast_hot) | margin at least 0, recovery at most 4 codes, ring at most 241 MHz | every corner | extracted vi_ring, `overload` |
-| startup | 109.4, 80.7, 56.9 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
-| startup_wrong_mode (project row) | 30.4, 28.6, 27.6 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
+| raw_sndr | 57.6 dB, tone 7.8 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
+| raw_hd3 (project row) | -75.0 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
+| corrected_sndr | 61.2, 62.9, 60.0 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
+| corrected_sndr_typical (stretch) | 62.9 dB | at least 62 dB | tt | model, `model` |
+| model_agreement | 0.18, 0.09, 0.09 % of fs (0.049, 0.024, 0.026 LSB) | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `model` |
+| code_step | 15.75, 15.44, 14.63 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
+| zero_code | 0.000, -0.016, -0.016 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
+| zero_code_mismatch | -0.047 to +0.016 LSB | within ±0.25 LSB | tt, 5 draws | extracted vi_ring, `trim` |
+| zero_code_cold, zero_code_hot (project rows) | -0.047 to 0.000 LSB | within ±0.25 LSB | tt draws held at 0 C and 1.71 V, and at 85 C and 1.89 V | extracted vi_ring, `trim` |
+| power | 4.16 mW | at most 5 mW | tt | extracted vi_ring and routed logic (100 % of pins annotated), `power` |
+| ring_span | 120.6 to 148.3 MHz | 120 to 150 MHz | every corner, 0 and 85 C | extracted, `ring` |
+| ring_low_end, ring_high_end | 54.6 to 208.7 MHz | 40 to 220 MHz | every corner, 0 and 85 C | extracted, `ring` |
+| sub-ring phase | 89.68 to 90.41 deg | 84 to 96 deg | every corner, 0 and 85 C, and 5 draws at each point | extracted, `ring` |
+| ring rows on five draws (project rows) | span 127.6 to 130.7 MHz at fast_hot and 85 C, 137.3 to 141.2 MHz at slow_cold and 0 C; ends 53.0 to 202.0 MHz | as the ring rows | fast_hot 85 C, slow_cold 0 C | extracted, `ring` |
+| ring_rail_max (project row) | 197.8 to 231.0 MHz | at most 241 MHz | every corner, 0 and 85 C | extracted, `ring` |
+| ring_f0_supply_low, ring_f0_supply_high (project rows) | -1.23 to -1.43 %, +0.94 to +1.05 % (missed, pending) | within ±1 % | every corner's process at 27 C | extracted, `ring` |
+| overload rows (project rows) | margin +6.5, +6.7, +5.7 LSB; recovery 0, 1, 2 codes; fast ring 215.5, 216.7, 204.8 MHz (slow_cold, tt, fast_hot) | margin at least 0, recovery at most 4 codes, ring at most 241 MHz | every corner | extracted vi_ring, `overload` |
+| startup | 71.7, 73.2, 72.5 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
+| startup_wrong_mode (project row) | 27.8, 28.8, 30.9 ns | at most 500 ns | slow_cold, tt, fast_hot | extracted vi_ring, `startup` |
+| reference_loop_gain (project row) | 0.17, 0.20, 0.24 | at most 0.5 | slow_cold, tt, fast_hot | schematic replica bias, `reference` |
+| reference_start (project row) | 31.7, 18.0, 31.9 ns | at most 500 ns | slow_cold, tt, fast_hot | schematic replica bias, `reference` |
 | sampler_clock_to_output (project row) | 898.8, 663.8, 516.9 ps | at most 1200 ps | slow_cold, tt, fast_hot | schematic, `sampler` |
 | sampler_hysteresis (stretch) | 0.00, 0.05, 0.15 mV | at most 2 mV | slow_cold, tt, fast_hot | schematic, `sampler` |
-| alone_subring_lag (vi_ring's own row) | 89.86, 91.28, 89.93 deg | 84 to 96 deg | slow_cold, tt, fast_hot | extracted, `alone` |
+| alone_subring_lag (vi_ring's own row) | 90.13, 89.83, 90.19 deg | 84 to 96 deg | slow_cold, tt, fast_hot | extracted, `alone` |
 | DRC, LVS of vi_ring | 0 errors, match | | | `signoff/bucketphase_vi_ring.toml` |
 | logic_failures, logic_cycles, logic_reset | 0 failures in 120980 cycles of the model's sampler words, 0 unknown outputs | | Icarus | `logic` |
 | flow_setup_slack, flow_hold_slack, flow_violations | setup +0.385 ns, hold +0.180 ns, 0 violations | slack at least 0, no violation | ss_100C_1v60 and ff_n40C_1v95 libraries, 5 % derate | routed logic, `flow` (see `doc/logic_flow.rst`) |
-| corrected_sndr (outside CI) | 61.5, 50.3, 47.4 dB (missed at tt and fast_hot, pending) | at least 58 dB | slow_cold, tt, fast_hot | model, `make model` |
-| model_agreement (outside CI) | 0.30, 0.31, 0.59 % of fs | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `make model` |
 
-Three planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
-28 (`logic`, 68330 failing codes), the sampler's tail switch drawn at minimum width
-(`sampler_clock_to_output`, 1441 ps at slow_cold), and the far stage of vi_ring's ladder links
-from ring 3 to ring 0 drawn clamped instead of wrapped (LVS). The fourth, a circuit fault that
-moves a figure of the model, is not entered yet (see `signoff/pending`).
+Four planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
+28 (`logic`), the sampler's tail switch drawn at minimum width (`sampler_clock_to_output`), the far
+stage of vi_ring's ladder links from ring 3 to ring 0 drawn clamped instead of wrapped (LVS), and
+the current limit's bias diode drawn at minimum length (`corrected_sndr`, which the foot, now
+saturating just above the zero-input current, drops to about 38 dB).
 
-The raw spectrum holds more third harmonic than the first circuit's (-49.3 against -62.4 dBc at
--6 dBFS), because the current limit's triode drop and the shorter degeneration bend the transfer
-near +FS. The model shows that the third-order correction cannot take all of it: the transfer
-holds a strong fifth order, so the corrected SNDR misses 58 dB at tt and fast_hot
-(`doc/model.rst`, and the failure notes). The code step at slow_cold sits 0.5 % inside its limit
-(17.52 against 17.6 LSB).
+The limit now sits at the ring's foot, outside the loop that sets the V/I current, and the V/I is
+degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.0 dBc and the
+corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 61.2, 62.9 and 60.0 dB at slow_cold, tt and
+fast_hot. The span has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at
+fast_hot and 0 C), and the V/I touches saturation at +FS at slow_cold and 0 C; the failure notes
+give the causes.
 
 ![code spectrum](doc/sndr_spectrum.png)
 
@@ -75,7 +80,7 @@ The code spectrum of the `sndr` run above (extracted vi_ring, tt): 256 valid cod
 tone at 976.5625 kHz, drawn by `python3 -m bucketphase.plots spectrum` from the run's codes. The
 band edge (fs/64) is dashed. ngspice's devices are silent in transient, so the spectrum holds
 quantization and distortion only. The model takes the noise of this clocked circuit as an
-estimate from a `.noise` run of one half (40 to 57 µV rms in band, `doc/model.rst`).
+estimate from a `.noise` run of one half (76 to 89 µV rms in band for both halves, `doc/model.rst`).
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
@@ -194,41 +199,52 @@ search at 27 C and 1.8 V of the corner's process, and holds five inputs from -FS
 on the nominal part, the N pin at 0 V and at vdd. The draws leave the rail levels out, because
 only `ring_rail_max` reads them and it has no mismatch samples. Draws away from the typical corner
 also leave out the inputs of -FS/2 and +FS/2, because their rows judge only the span and its ends,
-and the sub-ring lag rows that read every input have their draws at the typical corner. The figures are from the `ring`
-runs of the sign-off run above, on the extracted vi_ring. The span falls 10 to 12 % from 0 to 85 C at every corner (the first
-circuit's fell 15 to 17 %), and the corners lie within 2 % of each other at each temperature.
-The margins left to the locked limits are 4.3 % on the span at fast_hot and 85 C, 3.7 % on the
-lower end at slow_cold and 0 C, and 5.3 % on the span at tt and 0 C, so the 3 % aimed at is met
-on the nominal part but not on every mismatch draw (see `signoff/pending`).
+and the sub-ring lag rows that read every input have their draws at the typical corner. On the
+nominal part the bench also reads the zero-input frequency at 27 C at 1.71, 1.8 and 1.89 V with
+the btrim code held, and it prints the V/I's gm times its degeneration at -FS, zero and +FS. The
+figures are from the `ring` runs of the sign-off run above, on the extracted vi_ring.
 
-| run | btrim | f0 (MHz) | span (MHz) | -FS end (MHz) | +FS end (MHz) | pin at 0 V (MHz) | pin at vdd (MHz) | sub-ring lag (deg) | V/I saturation margin (V) | highest rail (V) | vcm (V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot, 0 | 25 | 138.5 | 140.5 | 56.8 | 197.3 | 228.2 | 12.5 | 89.91 to 90.01 | 0.442 | 0.958 | 0.624 |
-| fast_hot, 85 | 25 | 137.1 | 125.1 | 67.7 | 192.8 | 230.6 | 13.4 | 89.82 to 90.11 | 0.441 | 0.934 | 0.761 |
-| fast_hot, 85 draw 1 | 27 | 136.1 | 121.0 | 69.0 | 190.0 | not run | not run | 89.92 to 90.04 | 0.436 | 0.930 | 0.751 |
-| fast_hot, 85 draw 2 | 26 | 137.2 | 120.7 | 69.5 | 190.2 | not run | not run | 89.61 to 90.15 | 0.441 | 0.931 | 0.755 |
-| fast_hot, 85 draw 3 | 24 | 138.4 | 126.0 | 67.9 | 193.9 | not run | not run | 89.69 to 90.13 | 0.436 | 0.938 | 0.760 |
-| fast_hot, 85 draw 4 | 25 | 136.6 | 125.4 | 67.1 | 192.5 | not run | not run | 89.69 to 89.90 | 0.451 | 0.934 | 0.766 |
-| fast_hot, 85 draw 5 | 24 | 136.6 | 128.2 | 65.2 | 193.4 | not run | not run | 89.86 to 90.26 | 0.444 | 0.937 | 0.765 |
-| slow_cold, 0 | 5 | 123.7 | 141.4 | 41.5 | 182.9 | 199.0 | 10.6 | 89.98 to 90.08 | 0.172 | 1.074 | 0.427 |
-| slow_cold, 0 draw 1 | 8 | 124.7 | 140.9 | 43.8 | 184.7 | not run | not run | 89.95 to 90.19 | 0.165 | 1.074 | 0.418 |
-| slow_cold, 0 draw 2 | 7 | 124.2 | 135.9 | 43.6 | 179.5 | not run | not run | 89.91 to 90.06 | 0.174 | 1.069 | 0.422 |
-| slow_cold, 0 draw 3 | 4 | 123.8 | 141.9 | 41.0 | 183.0 | not run | not run | 89.55 to 89.84 | 0.169 | 1.075 | 0.427 |
-| slow_cold, 0 draw 4 | 5 | 123.1 | 144.2 | 40.8 | 185.0 | not run | not run | 89.63 to 89.94 | 0.179 | 1.077 | 0.432 |
-| slow_cold, 0 draw 5 | 3 | 123.2 | 146.7 | 39.2 | 185.9 | not run | not run | 89.91 to 90.71 | 0.173 | 1.078 | 0.430 |
-| slow_cold, 85 | 5 | 125.3 | 127.8 | 54.1 | 181.8 | 205.1 | 10.8 | 89.93 to 90.07 | 0.182 | 1.038 | 0.561 |
-| tt, 27 draw 1 | 19 | 131.3 | 134.7 | 54.6 | 189.3 | not run | not run | 89.94 to 90.18 | 0.307 | 1.002 | 0.561 |
-| tt, 27 draw 2 | 18 | 131.3 | 131.4 | 54.6 | 185.9 | not run | not run | 89.89 to 90.10 | 0.315 | 0.999 | 0.564 |
-| tt, 27 draw 3 | 16 | 130.9 | 137.2 | 51.5 | 188.8 | not run | not run | 89.71 to 89.93 | 0.312 | 1.003 | 0.571 |
-| tt, 27 draw 4 | 16 | 131.4 | 139.4 | 52.4 | 191.8 | not run | not run | 89.78 to 90.14 | 0.319 | 1.007 | 0.575 |
-| tt, 27 draw 5 | 15 | 131.3 | 142.2 | 50.5 | 192.6 | not run | not run | 89.92 to 90.11 | 0.314 | 1.008 | 0.573 |
-| tt, 0 | 16 | 131.7 | 142.1 | 48.8 | 190.8 | 214.1 | 11.5 | 89.98 to 90.19 | 0.310 | 1.014 | 0.527 |
-| tt, 85 | 16 | 131.2 | 126.9 | 60.4 | 187.3 | 218.1 | 12.0 | 89.88 to 89.98 | 0.315 | 0.985 | 0.662 |
+The span falls 13 % from 0 to 85 C at every corner, and the slow process reads 3 % below the
+typical one and the fast process 4 % above it, so the corners take all but 1 % of the 120 to
+150 MHz window: 0.6 MHz of room at slow_cold and 85 C and 1.7 MHz at fast_hot and 0 C. The 3 % of
+room aimed at is missed at both ends; the failure notes give the causes and what was tried. The
+draws at fast_hot and 85 C and at slow_cold and 0 C lie well inside the window, because those are
+not the points where the window is tight. The zero-input frequency falls about 10 % from 27 to
+85 C with the reference.
+
+| run | btrim | f0 (MHz) | span (MHz) | -FS end (MHz) | +FS end (MHz) | pin at 0 V (MHz) | pin at vdd (MHz) | sub-ring lag (deg) | V/I saturation margin (V) | gm x R at -FS, 0, +FS | highest rail (V) | vcm (V) | f0 at 1.71, 1.89 V (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_hot, 0 | 21 | 139.0 | 148.3 | 60.4 | 208.7 | 231.0 | 11.7 | 89.78 to 90.00 | 0.297 | -1.77, 1.22, 1.59 | 1.095 | 0.600 | -1.23, +0.98 |
+| fast_hot, 85 | 21 | 122.1 | 128.0 | 54.6 | 182.6 | 202.4 | 11.0 | 89.81 to 90.00 | 0.352 | 0.33, 1.01, 1.42 | 1.057 | 0.777 | -1.23, +0.98 |
+| fast_hot, 85 draw 1 | 21 | 121.8 | 127.6 | 54.1 | 181.8 | not run | not run | 89.93 to 90.23 | 0.335 | 0.33, 0.97, 1.39 | 1.078 | 0.779 | not run, not run |
+| fast_hot, 85 draw 2 | 20 | 122.1 | 130.7 | 53.2 | 183.9 | not run | not run | 89.81 to 90.08 | 0.366 | 0.32, 0.95, 1.37 | 1.050 | 0.782 | not run, not run |
+| fast_hot, 85 draw 3 | 21 | 120.9 | 128.2 | 53.0 | 181.2 | not run | not run | 89.61 to 90.03 | 0.344 | 0.40, 0.98, 1.41 | 1.069 | 0.780 | not run, not run |
+| fast_hot, 85 draw 4 | 21 | 121.9 | 128.1 | 54.3 | 182.4 | not run | not run | 89.67 to 90.06 | 0.360 | 0.34, 1.01, 1.40 | 1.050 | 0.779 | not run, not run |
+| fast_hot, 85 draw 5 | 21 | 121.4 | 127.9 | 53.6 | 181.5 | not run | not run | 90.03 to 90.41 | 0.342 | 0.35, 1.01, 1.48 | 1.067 | 0.780 | not run, not run |
+| slow_cold, 0 | 10 | 135.9 | 137.9 | 62.9 | 200.8 | 215.1 | 11.8 | 89.95 to 90.06 | -0.001 | 0.60, 1.18, 1.85 | 1.192 | 0.362 | -1.43, +0.94 |
+| slow_cold, 0 draw 1 | 10 | 135.5 | 137.3 | 62.6 | 199.9 | not run | not run | 90.07 to 90.22 | -0.023 | 0.55, 1.14, 1.87 | 1.219 | 0.363 | not run, not run |
+| slow_cold, 0 draw 2 | 9 | 135.2 | 141.2 | 60.8 | 202.0 | not run | not run | 89.98 to 90.02 | 0.014 | 0.56, 1.14, 1.87 | 1.185 | 0.367 | not run, not run |
+| slow_cold, 0 draw 3 | 10 | 134.5 | 138.2 | 61.3 | 199.5 | not run | not run | 89.94 to 90.00 | -0.013 | 0.54, 1.16, 1.63 | 1.209 | 0.365 | not run, not run |
+| slow_cold, 0 draw 4 | 10 | 135.4 | 138.3 | 62.5 | 200.8 | not run | not run | 89.81 to 89.86 | 0.008 | 0.29, 1.17, 2.00 | 1.185 | 0.364 | not run, not run |
+| slow_cold, 0 draw 5 | 10 | 134.6 | 138.0 | 61.5 | 199.5 | not run | not run | 90.02 to 90.04 | -0.013 | 0.59, 1.19, 1.89 | 1.207 | 0.366 | not run, not run |
+| slow_cold, 85 | 10 | 122.4 | 120.6 | 59.0 | 179.6 | 197.8 | 10.8 | 89.91 to 90.02 | 0.063 | 0.39, 0.98, 1.27 | 1.140 | 0.533 | -1.43, +0.94 |
+| tt draw 1 | 16 | 130.9 | 135.6 | 59.3 | 194.9 | not run | not run | 90.07 to 90.20 | 0.150 | 0.78, 1.17, 1.55 | 1.151 | 0.539 | not run, not run |
+| tt draw 2 | 15 | 131.9 | 139.6 | 58.6 | 198.2 | not run | not run | 89.96 to 90.01 | 0.186 | -3.16, 1.01, 1.47 | 1.116 | 0.541 | not run, not run |
+| tt draw 3 | 16 | 130.4 | 136.1 | 58.4 | 194.5 | not run | not run | 89.93 to 90.09 | 0.163 | 0.95, 1.01, 1.55 | 1.138 | 0.540 | not run, not run |
+| tt draw 4 | 16 | 131.2 | 135.8 | 59.4 | 195.2 | not run | not run | 89.68 to 89.89 | 0.184 | 0.59, 1.13, 1.60 | 1.114 | 0.539 | not run, not run |
+| tt draw 5 | 16 | 130.5 | 135.8 | 58.9 | 194.7 | not run | not run | 89.99 to 90.11 | 0.161 | 0.05, 1.04, 1.59 | 1.137 | 0.540 | not run, not run |
+| tt, 0 | 16 | 136.2 | 142.1 | 61.2 | 203.3 | 222.8 | 11.5 | 89.94 to 90.02 | 0.153 | 0.53, 1.22, 1.69 | 1.140 | 0.482 | -1.28, +1.05 |
+| tt, 85 | 16 | 121.0 | 123.2 | 56.4 | 179.5 | 198.9 | 10.6 | 89.91 to 90.09 | 0.217 | 0.69, 0.94, 1.26 | 1.090 | 0.657 | -1.28, +1.05 |
 
 btrim is the code that the search found. f0 is the zero-input frequency at the run's own supply
-and temperature, where the search aimed at 132.5 MHz at 27 C and 1.8 V. The search ends 3 to 8
-codes from the bottom at slow_cold and 4 to 7 from the top at fast_hot over these runs. The
-highest rail is at +FS. vcm is the replica's output at zero input.
+and temperature, where the search aimed at 132.5 MHz at 27 C and 1.8 V. The last column is the
+zero-input frequency at 27 C and 1.71 V and at 1.89 V against that at 1.8 V, read in every nominal
+run of the process (so the two runs of a process repeat it). The highest rail is at +FS. vcm is the
+replica's output at zero input. The V/I's saturation margin is its source-drain voltage less its
+saturation voltage at +FS; it is about zero at slow_cold and 0 C, where the foot's drop near its
+knee takes the room (see the failure notes). gm x R is the V/I's transconductance times its
+source degeneration (bank and switch), from the means of gm, the bank's drop and the current over
+each level.
 
 ## Crossed corners
 
@@ -265,38 +281,36 @@ than 0.1 %.
 
 ## Mismatch
 
-The sign-off run takes five mismatch draws of the ring bench at tt (27 C), at fast_hot and 85 C
-and at slow_cold and 0 C, and of the trim bench at tt (tables above). Over those draws, with the
-bias trim searched on each draw, the span read 131.4 to 142.2 MHz at tt, 120.7 to 128.2 MHz at
-fast_hot and 85 C, and 135.9 to 146.7 MHz at slow_cold and 0 C, the sub-ring lag 89.55 to 90.71
-deg, and the search ended at codes 15 to 19 at tt, 24 to 27 at fast_hot and 3 to 8 at
-slow_cold.
+The sign-off run takes five mismatch draws of the ring bench at each of three points (tt at 27 C,
+fast_hot at 85 C and slow_cold at 0 C), with the bias trim searched on each draw, and five of the
+trim bench at tt (tables above). The statistics of each point come from the draws at that point.
+
+| figure (five draws) | tt, 27 C | fast_hot, 85 C | slow_cold, 0 C |
+|---|---|---|---|
+| span (MHz), mean and sigma | 136.6, 1.71 | 128.5, 1.25 | 138.6, 1.50 |
+| span (MHz), least and greatest | 135.6, 139.6 | 127.6, 130.7 | 137.3, 141.2 |
+| lower end (MHz), least | 58.4 | 53.0 | 60.8 |
+| higher end (MHz), greatest | 198.2 | 183.9 | 202.0 |
+| sub-ring lag (deg), least and greatest | 89.68, 90.20 | 89.61, 90.41 | 89.81, 90.22 |
+| btrim found | 15 to 16 | 20 to 21 | 9 to 10 |
+| V/I saturation margin at +FS (V), least | 0.150 | 0.335 | -0.023 |
+
+None of the draws comes near a limit at these three points, where the rows with draws sit. The
+nominal part is tightest at slow_cold and 85 C (120.6 MHz) and at fast_hot and 0 C (148.3 MHz),
+which have no draws in the sign-off run. If the span's sigma there is like that of the nearby
+points (1.3 to 1.7 MHz), a normal spread about the nominal figures puts about a third of parts
+outside 120 MHz at slow_cold and 85 C and about 16 % above 150 MHz at fast_hot and 0 C. That is an
+estimate from these figures, not a simulation at those points, and it is why the failure notes
+treat the span's room as the next thing to fix.
 
 `make mismatch` runs 30 draws of the ring bench at tt and 85 C and of the sampler bench at tt, and
 prints the mean, sigma and extremes of the span, the sub-ring phase and the sampler's offset with
-the number of draws outside each row. It was run once on this circuit, with the benches of this
-revision (extracted vi_ring, sampler schematic, 3 runs at a time; the 31 ring runs took 54 CPU
-minutes and the 31 sampler runs 29 minutes of wall time):
-
-| figure (30 draws, tt) | mean | sigma | least | greatest | draws outside the limits |
-|---|---|---|---|---|---|
-| span at 85 C (MHz) | 127.3 | 2.13 | 122.5 | 131.8 | 0 (120 to 150) |
-| lower end at 85 C (MHz) | 60.1 | 0.68 | 58.5 | 61.4 | 0 (at least 40) |
-| higher end at 85 C (MHz) | 187.4 | 1.75 | 183.8 | 191.7 | 0 (at most 220) |
-| smallest sub-ring lag at 85 C (deg) | 89.87 | 0.091 | 89.61 | 90.05 | 0 (at least 84) |
-| largest sub-ring lag at 85 C (deg) | 90.08 | 0.074 | 89.91 | 90.23 | 0 (at most 96) |
-| btrim found at 27 C and 1.8 V | 16.4 | 1.1 | 15 | 19 | |
-| sampler offset (mV) | +1.55 | 9.68 | -22.17 | +15.49 | no row |
-| sampler threshold shift (mV) | 0.094 | 0.068 | 0.012 | 0.345 | 0 (stretch, at most 2) |
-| sampler clock-to-output, latest (ps) | 662 | 6.7 | 644 | 681 | 0 (at most 1200) |
-
-The room left to the span at fast_hot and 85 C, where the nominal part reads 125.1 MHz, is
-5.1 MHz, 2.4 times the span's sigma over draws at tt and 85 C (2.13 MHz): a normal spread of that
-sigma about that figure puts about 0.8 % of parts below 120 MHz there. That is an estimate from
-these two figures, not a simulation at fast_hot; the five draws that the sign-off run takes at
-fast_hot and 85 C read 120.7 to 128.2 MHz. The sampler's offset, sigma 9.7 mV, is not limited by
-a row; it acts as a static error in the phase that its flip-flop reads. The model takes each
-corner's thresholds from a nominal flip-flop, so it does not hold this spread.
+the number of draws outside each row. It was not run on this circuit. On the previous circuit
+(same ring and sampler, 30 draws) it gave a sampler offset of +1.55 mV mean and 9.68 mV sigma, a
+threshold shift of 0.094 mV mean and a latest clock-to-output of 662 ps mean; the sampler and its
+clock are unchanged. The sampler's offset is not limited by a row; it acts as a static error in
+the phase that its flip-flop reads. The model takes each corner's thresholds from a nominal
+flip-flop, so it does not hold this spread.
 
 The sampler deck searches both thresholds over ±100 mV and prints the offset as `offset_mv`, the
 mean of the thresholds after a 1 and after a 0. Its clock-to-output levels are overdrives of 100
@@ -336,47 +350,53 @@ From the `overload` runs of the sign-off run above (extracted vi_ring):
 
 | corner | btrim | margin_lsb | recovery_codes | ring_max_mhz |
 |---|---|---|---|---|
-| slow_cold | 5 | +4.20 | 0 | 199.5 |
-| tt | 16 | +6.60 | 0 | 217.0 |
-| fast_hot | 25 | +9.07 | 0 | 230.8 |
+| slow_cold | 10 | +6.53 | 0 | 215.5 |
+| tt | 16 | +6.73 | 1 | 216.7 |
+| fast_hot | 21 | +5.67 | 2 | 204.8 |
+
+With a pin at a rail the foot saturates and lifts the ring's common mode, which the sampler's PMOS
+inputs must still read. Every code in the overload segments reads 20 or more with the sign of the
+input (the smallest is 20 at fast_hot).
 
 ## Power
 
-From the `power` bench, run by `signoff sim signoff/bucketphase.toml power --corner tt` (extracted
-vi_ring, the other blocks' schematics, routed logic): supply current by block over 256 ns of a
--6 dBFS tone, and the logic's power from its routed netlist at the typical library. The logic's
-inputs in that run are replayed on the routed netlist in Icarus, and every pin takes its activity
-from that gate-level run (`doc/logic_flow.rst`).
+From the `power` bench of the sign-off run above (extracted vi_ring, the other blocks'
+schematics, routed logic): supply current by block over 256 ns of a -6 dBFS tone, and the logic's
+power from its routed netlist at the typical library. The logic's inputs in that run are replayed
+on the routed netlist in Icarus, and every pin takes its activity from that gate-level run
+(`doc/logic_flow.rst`).
 
 | part | power (mW) |
 |---|---|
-| V/I converters and rings | 0.503 |
-| reference, replica, limit bias and trim DAC | 0.887 |
-| samplers and clock buffer | 1.045 |
-| logic (100 % of pins annotated) | 1.849 |
-| total | 4.284 |
+| V/I converters and rings | 0.504 |
+| reference, replica, limit bias and trim DAC | 0.751 |
+| samplers and clock buffer | 1.042 |
+| logic (100 % of pins annotated) | 1.864 |
+| total | 4.161 |
 
-The bias grew from 0.33 mW in the first circuit, because the reference now runs near 170 uA at
-tt to feed the wider mirrors of the replica and the current limit.
+The bias fell from 0.887 mW in the previous circuit, because the reference runs near 150 uA at
+tt and no longer feeds a PMOS limit's diode.
 
 ## Trim results
 
 From the `trim` runs of the sign-off run above (extracted vi_ring, the other blocks' schematics,
-the logic in co-simulation). The predicted code is the last frequency
-difference of the offset search, in code LSB.
+the logic in co-simulation). The predicted code is the last frequency difference of the offset
+search, in code LSB.
 
 | run | btrim | trim | mean zero-input code (LSB) | at 0 C, 1.71 V | at 85 C, 1.89 V | predicted (LSB) |
 |---|---|---|---|---|---|---|
-| fast_hot | 25 | 127 | +0.000 | not taken | not taken | -0.007 |
-| slow_cold | 5 | 127 | +0.000 | not taken | not taken | -0.006 |
-| tt | 16 | 127 | +0.000 | not taken | not taken | -0.007 |
-| tt draw 1 | 19 | 124 | +0.000 | +0.000 | -0.016 | -0.005 |
-| tt draw 2 | 18 | 127 | -0.062 | -0.078 | -0.047 | -0.060 |
-| tt draw 3 | 16 | 121 | -0.031 | -0.016 | -0.047 | -0.009 |
-| tt draw 4 | 16 | 133 | +0.000 | -0.016 | +0.000 | -0.006 |
-| tt draw 5 | 15 | 120 | -0.016 | +0.000 | -0.016 | -0.003 |
+| fast_hot | 21 | 127 | -0.016 | not taken | not taken | -0.005 |
+| slow_cold | 10 | 127 | +0.000 | not taken | not taken | -0.005 |
+| tt | 16 | 127 | -0.016 | not taken | not taken | -0.006 |
+| tt draw 1 | 16 | 129 | -0.016 | -0.016 | -0.016 | -0.009 |
+| tt draw 2 | 15 | 126 | +0.016 | +0.000 | -0.016 | -0.009 |
+| tt draw 3 | 16 | 129 | +0.000 | -0.016 | +0.000 | -0.014 |
+| tt draw 4 | 16 | 128 | +0.000 | +0.000 | +0.000 | -0.004 |
+| tt draw 5 | 15 | 128 | -0.047 | -0.031 | -0.047 | -0.010 |
 
-The range ends are read on the draws only, where their rows judge them.
+The range ends are read on the draws only, where their rows judge them. The offset search now
+times each trial over one ring period, because only the sign of the two rings' difference steers
+it.
 
 ## Layout
 
@@ -418,11 +438,11 @@ only), and the ring rows are extracted figures.
 
 | figure (extracted, sign-off run of Results) | value |
 |---|---|
-| ring frequency, block alone | 109.2, 198.3, 293.3 MHz at slow_cold, tt, fast_hot |
-| sub-ring lag, block alone | 89.86, 91.28, 89.93 deg at slow_cold, tt, fast_hot |
-| capacitance on a phase node, over the 28 | 13.8 to 15.6 fF |
-| capacitance on `rail`, `src`, `top` | 86.3, 27.1, 71.7 fF |
-| capacitors in the netlist | 304 |
+| ring frequency, block alone | 84.9, 152.8, 233.8 MHz at slow_cold, tt, fast_hot |
+| sub-ring lag, block alone | 90.13, 89.83, 90.19 deg at slow_cold, tt, fast_hot |
+| capacitance on a phase node, over the 28 | 13.8 to 15.7 fF |
+| capacitance on `rail`, `src`, `foot` | 98.7, 48.2, 98.6 fF |
+| capacitors in the netlist | 331 |
 
 The capacitances come from `python3 layout/wiring.py` on the netlist that the sign-off run
 extracted, each the sum of every extracted capacitor on the net, couplings included. About a third
