@@ -96,11 +96,7 @@ def half_circuit(corner, source):
 
 def metered_half(corner, source):
     """Return the one-half netlist with V/I N fed from its own supply source, so its current can be read."""
-    text = half_circuit(corner, source)
-    instance = "xvi vdd 0 vinn"
-    if text.count(instance) != 1:
-        raise sim.SimulationError(f"the one-half netlist holds {text.count(instance)} copies of '{instance}', need 1")
-    return text.replace(instance, "xvi vdd_vi 0 vinn") + "vsupvi vdd_vi 0 {vdd}\n"
+    return half.metered(half_circuit(corner, source))
 
 
 # Held-input measurements

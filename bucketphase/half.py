@@ -132,11 +132,18 @@ wrdata ring.txt {RING_VECTORS} vsd vdsat v(rail_n) v(vcm) v(vinn) gm drop ivi"""
 
 
 def metered(text):
-    """Return the one-half deck with V/I N fed from its own supply source, so its current can be read."""
+    """Return the one-half deck or circuit with V/I N fed from its own supply source, so its current can be read.
+
+    The source goes before the control block, or at the end of a circuit that has none.
+    """
     instance = "xvi vdd 0 vinn"
     if text.count(instance) != 1:
-        raise sim.SimulationError(f"the one-half deck holds {text.count(instance)} copies of '{instance}', need 1")
-    return text.replace(instance, "xvi vdd_vi 0 vinn").replace("\n.control", "\nvsupvi vdd_vi 0 {vdd}\n\n.control", 1)
+        raise sim.SimulationError(f"the one-half netlist holds {text.count(instance)} copies of '{instance}', need 1")
+    text = text.replace(instance, "xvi vdd_vi 0 vinn")
+    source = "vsupvi vdd_vi 0 {vdd}\n"
+    if "\n.control" in text:
+        return text.replace("\n.control", "\n" + source + "\n.control", 1)
+    return text + source
 
 
 def supply_control():

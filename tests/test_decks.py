@@ -8,20 +8,9 @@ import pytest
 
 from bucketphase import half, search, sim, whole
 
-NETLIST = """* extracted
-.subckt bucketphase_vi_ring vdd vss vin rail
-X3 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
-X4 ph16 ph0 rail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.15
-X5 ph15 ph27 foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-.ends bucketphase_vi_ring
-"""
-
-
 @pytest.fixture
-def corner(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    return sim.Corner(name="tt", header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path,
+def corner(tmp_path, extracted_netlist):
+    return sim.Corner(name="tt", header=tmp_path / "header.spice", netlist=extracted_netlist, folder=tmp_path,
                       vdd=1.8, temp=27, seed=None)
 
 

@@ -64,19 +64,8 @@ def test_step_switches_after_the_last_high_code_and_settles_before_the_low_ones(
     assert reads.size >= whole.SKIP_CODES + 2 * whole.CODES_MEAN + 4
 
 
-NETLIST = """* extracted
-.subckt bucketphase_vi_ring vdd vss vin rail
-X3 rail vin src src sky130_fd_pr__pfet_01v8 w=5 l=0.35
-X4 ph16 ph0 rail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.15
-X5 ph15 ph27 foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-.ends bucketphase_vi_ring
-"""
-
-
-def test_trim_holds_every_code_set_with_the_coarser_steps(monkeypatch, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    corner = sim.Corner("tt", tmp_path / "header.spice", netlist, tmp_path, 1.8, 27, seed=3)
+def test_trim_holds_every_code_set_with_the_coarser_steps(monkeypatch, tmp_path, extracted_netlist):
+    corner = sim.Corner("tt", tmp_path / "header.spice", extracted_netlist, tmp_path, 1.8, 27, seed=3)
     fingerprints = [[f"fingerprint_{index}", "=", "0.001"] for index in range(len(whole.FINGERPRINT))]
     searches = fingerprints + [["btrim", "=", "16"], ["trim", "=", "127"], ["trim_f_difference", "=", "-5e4"]]
     sessions = []
