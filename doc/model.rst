@@ -156,10 +156,9 @@ Results
 -------
 
 Every figure below is from the model, built from block runs on the extracted vi_ring with the
-other blocks as schematics, in one ``signoff sim sweeps/model.toml model --corner CORNER`` run at
-each corner, with every level read over six clock periods. The same bench run at tt through
-``signoff/bucketphase.toml`` gave the same figures. The agreement figures compare the model with
-the extracted vi_ring's transistors in the same run.
+other blocks as schematics, in the ``model`` runs of the sign-off run recorded in the README
+(``.ci/run`` on a clean clone), with every level read over six clock periods. The agreement
+figures compare the model with the extracted vi_ring's transistors in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -170,54 +169,54 @@ the extracted vi_ring's transistors in the same run.
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 63.5 dB
-     - 50.3 dB
-     - 46.7 dB
-     - at least 58 dB, missed at tt and fast_hot
+     - 61.2 dB
+     - 62.9 dB
+     - 60.0 dB
+     - at least 58 dB, met; 62 dB at tt (stretch), met
    * - HD3 after correction
-     - -67.8 dBc
-     - -50.5 dBc
-     - -46.8 dBc
+     - -64.4 dBc
+     - -71.3 dBc
+     - -63.1 dBc
      -
-   * - SNDR before correction (4096 codes)
-     - 36.6 dB
-     - 39.5 dB
-     - 44.7 dB
+   * - SNDR before correction (4096 codes), and its HD3
+     - 48.8 dB, -48.9 dBc
+     - 51.3 dB, -51.6 dBc
+     - 49.0 dB, -49.2 dBc
      -
    * - SNDR with the ±0.3 V fit
-     - 50.8 dB
-     - 65.8 dB
-     - 52.2 dB
+     - 59.7 dB
+     - 63.4 dB
+     - 58.6 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
-     - 0.20 %
-     - 0.20 %
-     - 0.12 %
+     - 0.18 %
+     - 0.09 %
+     - 0.09 %
      - at most 2 % of fs, met
    * - ring error in code LSB (``ring_error_lsb``)
-     - 0.057
-     - 0.056
-     - 0.034
+     - 0.049
+     - 0.024
+     - 0.026
      -
    * - raw SNDR, -6 dBFS, 256 codes
-     - 42.7 dB
-     - 47.1 dB
-     - 52.3 dB
+     - 52.1 dB
+     - 58.0 dB
+     - 50.5 dB
      -
-   * - G, a3 (a2 below 1e-11)
-     - 17.58 LSB, -0.137
-     - 17.09 LSB, -0.127
-     - 16.39 LSB, -0.112
+   * - G, a3 of the 27 C fit (a2 below 1e-12)
+     - 15.24 LSB, -0.023
+     - 15.55 LSB, -0.024
+     - 16.10 LSB, -0.028
      -
-   * - input noise, both halves, fs/4096 to fs/64
-     - 40 µV rms
-     - 50 µV rms
-     - 57 µV rms
+   * - input noise, both halves, fs/4096 to fs/64 (estimate)
+     - 89 µV rms
+     - 81 µV rms
+     - 76 µV rms
      -
    * - sub-ring lag over the inputs
-     - 89.80 to 90.24 deg
-     - 89.36 to 90.12 deg
-     - 89.79 to 90.13 deg
+     - 89.90 to 90.11 deg
+     - 89.91 to 90.12 deg
+     - 88.97 to 90.34 deg
      -
    * - sampler threshold after a 1, after a 0
      - +0.055, -0.055 mV
@@ -225,29 +224,31 @@ the extracted vi_ring's transistors in the same run.
      - +0.057, +0.068 mV
      -
    * - btrim
-     - 5
+     - 10
      - 16
-     - 25
+     - 21
      -
 
-At tt the model's raw SNDR at -6 dBFS over 256 codes is 47.1 dB, against 48.0 dB from the
-whole-circuit ``sndr`` bench at tt (extracted vi_ring, transistors and co-simulated logic, the
-sign-off run recorded in the README). The held frequencies of the same model run at ±0.2 V give a
-mean code step of 16.56 LSB, and the whole-circuit ``step`` bench read 16.55 LSB at tt in the
-same sign-off run.
+The fit of G and a3 is made at 27 C and 1.8 V of each corner's process and applied unchanged at
+the corner's supply and temperature. What is left after correction at slow_cold and fast_hot is
+mostly the third harmonic: the ring compresses more when hot and less when cold, and the
+reference's current, which falls 10 % from 27 to 85 C, deepens each ring's modulation when hot.
+The model bench now also prints the corner's own code gain against that of the 27 C fit
+(``gain_ratio``) and the corner's own a3 (``corner_a3``); the sign-off run above was made before
+they were added.
 
-The corrected SNDR misses 58 dB at tt and fast_hot. The transfer has a strong fifth order (the
-V/I current runs from 37 to 240 µA over the fitting inputs at tt, and the current limit bends it
-near +FS), which a third-order correction fitted over full scale cannot take, and a3 moves
-between 27 C and the corner's temperature. ``doc/failures.rst`` gives the attempts.
+At tt the model's raw SNDR at -6 dBFS over 256 codes is 58.0 dB, against 57.6 dB from the
+whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew
+from 50 to 81 µV rms at tt with the longer degeneration, and at tt it now sets the corrected SNDR
+more than the distortion does.
 
 Repeatability
 -------------
 
 The bench ``model_long`` of ``sweeps/model.toml`` is the same bench with every level read over
-eight clock periods (32 ns) instead of six. Both were run at the three corners on the present
-circuit (extracted vi_ring, schematic blocks), each with ``signoff sim sweeps/model.toml BENCH
---corner CORNER``:
+eight clock periods (32 ns) instead of six. It was run once at the three corners on this circuit
+(``make model MODEL_BENCH=model_long``, extracted vi_ring, schematic blocks), and the six-period
+figures are those of the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -259,49 +260,46 @@ circuit (extracted vi_ring, schematic blocks), each with ``signoff sim sweeps/mo
      - fast_hot
    * - corrected SNDR
      - six periods
-     - 63.5 dB
-     - 50.3 dB
-     - 46.7 dB
+     - 61.2 dB
+     - 62.9 dB
+     - 60.0 dB
    * -
      - eight periods
-     - 60.4 dB
-     - 50.0 dB
-     - 46.7 dB
+     - 59.0 dB
+     - 62.0 dB
+     - 59.0 dB
+   * - HD3 after correction
+     - six periods
+     - -64.4 dBc
+     - -71.3 dBc
+     - -63.1 dBc
+   * -
+     - eight periods
+     - -61.0 dBc
+     - -72.1 dBc
+     - -61.0 dBc
    * - ring error
      - six periods
-     - 0.057 LSB
-     - 0.056 LSB
-     - 0.034 LSB
+     - 0.049 LSB
+     - 0.024 LSB
+     - 0.026 LSB
    * -
      - eight periods
-     - 0.054 LSB
-     - 0.056 LSB
-     - 0.035 LSB
-   * - largest difference of a held frequency at the corner between the two
-     -
-     - 90 kHz
-     - 120 kHz
-     - 80 kHz
-   * - largest difference of the corner's mean-code transfer between the two
-     -
-     - 0.014 LSB
-     - 0.009 LSB
-     - 0.003 LSB
+     - 0.040 LSB
+     - 0.021 LSB
+     - 0.031 LSB
 
-The corrected SNDR of the two runs agrees within 0.3 dB at tt and 0.1 dB at fast_hot, where the
-fifth order sets it, and differs by 3.1 dB at slow_cold, where the third-order correction leaves
-little and HD3 lies near -65 dBc. There an error of 0.005 LSB in the transfer moves HD3 by
-several dB. The curves of the eight-period run at slow_cold were refitted with every fitting
-frequency moved by a random 10, 20 and 40 kHz rms, 30 draws each, and the model's corrected SNDR
-then spread with a standard deviation of 0.7, 0.8 and 1.5 dB (a script outside the bench). The
-figure at slow_cold is therefore known to about ±1.5 dB with these windows, and it lies above
-58 dB in both runs. The earlier bench, which read each level over 1.5 ring periods, gave 61.5,
-50.3 and 47.4 dB on the same circuit with ring errors of 0.30, 0.31 and 0.59 % of fs, and at tt
-its held frequencies lay up to 0.8 MHz and its currents up to 1.1 % from those read over six
-clock periods.
+The two runs agree within 0.9 dB at tt and 1.0 dB at fast_hot, and differ by 2.2 dB at slow_cold,
+where the 1 dB aimed at is missed. At slow_cold and fast_hot the correction leaves a third harmonic
+near -61 to -64 dBc, and there an error of a few thousandths of an LSB in the fitted transfer moves
+it by several dB. On the previous circuit the curves of the eight-period run at slow_cold were
+refitted with every fitting frequency moved by a random 10, 20 and 40 kHz rms, 30 draws each, and
+the corrected SNDR then spread with a standard deviation of 0.7, 0.8 and 1.5 dB (a script outside
+the bench). Both window lengths put every corner above 58 dB, by 1.0 dB at the least. Reaching
+1 dB at slow_cold would need about 100 ns a level, which CI's CPU budget cannot carry.
 
-The table gives the bench's CPU time (``cpu_s``). The runs of each corner were made side by side
-on a shared host. At tt the bench ran beside the earlier bench in one pair of runs, and
+The table gives the bench's CPU time (``cpu_s``) on the previous circuit, whose held levels are
+the same. The runs of each corner were made side by side on a shared host. At tt the bench ran beside the earlier bench in one pair of runs, and
 ``model_long`` beside it in another, where the earlier bench took 145 s.
 
 .. list-table::
