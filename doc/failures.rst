@@ -520,3 +520,16 @@ The zero-input ring frequency must hold within 1 % of its value at 1.8 V from 1.
 
 What is left comes from the replica's current sink, whose drain is vcm and so follows the supply,
 and from the ring PMOS, whose bulk is on vdd. Both rows stay in ``signoff/pending``.
+
+Span outside its window at two crossed corners
+----------------------------------------------
+
+The ring bench at the twelve crossed corners of ``sweeps/crossings.toml`` (``signoff sim``,
+extracted vi_ring, once, outside CI) read a span of 151.4 MHz at sf, 1.8 V and 0 C and 116.1 MHz at
+fs, 1.8 V and 85 C, where the previous circuit read 141.0 and 124.3 MHz. Every other point and
+every other figure held. The mixed corners move the PMOS V/I's transconductance and the NMOS
+reference that sets the trimmed current in opposite directions, and with the limit out of the
+V/I's loop nothing compresses the span at the fast end any more. This is not fixed. What would fix
+it, by the arithmetic of the runs above and not yet simulated: a btrim search aimed at the ring's
+frequency at +FS instead of zero input, which trims part of the transconductance's spread, and
+more degeneration, which the V/I's headroom at slow_cold does not allow today.

@@ -248,36 +248,37 @@ each level.
 
 ## Crossed corners
 
-The ring bench and the sampler bench were run once, outside CI, at twelve crossed corners of
-process, supply, passives and temperature (`make crossings`, configuration
-`sweeps/crossings.toml`, extracted vi_ring, sampler schematic). The btrim search ran at 27 C and
-1.8 V of each point's process and passives, as production does. The limits are the
-specification's (span 120 to 150 MHz, ends 40 to 220 MHz, sub-ring lag 84 to 96 deg) and the
-project's (pin at 0 V at most 241 MHz, clock-to-output at most 1200 ps), applied here for
-information.
+The ring bench was run once, outside CI, at twelve crossed corners of process, supply, passives
+and temperature on this circuit (`signoff sim sweeps/crossings.toml ring` at the twelve points,
+extracted vi_ring). The btrim search ran at 27 C and 1.8 V of each point's process and passives,
+as production does. The sampler bench was not run again, because the sampler and its clock buffer
+are unchanged and its deck holds no other block; its columns are from the previous circuit's
+`make crossings`. The limits are the specification's (span 120 to 150 MHz, ends 40 to 220 MHz,
+sub-ring lag 84 to 96 deg) and the project's (pin at 0 V at most 241 MHz, clock-to-output at most
+1200 ps), applied here for information.
 
 | point | process | vdd (V) | temp (C) | passives | btrim | span (MHz) | -FS end (MHz) | +FS end (MHz) | pin at 0 V (MHz) | sub-ring lag (deg) | V/I margin at +FS (V) | sampler offset (mV) | sampler clock-to-output (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf_0 | sf | 1.8 | 0 | nominal | 10 | 141.0 | 46.1 | 187.0 | 205.9 | 89.76 to 90.13 | 0.229 | -0.01 | 492 to 701 |
-| sf_85 | sf | 1.8 | 85 | nominal | 10 | 132.4 | 59.7 | 192.2 | 218.0 | 89.85 to 90.05 | 0.248 | +0.03 | 499 to 667 |
-| fs_0 | fs | 1.8 | 0 | nominal | 18 | 142.2 | 53.0 | 195.2 | 224.6 | 89.82 to 90.04 | 0.339 | -0.11 | 517 to 657 |
-| fs_85 | fs | 1.8 | 85 | nominal | 18 | 124.3 | 61.5 | 185.8 | 221.4 | 89.97 to 90.08 | 0.329 | -0.10 | 537 to 650 |
-| ff_1v71_85 | ff | 1.71 | 85 | nominal | 21 | 121.2 | 55.5 | 176.7 | 203.7 | 89.89 to 90.08 | 0.330 | +0.03 | 474 to 604 |
-| ss_1v89_85 | ss | 1.89 | 85 | nominal | 11 | 131.7 | 65.4 | 197.2 | 229.8 | 89.86 to 90.03 | 0.291 | -0.08 | 562 to 709 |
-| ss_lowrc_0 | ss | 1.71 | 0 | low R, low C | 17 | 140.6 | 40.3 | 180.9 | 197.5 | 89.56 to 90.00 | 0.171 | -0.06 | 653 to 899 |
-| ff_highrc_85 | ff | 1.89 | 85 | high R, high C | 16 | 126.3 | 67.3 | 193.7 | 230.2 | 89.80 to 90.01 | 0.447 | +0.18 | 412 to 517 |
-| tt_1v71_0 | tt | 1.71 | 0 | nominal | 16 | 138.3 | 42.8 | 181.1 | 199.0 | 89.92 to 90.19 | 0.254 | -0.06 | 549 to 751 |
-| tt_1v71_85 | tt | 1.71 | 85 | nominal | 16 | 125.0 | 54.8 | 179.7 | 205.4 | 89.88 to 90.05 | 0.259 | -0.05 | 553 to 711 |
-| tt_1v89_0 | tt | 1.89 | 0 | nominal | 16 | 144.8 | 54.9 | 199.7 | 228.8 | 89.89 to 90.01 | 0.367 | -0.07 | 459 to 611 |
-| tt_1v89_85 | tt | 1.89 | 85 | nominal | 16 | 129.3 | 66.3 | 195.6 | 230.3 | 89.98 to 90.09 | 0.371 | -0.05 | 478 to 599 |
+| sf_0 | sf | 1.8 | 0 | nominal | 12 | **151.4** | 57.0 | 208.4 | 231.9 | 89.98 to 90.08 | 0.080 | -0.01 | 492 to 701 |
+| sf_85 | sf | 1.8 | 85 | nominal | 12 | 133.7 | 53.7 | 187.4 | 212.5 | 89.89 to 90.45 | 0.159 | +0.03 | 499 to 667 |
+| fs_0 | fs | 1.8 | 0 | nominal | 17 | 134.3 | 67.1 | 201.4 | 214.5 | 89.92 to 89.97 | 0.169 | -0.11 | 517 to 657 |
+| fs_85 | fs | 1.8 | 85 | nominal | 17 | **116.1** | 58.9 | 175.0 | 190.0 | 89.88 to 90.05 | 0.218 | -0.10 | 537 to 650 |
+| ff_1v71_85 | ff | 1.71 | 85 | nominal | 17 | 124.2 | 53.5 | 177.8 | 195.5 | 89.93 to 90.17 | 0.216 | +0.03 | 474 to 604 |
+| ss_1v89_85 | ss | 1.89 | 85 | nominal | 15 | 122.0 | 58.8 | 180.8 | 202.2 | 89.92 to 90.03 | 0.207 | -0.08 | 562 to 709 |
+| ss_lowrc_0 | ss | 1.71 | 0 | low R, low C | 19 | 138.9 | 62.0 | 200.8 | 216.5 | 89.99 to 90.03 | 0.003 | -0.06 | 653 to 899 |
+| ff_highrc_85 | ff | 1.89 | 85 | high R, high C | 13 | 125.9 | 55.7 | 181.6 | 200.0 | 89.79 to 90.02 | 0.351 | +0.18 | 412 to 517 |
+| tt_1v71_0 | tt | 1.71 | 0 | nominal | 16 | 140.9 | 60.3 | 201.2 | 218.4 | 89.95 to 90.01 | 0.085 | -0.06 | 549 to 751 |
+| tt_1v71_85 | tt | 1.71 | 85 | nominal | 16 | 122.6 | 55.3 | 177.9 | 196.2 | 89.85 to 89.99 | 0.146 | -0.05 | 553 to 711 |
+| tt_1v89_0 | tt | 1.89 | 0 | nominal | 16 | 143.2 | 61.8 | 204.9 | 226.1 | 89.94 to 90.01 | 0.222 | -0.07 | 459 to 611 |
+| tt_1v89_85 | tt | 1.89 | 85 | nominal | 16 | 124.6 | 56.4 | 181.0 | 201.3 | 89.85 to 90.03 | 0.286 | -0.05 | 478 to 599 |
 
-Nothing failed at any crossing. The least room is on the lower end at ss with low passives,
-1.71 V and 0 C (40.3 MHz against 40, 0.8 %), and on the span at ff, 1.71 V and 85 C (121.2 MHz
-against 120, 1.0 %); the sampler's slowest clock-to-output, 899 ps, is at the same ss point. These
-runs were made on the present circuit before the benches took the KLU solver, device bypass and
-the shorter btrim search of the section Simulation cost; on the ring bench at tt and 85 C and at
-slow_cold and 0 C those changes picked the same btrim codes and moved the frequencies by less
-than 0.1 %.
+The span misses its window at two points, which the previous circuit met: 151.4 MHz at sf and 0 C
+and 116.1 MHz at fs and 85 C (bold). A fast PMOS with a slow NMOS widens the span and the reverse
+narrows it, on top of the 13 % fall from 0 to 85 C. The V/I's own gm, which follows the PMOS, is
+still about 45 % of its transconductance (gm times degeneration about 1.2), while the reference
+that sets the trimmed current follows the NMOS; that reading comes from the pattern of the twelve
+points, not from a run of its own. Every other figure holds at every point. The failure notes
+give what would fix it.
 
 ## Mismatch
 
