@@ -327,6 +327,13 @@ from the fifth valid code or from the first moved the means by one or two codes 
 sessions above, which is the spread of a 64-code mean itself; the CI run of the results in the
 README read -5 codes in 64 where the same code here read -4.
 
+The CI run with the model bench and its fault, on the foot-limit circuit, took 222 CPU minutes in
+all (190.4 of benches) against a reference run of 47.9 s, which is 153.5 scaled to the 33.1 s of
+the landing before; ``sndr`` took 0.35 of its ``minutes`` there and 0.24 scaled. The host was
+slower than before (an earlier clean-clone run of the same circuit read 43.6 s for the reference
+run and 224 CPU minutes). On a host as slow as this one, the 200 CPU minutes and the third of
+``minutes`` for ``sndr`` are both missed; on one as fast as the last landing's, both are met.
+
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------
 

@@ -230,12 +230,28 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      -
 
 The fit of G and a3 is made at 27 C and 1.8 V of each corner's process and applied unchanged at
-the corner's supply and temperature. What is left after correction at slow_cold and fast_hot is
-mostly the third harmonic: the ring compresses more when hot and less when cold, and the
-reference's current, which falls 10 % from 27 to 85 C, deepens each ring's modulation when hot.
-The model bench now also prints the corner's own code gain against that of the 27 C fit
-(``gain_ratio``) and the corner's own a3 (``corner_a3``); the sign-off run above was made before
-they were added.
+the corner's supply and temperature. The bench prints the corner's own code gain against that of
+the 27 C fit (``gain_ratio``) and the corner's own a3 (``corner_a3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - code gain at the corner over the 27 C fit's
+     - 1.044
+     - 1.000
+     - 0.917
+   * - a3 at the corner, and of the 27 C fit
+     - -0.032, -0.023
+     - -0.024, -0.024
+     - -0.031, -0.028
+
+The correction leaves the difference between the corner's cubic and the fit's, scaled by the
+gain's drift, as third harmonic: -64.4 and -63.1 dBc at slow_cold and fast_hot. Both lie inside the
+-62 dBc that the design budgets for distortion after correction.
 
 At tt the model's raw SNDR at -6 dBFS over 256 codes is 58.0 dB, against 57.6 dB from the
 whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew

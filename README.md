@@ -126,8 +126,8 @@ Positive differential input lowers the current of V/I P and raises that of V/I N
 rises with the input.
 
 vcm follows the replica's threshold, so it moves with process and temperature. Over the ring
-runs of the sign-off run it lay between 0.42 and 0.77 V (extracted vi_ring). The driver must
-therefore swing each pin from 0.42 - 0.2 V to 0.77 + 0.2 V, that is from 0.22 to 0.97 V,
+runs of the sign-off run it lay between 0.36 and 0.78 V (extracted vi_ring). The driver must
+therefore swing each pin from 0.36 - 0.2 V to 0.78 + 0.2 V, that is from 0.16 to 0.98 V,
 and hold its common mode on vcm.
 
 ## Production trim
@@ -163,8 +163,8 @@ btrim search at 27 C and 1.8 V of its own process corner.
 Each V/I converter is a pfet_01v8 of 120/0.5 um (24 fingers) with its bulk on its source, degenerated
 by a bank of res_high_po legs hung from vdd. The bank is R = Ru/(16 + enabled legs) with legs of
 1, 2, 4, 8 and 16 units of 40.5 um and 16 fixed units, which gives about 1.2 kohm at btrim 16. The
-V/I's gm times its degeneration is about 1.2 at zero input (ring bench, tt), so the degeneration
-sets most of the transconductance.
+V/I's gm times its degeneration is 1.0 to 1.3 at zero input (ring bench, every corner), so the
+degeneration sets a little over half of the transconductance.
 
 The reference puts one Vgs across the Rref bank (the same switched structure, 125 um legs): a stack
 of two lvt diodes less the Vgs of an lvt follower at the stack's current density. The follower's
@@ -214,27 +214,27 @@ not the points where the window is tight. The zero-input frequency falls about 1
 
 | run | btrim | f0 (MHz) | span (MHz) | -FS end (MHz) | +FS end (MHz) | pin at 0 V (MHz) | pin at vdd (MHz) | sub-ring lag (deg) | V/I saturation margin (V) | gm x R at -FS, 0, +FS | highest rail (V) | vcm (V) | f0 at 1.71, 1.89 V (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_hot, 0 | 21 | 139.0 | 148.3 | 60.4 | 208.7 | 231.0 | 11.7 | 89.78 to 90.00 | 0.297 | -1.77, 1.22, 1.59 | 1.095 | 0.600 | -1.23, +0.98 |
-| fast_hot, 85 | 21 | 122.1 | 128.0 | 54.6 | 182.6 | 202.4 | 11.0 | 89.81 to 90.00 | 0.352 | 0.33, 1.01, 1.42 | 1.057 | 0.777 | -1.23, +0.98 |
-| fast_hot, 85 draw 1 | 21 | 121.8 | 127.6 | 54.1 | 181.8 | not run | not run | 89.93 to 90.23 | 0.335 | 0.33, 0.97, 1.39 | 1.078 | 0.779 | not run, not run |
-| fast_hot, 85 draw 2 | 20 | 122.1 | 130.7 | 53.2 | 183.9 | not run | not run | 89.81 to 90.08 | 0.366 | 0.32, 0.95, 1.37 | 1.050 | 0.782 | not run, not run |
-| fast_hot, 85 draw 3 | 21 | 120.9 | 128.2 | 53.0 | 181.2 | not run | not run | 89.61 to 90.03 | 0.344 | 0.40, 0.98, 1.41 | 1.069 | 0.780 | not run, not run |
-| fast_hot, 85 draw 4 | 21 | 121.9 | 128.1 | 54.3 | 182.4 | not run | not run | 89.67 to 90.06 | 0.360 | 0.34, 1.01, 1.40 | 1.050 | 0.779 | not run, not run |
-| fast_hot, 85 draw 5 | 21 | 121.4 | 127.9 | 53.6 | 181.5 | not run | not run | 90.03 to 90.41 | 0.342 | 0.35, 1.01, 1.48 | 1.067 | 0.780 | not run, not run |
-| slow_cold, 0 | 10 | 135.9 | 137.9 | 62.9 | 200.8 | 215.1 | 11.8 | 89.95 to 90.06 | -0.001 | 0.60, 1.18, 1.85 | 1.192 | 0.362 | -1.43, +0.94 |
-| slow_cold, 0 draw 1 | 10 | 135.5 | 137.3 | 62.6 | 199.9 | not run | not run | 90.07 to 90.22 | -0.023 | 0.55, 1.14, 1.87 | 1.219 | 0.363 | not run, not run |
-| slow_cold, 0 draw 2 | 9 | 135.2 | 141.2 | 60.8 | 202.0 | not run | not run | 89.98 to 90.02 | 0.014 | 0.56, 1.14, 1.87 | 1.185 | 0.367 | not run, not run |
-| slow_cold, 0 draw 3 | 10 | 134.5 | 138.2 | 61.3 | 199.5 | not run | not run | 89.94 to 90.00 | -0.013 | 0.54, 1.16, 1.63 | 1.209 | 0.365 | not run, not run |
-| slow_cold, 0 draw 4 | 10 | 135.4 | 138.3 | 62.5 | 200.8 | not run | not run | 89.81 to 89.86 | 0.008 | 0.29, 1.17, 2.00 | 1.185 | 0.364 | not run, not run |
-| slow_cold, 0 draw 5 | 10 | 134.6 | 138.0 | 61.5 | 199.5 | not run | not run | 90.02 to 90.04 | -0.013 | 0.59, 1.19, 1.89 | 1.207 | 0.366 | not run, not run |
-| slow_cold, 85 | 10 | 122.4 | 120.6 | 59.0 | 179.6 | 197.8 | 10.8 | 89.91 to 90.02 | 0.063 | 0.39, 0.98, 1.27 | 1.140 | 0.533 | -1.43, +0.94 |
-| tt draw 1 | 16 | 130.9 | 135.6 | 59.3 | 194.9 | not run | not run | 90.07 to 90.20 | 0.150 | 0.78, 1.17, 1.55 | 1.151 | 0.539 | not run, not run |
-| tt draw 2 | 15 | 131.9 | 139.6 | 58.6 | 198.2 | not run | not run | 89.96 to 90.01 | 0.186 | -3.16, 1.01, 1.47 | 1.116 | 0.541 | not run, not run |
-| tt draw 3 | 16 | 130.4 | 136.1 | 58.4 | 194.5 | not run | not run | 89.93 to 90.09 | 0.163 | 0.95, 1.01, 1.55 | 1.138 | 0.540 | not run, not run |
-| tt draw 4 | 16 | 131.2 | 135.8 | 59.4 | 195.2 | not run | not run | 89.68 to 89.89 | 0.184 | 0.59, 1.13, 1.60 | 1.114 | 0.539 | not run, not run |
-| tt draw 5 | 16 | 130.5 | 135.8 | 58.9 | 194.7 | not run | not run | 89.99 to 90.11 | 0.161 | 0.05, 1.04, 1.59 | 1.137 | 0.540 | not run, not run |
-| tt, 0 | 16 | 136.2 | 142.1 | 61.2 | 203.3 | 222.8 | 11.5 | 89.94 to 90.02 | 0.153 | 0.53, 1.22, 1.69 | 1.140 | 0.482 | -1.28, +1.05 |
-| tt, 85 | 16 | 121.0 | 123.2 | 56.4 | 179.5 | 198.9 | 10.6 | 89.91 to 90.09 | 0.217 | 0.69, 0.94, 1.26 | 1.090 | 0.657 | -1.28, +1.05 |
+| fast_hot, 0 | 21 | 139.0 | 148.3 | 60.4 | 208.7 | 231.0 | 11.7 | 89.78 to 90.00 | 0.297 | 0.53, 1.27, 1.83 | 1.095 | 0.600 | -1.23, +0.98 |
+| fast_hot, 85 | 21 | 122.1 | 128.0 | 54.6 | 182.6 | 202.4 | 11.0 | 89.81 to 90.00 | 0.352 | 0.40, 1.00, 1.51 | 1.057 | 0.777 | -1.23, +0.98 |
+| fast_hot, 85 draw 1 | 21 | 121.8 | 127.6 | 54.1 | 181.8 | not run | not run | 89.93 to 90.23 | 0.335 | 0.38, 0.96, 1.48 | 1.078 | 0.779 | not run, not run |
+| fast_hot, 85 draw 2 | 20 | 122.1 | 130.7 | 53.2 | 183.9 | not run | not run | 89.81 to 90.08 | 0.366 | 0.38, 0.96, 1.47 | 1.050 | 0.782 | not run, not run |
+| fast_hot, 85 draw 3 | 21 | 120.9 | 128.2 | 53.0 | 181.2 | not run | not run | 89.61 to 90.03 | 0.344 | 0.39, 0.98, 1.50 | 1.069 | 0.780 | not run, not run |
+| fast_hot, 85 draw 4 | 21 | 121.9 | 128.1 | 54.3 | 182.4 | not run | not run | 89.67 to 90.06 | 0.360 | 0.40, 1.00, 1.53 | 1.050 | 0.779 | not run, not run |
+| fast_hot, 85 draw 5 | 21 | 121.4 | 127.9 | 53.6 | 181.5 | not run | not run | 90.03 to 90.41 | 0.342 | 0.40, 1.01, 1.54 | 1.067 | 0.780 | not run, not run |
+| slow_cold, 0 | 10 | 135.9 | 137.9 | 62.9 | 200.8 | 215.1 | 11.8 | 89.95 to 90.06 | -0.001 | 0.58, 1.25, 1.63 | 1.192 | 0.362 | -1.43, +0.94 |
+| slow_cold, 0 draw 1 | 10 | 135.5 | 137.3 | 62.6 | 199.9 | not run | not run | 90.07 to 90.22 | -0.023 | 0.55, 1.20, 1.54 | 1.219 | 0.363 | not run, not run |
+| slow_cold, 0 draw 2 | 9 | 135.2 | 141.2 | 60.8 | 202.0 | not run | not run | 89.98 to 90.02 | 0.014 | 0.55, 1.20, 1.62 | 1.185 | 0.367 | not run, not run |
+| slow_cold, 0 draw 3 | 10 | 134.5 | 138.2 | 61.3 | 199.5 | not run | not run | 89.94 to 90.00 | -0.013 | 0.56, 1.22, 1.58 | 1.209 | 0.365 | not run, not run |
+| slow_cold, 0 draw 4 | 10 | 135.4 | 138.3 | 62.5 | 200.8 | not run | not run | 89.81 to 89.86 | 0.008 | 0.57, 1.24, 1.65 | 1.185 | 0.364 | not run, not run |
+| slow_cold, 0 draw 5 | 10 | 134.6 | 138.0 | 61.5 | 199.5 | not run | not run | 90.02 to 90.04 | -0.013 | 0.59, 1.26, 1.61 | 1.207 | 0.366 | not run, not run |
+| slow_cold, 85 | 10 | 122.4 | 120.6 | 59.0 | 179.6 | 197.8 | 10.8 | 89.91 to 90.02 | 0.063 | 0.45, 1.01, 1.44 | 1.140 | 0.533 | -1.43, +0.94 |
+| tt draw 1 | 16 | 130.9 | 135.6 | 59.3 | 194.9 | not run | not run | 90.07 to 90.20 | 0.150 | 0.47, 1.12, 1.63 | 1.151 | 0.539 | not run, not run |
+| tt draw 2 | 15 | 131.9 | 139.6 | 58.6 | 198.2 | not run | not run | 89.96 to 90.01 | 0.186 | 0.48, 1.12, 1.62 | 1.116 | 0.541 | not run, not run |
+| tt draw 3 | 16 | 130.4 | 136.1 | 58.4 | 194.5 | not run | not run | 89.93 to 90.09 | 0.163 | 0.49, 1.14, 1.65 | 1.138 | 0.540 | not run, not run |
+| tt draw 4 | 16 | 131.2 | 135.8 | 59.4 | 195.2 | not run | not run | 89.68 to 89.89 | 0.184 | 0.50, 1.16, 1.68 | 1.114 | 0.539 | not run, not run |
+| tt draw 5 | 16 | 130.5 | 135.8 | 58.9 | 194.7 | not run | not run | 89.99 to 90.11 | 0.161 | 0.51, 1.18, 1.70 | 1.137 | 0.540 | not run, not run |
+| tt, 0 | 16 | 136.2 | 142.1 | 61.2 | 203.3 | 222.8 | 11.5 | 89.94 to 90.02 | 0.153 | 0.55, 1.26, 1.79 | 1.140 | 0.482 | -1.28, +1.05 |
+| tt, 85 | 16 | 121.0 | 123.2 | 56.4 | 179.5 | 198.9 | 10.6 | 89.91 to 90.09 | 0.217 | 0.43, 1.01, 1.50 | 1.090 | 0.657 | -1.28, +1.05 |
 
 btrim is the code that the search found. f0 is the zero-input frequency at the run's own supply
 and temperature, where the search aimed at 132.5 MHz at 27 C and 1.8 V. The last column is the
@@ -275,7 +275,7 @@ sub-ring lag 84 to 96 deg) and the project's (pin at 0 V at most 241 MHz, clock-
 The span misses its window at two points, which the previous circuit met: 151.4 MHz at sf and 0 C
 and 116.1 MHz at fs and 85 C (bold). A fast PMOS with a slow NMOS widens the span and the reverse
 narrows it, on top of the 13 % fall from 0 to 85 C. The V/I's own gm, which follows the PMOS, is
-still about 45 % of its transconductance (gm times degeneration about 1.2), while the reference
+still 45 to 50 % of its transconductance (gm times degeneration 1.0 to 1.3), while the reference
 that sets the trimmed current follows the NMOS; that reading comes from the pattern of the twelve
 points, not from a run of its own. Every other figure holds at every point. The failure notes
 give what would fix it.
@@ -514,92 +514,40 @@ by the CPU time of the reference run, a fixed ring of 31 inverters on the kit's 
 can be compared. `minutes` in the configuration is a wall-clock time-out for each run.
 
 From the sign-off run above (`.ci/run` on a clean clone, nothing else running on the host; the
-spec check ran its benches in parallel on 8 cores):
+spec check ran its benches in parallel on 8 cores). The host was slower than the one of the last
+landing: the reference run took 47.9 CPU seconds against 33.1. The last column scales each run to
+a host as fast as that one.
 
-| bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` |
-|---|---|---|---|---|---|
-| sndr | 1 | 12.6 | 12.6 | 40 | 0.315 |
-| step | 3 | 5.4 | 16.0 | 30 | 0.18 |
-| trim | 8 | 11.3 | 73.3 | 50 | 0.23 |
-| power | 1 | 2.6 | 2.6 | 30 | 0.09 |
-| overload | 3 | 5.5 | 16.2 | 50 | 0.11 |
-| ring | 21 | 3.0 | 42.1 | 15 | 0.20 |
-| startup | 3 | 4.2 | 12.6 | 30 | 0.14 |
-| logic | 1 | 0.8 | 0.8 | | |
-| flow | 1 | 0.4 | 0.4 | 20 | 0.02 |
-| total | 42 | | 176.5 | | |
+| bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` | scaled to 33.1 s |
+|---|---|---|---|---|---|---|
+| sndr | 1 | 14.1 | 14.1 | 40 | 0.35 | 0.24 |
+| step | 3 | 6.2 | 18.2 | 30 | 0.21 | 0.14 |
+| trim | 8 | 8.4 | 55.5 | 50 | 0.17 | 0.12 |
+| power | 1 | 3.0 | 3.0 | 30 | 0.10 | 0.07 |
+| overload | 3 | 6.2 | 18.2 | 50 | 0.12 | 0.09 |
+| ring | 21 | 4.0 | 52.8 | 15 | 0.27 | 0.18 |
+| startup | 3 | 4.9 | 14.4 | 30 | 0.16 | 0.11 |
+| model | 3 | 4.9 | 12.2 | 20 | 0.25 | 0.17 |
+| reference | 3 | 0.2 | 0.6 | 15 | 0.01 | 0.01 |
+| logic | 1 | 1.0 | 1.0 | | | |
+| flow | 1 | 0.4 | 0.4 | 20 | 0.02 | 0.01 |
+| total | 48 | | 190.4 | | | |
 
-`.ci/run` printed 192.1 minutes of user time and 2.0 of system time, 38 minutes of wall time.
-Beyond the benches that is the sampler deck at three corners, the planted faults (89 s of wall
-time), vi_ring's own configuration (DRC, LVS and three block runs), and pytest, which builds the
-routed logic for the logic power test (about 5.5 CPU minutes; the `flow` bench then reuses it).
-The reference run took 33.9 CPU seconds in the same run, so the benches' total is 312 reference
-runs, and the whole run scaled to the reference run of the landing before this work (33.1 s)
-is 189.5 CPU minutes.
+`.ci/run` printed 219.7 minutes of user time and 2.3 of system time, 43.5 minutes of wall time,
+against the 30 minutes that CI aims at. Beyond the benches that is the sampler deck at three
+corners, the planted faults (412 s of wall time, most of it the model bench at three corners under
+the limit-bias fault), vi_ring's own configuration (DRC, LVS and three block runs), and pytest,
+which builds the routed logic for the logic power test. The benches' total is 239 reference runs
+(312 in the run of the previous circuit), and the whole run scaled to the reference run of 33.1 s
+is 153.5 CPU minutes, under the 200 aimed at. Unscaled, on this slower host, it is 222 CPU minutes,
+and `sndr` takes 0.35 of its `minutes`; on a host like this one both targets are missed.
 
-Two earlier CI runs of this work gave every figure the same:
-
-| run | whole run (CPU min) | benches (CPU min) | reference run (s) | whole run scaled to 33.1 s (CPU min) | `sndr` / `minutes` |
-|---|---|---|---|---|---|
-| before the model's plots | 230.2 | 208.3 | 34.9 | 218 | 0.38 |
-| with the plots | 209.9 | 189.0 | 41.9 | 166 | 0.327 |
-| this revision (above) | 194.1 | 176.5 | 33.9 | 189.5 | 0.315 |
-| the landing before this work | 243.8 | 224.3 | 33.1 | 244 | 0.40 |
-
-The last two runs meet both targets and the first missed both, so neither holds with much
-margin: `sndr` sits at 0.315 of its `minutes` against a third. The host's speed and the CPU time
-of a run both move with what else runs on it: the reference run idles before the spec check, and
-the same `sndr` run took 770 CPU seconds with five runs on the host and 918 with eight. (An
-earlier revision raised `minutes` for `sndr`, `step` and `trim` to bring them under a third; that
-loosened the time-outs and was taken back.) What was cut,
-measured on this host:
-
-- KLU and device bypass (`bucketphase/sim.py`, and the sampler deck): 20 % less CPU on the ring
-  bench at tt and 85 C, a third less on the sampler deck at tt, with the same btrim codes,
-  frequencies within 0.1 %, clock-to-output within 0.1 ps and thresholds within 20 µV.
-- The btrim search steps along a line through its last two trials: two or three trials at each
-  corner instead of five.
-- The held codes at the range ends are read only on the typical corner's draws, the ring's rail
-  levels only on the nominal runs, and the inputs of ±FS/2 only on the typical corner's runs,
-  where their rows judge them. The offset search's trials stop at 32 ns instead of 40, the `sndr`
-  transient steps up to 40 ps instead of 20, the startup windows that lock within 31 ns are
-  120 ns long, and the sampler's thresholds are bisected in twelve runs instead of sixteen.
-- ngspice lowers `trtol` from 7 to 1 in any deck that holds an XSPICE instance. The whole-circuit
-  sessions set `xtrtol=7` (`bucketphase/sim.py`), so the co-simulated logic no longer costs extra
-  timepoints: at tt the step, overload, power and trim runs took 20 to 36 % less CPU with the same
-  figures (the held means within one code in 64), and `sndr` read 48.02 against 48.35 dB.
-
-What is left is spread over many runs of about equal cost: the 18 held-code sessions and eight
-searches of `trim`, the 21 ring runs, and the step, overload and startup runs. The attempts are
-recorded in `doc/failures.rst`.
-
-The `model` bench joined the sign-off configuration after that run, and these cuts make room for
-it. Each was measured at tt on this host (extracted vi_ring) with the deck before and after run
-side by side, and its figures from `signoff sim signoff/bucketphase.toml BENCH --corner tt`, with
-`--samples 2` for `trim`:
-
-- The held zero-input sessions of `trim` stop 1.5 ns after their 64th code, average from the
-  first valid code instead of the fifth, and step up to 500 ps with trtol 14 instead of 100 ps
-  and 7 (288 ns instead of 322). The nominal part's session took 118.7 CPU seconds against
-  178.3. The btrim and trim codes stayed the same, and the held means of the nominal part and
-  two draws read 0, 0/0/-1 and -4/-3/-3 codes in 64, against 0, 0/0/0 and -4/-4/-3 before. The
-  CI run of the results above, with the code before these cuts, read 0, 0/0/-1 and -4/-5/-3, so
-  the means move by one code in 64 between runs anyway.
-- The offset search times each trial over one ring period instead of three and stops it at
-  16 ns instead of 32. The search session took 137.9 CPU seconds against 183.2, with the same
-  codes. The last kept difference, printed as `predicted_code_lsb`, now comes from one period and
-  read -0.006, -0.002 and -0.047 LSB against -0.007, -0.005 and -0.060.
-- The step bench switches its input 3.5 ns after the clock period of its last +0.2 V code and
-  stops 1.5 ns after its last code (588 ns instead of 618). Its session took 270.2 CPU seconds
-  against 293.3, and the code step read 16.56 LSB against 16.55. The held sessions' coarser
-  steps moved the code step to 16.34 LSB, so the step bench keeps 100 ps and trtol 7.
-
-Over CI's 18 held sessions, eight searches and three step runs these save about 25 CPU minutes.
-The three `trim` runs took 1180 CPU seconds in all against 1776, though not side by side. The
-`model` bench took 288, 158 and 260 CPU seconds at slow_cold, tt and fast_hot on this host,
-about 12 CPU minutes, and a planted fault on one of its rows would run it again at the three
-corners. From these figures, and not from a CI run, the next CI run should take about 181 CPU
-minutes, or about 193 with such a fault.
+The model bench and its fault came into CI with about 25 CPU minutes saved elsewhere, each measured
+at tt before and after with the same figures (the failure notes give the runs): the held
+zero-input sessions stop after their 64th code and take coarser steps, the offset search times
+each trial over one ring period, and the step bench switches and stops just after the codes it
+averages. The earlier cuts (KLU with device bypass, the btrim search along a line, range-end codes
+only where their rows read them, `xtrtol=7` in the co-simulated sessions) stay.
 
 ## Files
 

@@ -83,8 +83,8 @@ Mismatch draws, the ends of the supply and temperature range, overload and start
 | ring_f0_supply_low: V/I N, ring, replica bias and ring sampler after production trim, nominal part: zero-input ring frequency at 27 C and 1.71 V against that at 27 C and 1.8 V, read in each ring run | at least -1, at most 1 | -1.432 | -0.4318 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 |
 | ring_f0_supply_high: as ring_f0_supply_low, at 27 C and 1.89 V | at least -1, at most 1 | 1.05 | -0.05045 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt temp=0 |
 | raw_hd3: as raw_sndr, third harmonic of the -6 dBFS tone before correction | at most -50 | -74.99 | 24.99 | dBc | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
-| overload_margin: transistors and logic at trim 128, pins through 100 ohm with 1 ns edges: 30 codes with vinp at vdd and vinn at 0 V, then 30 with the pins swapped, zero input between; the smallest of sign(input) x code over the codes whose clock period lies wholly inside the overload, less the magnitude of the mean code at full scale of that sign (0.4 V differential, 16 codes, same run); a code counts the rings' advance over the clock period that ended 3.5 periods before it is read | at least 0 | 5.667 | 5.667 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
-| overload_recovery: as overload_margin, after either return to zero input: codes, from the first whose clock period lies wholly after the return edge, before the code comes within 1 LSB of the settled code (the mean zero-input code before the overload, rounded to the nearest code) and stays there for 6 codes; the larger of the two returns | at most 4 | 2 | 2 | codes | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
+| overload_margin: transistors and logic at trim 128, pins through 100 ohm with 1 ns edges: 30 codes with vinp at vdd and vinn at 0 V, then 30 with the pins swapped, zero input between; the smallest of sign(input) x code over the codes whose clock period lies wholly inside the overload, less the magnitude of the mean code at full scale of that sign (0.4 V differential, 16 codes, same run); a code counts the rings' advance over the clock period that ended 3.5 periods before it is read | at least 0 | 5.733 | 5.733 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
+| overload_recovery: as overload_margin, after either return to zero input: codes, from the first whose clock period lies wholly after the return edge, before the code comes within 1 LSB of the settled code (the mean zero-input code before the overload, rounded to the nearest code) and stays there for 6 codes; the larger of the two returns | at most 4 | 1 | 3 | codes | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, tt |
 | overload_ring: as overload_margin, frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two; 27/28 fs, so the logic's phase difference stays unambiguous without an over-range corrector | at most 241.07 | 216.7 | 24.32 | MHz | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, tt |
 
 ## Production trim
