@@ -27,7 +27,8 @@ the schematic of the other blocks with the extracted vi_ring, with the logic in 
 where the circuit is whole, the model's rows on the model built from block runs at each corner, and
 the flow rows on the routed logic. The run ended SIGNOFF PASS for vi_ring's configuration and
 SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the two project rows
-that are missed (the ring frequency over the supply) are in `signoff/pending`. Its spec check took
+that are missed (the ring frequency over the supply) are in `signoff/pending`, beside the span at
+two crossed corners, which CI does not run (see Crossed corners). Its spec check took
 28.9 minutes of wall time on 8 cores, and the whole of `.ci/run` 42 minutes. `doc/datasheet.md`
 holds every row with its limit, figure, margin and run.
 
