@@ -65,8 +65,8 @@ holds every row with its limit, figure, margin and run.
 Four planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
 28 (`logic`), the sampler's tail switch drawn at minimum width (`sampler_clock_to_output`), the far
 stage of vi_ring's ladder links from ring 3 to ring 0 drawn clamped instead of wrapped (LVS), and
-the current limit's bias diode drawn at minimum length (`corrected_sndr`, which the foot, now
-saturating just above the zero-input current, drops to about 38 dB).
+the current limit's bias diode drawn at minimum length (`corrected_sndr`, which reads 14.1 to 41.0 dB
+over the three corners with the foot saturating just above the zero-input current).
 
 The limit now sits at the ring's foot, outside the loop that sets the V/I current, and the V/I is
 degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.0 dBc and the
