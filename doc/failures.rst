@@ -465,7 +465,8 @@ second attempt above):
 With the present circuit ``corrected_sndr`` is met at every corner, and the planted fault is the
 limit's bias diode drawn at the minimum length (13/0.15 um instead of 13/0.5 um). On a copy of the
 project the ``model`` bench read 37.7 dB of corrected SNDR at tt against 62.9 dB without it, a span
-of 77.8 MHz, and a ring error of 2.8 % of fs, so ``model_agreement`` fails too.
+of 77.8 MHz, and a ring error of 2.8 % of fs, so ``model_agreement`` fails too. In the sign-off run recorded in the README
+the fault read 14.1 to 41.0 dB of corrected SNDR over the three corners.
 
 Span margin with a straight transfer
 ------------------------------------
