@@ -104,7 +104,7 @@ Second review
      - major
      - The model bench fits G, a2 and a3 to the curves of a block run at 27 C and 1.8 V of the
        same process corner and applies them unchanged at the corner's conditions.
-     - ``corrected_sndr`` (*open*; the model bench runs outside CI for now)
+     - ``corrected_sndr``, judged in CI by the ``model`` bench
    * - Start-up shown from one initial state can miss a stable wrong lock mode.
      - major
      - The ``startup`` bench also starts the ring with sub-ring B at 0, 180 and -90 degrees and
@@ -177,10 +177,10 @@ were read from its netlists and sign-off figures, with a few runs outside CI.
      - ``make cost``; README cost table
    * - Crossed corners of process, supply, passives and temperature missed the span.
      - blocker
-     - Ring and sampler benches run once at twelve crossings, outside CI, with the final circuit
-       (``make crossings``). Every point met every ring and sampler limit; the least room is the
-       lower end at ss with low passives, 1.71 V and 0 C (40.3 MHz) and the span at ff, 1.71 V
-       and 85 C (121.2 MHz).
+     - Ring and sampler benches run once at twelve crossings, outside CI (``make crossings``). On
+       the circuit with the series limit every point met every ring and sampler limit. On the
+       foot-limit circuit the span reads 151.4 MHz at sf and 0 C and 116.1 MHz at fs and 85 C,
+       outside its window, and every other figure holds (*open*, see the failure notes).
      - README crossing table
    * - vcm falls to 0.43 V at slow_cold and 0 C, which the driver must reach.
      - minor
