@@ -307,12 +307,28 @@ treat the span's room as the next thing to fix.
 
 `make mismatch` runs 30 draws of the ring bench at tt and 85 C and of the sampler bench at tt, and
 prints the mean, sigma and extremes of the span, the sub-ring phase and the sampler's offset with
-the number of draws outside each row. It was not run on this circuit. On the previous circuit
-(same ring and sampler, 30 draws) it gave a sampler offset of +1.55 mV mean and 9.68 mV sigma, a
-threshold shift of 0.094 mV mean and a latest clock-to-output of 662 ps mean; the sampler and its
-clock are unchanged. The sampler's offset is not limited by a row; it acts as a static error in
-the phase that its flip-flop reads. The model takes each corner's thresholds from a nominal
-flip-flop, so it does not hold this spread.
+the number of draws outside each row. Its ring part was run once on this circuit (extracted
+vi_ring, 8 runs at a time); its sampler part was stopped before it ended, because the sampler and
+its clock are unchanged, and the sampler's figures below are from the run on the previous circuit.
+
+| figure (30 draws, tt) | mean | sigma | least | greatest | draws outside the limits |
+|---|---|---|---|---|---|
+| span at 85 C (MHz) | 123.6 | 1.38 | 121.0 | 126.5 | 0 (120 to 150) |
+| lower end at 85 C (MHz) | 56.2 | 0.91 | 54.7 | 57.7 | 0 (at least 40) |
+| higher end at 85 C (MHz) | 179.8 | 1.45 | 177.7 | 182.8 | 0 (at most 220) |
+| smallest sub-ring lag at 85 C (deg) | 89.87 | 0.078 | 89.74 | 90.02 | 0 (at least 84) |
+| largest sub-ring lag at 85 C (deg) | 90.01 | 0.092 | 89.82 | 90.22 | 0 (at most 96) |
+| btrim found at 27 C and 1.8 V | 15.9 | 0.52 | 15 | 17 | |
+| V/I saturation margin at +FS, 85 C (V) | 0.22 | 0.007 | 0.20 | 0.23 | |
+| sampler offset (mV), previous run | +1.55 | 9.68 | -22.17 | +15.49 | no row |
+| sampler threshold shift (mV), previous run | 0.094 | 0.068 | 0.012 | 0.345 | 0 (stretch, at most 2) |
+| sampler clock-to-output, latest (ps), previous run | 662 | 6.7 | 644 | 681 | 0 (at most 1200) |
+
+The span's sigma over these draws (1.38 MHz at tt and 85 C) is close to that of the five draws at
+the other points, which supports the estimate above for slow_cold and 85 C. The sampler's offset,
+sigma 9.7 mV, is not limited by a row; it acts as a static error in the phase that its flip-flop
+reads. The model takes each corner's thresholds from a nominal flip-flop, so it does not hold this
+spread.
 
 The sampler deck searches both thresholds over ±100 mV and prints the offset as `offset_mv`, the
 mean of the thresholds after a 1 and after a 0. Its clock-to-output levels are overdrives of 100
