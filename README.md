@@ -163,21 +163,23 @@ btrim search at 27 C and 1.8 V of its own process corner.
 
 Each V/I converter is a pfet_01v8 of 120/0.5 um (24 fingers) with its bulk on its source, degenerated
 by a bank of res_high_po legs hung from vdd. The bank is R = Ru/(16 + enabled legs) with legs of
-1, 2, 4, 8 and 16 units of 40.5 um and 16 fixed units, which gives about 1.2 kohm at btrim 16. The
-V/I's gm times its degeneration is 1.0 to 1.3 at zero input (ring bench, every corner), so the
-degeneration sets a little over half of the transconductance.
+1, 2, 4, 8 and 16 units of 40.5 um and 16 fixed units, which gives about 1.2 kohm at btrim 16 by
+the kit's nominal sheet resistance. The V/I's gm times its degeneration is 1.0 to 1.3 at zero input
+(`ring` runs of the sign-off run, extracted vi_ring, every corner), so the degeneration sets a
+little over half of the transconductance.
 
 The reference puts one Vgs across the Rref bank (the same switched structure, 125 um legs): a stack
-of two lvt diodes less the Vgs of an lvt follower at the stack's current density. The follower's
+of two lvt diodes less the Vgs of an lvt follower near the stack's current density. The follower's
 current is mirrored by long lvt PMOS (320/2 um) into the replica's and the trim DAC's mirror
 (`nref`), into the limit's bias, and back into the diode stack (1/32 of the reference). The stack's
 current therefore does not follow the supply, and the reference closes a loop whose gain is 0.17
-to 0.24 at DC (`reference` bench). A start-up branch pulls the mirror on while the stack is off
-and is held off once it conducts. The reference falls about 10 % from 27 to 85 C, and the
-zero-input ring follows it (see Ring over corners).
+to 0.24 at DC (`reference` runs of the sign-off run, schematic). A start-up branch pulls the
+mirror on while the stack is off and is held off once it conducts, when its pull-up draws
+2.3 uA (operating point of the schematic at tt). The reference falls when hot, and the zero-input
+ring with it: 8 % from 27 to 85 C at tt (see Ring over corners).
 
 The replica is half the V/I on twice its degeneration, with its gate on `vcm`. An lvt PMOS cascode
-holds its drain about 1.15 V above ground at tt, so that the V/I, whose drain is the ring's rail,
+holds its drain 1.15 V above ground at tt (operating point of the schematic), so that the V/I, whose drain is the ring's rail,
 and the replica see drain voltages that do not follow the supply. The V/I then carries twice the
 replica's current at zero input.
 
@@ -210,8 +212,8 @@ typical one and the fast process 4 % above it, so the corners take all but 1 % o
 150 MHz window: 0.6 MHz of room at slow_cold and 85 C and 1.7 MHz at fast_hot and 0 C. The 3 % of
 room aimed at is missed at both ends; the failure notes give the causes and what was tried. The
 draws at fast_hot and 85 C and at slow_cold and 0 C lie well inside the window, because those are
-not the points where the window is tight. The zero-input frequency falls about 10 % from 27 to
-85 C with the reference.
+not the points where the window is tight. The zero-input frequency falls with the reference, from
+131.8 MHz at 27 C to 121.0 MHz at 85 C at tt.
 
 | run | btrim | f0 (MHz) | span (MHz) | -FS end (MHz) | +FS end (MHz) | pin at 0 V (MHz) | pin at vdd (MHz) | sub-ring lag (deg) | V/I saturation margin (V) | gm x R at -FS, 0, +FS | highest rail (V) | vcm (V) | f0 at 1.71, 1.89 V (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -392,7 +394,7 @@ on the routed netlist in Icarus, and every pin takes its activity from that gate
 | logic (100 % of pins annotated) | 1.864 |
 | total | 4.161 |
 
-The bias fell from 0.887 mW in the previous circuit, because the reference runs near 150 uA at
+The bias fell from 0.887 mW in the previous circuit, because the reference runs near 145 uA at
 tt and no longer feeds a PMOS limit's diode.
 
 ## Trim results
