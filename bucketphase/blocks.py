@@ -182,12 +182,18 @@ def ring_error_lsb(model_hz, measured_hz):
 
 # Parameters and correction
 def parameters(figures, thresholds=(0.0, 0.0), noise_density=0.0):
-    """Return the model parameters of one corner from its held levels, sampler thresholds and noise."""
+    """Return the model parameters of one corner from its held levels, sampler thresholds and noise.
+
+    The V/I's curve takes each level's pin as measured, less the pin at zero input. vcm, and the
+    pin that follows it, settles by a few tenths of a millivolt after every step of the one-half
+    bench's single ring. In the converter both rings load the bias, and the shift is common to
+    both pins, so it is taken out of the curve.
+    """
     fit = [row for row in figures if row["level"] in FIT_LEVELS]
     missing = [level for level in FIT_LEVELS if level not in [row["level"] for row in fit]]
     if missing:
         raise sim.SimulationError(f"no held level at {missing} V for the model's curves")
-    pins = np.array([-row["level"] / 2 for row in fit])
+    pins = np.array([row["pin"] for row in fit]) - zero_pin(figures)
     currents = np.array([row["current"] for row in fit])
     vi_terms = model.fit_vi_terms(pins, currents)
     ring_terms = model.fit_ring_terms(currents, [row["frequency"] for row in fit], vi_terms[0])
@@ -203,6 +209,14 @@ def parameters(figures, thresholds=(0.0, 0.0), noise_density=0.0):
         threshold_zero_v=thresholds[1],
         noise_density_v2hz=noise_density,
     )
+
+
+def zero_pin(figures):
+    """Return the pin voltage held at zero input."""
+    zero = [row["pin"] for row in figures if row["level"] == 0.0]
+    if len(zero) != 1:
+        raise sim.SimulationError(f"{len(zero)} held levels at zero input, need 1 for the pin's reference")
+    return zero[0]
 
 
 def correction(production, limit_v=measure.FULL_SCALE_V):
@@ -288,7 +302,7 @@ def run_noise(corner, btrim):
 def run_rings(corner, window_clocks=WINDOW_CLOCKS):
     """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
     rows = schedule(CHECK_LEVELS[:1] + FIT_LEVELS + CHECK_LEVELS[1:], window_clocks)
-    production_rows = [row for row in rows if row[0] in FIT_LEVELS]
+    production_rows = [row for row in rows if row[0] in FIT_LEVELS + (0.0,)]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
     text = sim.fill("model_ring", circuit=metered_half(corner, held_source(rows)),
@@ -305,7 +319,7 @@ def run_rings(corner, window_clocks=WINDOW_CLOCKS):
         production = level_figures(read_capture(corner.folder / "model_production.txt", required=required),
                                    production_rows)
     else:
-        production = [row for row in at_corner if row["level"] in FIT_LEVELS]
+        production = [row for row in at_corner if row["level"] in FIT_LEVELS + (0.0,)]
     return btrim, production, at_corner
 
 
@@ -350,7 +364,7 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
 
     # agreement at the check levels
     checks = [row for row in at_corner if row["level"] in CHECK_LEVELS]
-    predicted = [model.half_frequency(values, -row["level"] / 2) for row in checks]
+    predicted = [model.half_frequency(values, row["pin"] - zero_pin(at_corner)) for row in checks]
     measured = [row["frequency"] for row in checks]
 
     # corrected record and the raw record of the whole-circuit sndr bench
