@@ -349,3 +349,41 @@ resistors.
      - minor
      - Not fixed. The error is common to every code and is trimmed at 27 C with f0.
      - ``f0_mhz`` printed by the ring bench at every corner
+
+Review of a span-aimed bias trim
+--------------------------------
+
+A btrim search aimed at the ring's span at 27 C and 1.8 V, in place of the zero-input frequency,
+was reviewed by one reviewer who saw only the specification and the changed plan, and who worked
+by arithmetic on the plan's figures. The change was then dropped, because the model read the
+corrected SNDR below 58 dB at slow_cold and fast_hot with it (see the failure notes), so the
+rows below cover a plan that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - At slow_cold, 1.71 V and 0 C the span aim moves btrim from 10 to 8, which raises every bias
+       current by 5.4 %, and the V/I's saturation margin at +FS falls to -0.011 V. The 27 C fit
+       does not see the compression this adds at the corner.
+     - major
+     - The plan was dropped. The model bench confirmed the fault: 56.9 dB of corrected SNDR at
+       slow_cold on code 8.
+     - ``vi_saturation_margin_v``; ``corrected_sndr`` at slow_cold
+   * - A part whose -FS end at 27 C is 44 MHz, inside the 40 MHz floor, needs 56.8 ns for its
+       first crossing and two periods, more than the 56 ns trial.
+     - minor
+     - The trial was lengthened to 68 ns before the plan was dropped. The zero-input search in use
+       times three periods near 132 MHz in 40 ns.
+     - ``tests/test_search.py``
+   * - As the plan worded it, the bracket kept the widest too-wide code and the narrowest code that
+       was not, which need not close.
+     - minor
+     - The search keeps the highest too-wide code and the lowest code that is not, never repeats a
+       code and gives no code after ten trials. The wording was the plan's only.
+     - ``tests/test_search.py`` (distinct trials, at most three trials on ring-like lines, no code
+       when the search does not end)

@@ -334,6 +334,15 @@ slower than before (an earlier clean-clone run of the same circuit read 43.6 s f
 run and 224 CPU minutes). On a host as slow as this one, the 200 CPU minutes and the third of
 ``minutes`` for ``sndr`` are both missed; on one as fast as the last landing's, both are met.
 
+The next clean-clone run, which changed only the model's pin reading, read the reference run as
+29.9 s on the same machine, and its benches took about the same CPU as before (199.4 minutes of
+benches, 227 in all). So the reference run did not follow the host, and the scaled figure above was
+too low: the CPU budget is missed (251 minutes scaled to 33.1 s) and ``sndr`` takes 0.38 of its
+``minutes`` unscaled. The largest parts are the trim bench's eight runs (59.0 minutes, each draw
+188 s of searches and three held sessions of 125 to 145 s) and the ring bench's 21 runs (57.9
+minutes). No further cut was made, because each one left changes a measured figure and needs its
+own runs at the corners.
+
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------
 
@@ -395,6 +404,9 @@ extracted vi_ring with its levels read over six clock periods:
 * The present circuit with the held levels read over six clock periods: 62.9, 61.2 and 60.0 dB
   at tt, slow_cold and fast_hot, with -71, -64 and -63 dBc of third harmonic after correction.
   The row is met at every corner, and the stretch row at tt.
+* The same with the V/I curve fitted to the pins as measured (the present bench, see the note on
+  the model's pins): 62.3, 60.4 and 59.3 dB, with -70.6, -64.6 and -60.9 dBc. The row is still
+  met at every corner, but the third harmonic at fast_hot misses the -62 dBc budget.
 
 Held model levels scattered with their windows
 ----------------------------------------------
@@ -418,6 +430,22 @@ held frequencies at tt moved by up to 0.8 MHz and the currents by up to 1.1 %, t
 50.3 and 47.4 dB to 63.5, 50.3 and 46.7 dB at slow_cold, tt and fast_hot. The bench took 13 to 20
 % more CPU. The repeatability of the figures is given in the model document (Behavioural model,
 Repeatability).
+
+The model's pins followed vcm's settling
+----------------------------------------
+
+Two model runs at fast_hot on the same code (22), whose level windows fell 12 ns apart, fitted a3
+of -0.024 and -0.032 at 27 C and read 56.1 and 60.4 dB of corrected SNDR. Each level's pin, read
+over the same window as its current, differed between the two runs by up to 0.57 mV, and the V/I
+current by up to 0.34 %, in step with it. In the one-half bench vcm, which the driver follows,
+settles by a few tenths of a millivolt after each step of the single ring's current, and the
+model's V/I curve took each level's pin as exactly vcm less half the level.
+
+The V/I curve is now fitted to each level's measured pin less the pin at zero input. On the same
+two runs the fitted a3 then reads -0.026 and -0.028, and the corner's a3 -0.033 and -0.032. On the
+foot-limit circuit the model bench moved from 61.2, 62.9 and 60.0 dB to 60.4, 62.3 and 59.3 dB at
+slow_cold, tt and fast_hot (``signoff sim``, extracted vi_ring). In the converter both rings load
+the bias and the driver's common mode follows vcm, so the shift is common to both pins.
 
 Model sampler threshold toggled near zero
 -----------------------------------------
@@ -466,7 +494,7 @@ With the present circuit ``corrected_sndr`` is met at every corner, and the plan
 limit's bias diode drawn at the minimum length (13/0.15 um instead of 13/0.5 um). On a copy of the
 project the ``model`` bench read 37.7 dB of corrected SNDR at tt against 62.9 dB without it, a span
 of 77.8 MHz, and a ring error of 2.8 % of fs, so ``model_agreement`` fails too. In the sign-off run recorded in the README
-the fault read 14.1 to 41.0 dB of corrected SNDR over the three corners.
+the fault read 14.1 to 41.0 dB of corrected SNDR over the three corners (14.0 to 41.0 dB with the model's pins taken as measured).
 
 Span margin with a straight transfer
 ------------------------------------
@@ -487,8 +515,37 @@ by ``signoff sim``, extracted vi_ring). The spread has two parts:
 
 The degeneration was shortened to 40.5 um, which centres the span: 120.6 MHz at slow_cold and 85 C
 and 148.3 MHz at fast_hot and 0 C. Both rows are met with under 1 % of room. A btrim search aimed
-at the ring's frequency at +FS, rather than at zero input, would take about half of the process
-part; it is not built.
+at the span itself was tried next and gave the room, but cost the corrected SNDR at slow_cold and
+fast_hot (next note).
+
+Span room from a btrim search aimed at the span
+-----------------------------------------------
+
+The btrim search was changed to pick the code whose span of ring N at 27 C and 1.8 V lies nearest
+a target, instead of the code whose zero-input frequency lies nearest 0.53 fs. Each trial timed
+four ring periods with the N pin 0.2 V below vcm (32 ns) and two with it 0.2 V above (56 ns, then
+68 ns), moving a DC source in series with the bench's driver. The runs below are ``signoff sim``
+ring and model runs on the extracted vi_ring, nominal parts.
+
+* Target 138.5 MHz: codes 7, 15 and 21 at slow_cold, tt and fast_hot. From 27 C the span rose
+  3.8 to 6.7 % to 0 C and fell 7.9 to 9.5 % to 85 C.
+* Target 136.5 MHz: codes 8, 15 and 22, span 123.5 to 145.3 MHz over the three corners at 0 and
+  85 C, which is 2.9 % of room at the low end and 3.2 % at the high end. The twelve crossed
+  corners read 123.8 to 146.1 MHz, but the +FS end at fs and 0 C reached 220.2 MHz (limit 220). A
+  rule that passes over the wider of the two codes about the target when its +FS end at 27 C is
+  above 205 MHz moved fs to code 14 (span 141.3 and 122.0 MHz, +FS end 215.7 MHz).
+* The model then read 56.9 dB of corrected SNDR at slow_cold (code 8) and 56.1 and 60.4 dB at
+  fast_hot (code 22), the two fast_hot runs differing only in where the level windows fell (see
+  the note on the model's pins). Target 135 MHz (codes 9 and 23): 57.7 and 55.8 dB.
+
+The span aim moves slow_cold to more current and fast_hot to less. At slow_cold the V/I's
+saturation margin at 0 C and +FS fell from -0.001 V (code 10) to -0.006 and -0.011 V (codes 9 and
+8), and the corner's a3 grew with it. At fast_hot the a3 at 85 C grows as the current falls.
+Refitted with the measured pins, the third harmonic after correction (noise left out) read -65.0,
+-61.3 and -58.6 to -60.3 dBc at slow_cold for codes 10, 9 and 8, and -61.5 to -61.8, -59.8 to
+-64.5 and -59.0 dBc at fast_hot for codes 21, 22 and 23. The zero-input aim is kept. A fresh
+review of the plan found the same slow_cold fault (see the review table). The span aim needs V/I
+headroom at slow_cold and 0 C, and an a3 that moves less with temperature at fast_hot.
 
 The V/I's headroom at slow_cold
 -------------------------------
@@ -537,7 +594,8 @@ extracted vi_ring, once, outside CI) read a span of 151.4 MHz at sf, 1.8 V and 0
 fs, 1.8 V and 85 C, where the previous circuit read 141.0 and 124.3 MHz. Every other point and
 every other figure held. The mixed corners move the PMOS V/I's transconductance and the NMOS
 reference that sets the trimmed current in opposite directions, and with the limit out of the
-V/I's loop nothing compresses the span at the fast end any more. This is not fixed. What would fix
-it, by the arithmetic of the runs above and not yet simulated: a btrim search aimed at the ring's
-frequency at +FS instead of zero input, which trims part of the transconductance's spread, and
-more degeneration, which the V/I's headroom at slow_cold does not allow today.
+V/I's loop nothing compresses the span at the fast end any more. This is not fixed. A btrim search
+aimed at the span put all twelve points inside the window (123.8 to 146.1 MHz, with a cap on the
++FS end at fs), but it was not kept, because of its cost in corrected SNDR (see the note on span
+room). More degeneration would also help, which the V/I's headroom at slow_cold does not allow
+today.

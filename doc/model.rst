@@ -53,9 +53,9 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
      - The production btrim search on V/I N, its ring and sampler, the replica bias and the clock
        buffer (``benches/model_ring.sp``), at 27 C and 1.8 V.
    * - I0, g1, g2, g3
-     - Least-squares cubic of the V/I's supply current (vi_ring's own vdd source) against its pin,
-       averaged over ten held inputs (x = ±0.05, ±0.15, ±0.25, ±0.35 and ±0.42 V) in one transient
-       of the same deck at the corner.
+     - Least-squares cubic of the V/I's supply current (vi_ring's own vdd source) against its pin
+       less the pin at zero input, each averaged over its window at ten held inputs (x = ±0.05,
+       ±0.15, ±0.25, ±0.35 and ±0.42 V) in one transient of the same deck at the corner.
    * - b0 to b3
      - Least-squares cubic of the ring frequency (below) against that current at the same ten
        inputs.
@@ -74,6 +74,10 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
 The V/I current and the ring frequency come from the same transient, with the ring running as
 the V/I's load. A DC sweep would hold the ring at its switching point, where it loads the V/I
 otherwise, and an ideal current into the ring would stand in for the V/I.
+
+The pin is taken as measured, not as vcm less half the input. The driver follows vcm, and in the
+one-half deck vcm settles by a few tenths of a millivolt after every step of the single ring's
+current. In the converter both rings load the bias, so such a shift reaches both pins alike.
 
 The held inputs follow each other in one transient after 1 ns ramps. Each is read over six
 clock periods (24 ns), from 5 ns after its ramp (10 ns after a step of more than 0.2 V). Zero
@@ -148,7 +152,7 @@ Records
    * - ``model.ring_error_pct_fs`` (row ``model_agreement``)
      - largest difference, in % of fs, between the model's f(I(u)) and the extracted
        transistors' ring frequency at x = -0.4 to +0.4 V in steps of 0.1 V, none of which
-       is a fitting point
+       is a fitting point, with u each check level's measured pin less the pin at zero input
    * - ``model.ring_error_lsb``
      - the same difference in code LSB (times 28/fs)
 
@@ -169,44 +173,44 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 61.2 dB
-     - 62.9 dB
-     - 60.0 dB
+     - 60.4 dB
+     - 62.3 dB
+     - 59.3 dB
      - at least 58 dB, met; 62 dB at tt (stretch), met
    * - HD3 after correction
-     - -64.4 dBc
-     - -71.3 dBc
-     - -63.1 dBc
+     - -64.6 dBc
+     - -70.6 dBc
+     - -60.9 dBc
      -
    * - SNDR before correction (4096 codes), and its HD3
-     - 48.8 dB, -48.9 dBc
-     - 51.3 dB, -51.6 dBc
-     - 49.0 dB, -49.2 dBc
+     - 48.7 dB, -48.9 dBc
+     - 51.1 dB, -51.4 dBc
+     - 49.1 dB, -49.2 dBc
      -
    * - SNDR with the ±0.3 V fit
-     - 59.7 dB
-     - 63.4 dB
-     - 58.6 dB
+     - 59.1 dB
+     - 62.9 dB
+     - 57.9 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
-     - 0.18 %
+     - 0.16 %
      - 0.09 %
-     - 0.09 %
+     - 0.08 %
      - at most 2 % of fs, met
    * - ring error in code LSB (``ring_error_lsb``)
-     - 0.049
+     - 0.046
      - 0.024
-     - 0.026
+     - 0.023
      -
    * - raw SNDR, -6 dBFS, 256 codes
-     - 52.1 dB
-     - 58.0 dB
-     - 50.5 dB
+     - 54.1 dB
+     - 59.8 dB
+     - 57.5 dB
      -
    * - G, a3 of the 27 C fit (a2 below 1e-12)
-     - 15.24 LSB, -0.023
-     - 15.55 LSB, -0.024
-     - 16.10 LSB, -0.028
+     - 15.25 LSB, -0.023
+     - 15.56 LSB, -0.025
+     - 16.07 LSB, -0.025
      -
    * - input noise, both halves, fs/4096 to fs/64 (estimate)
      - 89 µV rms
@@ -243,17 +247,18 @@ the 27 C fit (``gain_ratio``) and the corner's own a3 (``corner_a3``):
    * - code gain at the corner over the 27 C fit's
      - 1.044
      - 1.000
-     - 0.917
+     - 0.918
    * - a3 at the corner, and of the 27 C fit
-     - -0.032, -0.023
-     - -0.024, -0.024
-     - -0.031, -0.028
+     - -0.033, -0.023
+     - -0.025, -0.025
+     - -0.031, -0.025
 
 The correction leaves the difference between the corner's cubic and the fit's, scaled by the
-gain's drift, as third harmonic: -64.4 and -63.1 dBc at slow_cold and fast_hot. Both lie inside the
--62 dBc that the design budgets for distortion after correction.
+gain's drift, as third harmonic: -64.6 and -60.9 dBc at slow_cold and fast_hot. The first lies
+inside the -62 dBc that the design budgets for distortion after correction, and the second misses
+it by 1.1 dB.
 
-At tt the model's raw SNDR at -6 dBFS over 256 codes is 58.0 dB, against 57.6 dB from the
+At tt the model's raw SNDR at -6 dBFS over 256 codes is 59.8 dB, against 57.6 dB from the
 whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew
 from 50 to 81 µV rms at tt with the longer degeneration, and at tt it now sets the corrected SNDR
 more than the distortion does.
@@ -263,8 +268,8 @@ Repeatability
 
 The bench ``model_long`` of ``sweeps/model.toml`` is the same bench with every level read over
 eight clock periods (32 ns) instead of six. It was run once at the three corners on this circuit
-(``make model MODEL_BENCH=model_long``, extracted vi_ring, schematic blocks), and the six-period
-figures are those of the sign-off run:
+with the pins taken as measured (``signoff sim sweeps/model.toml model_long``, extracted vi_ring,
+schematic blocks), and the six-period figures are those of the sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -276,43 +281,59 @@ figures are those of the sign-off run:
      - fast_hot
    * - corrected SNDR
      - six periods
-     - 61.2 dB
-     - 62.9 dB
-     - 60.0 dB
+     - 60.4 dB
+     - 62.3 dB
+     - 59.3 dB
    * -
      - eight periods
-     - 59.0 dB
-     - 62.0 dB
-     - 59.0 dB
+     - 59.9 dB
+     - 64.2 dB
+     - 58.1 dB
    * - HD3 after correction
      - six periods
-     - -64.4 dBc
-     - -71.3 dBc
-     - -63.1 dBc
+     - -64.6 dBc
+     - -70.6 dBc
+     - -60.9 dBc
    * -
      - eight periods
-     - -61.0 dBc
-     - -72.1 dBc
-     - -61.0 dBc
+     - -62.3 dBc
+     - -74.6 dBc
+     - -59.7 dBc
+   * - a3 of the 27 C fit, and at the corner
+     - six periods
+     - -0.0231, -0.0334
+     - -0.0245
+     - -0.0254, -0.0309
+   * -
+     - eight periods
+     - -0.0217, -0.0326
+     - -0.0239
+     - -0.0247, -0.0310
    * - ring error
      - six periods
-     - 0.049 LSB
+     - 0.046 LSB
      - 0.024 LSB
-     - 0.026 LSB
+     - 0.023 LSB
    * -
      - eight periods
-     - 0.040 LSB
-     - 0.021 LSB
-     - 0.031 LSB
+     - 0.041 LSB
+     - 0.022 LSB
+     - 0.028 LSB
 
-The two runs agree within 0.9 dB at tt and 1.0 dB at fast_hot, and differ by 2.2 dB at slow_cold,
-where the 1 dB aimed at is missed. At slow_cold and fast_hot the correction leaves a third harmonic
-near -61 to -64 dBc, and there an error of a few thousandths of an LSB in the fitted transfer moves
-it by several dB. On the previous circuit the curves of the eight-period run at slow_cold were
-refitted with every fitting frequency moved by a random 10, 20 and 40 kHz rms, 30 draws each, and
-the corrected SNDR then spread with a standard deviation of 0.7, 0.8 and 1.5 dB (a script outside
-the bench). Both window lengths put every corner above 58 dB, by 1.0 dB at the least. Reaching
-1 dB at slow_cold would need about 100 ns a level, which CI's CPU budget cannot carry.
+The two runs agree within 0.5 dB at slow_cold and 1.2 dB at fast_hot, and differ by 1.9 dB at
+tt, where the 1 dB aimed at is missed. With the pins taken as vcm less half the input, the same
+comparison read 2.2, 0.9 and 1.0 dB. At tt the third harmonic after correction lies near -71 to
+-75 dBc in both runs, and the difference is in the rest of the band: a spectrum of the two
+corrected records puts the in-band power outside the tone and its harmonics at -64.3 and -66.5 dB
+below the tone. That power is the quantization error left by the rings' phase steps and the
+noise, and how much of it falls in band moves with the exact ring frequencies of each run. At
+slow_cold and fast_hot the third harmonic after correction sets the figure, and the fitted a3 now
+agrees within 0.0014.
+
+Where the level windows fall matters more than their length. Two runs at fast_hot on btrim 22,
+whose windows fell 12 ns apart (see the failure notes), fitted a3 at 27 C of -0.024 and -0.032
+with the pins taken as vcm less half the input, and -0.026 and -0.028 with the pins as measured.
+Both window lengths put every corner above 58 dB, by 0.1 dB at the least.
 
 The table gives the bench's CPU time (``cpu_s``) on the previous circuit, whose held levels are
 the same. The runs of each corner were made side by side on a shared host. At tt the bench ran beside the earlier bench in one pair of runs, and

@@ -28,17 +28,19 @@ where the circuit is whole, the model's rows on the model built from block runs 
 the flow rows on the routed logic. The run ended SIGNOFF PASS for vi_ring's configuration and
 SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the two project rows
 that are missed (the ring frequency over the supply) are in `signoff/pending`, beside the span at
-two crossed corners, which CI does not run (see Crossed corners). Its spec check took
-28.9 minutes of wall time on 8 cores, and the whole of `.ci/run` 42 minutes. `doc/datasheet.md`
+two crossed corners, which CI does not run (see Crossed corners), and the targets that are missed
+without a row (the span's room, the distortion after correction at fast_hot, the model's
+repeatability and CI's CPU time). Its spec check took 29.3 minutes of wall time on 8 cores, and the
+whole of `.ci/run` 40.7 minutes. `doc/datasheet.md`
 holds every row with its limit, figure, margin and run.
 
 | row | figure | limit | where | source |
 |---|---|---|---|---|
 | raw_sndr | 57.6 dB, tone 7.8 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
 | raw_hd3 (project row) | -75.0 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
-| corrected_sndr | 61.2, 62.9, 60.0 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
-| corrected_sndr_typical (stretch) | 62.9 dB | at least 62 dB | tt | model, `model` |
-| model_agreement | 0.18, 0.09, 0.09 % of fs (0.049, 0.024, 0.026 LSB) | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `model` |
+| corrected_sndr | 60.4, 62.3, 59.3 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
+| corrected_sndr_typical (stretch) | 62.3 dB | at least 62 dB | tt | model, `model` |
+| model_agreement | 0.16, 0.09, 0.08 % of fs (0.046, 0.024, 0.023 LSB) | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `model` |
 | code_step | 15.75, 15.44, 14.63 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
 | zero_code | 0.000, -0.016, -0.016 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
 | zero_code_mismatch | -0.047 to +0.016 LSB | within ±0.25 LSB | tt, 5 draws | extracted vi_ring, `trim` |
@@ -65,13 +67,15 @@ holds every row with its limit, figure, margin and run.
 Four planted faults were caught in the same run: the logic's phase step wrapped by 27 instead of
 28 (`logic`), the sampler's tail switch drawn at minimum width (`sampler_clock_to_output`), the far
 stage of vi_ring's ladder links from ring 3 to ring 0 drawn clamped instead of wrapped (LVS), and
-the current limit's bias diode drawn at minimum length (`corrected_sndr`, which reads 14.1 to 41.0 dB
+the current limit's bias diode drawn at minimum length (`corrected_sndr`, which reads 14.0 to 41.0 dB
 over the three corners with the foot saturating just above the zero-input current).
 
 The limit now sits at the ring's foot, outside the loop that sets the V/I current, and the V/I is
 degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.0 dBc and the
-corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 61.2, 62.9 and 60.0 dB at slow_cold, tt and
-fast_hot. The span has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at
+corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.4, 62.3 and 59.3 dB at slow_cold, tt and
+fast_hot, read with the model's V/I curve fitted to the pins as measured. At fast_hot the third
+harmonic after correction (-60.9 dBc) misses the -62 dBc that the distortion budget allows, because
+the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to 0.92 of it. The span has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at
 fast_hot and 0 C), and the V/I touches saturation at +FS at slow_cold and 0 C; the failure notes
 give the causes.
 
@@ -210,7 +214,10 @@ figures are from the `ring` runs of the sign-off run above, on the extracted vi_
 The span falls 13 % from 0 to 85 C at every corner, and the slow process reads 3 % below the
 typical one and the fast process 4 % above it, so the corners take all but 1 % of the 120 to
 150 MHz window: 0.6 MHz of room at slow_cold and 85 C and 1.7 MHz at fast_hot and 0 C. The 3 % of
-room aimed at is missed at both ends; the failure notes give the causes and what was tried. The
+room aimed at is missed at both ends. A btrim search aimed at the span instead of the zero-input
+frequency gave 2.9 % of room at the low end and 3.2 % at the high end, but it gives slow_cold more
+current and fast_hot less, and the model then read the corrected SNDR below 58 dB at both, so the
+zero-input aim is kept. The failure notes give the causes and the runs. The
 draws at fast_hot and 85 C and at slow_cold and 0 C lie well inside the window, because those are
 not the points where the window is tight. The zero-input frequency falls with the reference, from
 131.8 MHz at 27 C to 121.0 MHz at 85 C at tt.
@@ -280,8 +287,10 @@ and 116.1 MHz at fs and 85 C (bold). A fast PMOS with a slow NMOS widens the spa
 narrows it, on top of the 13 % fall from 0 to 85 C. The V/I's own gm, which follows the PMOS, is
 still 45 to 50 % of its transconductance (gm times degeneration 1.0 to 1.3), while the reference
 that sets the trimmed current follows the NMOS; that reading comes from the pattern of the twelve
-points, not from a run of its own. Every other figure holds at every point. The failure notes
-give what would fix it.
+points, not from a run of its own. Every other figure holds at every point. A btrim search aimed
+at the span put all twelve points between 123.8 and 146.1 MHz (with the code at fs moved off a
++FS end of 220.2 MHz), but it was not kept, for its cost in corrected SNDR at slow_cold and
+fast_hot (see Ring over corners and the failure notes).
 
 ## Mismatch
 
@@ -533,33 +542,39 @@ by the CPU time of the reference run, a fixed ring of 31 inverters on the kit's 
 can be compared. `minutes` in the configuration is a wall-clock time-out for each run.
 
 From the sign-off run above (`.ci/run` on a clean clone, nothing else running on the host; the
-spec check ran its benches in parallel on 8 cores). The host was slower than the one of the last
-landing: the reference run took 47.9 CPU seconds against 33.1. The last column scales each run to
-a host as fast as that one.
+spec check ran its benches in parallel on 8 cores). The reference run took 29.9 CPU seconds, against
+33.1 at the landing before the foot-limit change. The last column scales each run's share of its
+`minutes` to a host as fast as that one.
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` | scaled to 33.1 s |
 |---|---|---|---|---|---|---|
-| sndr | 1 | 14.1 | 14.1 | 40 | 0.35 | 0.24 |
-| step | 3 | 6.2 | 18.2 | 30 | 0.21 | 0.14 |
-| trim | 8 | 8.4 | 55.5 | 50 | 0.17 | 0.12 |
-| power | 1 | 3.0 | 3.0 | 30 | 0.10 | 0.07 |
-| overload | 3 | 6.2 | 18.2 | 50 | 0.12 | 0.09 |
-| ring | 21 | 4.0 | 52.8 | 15 | 0.27 | 0.18 |
-| startup | 3 | 4.9 | 14.4 | 30 | 0.16 | 0.11 |
-| model | 3 | 4.9 | 12.2 | 20 | 0.25 | 0.17 |
+| sndr | 1 | 15.3 | 15.3 | 40 | 0.38 | 0.42 |
+| step | 3 | 6.8 | 18.7 | 30 | 0.23 | 0.25 |
+| trim | 8 | 9.6 | 59.0 | 50 | 0.19 | 0.21 |
+| power | 1 | 3.3 | 3.3 | 30 | 0.11 | 0.12 |
+| overload | 3 | 6.0 | 17.9 | 50 | 0.12 | 0.13 |
+| ring | 21 | 4.8 | 57.9 | 15 | 0.32 | 0.35 |
+| startup | 3 | 4.6 | 13.6 | 30 | 0.15 | 0.17 |
+| model | 3 | 5.0 | 11.9 | 20 | 0.25 | 0.28 |
 | reference | 3 | 0.2 | 0.6 | 15 | 0.01 | 0.01 |
-| logic | 1 | 1.0 | 1.0 | | | |
-| flow | 1 | 0.4 | 0.4 | 20 | 0.02 | 0.01 |
-| total | 48 | | 190.4 | | | |
+| logic | 1 | 0.9 | 0.9 | | | |
+| flow | 1 | 0.4 | 0.4 | 20 | 0.02 | 0.02 |
+| total | 48 | | 199.4 | | | |
 
-`.ci/run` printed 219.7 minutes of user time and 2.3 of system time, 43.5 minutes of wall time,
+`.ci/run` printed 224.7 minutes of user time and 2.2 of system time, 40.7 minutes of wall time,
 against the 30 minutes that CI aims at. Beyond the benches that is the sampler deck at three
-corners, the planted faults (412 s of wall time, most of it the model bench at three corners under
+corners, the planted faults (368 s of wall time, most of it the model bench at three corners under
 the limit-bias fault), vi_ring's own configuration (DRC, LVS and three block runs), and pytest,
-which builds the routed logic for the logic power test. The benches' total is 239 reference runs
-(312 in the run of the previous circuit), and the whole run scaled to the reference run of 33.1 s
-is 153.5 CPU minutes, under the 200 aimed at. Unscaled, on this slower host, it is 222 CPU minutes,
-and `sndr` takes 0.35 of its `minutes`; on a host like this one both targets are missed.
+which builds the routed logic for the logic power test. Both CPU targets are missed: the whole
+run took 227 CPU minutes on this host, 251 scaled to the reference run of 33.1 s, against the 200
+aimed at, and `sndr` took 0.38 of its `minutes` against a third (0.42 scaled, where `ring` also
+reaches 0.35).
+
+The previous sign-off run on this machine read the reference run as 47.9 s and scaled its 222 CPU
+minutes to 153.5. Its benches took about the CPU time of this run's (the ring at tt and 0 C 223 s
+against 261 s here, a trim draw 504 s in both), so that reading was slow and the scaled figure too
+low. The reference run is timed alone before the spec check, while the benches run eight at a time,
+so it follows the host's speed only loosely. `signoff/pending` carries the miss.
 
 The model bench and its fault came into CI with about 25 CPU minutes saved elsewhere, each measured
 at tt before and after with the same figures (the failure notes give the runs): the held
