@@ -343,6 +343,14 @@ too low: the CPU budget is missed (251 minutes scaled to 33.1 s) and ``sndr`` ta
 minutes). No further cut was made, because each one left changes a measured figure and needs its
 own runs at the corners.
 
+Two cuts of the ``sndr`` run, which would need 13 % less CPU to fall under a third of its
+``minutes``, were tried at tt (``signoff sim``, extracted vi_ring, two runs side by side). A
+largest step of 50 ps took 827 s instead of 915 and read 52.2 dB with HD3 at -60.5 dBc, and trtol
+10 took 843 s and read 60.9 dB with -64.5 dBc, against 57.6 dB and -75.0 dBc in the sign-off run.
+Neither was kept: both save too little, and the figures move by several dB. That spread also shows
+how much of the raw SNDR and HD3 at 40 ps is numerical, not the circuit's, and both rows keep at
+least 10 dB of margin over it.
+
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------
 

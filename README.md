@@ -86,6 +86,10 @@ tone at 976.5625 kHz, drawn by `python3 -m bucketphase.plots spectrum` from the 
 band edge (fs/64) is dashed. ngspice's devices are silent in transient, so the spectrum holds
 quantization and distortion only. The model takes the noise of this clocked circuit as an
 estimate from a `.noise` run of one half (76 to 89 µV rms in band for both halves, `doc/model.rst`).
+The raw figures also carry a numerical spread: the same run with a largest step of 50 ps instead of
+40 ps read 52.2 dB and -60.5 dBc, and with trtol 10 instead of 7 read 60.9 dB and -64.5 dBc
+(`signoff sim` at tt, extracted vi_ring), so read the third harmonic as below about -60 dBc rather
+than as -75 dBc.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
