@@ -13,6 +13,8 @@ from .capture import read_capture
 # input is read in the opening stretch and the fit levels come next, so that the run at 27 C and 1.8 V
 # can stop after them
 FIT_LEVELS = (-0.42, -0.35, -0.25, -0.15, -0.05, 0.05, 0.15, 0.25, 0.35, 0.42)
+# levels of the run at 27 C and 1.8 V: the fit levels and zero input, the pins' reference
+PRODUCTION_LEVELS = FIT_LEVELS + (0.0,)
 CHECK_LEVELS = (0.0, 0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, -0.4)
 # correction fit: mean codes of the curves at 27 C and 1.8 V over full scale; the fit over the
 # record's own range is printed beside the row for comparison
@@ -302,7 +304,7 @@ def run_noise(corner, btrim):
 def run_rings(corner, window_clocks=WINDOW_CLOCKS):
     """Return the btrim code and the held-level figures at 27 C and 1.8 V and at the corner."""
     rows = schedule(CHECK_LEVELS[:1] + FIT_LEVELS + CHECK_LEVELS[1:], window_clocks)
-    production_rows = [row for row in rows if row[0] in FIT_LEVELS + (0.0,)]
+    production_rows = [row for row in rows if row[0] in PRODUCTION_LEVELS]
     separate = (corner.vdd, corner.temp) != PRODUCTION
     vectors = " ".join(f"v({node})" for node in RING_VECTORS)
     text = sim.fill("model_ring", circuit=metered_half(corner, held_source(rows)),
@@ -319,7 +321,7 @@ def run_rings(corner, window_clocks=WINDOW_CLOCKS):
         production = level_figures(read_capture(corner.folder / "model_production.txt", required=required),
                                    production_rows)
     else:
-        production = [row for row in at_corner if row["level"] in FIT_LEVELS + (0.0,)]
+        production = [row for row in at_corner if row["level"] in PRODUCTION_LEVELS]
     return btrim, production, at_corner
 
 
@@ -356,15 +358,17 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
 
     # model and correction
     values = parameters(at_corner, thresholds, noise_density)
-    fitted = correction(parameters(production))
-    narrow = correction(parameters(production), NARROW_FIT_V)
+    production_values = parameters(production)
+    fitted = correction(production_values)
+    narrow = correction(production_values, NARROW_FIT_V)
     print(f"correction: G {fitted.gain:.4f} LSB, a2 {fitted.a2:+.5f}, a3 {fitted.a3:+.5f}", flush=True)
     gain_ratio, corner_a3 = gain_drift(values, fitted)
     print(f"at the corner: gain {gain_ratio:.4f} of the 27 C fit's, a3 {corner_a3:+.5f}", flush=True)
 
     # agreement at the check levels
     checks = [row for row in at_corner if row["level"] in CHECK_LEVELS]
-    predicted = [model.half_frequency(values, row["pin"] - zero_pin(at_corner)) for row in checks]
+    reference_pin = zero_pin(at_corner)
+    predicted = [model.half_frequency(values, row["pin"] - reference_pin) for row in checks]
     measured = [row["frequency"] for row in checks]
 
     # corrected record and the raw record of the whole-circuit sndr bench
@@ -378,7 +382,7 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
 
     band_hz = model.FS / model.BAND_BINS_PER_RECORD - model.FS / RECORD_CODES
     frequencies = {row["level"]: row["frequency"] for row in checks}
-    write_run(corner.folder / RUN_FILE, values, parameters(production), fitted, checks)
+    write_run(corner.folder / RUN_FILE, values, production_values, fitted, checks)
     return {
         "btrim": btrim,
         "sndr_db": corrected.sndr_db,

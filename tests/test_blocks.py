@@ -246,7 +246,7 @@ def test_parameters_take_the_pins_as_measured_from_the_zero_input_pin():
     terms = (100e-6, -150e-6, 20e-6, -40e-6)
     shift = {level: 0.5e-3 * (-1) ** index for index, level in enumerate(blocks.FIT_LEVELS)}
     shift[0.0] = 0.0
-    figures = figures_from(lambda level: 130e6, lambda level: 0.0, blocks.FIT_LEVELS + (0.0,))
+    figures = figures_from(lambda level: 130e6, lambda level: 0.0, blocks.PRODUCTION_LEVELS)
     for row in figures:
         row["pin"] += shift[row["level"]] + 0.01
         row["current"] = np.polyval(terms[::-1], row["pin"] - 0.61)
@@ -268,9 +268,9 @@ def test_parameters_need_one_zero_input_level():
 def test_gain_drift_reads_a_ring_that_runs_slower_or_faster_per_unit_current(scale):
     current = lambda level: 1e-4 * (1 + 2 * level - 0.8 * level ** 3)
     production = blocks.parameters(figures_from(lambda level: 130e6 + 1.2e12 * (current(level) - 1e-4), current,
-                                                blocks.FIT_LEVELS + (0.0,)))
+                                                blocks.PRODUCTION_LEVELS))
     corner = blocks.parameters(figures_from(lambda level: 130e6 + scale * 1.2e12 * (current(level) - 1e-4), current,
-                                            blocks.FIT_LEVELS + (0.0,)))
+                                            blocks.PRODUCTION_LEVELS))
     fitted = blocks.correction(production)
 
     ratio, corner_a3 = blocks.gain_drift(corner, fitted)
@@ -281,7 +281,7 @@ def test_gain_drift_reads_a_ring_that_runs_slower_or_faster_per_unit_current(sca
 def test_correction_of_known_curves_maps_the_codes_back_to_the_input():
     # a ring linear in a V/I current with a cubic term gives a correction that undoes it
     current = lambda level: 1e-4 * (1 + 2 * level - 0.8 * level ** 3)
-    figures = figures_from(lambda level: 130e6 + 1.2e12 * (current(level) - 1e-4), current, blocks.FIT_LEVELS + (0.0,))
+    figures = figures_from(lambda level: 130e6 + 1.2e12 * (current(level) - 1e-4), current, blocks.PRODUCTION_LEVELS)
     values = blocks.parameters(figures)
     fitted = blocks.correction(values)
 

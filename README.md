@@ -75,9 +75,9 @@ degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.
 corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.4, 62.3 and 59.3 dB at slow_cold, tt and
 fast_hot, read with the model's V/I curve fitted to the pins as measured. At fast_hot the third
 harmonic after correction (-60.9 dBc) misses the -62 dBc that the distortion budget allows, because
-the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to 0.92 of it. The span has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at
-fast_hot and 0 C), and the V/I touches saturation at +FS at slow_cold and 0 C; the failure notes
-give the causes.
+the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to 0.92 of it. The span
+has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at fast_hot and 0 C), and
+the V/I touches saturation at +FS at slow_cold and 0 C; the failure notes give the causes.
 
 ![code spectrum](doc/sndr_spectrum.png)
 
@@ -292,9 +292,9 @@ narrows it, on top of the 13 % fall from 0 to 85 C. The V/I's own gm, which foll
 still 45 to 50 % of its transconductance (gm times degeneration 1.0 to 1.3), while the reference
 that sets the trimmed current follows the NMOS; that reading comes from the pattern of the twelve
 points, not from a run of its own. Every other figure holds at every point. A btrim search aimed
-at the span put all twelve points between 123.8 and 146.1 MHz (with the code at fs moved off a
-+FS end of 220.2 MHz), but it was not kept, for its cost in corrected SNDR at slow_cold and
-fast_hot (see Ring over corners and the failure notes).
+at the span put all twelve points between 123.8 and 146.1 MHz (`signoff sim`, extracted vi_ring,
+with the code at fs moved off a +FS end of 220.2 MHz), but it was not kept, for its cost in
+corrected SNDR at slow_cold and fast_hot (see Ring over corners and the failure notes).
 
 ## Mismatch
 
