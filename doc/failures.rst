@@ -343,6 +343,11 @@ too low: the CPU budget is missed (251 minutes scaled to 33.1 s) and ``sndr`` ta
 minutes). No further cut was made, because each one left changes a measured figure and needs its
 own runs at the corners.
 
+The clean-clone run after it, with the same benches and figures, read the reference run as 35.9 s
+and took 208 CPU minutes in all (180.9 of benches), which is 192 scaled to 33.1 s, and ``sndr``
+took 0.32 of its ``minutes``. So the budget is met or missed by the host's timing, and a host
+three times slower would still overrun ``sndr``'s ``minutes``.
+
 Two cuts of the ``sndr`` run, which would need 13 % less CPU to fall under a third of its
 ``minutes``, were tried at tt (``signoff sim``, extracted vi_ring, two runs side by side). A
 largest step of 50 ps took 827 s instead of 915 and read 52.2 dB with HD3 at -60.5 dBc, and trtol
