@@ -30,9 +30,9 @@ SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the
 that are missed (the ring frequency over the supply) are in `signoff/pending`, beside the span at
 two crossed corners, which CI does not run (see Crossed corners), and the targets that are missed
 without a row (the span's room, the distortion after correction at fast_hot, the model's
-repeatability, and CI's CPU time, which is marginal). Its spec check took 26.6 minutes of wall time on 8 cores, and the
-whole of `.ci/run` 37.3 minutes. `doc/datasheet.md`
-holds every row with its limit, figure, margin and run.
+repeatability, and CI's CPU time, which is marginal). Its spec check took 26.6 minutes of wall
+time on 8 cores, and the whole of `.ci/run` 37.3 minutes. `doc/datasheet.md` holds every row with
+its limit, figure, margin and run.
 
 | row | figure | limit | where | source |
 |---|---|---|---|---|
