@@ -15,9 +15,11 @@ alterparam common_mode = $common_v
 reset
 echo "bp: common_mode = $common_v"
 
-noise v(rail_n) vsig lin ${points} ${start} ${stop}
-setplot noise1
-let density = mean(inoise_spectrum * inoise_spectrum)
+* the input-referred noise integrated over the band, as a mean density; the points lie
+* evenly on a log scale, so the integral follows the 1/f noise at the band's low end
+noise v(rail_n) vsig dec ${points_per_decade} ${start} ${stop}
+setplot noise2
+let density = inoise_total * inoise_total / (${stop} - ${start})
 echo "bp: input_density = $&density"
 .endc
 .end

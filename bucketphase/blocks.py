@@ -43,13 +43,14 @@ SAMPLER_RAMP_CLOCKS = 32
 SAMPLER_START_NS = 10
 SAMPLER_COMMON_V = 0.4
 
-# noise band: the record's lowest bin to the band edge
-RECORD_CODES = 4096
-NOISE_POINTS = 64
-
-# corrected record: -3 dBFS, 17 cycles in 4096 codes (1.038 MHz), band fs/64
+# corrected record: -3 dBFS, 137 cycles in 32768 codes (1.045 MHz), band fs/64 (512 bins)
+# A record of 4096 codes, 63 bins of band, read 62.3 to 64.2 dB at tt for one model as the rings'
+# start phases and the noise draw changed, so the record is eight times as long.
+RECORD_CODES = 32768
 CORRECTED_AMPLITUDE_V = measure.FULL_SCALE_V * 10 ** (-3 / 20)
-CORRECTED_CYCLES = 17
+CORRECTED_CYCLES = 137
+# noise band: the record's lowest bin to the band edge
+NOISE_POINTS_PER_DECADE = 20
 # raw record as the whole-circuit sndr bench: -6 dBFS, 1 cycle in 256 codes (976.5625 kHz)
 RAW_AMPLITUDE_V = 0.2
 RAW_CODES = 256
@@ -290,8 +291,8 @@ def quiet_common_mode_half(corner, source):
 
 def run_noise(corner, btrim):
     text = sim.fill("model_noise", circuit=quiet_common_mode_half(corner, "vsig inn drv dc 0 ac 1"), btrim=btrim,
-                points=NOISE_POINTS, start=f"{model.FS / RECORD_CODES:.6g}",
-                stop=f"{model.FS / model.BAND_BINS_PER_RECORD:.6g}")
+                points_per_decade=NOISE_POINTS_PER_DECADE, start=f"{model.FS / RECORD_CODES:.6g}",
+                stop=f"{model.FS / model.BAND_FRACTION:.6g}")
     tagged = sim.run(text, corner.folder, "model_noise")
     sim.tagged_value(tagged, "common_mode")
     density = sim.tagged_value(tagged, "input_density")
@@ -374,13 +375,14 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
     # corrected record and the raw record of the whole-circuit sndr bench
     record = model.convert(values, model.tone(CORRECTED_AMPLITUDE_V, RECORD_CODES, CORRECTED_CYCLES), RECORD_CODES)
     np.savetxt(corner.folder / "model_codes.txt", record, fmt="%d")
-    corrected = model.corrected_sndr(record, fitted, model.BAND_BINS_PER_RECORD)
-    corrected_narrow = model.corrected_sndr(record, narrow, model.BAND_BINS_PER_RECORD)
-    raw_long = measure.sndr(record, model.BAND_BINS_PER_RECORD)
+    band = model.band_bins(RECORD_CODES)
+    corrected = model.corrected_sndr(record, fitted, band)
+    corrected_narrow = model.corrected_sndr(record, narrow, band)
+    raw_long = measure.sndr(record, band)
     raw = measure.sndr(model.convert(values, model.tone(RAW_AMPLITUDE_V, RAW_CODES, RAW_CYCLES), RAW_CODES),
-                       RAW_CODES // model.BAND_BINS_PER_RECORD)
+                       model.band_bins(RAW_CODES))
 
-    band_hz = model.FS / model.BAND_BINS_PER_RECORD - model.FS / RECORD_CODES
+    band_hz = model.FS / model.BAND_FRACTION - model.FS / RECORD_CODES
     frequencies = {row["level"]: row["frequency"] for row in checks}
     write_run(corner.folder / RUN_FILE, values, production_values, fitted, checks)
     return {
@@ -388,8 +390,8 @@ def model_bench(corner, window_clocks=WINDOW_CLOCKS):
         "sndr_db": corrected.sndr_db,
         "hd3_dbc": corrected.hd3_dbc,
         "sndr_narrow_fit_db": corrected_narrow.sndr_db,
-        "raw_sndr_4096_db": raw_long.sndr_db,
-        "raw_hd3_4096_dbc": raw_long.hd3_dbc,
+        "raw_sndr_long_db": raw_long.sndr_db,
+        "raw_hd3_long_dbc": raw_long.hd3_dbc,
         "raw_sndr_db": raw.sndr_db,
         "raw_amplitude_lsb": raw.amplitude_lsb,
         "ring_error_pct_fs": ring_error_pct_fs(predicted, measured),

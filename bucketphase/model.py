@@ -11,7 +11,8 @@ FS = sim.FS
 PHASES = sim.PHASES
 PAIRS = PHASES // 2
 FULL_SCALE_V = measure.FULL_SCALE_V
-BAND_BINS_PER_RECORD = 64
+# the band is fs/BAND_FRACTION
+BAND_FRACTION = 64
 # sub-steps of the phase integral in one clock period (Simpson's rule, so even)
 SUBSTEPS = 8
 # fixed start phases of the two rings, in cycles
@@ -263,6 +264,11 @@ def band_limited(codes, band_bins):
     spectrum = np.fft.rfft(np.asarray(codes, dtype=float))
     spectrum[band_bins + 1:] = 0
     return np.fft.irfft(spectrum, n=len(codes))
+
+
+def band_bins(count):
+    """Return how many bins of a record of count codes lie in the band, fs/BAND_FRACTION."""
+    return count // BAND_FRACTION
 
 
 def corrected_sndr(codes, correction, band_bins):

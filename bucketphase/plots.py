@@ -77,8 +77,9 @@ def sndr_sweep(values, fitted, amplitudes_dbfs=AMPLITUDES_DBFS):
         amplitude = model.FULL_SCALE_V * 10 ** (dbfs / 20)
         codes = model.convert(values, model.tone(amplitude, blocks.RECORD_CODES, blocks.CORRECTED_CYCLES),
                               blocks.RECORD_CODES)
-        raw.append(measure.sndr(codes, model.BAND_BINS_PER_RECORD).sndr_db)
-        corrected.append(model.corrected_sndr(codes, fitted, model.BAND_BINS_PER_RECORD).sndr_db)
+        band = model.band_bins(codes.size)
+        raw.append(measure.sndr(codes, band).sndr_db)
+        corrected.append(model.corrected_sndr(codes, fitted, band).sndr_db)
     return np.array(raw), np.array(corrected)
 
 
@@ -99,12 +100,13 @@ def model_plots(run_folder, image_folder, corner):
         print(f"wrote {image_folder / name}")
 
     # corrected spectrum of the -3 dBFS record
-    corrected = model.correct(model.band_limited(codes, model.BAND_BINS_PER_RECORD), fitted)
-    result = measure.sndr(corrected, model.BAND_BINS_PER_RECORD)
+    band_bins = model.band_bins(codes.size)
+    corrected = model.correct(model.band_limited(codes, band_bins), fitted)
+    result = measure.sndr(corrected, band_bins)
     power = np.abs(np.fft.rfft(corrected - np.mean(corrected))) ** 2
     power_db = 10 * np.log10(np.maximum(power / power[result.signal_bin], 1e-15))
     frequency_mhz = np.arange(power.size) * sim.FS / codes.size / 1e6
-    band = slice(1, model.BAND_BINS_PER_RECORD + 1)
+    band = slice(1, band_bins + 1)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(frequency_mhz[band], power_db[band], drawstyle="steps-mid", linewidth=0.8)
     axes.set_xlabel("frequency (MHz)")

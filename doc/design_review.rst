@@ -290,8 +290,9 @@ under Bias and current limit.
        between runs.
      - major
      - Each level is held for six clock periods and its frequency fitted to every pair crossing
-       with the clock's pull removed; the current is averaged exactly over the window. The model
-       notes give the repeatability of two window lengths.
+       with the clock's pull removed; the current is averaged exactly over the window. The
+       corrected record is 32768 codes long, so that its in-band error is read from 512 bins. The
+       model notes give the repeatability of two window lengths (within 0.3 dB).
      - ``model_agreement`` and ``ring_error_lsb``; the model notes
    * - The mismatch estimate at fast_hot and 85 C used the sigma of the draws at tt.
      - minor

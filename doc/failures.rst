@@ -460,6 +460,30 @@ foot-limit circuit the model bench moved from 61.2, 62.9 and 60.0 dB to 60.4, 62
 slow_cold, tt and fast_hot (``signoff sim``, extracted vi_ring). In the converter both rings load
 the bias and the driver's common mode follows vcm, so the shift is common to both pins.
 
+The model's record was too short for its figure
+-----------------------------------------------
+
+Model runs with six and eight clock periods a level differed by 1.9 dB of corrected SNDR at tt,
+with the third harmonic after correction near -71 to -75 dBc in both. The conversion of one run's
+model (its ``model_run.json``, converted again outside the bench with eight start phases of ring N
+and eight noise seeds) read 62.3 to 64.2 dB at tt, 60.4 to 61.7 dB at slow_cold and 58.3 to 60.3 dB
+at fast_hot over a record of 4096 codes. That record holds 63 bins of band, and the quantization
+error that the rings' phase steps leave there, with the noise, is read from too few bins to settle
+within 1 dB. The record is now 32768 codes, 137 cycles of the -3 dBFS tone (512 bins of band). On
+the present bench's runs of both window lengths (with the noise estimate below), four start phases
+and seeds a run read 63.0 to 63.8 dB at tt, 60.0 to 60.7 dB at slow_cold and 59.0 to 59.8 dB at
+fast_hot.
+
+The noise estimate then had to follow the band down to its lowest bin, fs/32768 (7.6 kHz). It had
+been the mean density at 64 points spaced evenly from fs/4096 to fs/64, which weights the lowest
+point's 1/f noise by a sixty-fourth of the band whatever its width: moved down to 7.6 kHz, it read
+101 µV rms at tt, where ngspice's integral of the same ``.noise`` run over the same band gives 86
+µV. The noise run now sweeps 20 points a decade and takes the integral over the band, divided by
+its width, as the model's density (``signoff sim sweeps/model.toml model``, extracted vi_ring): 95,
+86 and 80 µV rms in band for both halves at slow_cold, tt and fast_hot, where the earlier estimate
+from fs/4096 read 89, 81 and 76 µV. Runs of the two window lengths then agree within 0.1 dB at
+slow_cold and tt and 0.3 dB at fast_hot (the model document, Repeatability).
+
 Model sampler threshold toggled near zero
 -----------------------------------------
 
@@ -559,6 +583,37 @@ Refitted with the measured pins, the third harmonic after correction (noise left
 -64.5 and -59.0 dBc at fast_hot for codes 21, 22 and 23. The zero-input aim is kept. A fresh
 review of the plan found the same slow_cold fault (see the review table). The span aim needs V/I
 headroom at slow_cold and 0 C, and an a3 that moves less with temperature at fast_hot.
+
+Degeneration that falls with temperature
+----------------------------------------
+
+Part of the span's fall from 0 to 85 C is the degeneration's resistance, which rises 4.4 % over
+that range on res_high_po. The kit's res_xhigh_po (2 kohm a square) falls about 11 % instead (tc1
+of its body -1.47e-3 per K). On a copy of the project the V/I's degeneration bank was drawn on
+res_xhigh_po at 6.5 um (the same widths, and the same resistance on the widest legs), with the res
+implant of the bank changed from RPM to URPM in the layout script, and the replica's bank (two such
+legs in series a leg) and the reference's bank (20 um) put on it too, so that one sheet resistance
+still sets all three. vi_ring's configuration passed DRC, LVS and its own row. The runs below are
+``signoff sim`` on the extracted vi_ring, nominal parts, against the sign-off run of the present
+circuit:
+
+* Span from 0 to 85 C: 141.9 to 125.5, 137.4 to 122.3 and 143.1 to 126.1 MHz at tt, slow_cold
+  and fast_hot (falls of 11.6, 11.0 and 11.9 %), against 142.1 to 123.2, 137.9 to 120.6 and 148.3
+  to 128.0 MHz (13.3, 12.5 and 13.7 %). The room grew to 1.9 % at the low end and 4.6 % at the
+  high end; fast_hot trimmed to code 23 instead of 21.
+* Crossed corners: 151.4 MHz at sf and 0 C, as before, and 118.7 MHz at fs and 85 C, against
+  116.1. Both stay outside the window.
+* Model: code gain at fast_hot 0.933 of the 27 C fit's, against 0.918, but a3 at 85 C -0.034
+  against -0.031, so the third harmonic after correction read -60.7 dBc at fast_hot and -62.5 dBc
+  at slow_cold, against -61.8 and -63.9, and the corrected SNDR 59.8, 62.8 and 58.8 dB at
+  slow_cold, tt and fast_hot, against 60.5, 63.6 and 59.5 dB.
+* The V/I's saturation margin at slow_cold and 0 C stayed at -0.002 V, and f0 over the supply at
+  -1.08 to -1.40 % and +0.92 to +1.07 %.
+
+The change widens the span's room at the low end but takes distortion margin at both ends of
+temperature, and fixes neither crossed corner, so it was not kept. Schematic runs of the same
+change (the rings faster than extracted, and btrim at its top code, 31, at fast_hot) had shown the
+same two-point narrowing of the span's fall.
 
 The V/I's headroom at slow_cold
 -------------------------------

@@ -69,7 +69,8 @@ and temperature, through signoff's header and netlist, so vi_ring is its extract
        0.125 mV per clock up and back down (``benches/model_sampler.sp``).
    * - S
      - ``.noise`` of one half at zero input (``benches/model_noise.sp``), input-referred to the
-       N pin's source, averaged over 64 points from fs/4096 to fs/64.
+       N pin's source, integrated by ngspice over the record's band, from its lowest bin
+       (fs/32768) to fs/64 at 20 points a decade, and divided by the band's width.
 
 The V/I current and the ring frequency come from the same transient, with the ring running as
 the V/I's load. A DC sweep would hold the ring at its switching point, where it loads the V/I
@@ -131,7 +132,7 @@ the corner's supply and temperature.
 
 The correction acts on band-limited codes, as a decimator's output would be: every bin above
 fs/64 is removed from the record, the correction is applied to what is left, and the SNDR is
-read over bins 1 to 64 (to fs/64 = 3.906 MHz, DC excluded).
+read over bins 1 to 512 (to fs/64 = 3.906 MHz, DC excluded).
 
 Records
 -------
@@ -142,8 +143,8 @@ Records
    * - Figure
      - Record
    * - ``model.sndr_db`` (row ``corrected_sndr``)
-     - -3 dBFS tone, 17 cycles in 4096 codes (1.038 MHz), noise included, corrected
-   * - ``model.raw_sndr_4096_db``
+     - -3 dBFS tone, 137 cycles in 32768 codes (1.045 MHz), noise included, corrected
+   * - ``model.raw_sndr_long_db``
      - the same record before correction
    * - ``model.sndr_narrow_fit_db``
      - the same record, corrected with G, a2 and a3 fitted over ±0.3 V only
@@ -173,24 +174,24 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - fast_hot
      - Limit
    * - corrected SNDR (``sndr_db``)
-     - 60.4 dB
-     - 62.3 dB
-     - 59.3 dB
+     - 60.5 dB
+     - 63.6 dB
+     - 59.5 dB
      - at least 58 dB, met; 62 dB at tt (stretch), met
    * - HD3 after correction
-     - -64.6 dBc
-     - -70.6 dBc
-     - -60.9 dBc
+     - -63.9 dBc
+     - -72.1 dBc
+     - -61.8 dBc
      -
-   * - SNDR before correction (4096 codes), and its HD3
-     - 48.7 dB, -48.9 dBc
-     - 51.1 dB, -51.4 dBc
-     - 49.1 dB, -49.2 dBc
+   * - SNDR before correction (32768 codes), and its HD3
+     - 48.6 dB, -48.8 dBc
+     - 51.1 dB, -51.3 dBc
+     - 49.2 dB, -49.4 dBc
      -
    * - SNDR with the ±0.3 V fit
      - 59.1 dB
-     - 62.9 dB
-     - 57.9 dB
+     - 64.3 dB
+     - 58.2 dB
      - not a row
    * - ring error (``ring_error_pct_fs``)
      - 0.16 %
@@ -203,19 +204,19 @@ figures compare the model with the extracted vi_ring's transistors in the same r
      - 0.023
      -
    * - raw SNDR, -6 dBFS, 256 codes
-     - 54.1 dB
-     - 59.8 dB
-     - 57.5 dB
+     - 54.0 dB
+     - 59.5 dB
+     - 57.9 dB
      -
    * - G, a3 of the 27 C fit (a2 below 1e-12)
      - 15.25 LSB, -0.023
      - 15.56 LSB, -0.025
      - 16.07 LSB, -0.025
      -
-   * - input noise, both halves, fs/4096 to fs/64 (estimate)
-     - 89 µV rms
-     - 81 µV rms
-     - 76 µV rms
+   * - input noise, both halves, fs/32768 to fs/64 (estimate)
+     - 95 µV rms
+     - 86 µV rms
+     - 80 µV rms
      -
    * - sub-ring lag over the inputs
      - 89.90 to 90.11 deg
@@ -254,22 +255,23 @@ the 27 C fit (``gain_ratio``) and the corner's own a3 (``corner_a3``):
      - -0.031, -0.025
 
 The correction leaves the difference between the corner's cubic and the fit's, scaled by the
-gain's drift, as third harmonic: -64.6 and -60.9 dBc at slow_cold and fast_hot. The first lies
+gain's drift, as third harmonic: -63.9 and -61.8 dBc at slow_cold and fast_hot. The first lies
 inside the -62 dBc that the design budgets for distortion after correction, and the second misses
-it by 1.1 dB.
+it by 0.2 dB.
 
-At tt the model's raw SNDR at -6 dBFS over 256 codes is 59.8 dB, against 57.6 dB from the
+At tt the model's raw SNDR at -6 dBFS over 256 codes is 59.5 dB, against 57.6 dB from the
 whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew
-from 50 to 81 µV rms at tt with the longer degeneration, and at tt it now sets the corrected SNDR
-more than the distortion does.
+from 50 to 81 µV rms at tt with the longer degeneration (from fs/4096), and reads 86 µV rms from
+the longer record's lowest bin; at tt it sets the corrected SNDR more than the distortion does.
 
 Repeatability
 -------------
 
 The bench ``model_long`` of ``sweeps/model.toml`` is the same bench with every level read over
 eight clock periods (32 ns) instead of six. It was run once at the three corners on this circuit
-with the pins taken as measured (``signoff sim sweeps/model.toml model_long``, extracted vi_ring,
-schematic blocks), and the six-period figures are those of the sign-off run:
+(``signoff sim sweeps/model.toml model_long``, extracted vi_ring, schematic blocks), beside a
+``signoff sim`` run of the ``model`` bench on the same revision, whose figures are those of the
+sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -281,24 +283,24 @@ schematic blocks), and the six-period figures are those of the sign-off run:
      - fast_hot
    * - corrected SNDR
      - six periods
-     - 60.4 dB
-     - 62.3 dB
-     - 59.3 dB
+     - 60.5 dB
+     - 63.6 dB
+     - 59.5 dB
    * -
      - eight periods
-     - 59.9 dB
-     - 64.2 dB
-     - 58.1 dB
+     - 60.4 dB
+     - 63.6 dB
+     - 59.3 dB
    * - HD3 after correction
      - six periods
-     - -64.6 dBc
-     - -70.6 dBc
-     - -60.9 dBc
+     - -63.9 dBc
+     - -72.1 dBc
+     - -61.8 dBc
    * -
      - eight periods
-     - -62.3 dBc
-     - -74.6 dBc
-     - -59.7 dBc
+     - -63.7 dBc
+     - -73.2 dBc
+     - -61.0 dBc
    * - a3 of the 27 C fit, and at the corner
      - six periods
      - -0.0231, -0.0334
@@ -320,20 +322,17 @@ schematic blocks), and the six-period figures are those of the sign-off run:
      - 0.022 LSB
      - 0.028 LSB
 
-The two runs agree within 0.5 dB at slow_cold and 1.2 dB at fast_hot, and differ by 1.9 dB at
-tt, where the 1 dB aimed at is missed. With the pins taken as vcm less half the input, the same
-comparison read 2.2, 0.9 and 1.0 dB. At tt the third harmonic after correction lies near -71 to
--75 dBc in both runs, and the difference is in the rest of the band: a spectrum of the two
-corrected records puts the in-band power outside the tone and its harmonics at -64.3 and -66.5 dB
-below the tone. That power is the quantization error left by the rings' phase steps and the
-noise, and how much of it falls in band moves with the exact ring frequencies of each run. At
-slow_cold and fast_hot the third harmonic after correction sets the figure, and the fitted a3 now
-agrees within 0.0014.
+The two runs agree within 0.1 dB at slow_cold and tt and 0.3 dB at fast_hot, inside the 1 dB
+aimed at. With the earlier record of 4096 codes they differed by 0.5, 1.9 and 1.2 dB. That record
+held 63 bins of band, and how much of the rings' quantization error and of the noise fell into so
+few bins moved with the start phases and the noise draw: one run's model, converted again with
+eight start phases of ring N and eight noise seeds, read 62.3 to 64.2 dB at tt. Over 32768 codes
+four such conversions of each run read 63.0 to 63.8 dB at tt, 60.0 to 60.7 dB at slow_cold and
+59.0 to 59.8 dB at fast_hot (the failure notes give the runs).
 
 Where the level windows fall matters more than their length. Two runs at fast_hot on btrim 22,
 whose windows fell 12 ns apart (see the failure notes), fitted a3 at 27 C of -0.024 and -0.032
 with the pins taken as vcm less half the input, and -0.026 and -0.028 with the pins as measured.
-Both window lengths put every corner above 58 dB, by 0.1 dB at the least.
 
 The table gives the bench's CPU time (``cpu_s``) on the previous circuit, whose held levels are
 the same. The runs of each corner were made side by side on a shared host. At tt the bench ran beside the earlier bench in one pair of runs, and

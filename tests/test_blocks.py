@@ -121,12 +121,46 @@ def test_noise_netlist_holds_the_driver_at_a_quiet_common_mode(tmp_path):
     assert "vsig inn drv dc 0 ac 1" in text
 
 
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+# r1 in series with the input, its own noise input-referred as it is: 4kT r1, and with rfl the
+# flicker noise kf I^2 r1^2 / f of the 0.3 mA that vcm drives through the divider
+NOISE_DIVIDER = """* divider of two 1 kohm resistors, r2 noiseless
+.param btrim=0 common_mode=0.6
+vcm vcm 0 {common_mode}
+vsig inn vcm dc 0 ac 1
+r1 inn rail_n MODEL 1k
+r2 rail_n 0 1k noisy=0
+.model rwhite R (kf=0)
+.model rfl R (kf=1e-9 af=2)
+"""
+
+
+@pytest.mark.parametrize("resistor, flicker", [("rwhite", 0.0), ("rfl", 1e-9 * 0.3e-3 ** 2 * 1e3 ** 2)])
+def test_noise_deck_integrates_a_known_density_over_the_band(tmp_path, resistor, flicker):
+    start, stop = 1e3, 4e6
+    text = sim.fill("model_noise", circuit=NOISE_DIVIDER.replace("MODEL", resistor), btrim=0,
+                    points_per_decade=blocks.NOISE_POINTS_PER_DECADE, start=start, stop=stop)
+    density = sim.tagged_value(sim.run(text, tmp_path, "noise"), "input_density")
+
+    expected = 4 * BOLTZMANN * KELVIN * 1e3 + flicker * np.log(stop / start) / (stop - start)
+    assert density == pytest.approx(expected, rel=0.02)
+
+
 def test_metered_half_feeds_the_vi_from_its_own_supply(tmp_path):
     corner = sim.Corner("tt", tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path, 1.8, 27)
     text = blocks.metered_half(corner, "vsig inn drv 0")
 
     assert "xvi vdd_vi 0 vinn" in text and "vsupvi vdd_vi 0 {vdd}" in text
     assert "xvi vdd 0 vinn" not in text
+
+
+def test_corrected_record_is_coherent_and_holds_its_third_harmonic_in_band():
+    # an odd cycle count never repeats a sampling point within the record
+    assert blocks.CORRECTED_CYCLES % 2 == 1
+    assert 3 * blocks.CORRECTED_CYCLES <= model.band_bins(blocks.RECORD_CODES)
+    assert blocks.RECORD_CODES & (blocks.RECORD_CODES - 1) == 0
 
 
 def test_check_levels_are_never_fit_levels():

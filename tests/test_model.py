@@ -192,6 +192,11 @@ def test_correction_refuses_a_falling_transfer():
         model.fit_correction([-0.4, 0.0, 0.4], [10.0, 0.0, -10.0])
 
 
+@pytest.mark.parametrize("count, bins", [(256, 4), (4096, 64), (32768, 512)])
+def test_band_is_a_sixty_fourth_of_the_clock(count, bins):
+    assert model.band_bins(count) == bins
+
+
 def test_band_limit_keeps_the_band_and_drops_the_rest():
     n = np.arange(256)
     inside = np.sin(2 * np.pi * 3 * n / 256)

@@ -29,8 +29,8 @@ the flow rows on the routed logic. The run ended SIGNOFF PASS for vi_ring's conf
 SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the two project rows
 that are missed (the ring frequency over the supply) are in `signoff/pending`, beside the span at
 two crossed corners, which CI does not run (see Crossed corners), and the targets that are missed
-without a row (the span's room, the distortion after correction at fast_hot, the model's
-repeatability, and CI's CPU time, which is marginal). Its spec check took 26.6 minutes of wall
+without a row (the span's room, the distortion after correction at fast_hot, and CI's CPU time,
+which is marginal). Its spec check took 26.6 minutes of wall
 time on 8 cores, and the whole of `.ci/run` 37.3 minutes. `doc/datasheet.md` holds every row with
 its limit, figure, margin and run.
 
@@ -38,8 +38,8 @@ its limit, figure, margin and run.
 |---|---|---|---|---|
 | raw_sndr | 57.6 dB, tone 7.8 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
 | raw_hd3 (project row) | -75.0 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
-| corrected_sndr | 60.4, 62.3, 59.3 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
-| corrected_sndr_typical (stretch) | 62.3 dB | at least 62 dB | tt | model, `model` |
+| corrected_sndr | 60.5, 63.6, 59.5 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
+| corrected_sndr_typical (stretch) | 63.6 dB | at least 62 dB | tt | model, `model` |
 | model_agreement | 0.16, 0.09, 0.08 % of fs (0.046, 0.024, 0.023 LSB) | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `model` |
 | code_step | 15.75, 15.44, 14.63 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
 | zero_code | 0.000, -0.016, -0.016 LSB | within ±0.25 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `trim` |
@@ -72,10 +72,12 @@ over the three corners with the foot saturating just above the zero-input curren
 
 The limit now sits at the ring's foot, outside the loop that sets the V/I current, and the V/I is
 degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.0 dBc and the
-corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.4, 62.3 and 59.3 dB at slow_cold, tt and
-fast_hot, read with the model's V/I curve fitted to the pins as measured. At fast_hot the third
-harmonic after correction (-60.9 dBc) misses the -62 dBc that the distortion budget allows, because
-the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to 0.92 of it. The span
+corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.5, 63.6 and 59.5 dB at slow_cold, tt and
+fast_hot, read with the model's V/I curve fitted to the pins as measured, over a record of 32768
+codes. Runs with the model's levels read over six and over eight clock periods agree within 0.3 dB.
+At fast_hot the third harmonic after correction (-61.8 dBc) misses the -62 dBc that the distortion
+budget allows, because the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to
+0.92 of it. The span
 has little room at both ends (120.6 MHz at slow_cold and 85 C, 148.3 MHz at fast_hot and 0 C), and
 the V/I touches saturation at +FS at slow_cold and 0 C; the failure notes give the causes.
 
@@ -85,7 +87,7 @@ The code spectrum of the `sndr` run above (extracted vi_ring, tt): 256 valid cod
 tone at 976.5625 kHz, drawn by `python3 -m bucketphase.plots spectrum` from the run's codes. The
 band edge (fs/64) is dashed. ngspice's devices are silent in transient, so the spectrum holds
 quantization and distortion only. The model takes the noise of this clocked circuit as an
-estimate from a `.noise` run of one half (76 to 89 µV rms in band for both halves, `doc/model.rst`).
+estimate from a `.noise` run of one half (80 to 95 µV rms in band for both halves, `doc/model.rst`).
 The raw figures also carry a numerical spread: the same run with a largest step of 50 ps instead of
 40 ps read 52.2 dB and -60.5 dBc, and with trtol 10 instead of 7 read 60.9 dB and -64.5 dBc
 (`signoff sim` at tt, extracted vi_ring), so read the third harmonic as below about -60 dBc rather
@@ -221,7 +223,10 @@ typical one and the fast process 4 % above it, so the corners take all but 1 % o
 room aimed at is missed at both ends. A btrim search aimed at the span instead of the zero-input
 frequency gave 2.9 % of room at the low end and 3.2 % at the high end, but it gives slow_cold more
 current and fast_hot less, and the model then read the corrected SNDR below 58 dB at both, so the
-zero-input aim is kept. The failure notes give the causes and the runs. The
+zero-input aim is kept. A degeneration on res_xhigh_po, whose resistance falls when hot, narrowed
+the span's fall to 11 to 12 % and gave 1.9 % of room at the low end, but it moved the third
+harmonic after correction to -60.7 dBc at fast_hot, so it was not kept either. The failure notes
+give the causes and the runs. The
 draws at fast_hot and 85 C and at slow_cold and 0 C lie well inside the window, because those are
 not the points where the window is tight. The zero-input frequency falls with the reference, from
 131.8 MHz at 27 C to 121.0 MHz at 85 C at tt.
@@ -294,7 +299,9 @@ that sets the trimmed current follows the NMOS; that reading comes from the patt
 points, not from a run of its own. Every other figure holds at every point. A btrim search aimed
 at the span put all twelve points between 123.8 and 146.1 MHz (`signoff sim`, extracted vi_ring,
 with the code at fs moved off a +FS end of 220.2 MHz), but it was not kept, for its cost in
-corrected SNDR at slow_cold and fast_hot (see Ring over corners and the failure notes).
+corrected SNDR at slow_cold and fast_hot (see Ring over corners and the failure notes). The
+degeneration on res_xhigh_po read 151.4 MHz at sf and 0 C and 118.7 MHz at fs and 85 C, and was not
+kept either.
 
 ## Mismatch
 
