@@ -356,6 +356,11 @@ Neither was kept: both save too little, and the figures move by several dB. That
 how much of the raw SNDR and HD3 at 40 ps is numerical, not the circuit's, and both rows keep at
 least 10 dB of margin over it.
 
+The clean-clone run with the model's longer record, whose other benches and figures are unchanged,
+took 218 CPU minutes in all (185.5 of benches) with a reference run of 47.4 s, 152 scaled, and
+``sndr`` took 0.36 of its ``minutes`` (0.25 scaled). Its ``sndr`` run took 14.4 CPU minutes, against
+12.6 in the run before on the same deck, which is the host's timing, not the change.
+
 A conditional in the whole-circuit deck broke the kit's parameters
 ----------------------------------------------------------------
 
@@ -531,7 +536,8 @@ With the present circuit ``corrected_sndr`` is met at every corner, and the plan
 limit's bias diode drawn at the minimum length (13/0.15 um instead of 13/0.5 um). On a copy of the
 project the ``model`` bench read 37.7 dB of corrected SNDR at tt against 62.9 dB without it, a span
 of 77.8 MHz, and a ring error of 2.8 % of fs, so ``model_agreement`` fails too. In the sign-off run recorded in the README
-the fault read 14.1 to 41.0 dB of corrected SNDR over the three corners (14.0 to 41.0 dB with the model's pins taken as measured).
+the fault read 14.1 to 41.0 dB of corrected SNDR over the three corners (14.0 to 41.0 dB with the model's pins taken as measured, and 14.0 to 40.7 dB over the record of
+32768 codes).
 
 Span margin with a straight transfer
 ------------------------------------

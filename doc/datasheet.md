@@ -37,8 +37,8 @@ unit, and is negative outside it.
 | row | limit | figure | margin | unit | status | from | run |
 |---|---|---|---|---|---|---|---|
 | raw_sndr: transistors and logic, -6 dBFS tone at 976.5625 kHz, 256 coherent codes, SNDR over bins 1 to 4 (to fs/64 = 3.906 MHz, DC excluded), before correction | at least 40 | 57.6 | 17.6 | dB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
-| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 | 59.27 | 1.27 | dB | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot |
-| corrected_sndr_typical: as corrected_sndr, typical corner | at least 62 | 62.29 | 0.2902 | dB | stretch goal, met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, tt |
+| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 | 59.53 | 1.534 | dB | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot |
+| corrected_sndr_typical: as corrected_sndr, typical corner | at least 62 | 63.62 | 1.618 | dB | stretch goal, met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, tt |
 | model_agreement: largest difference between the model's ring frequency and the transistors' V/I and ring at nine inputs from -FS to +FS | at most 2 | 0.1649 | 1.835 | % of fs | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, slow_cold |
 | code_step: transistors and logic, mean code at +0.2 V differential DC less mean code at -0.2 V, 64 codes each, after production trim; the span limits give 13.4 to 16.8 LSB for a straight transfer, widened 5 % each way for the curvature that correction removes | at least 12.8, at most 17.6 | 14.62 | 1.825 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench step, fast_hot |
 | zero_code: transistors and logic, mean code over 64 samples at zero differential input, after the bias trim and the binary search of the offset trim | at least -0.25, at most 0.25 | -0.01562 | 0.2344 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench trim, tt |
