@@ -470,8 +470,8 @@ The model's record was too short for its figure
 
 Model runs with six and eight clock periods a level differed by 1.9 dB of corrected SNDR at tt,
 with the third harmonic after correction near -71 to -75 dBc in both. The conversion of one run's
-model (its ``model_run.json``, converted again outside the bench with eight start phases of ring N
-and eight noise seeds) read 62.3 to 64.2 dB at tt, 60.4 to 61.7 dB at slow_cold and 58.3 to 60.3 dB
+model (its ``model_run.json`` from a ``signoff sim sweeps/model.toml model`` run on the extracted vi_ring,
+converted again outside the bench with eight start phases of ring N and eight noise seeds) read 62.3 to 64.2 dB at tt, 60.4 to 61.7 dB at slow_cold and 58.3 to 60.3 dB
 at fast_hot over a record of 4096 codes. That record holds 63 bins of band, and the quantization
 error that the rings' phase steps leave there, with the noise, is read from too few bins to settle
 within 1 dB. The record is now 32768 codes, 137 cycles of the -3 dBFS tone (512 bins of band). On

@@ -224,7 +224,7 @@ room aimed at is missed at both ends. A btrim search aimed at the span instead o
 frequency gave 2.9 % of room at the low end and 3.2 % at the high end, but it gives slow_cold more
 current and fast_hot less, and the model then read the corrected SNDR below 58 dB at both, so the
 zero-input aim is kept. A degeneration on res_xhigh_po, whose resistance falls when hot, narrowed
-the span's fall to 11 to 12 % and gave 1.9 % of room at the low end, but it moved the third
+the span's fall to 11 to 12 % (`signoff sim` ring and model runs on a copy, extracted vi_ring) and gave 1.9 % of room at the low end, but it moved the third
 harmonic after correction to -60.7 dBc at fast_hot, so it was not kept either. The failure notes
 give the causes and the runs. The
 draws at fast_hot and 85 C and at slow_cold and 0 C lie well inside the window, because those are
@@ -300,8 +300,9 @@ points, not from a run of its own. Every other figure holds at every point. A bt
 at the span put all twelve points between 123.8 and 146.1 MHz (`signoff sim`, extracted vi_ring,
 with the code at fs moved off a +FS end of 220.2 MHz), but it was not kept, for its cost in
 corrected SNDR at slow_cold and fast_hot (see Ring over corners and the failure notes). The
-degeneration on res_xhigh_po read 151.4 MHz at sf and 0 C and 118.7 MHz at fs and 85 C, and was not
-kept either.
+degeneration on res_xhigh_po read 151.4 MHz at sf and 0 C and 118.7 MHz at fs and 85 C (`signoff sim
+sweeps/crossings.toml ring` at those two points on a copy, extracted vi_ring), and was not kept
+either.
 
 ## Mismatch
 
