@@ -470,14 +470,14 @@ The model's record was too short for its figure
 
 Model runs with six and eight clock periods a level differed by 1.9 dB of corrected SNDR at tt,
 with the third harmonic after correction near -71 to -75 dBc in both. The conversion of one run's
-model (its ``model_run.json`` from a ``signoff sim sweeps/model.toml model`` run on the extracted vi_ring,
-converted again outside the bench with eight start phases of ring N and eight noise seeds) read 62.3 to 64.2 dB at tt, 60.4 to 61.7 dB at slow_cold and 58.3 to 60.3 dB
-at fast_hot over a record of 4096 codes. That record holds 63 bins of band, and the quantization
-error that the rings' phase steps leave there, with the noise, is read from too few bins to settle
-within 1 dB. The record is now 32768 codes, 137 cycles of the -3 dBFS tone (512 bins of band). On
-the present bench's runs of both window lengths (with the noise estimate below), four start phases
-and seeds a run read 63.0 to 63.8 dB at tt, 60.0 to 60.7 dB at slow_cold and 59.0 to 59.8 dB at
-fast_hot.
+model (its ``model_run.json`` from a ``signoff sim sweeps/model.toml model`` run on the extracted
+vi_ring, converted again outside the bench with eight start phases of ring N and eight noise seeds)
+read 62.3 to 64.2 dB at tt, 60.4 to 61.7 dB at slow_cold and 58.3 to 60.3 dB at fast_hot over a
+record of 4096 codes. That record holds 63 bins of band, and the quantization error that the rings'
+phase steps leave there, with the noise, is read from too few bins to settle within 1 dB. The
+record is now 32768 codes, 137 cycles of the -3 dBFS tone (512 bins of band). On the present
+bench's runs of both window lengths (with the noise estimate below), four start phases and seeds a
+run read 63.0 to 63.8 dB at tt, 60.0 to 60.7 dB at slow_cold and 59.0 to 59.8 dB at fast_hot.
 
 The noise estimate then had to follow the band down to its lowest bin, fs/32768 (7.6 kHz). It had
 been the mean density at 64 points spaced evenly from fs/4096 to fs/64, which weights the lowest
