@@ -158,6 +158,16 @@ MODEL_BENCH   ?= model
 model: layout
 	signoff sim sweeps/model.toml $(MODEL_BENCH) --corner $(MODEL_CORNERS) -j $(MODEL_CORES) --out $(BUILD)/$(MODEL_BENCH)
 
+# Model at the crossings of 0 and 85 C with 1.71 and 1.89 V on each corner's process and passives,
+# once outside CI; the figures go in the crossing table of doc/model.rst
+MODEL_CROSSINGS_CORES ?= 4
+
+.PHONY: model-crossings
+
+model-crossings: layout
+	signoff sim sweeps/model.toml model --corner tt,slow_cold,fast_hot --at vdd=1.71,1.89 --at temp=0,85 \
+	    -j $(MODEL_CROSSINGS_CORES) --out $(BUILD)/model_crossings
+
 # Datasheet and plots from the last signoff run, its model run at tt included
 .PHONY: datasheet
 

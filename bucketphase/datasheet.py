@@ -4,7 +4,7 @@ import json
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import sim
@@ -113,6 +113,12 @@ SOURCES = {
     "flow": "routed logic netlist",
 }
 
+# rows that give a figure whose project row at a further point of supply and temperature is not
+# met: the datasheet says so beside the figure
+FURTHER_POINTS = {
+    "corrected_sndr": "corrected_sndr_hot_low_supply",
+}
+
 # signoff's line for a judged row: value, unit, (limits), at where; more after a semicolon
 JUDGED = re.compile(r"^(?:caught by \S+: )?(?P<value>[-+0-9.eE]+) ?(?P<unit>[^(]*?) ?\((?P<limits>[^)]*)\) at (?P<where>[^;]+)")
 STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<text>.*)$")
@@ -129,6 +135,7 @@ class Row:
     status: str
     source: str
     run: str
+    note: str = ""
 
 
 def spec_rows(config):
@@ -222,8 +229,24 @@ def number(value):
 
 def rows_table(rows):
     return table(["row", "limit", "figure", "margin", "unit", "status", "from", "run"],
-                 [[f"{row.name}: {row.about}", row.limit, number(row.figure), number(row.margin), row.unit,
+                 [[f"{row.name}: {row.about}", row.limit, " ".join(filter(None, (number(row.figure), row.note))),
+                   number(row.margin), row.unit,
                    row.status, row.source, row.run] for row in rows])
+
+
+def with_further_points(rows):
+    """Return the rows with a note beside each figure whose further point is not met."""
+    by_name = {row.name: row for row in rows}
+    noted = []
+    for row in rows:
+        further = by_name.get(FURTHER_POINTS.get(row.name, ""))
+        if further is not None and further.status != "met":
+            figure = "not measured" if further.figure is None else f"{number(further.figure)} {further.unit}"
+            where = further.run.split(", ", 2)[-1] if further.figure is not None else ""
+            text = f"({figure}{' at ' + where if where else ''}, row {further.name}, {further.status})"
+            row = replace(row, note=" ".join(filter(None, (row.note, text))))
+        noted.append(row)
+    return noted
 
 
 def datasheet(configs, build, pending_path):
@@ -239,6 +262,7 @@ def datasheet(configs, build, pending_path):
         report = json.loads(report_path.read_text())
         rows += datasheet_rows(config, report, pending)
         verdicts.append(f"| {config} | SIGNOFF {report['verdict']} |")
+    rows = with_further_points(rows)
     known = {row.name for row in rows}
     missing = [name for name in NORMAL_ROWS if name not in known]
     if missing:

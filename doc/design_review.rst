@@ -388,3 +388,22 @@ rows below cover a plan that is not built.
        code and gives no code after ten trials. The wording was the plan's only.
      - ``tests/test_search.py`` (distinct trials, at most three trials on ring-like lines, no code
        when the search does not end)
+
+Cases found by later runs
+-------------------------
+
+These cases came from runs of the project's own benches after the sign-off run, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The fast process at 85 C and 1.71 V, which no corner holds, reads 55.9 dB corrected.
+     - major
+     - A project row holds it in CI and ``make model-crossings`` runs every crossing. Three mends
+       failed (failure notes). *open*
+     - ``corrected_sndr_hot_low_supply``

@@ -656,6 +656,10 @@ The zero-input ring frequency must hold within 1 % of its value at 1.8 V from 1.
   the span fell to 118.9 MHz at slow_cold and 85 C. Not kept.
 * The reference that falls less when hot, of the note on corrected SNDR: -1.01 to -1.11 % and
   +0.79 to +0.95 %, with the span spread given there.
+* PMOS mirrors of 640/4 um (the stack's feed and the limit's feed at the same length) with the
+  NMOS mirror 8 um long at twice its width: -0.70 to -0.89 % and +0.54 to +0.61 %, but the span
+  at slow_cold and 85 C read 120.1 MHz (see the note on corrected SNDR at 85 C and 1.71 V). Not
+  kept.
 
 What is left comes from the replica's current sink, whose drain is vcm and so follows the supply,
 and from the ring PMOS, whose bulk is on vdd. Both rows stay in ``signoff/pending``.
@@ -673,3 +677,48 @@ aimed at the span put all twelve points inside the window (123.8 to 146.1 MHz, w
 +FS end at fs), but it was not kept, because of its cost in corrected SNDR (see the note on span
 room). More degeneration would also help, which the V/I's headroom at slow_cold does not allow
 today.
+
+Corrected SNDR below 58 dB at 85 C and 1.71 V
+---------------------------------------------
+
+The model bench ran only at the three corners, and fast_hot takes 85 C at 1.89 V. At the
+twelve crossings of 0 and 85 C with 1.71 and 1.89 V on the corners' processes and passives
+(``make model-crossings``, extracted vi_ring), the fast process at 85 C and 1.71 V reads 55.9 dB
+of corrected SNDR against at least 58 dB, with -56.9 dBc of third harmonic after correction. The
+code gain there is 0.904 of the 27 C fit's and a3 -0.036 against -0.025.
+
+The V/I's zero-input current at that point is 0.888 of its value at 27 C and 1.8 V (0.912 at
+1.89 V), because the reference falls when hot and the bias current follows the supply. The
+degeneration rises when hot, so I0 times R falls and the V/I swings its current deeper, and its
+cubic grows. The model's curves of the two runs, composed crosswise outside the project, put
+the difference between 1.71 and 1.89 V in the V/I, not in the ring. The same fall in
+current holds the span at slow_cold and 85 C inside its window, because the ring's slope per
+unit current is higher at a lower current. Three attempts, each a ``signoff sim`` run of the
+model bench at the twelve crossings or at the point, and of the ring bench at the three corners,
+on a copy of the project (extracted vi_ring):
+
+* A reference that falls less when hot, with longer mirrors. The follower xfol was drawn 176 um
+  wide, a quarter of the stack's current density, the PMOS mirrors 640/4 um (xm6 and the limit's
+  feed at the same length), the NMOS mirror and the DAC's bias 8 um long at twice the width, and
+  the Rref legs 137 um, so that btrim stayed on codes 10, 16 and 21. The current at the point
+  rose to 0.907 of its 27 C value. The model read 59.3 dB at the point and 58.4 to 61.9 dB at
+  all twelve crossings, -62.8 dBc of third harmonic after correction at fast_hot, but 58.8 dB at
+  slow_cold (60.5 dB before). The ring frequency moved -0.83 to -0.85 % and +0.52 to +0.63 %
+  over the supply, inside ±1 %. The span at slow_cold and 85 C fell to 119.9 MHz, below its
+  limit, because the ring now runs hotter at a higher current where its slope is lower (a fall
+  of 12.8 % from 0 to 85 C against 12.5 %). With 136 um legs slow_cold took code 11 and read
+  118.1 MHz. Not kept.
+* The longer mirrors alone, with 124 um Rref legs: 56.7 dB at the point, and f0 over the supply
+  -0.70 to -0.89 % and +0.54 to +0.61 % with 124 and 125 um legs. With 125 um legs slow_cold
+  kept code 10, and its span at 85 C read 120.1 MHz, which leaves 0.1 MHz of room where 0.6 MHz
+  was left. Not kept.
+* The foot limit raised, the limit's diode xnlim narrowed so that the foot saturates at 2.6
+  instead of 2.3 times the reference. The top of the transfer then bends less when the current
+  swings deeper: 57.2 dB at the point, but with the N pin at 0 V the ring reached 249.9 MHz at
+  fast_hot and 0 C, above 27/28 fs (``ring_rail_max``). At 2.46 times (xnlim 12.2 um) the ring
+  read 240.8 MHz, the corrected SNDR 56.6 dB and the span at fast_hot and 0 C 148.6 MHz, which
+  leaves 1.4 MHz of room where 1.7 MHz was left. Not kept.
+
+The row ``corrected_sndr_hot_low_supply`` holds the point in CI and stays in ``signoff/pending``
+at 55.9 dB. A mend needs the span to fall less with temperature by some means other than the
+falling current.

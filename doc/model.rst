@@ -6,8 +6,9 @@ each corner from block runs of the transistors at that corner, and it stands in 
 circuit where a record is too long for ngspice: the corrected SNDR is read from it, and its ring
 frequency is held to the transistors' by the ``model_agreement`` row. The ``model`` bench runs
 in ``signoff/bucketphase.toml`` at the three corners, so CI judges ``corrected_sndr``,
-``corrected_sndr_typical`` and ``model_agreement``. You can run it alone with ``make model``,
-which calls::
+``corrected_sndr_typical`` and ``model_agreement``, and once more on the fast corner at 85 C and
+1.71 V for the project row ``corrected_sndr_hot_low_supply`` (see Crossings of supply and
+temperature). You can run it alone with ``make model``, which calls::
 
     signoff sim sweeps/model.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/model
 
@@ -263,6 +264,97 @@ At tt the model's raw SNDR at -6 dBFS over 256 codes is 59.5 dB, against 57.6 dB
 whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew
 from 50 to 81 µV rms at tt with the longer degeneration (from fs/4096), and reads 86 µV rms from
 the longer record's lowest bin; at tt it sets the corrected SNDR more than the distortion does.
+
+Crossings of supply and temperature
+-----------------------------------
+
+The three corners hold 0 C with 1.71 V and 85 C with 1.89 V. ``make model-crossings`` runs the
+bench at the other crossings of 0 and 85 C with 1.71 and 1.89 V on each corner's process and
+passives, with btrim searched and the correction fitted at 27 C and 1.8 V of that process and
+held. It calls::
+
+    signoff sim sweeps/model.toml model --corner tt,slow_cold,fast_hot --at vdd=1.71,1.89 --at temp=0,85
+
+The twelve runs below are from one such run on this circuit (model, extracted vi_ring), outside
+CI. The run of the fast process at 85 C and 1.89 V is the fast_hot corner of the table above,
+and the slow process at 0 C and 1.71 V is slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives
+     - Temperature, supply
+     - Corrected SNDR
+     - HD3 after correction
+     - Code gain over the 27 C fit's
+   * - tt
+     - 0 C, 1.71 V
+     - 60.7 dB
+     - -63.6 dBc
+     - 1.038
+   * - tt
+     - 0 C, 1.89 V
+     - 59.2 dB
+     - -61.0 dBc
+     - 1.052
+   * - tt
+     - 85 C, 1.71 V
+     - 58.5 dB
+     - -60.6 dBc
+     - 0.906
+   * - tt
+     - 85 C, 1.89 V
+     - 61.7 dB
+     - -66.8 dBc
+     - 0.918
+   * - slow_cold (ss, high R and C)
+     - 0 C, 1.71 V
+     - 60.5 dB
+     - -63.9 dBc
+     - 1.044
+   * - slow_cold
+     - 0 C, 1.89 V
+     - 58.5 dB
+     - -59.9 dBc
+     - 1.048
+   * - slow_cold
+     - 85 C, 1.71 V
+     - 59.1 dB
+     - -61.3 dBc
+     - 0.909
+   * - slow_cold
+     - 85 C, 1.89 V
+     - 61.6 dB
+     - -66.9 dBc
+     - 0.921
+   * - fast_hot (ff, low R and C)
+     - 0 C, 1.71 V
+     - 60.9 dB
+     - -63.7 dBc
+     - 1.038
+   * - fast_hot
+     - 0 C, 1.89 V
+     - 58.4 dB
+     - -59.8 dBc
+     - 1.054
+   * - fast_hot
+     - 85 C, 1.71 V
+     - **55.9 dB**
+     - -56.9 dBc
+     - 0.904
+   * - fast_hot
+     - 85 C, 1.89 V
+     - 59.5 dB
+     - -61.8 dBc
+     - 0.918
+
+The fast process at 85 C and 1.71 V misses 58 dB. There the code gain has fallen furthest and the
+corner's a3 has grown to -0.036 against the fit's -0.025, because the bias current is lowest
+relative to its 27 C value and the V/I swings its current deepest (see the failure notes). That
+point runs in CI as the project row ``corrected_sndr_hot_low_supply``, which is listed in
+``signoff/pending``. The other crossings run outside CI for its CPU time. Those at 0 C and 1.89 V
+meet 58 dB with 0.4 to 1.2 dB to spare, and the third harmonic after correction there misses the
+-62 dBc of the distortion budget, with the opposite sign of gain drift.
 
 Repeatability
 -------------

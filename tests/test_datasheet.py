@@ -161,3 +161,24 @@ def test_a_missing_report_fails(tmp_path):
 
     with pytest.raises(ValueError, match="no signoff report"):
         datasheet.datasheet([config], tmp_path / "build", tmp_path / "pending")
+
+
+def test_a_figure_names_its_further_point_when_that_point_is_missed():
+    row = datasheet.Row("corrected_sndr", "model", "at least 58", "dB", 59.5, 1.5, "met", "model",
+                        "signoff run chip.toml, bench model, fast_hot")
+    further = datasheet.Row("corrected_sndr_hot_low_supply", "model", "at least 58", "dB", 55.9, -2.1,
+                            "open, listed as pending", "model", "signoff run chip.toml, bench model, fast_hot vdd=1.71")
+
+    noted = {row.name: row for row in datasheet.with_further_points([row, further])}
+
+    assert noted["corrected_sndr"].note == ("(55.9 dB at fast_hot vdd=1.71, row corrected_sndr_hot_low_supply, "
+                                              "open, listed as pending)")
+    assert noted["corrected_sndr_hot_low_supply"].note == ""
+
+
+def test_a_met_further_point_adds_nothing():
+    row = datasheet.Row("corrected_sndr", "model", "at least 58", "dB", 59.5, 1.5, "met", "model", "run, bench model, tt")
+    further = datasheet.Row("corrected_sndr_hot_low_supply", "model", "at least 58", "dB", 58.5, 0.5, "met", "model",
+                            "run, bench model, fast_hot vdd=1.71")
+
+    assert datasheet.with_further_points([row, further])[0].note == ""

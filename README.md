@@ -26,8 +26,9 @@ ring rows are judged on vi_ring's extracted netlist (capacitance only), every ot
 the schematic of the other blocks with the extracted vi_ring, with the logic in co-simulation
 where the circuit is whole, the model's rows on the model built from block runs at each corner, and
 the flow rows on the routed logic. The run ended SIGNOFF PASS for vi_ring's configuration and
-SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the two project rows
-that are missed (the ring frequency over the supply) are in `signoff/pending`, beside the span at
+SIGNOFF OPEN for the converter's, with exit 0: every locked row was met, and the three project rows
+that are missed (the ring frequency over the supply, and the corrected SNDR on the fast process at
+85 C and 1.71 V) are in `signoff/pending`, beside the span at
 two crossed corners, which CI does not run (see Crossed corners), and the targets that are missed
 without a row (the span's room, the distortion after correction at fast_hot, and CI's CPU time,
 which is marginal). Its spec check took 27.0 minutes of wall
@@ -39,6 +40,7 @@ its limit, figure, margin and run.
 | raw_sndr | 57.6 dB, tone 7.8 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
 | raw_hd3 (project row) | -75.0 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
 | corrected_sndr | 60.5, 63.6, 59.5 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
+| corrected_sndr_hot_low_supply (project row) | 55.9 dB (missed, pending) | at least 58 dB | fast_hot's process and passives at 85 C and 1.71 V | model, `model` |
 | corrected_sndr_typical (stretch) | 63.6 dB | at least 62 dB | tt | model, `model` |
 | model_agreement | 0.16, 0.09, 0.08 % of fs (0.046, 0.024, 0.023 LSB) | at most 2 % of fs | slow_cold, tt, fast_hot | model against extracted vi_ring, `model` |
 | code_step | 15.75, 15.44, 14.63 LSB | 12.8 to 17.6 LSB | slow_cold, tt, fast_hot | extracted vi_ring, `step` |
@@ -75,6 +77,12 @@ degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.
 corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.5, 63.6 and 59.5 dB at slow_cold, tt and
 fast_hot, read with the model's V/I curve fitted to the pins as measured, over a record of 32768
 codes. Runs with the model's levels read over six and over eight clock periods agree within 0.3 dB.
+The corrected SNDR misses 58 dB on the fast process at 85 C and 1.71 V, a crossing that no corner
+holds: 55.9 dB, with the code gain at 0.904 of the 27 C fit's (project row
+`corrected_sndr_hot_low_supply`, pending). The other crossings of 0 and 85 C with 1.71 and 1.89 V
+meet it (`make model-crossings`, table in `doc/model.rst`). Three attempts to mend it were not kept:
+one met the row but put the span at slow_cold and 85 C below 120 MHz, and two fell short of 58 dB
+(failure notes).
 At fast_hot the third harmonic after correction (-61.8 dBc) misses the -62 dBc that the distortion
 budget allows, because the cubic at 85 C moves away from the 27 C fit's as the code gain drifts to
 0.92 of it. The span
@@ -113,6 +121,7 @@ Python 3.11 needs numpy, scipy, pytest, matplotlib and klayout, which `.ci/run` 
 | `make crossings` | runs the ring and sampler benches once at the crossed corners of `sweeps/crossings.toml` |
 | `make model` | runs the behavioural model's bench at the three corners on its own, as `signoff run` does; `MODEL_BENCH=model_long` reads every held level over longer windows, to check the figures' repeatability (Behavioural model, Repeatability) |
 | `make datasheet` | writes `doc/datasheet.md` from the last `signoff run`, the code spectrum from its `sndr` run, and the model's plots in `doc/model.rst` from its `model` run at tt |
+| `make model-crossings` | runs the model's bench once at the twelve crossings of 0 and 85 C with 1.71 and 1.89 V on the three corners' processes and passives (`doc/model.rst`) |
 | `make mismatch` | runs 30 mismatch draws of the ring and sampler benches at the typical corner and prints their spread against the rows |
 
 `make logic-check`, `make logic-timing` and `make logic-power VCD=...` run the logic's own
