@@ -113,6 +113,12 @@ SOURCES = {
     "flow": "routed logic netlist",
 }
 
+# rows whose figure spreads with the simulator's step control: the spread of the project's own
+# sndr runs (failure notes, CI over its CPU budget)
+SPREAD = {
+    "raw_hd3": "dBc in this run, -60.5 dBc with a 50 ps largest step and -64.5 dBc with trtol 10; about -60 dBc",
+}
+
 # rows that give a figure whose project row at a further point of supply and temperature is not
 # met: the datasheet says so beside the figure
 FURTHER_POINTS = {
@@ -207,7 +213,8 @@ def datasheet_rows(config, report, pending):
             verdict = "stretch goal, " + verdict
         run = f"signoff run {config}, bench {bench}" + (f", {where}" if where else "")
         rows.append(Row(name, spec.get("about", ""), limit_text(spec), spec.get("unit", ""), value,
-                        None if value is None else margin(spec, value), verdict, SOURCES[bench], run))
+                        None if value is None else margin(spec, value), verdict, SOURCES[bench], run,
+                        SPREAD.get(name, "") if value is not None else ""))
     return rows
 
 

@@ -407,3 +407,7 @@ These cases came from runs of the project's own benches after the sign-off run, 
      - A project row holds it in CI and ``make model-crossings`` runs every crossing. Three mends
        failed (failure notes). *open*
      - ``corrected_sndr_hot_low_supply``
+   * - The datasheet gave the raw HD3 as -75.0 dBc, beside runs reading -60.5 dBc.
+     - minor
+     - The datasheet and README give the spread, about -60 dBc.
+     - ``raw_hd3``; datasheet test

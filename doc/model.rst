@@ -261,7 +261,8 @@ inside the -62 dBc that the design budgets for distortion after correction, and 
 it by 0.2 dB.
 
 At tt the model's raw SNDR at -6 dBFS over 256 codes is 59.5 dB, against 57.6 dB from the
-whole-circuit ``sndr`` bench (HD3 -75.0 dBc) in the same sign-off run. The noise estimate grew
+whole-circuit ``sndr`` bench in the same sign-off run, whose raw HD3 read -75.0 dBc in that run,
+-60.5 dBc with a 50 ps largest step and -64.5 dBc with trtol 10, so about -60 dBc. The noise estimate grew
 from 50 to 81 µV rms at tt with the longer degeneration (from fs/4096), and reads 86 µV rms from
 the longer record's lowest bin; at tt it sets the corrected SNDR more than the distortion does.
 

@@ -163,6 +163,21 @@ def test_a_missing_report_fails(tmp_path):
         datasheet.datasheet([config], tmp_path / "build", tmp_path / "pending")
 
 
+def test_the_raw_third_harmonic_carries_its_spread(tmp_path):
+    items = ITEMS + [{"name": "raw_hd3", "status": "pass", "text": "-74.99 dBc (at most -50) at tt"}]
+    figures = dict(FIGURES, **{"spec.raw_hd3": -74.99})
+    config = write_run(tmp_path, items, figures, NOTES)
+    config.write_text(CONFIG + '\n[[spec]]\nname = "raw_hd3"\nfigure = "sndr.hd3_dbc"\nmax = -50\nunit = "dBc"\n')
+    report = json.loads((tmp_path / "build" / "chip" / "report.json").read_text())
+
+    rows = {row.name: row for row in datasheet.datasheet_rows(config, report, set())}
+    cells = datasheet.rows_table([rows["raw_hd3"], rows["raw_sndr"]]).splitlines()
+
+    assert "| -74.99 dBc in this run, -60.5 dBc with a 50 ps largest step" in cells[2]
+    assert "about -60 dBc |" in cells[2]
+    assert "| 48.35 | 8.35 |" in cells[3]
+
+
 def test_a_figure_names_its_further_point_when_that_point_is_missed():
     row = datasheet.Row("corrected_sndr", "model", "at least 58", "dB", 59.5, 1.5, "met", "model",
                         "signoff run chip.toml, bench model, fast_hot")

@@ -38,7 +38,7 @@ its limit, figure, margin and run.
 | row | figure | limit | where | source |
 |---|---|---|---|---|
 | raw_sndr | 57.6 dB, tone 7.8 LSB | at least 40 dB | tt | extracted vi_ring, `sndr` |
-| raw_hd3 (project row) | -75.0 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
+| raw_hd3 (project row) | -75.0 dBc in this run, -60.5 dBc with a 50 ps largest step; about -60 dBc | at most -50 dBc | tt | extracted vi_ring, `sndr` |
 | corrected_sndr | 60.5, 63.6, 59.5 dB | at least 58 dB | slow_cold, tt, fast_hot | model, `model` |
 | corrected_sndr_hot_low_supply (project row) | 55.9 dB (missed, pending) | at least 58 dB | fast_hot's process and passives at 85 C and 1.71 V | model, `model` |
 | corrected_sndr_typical (stretch) | 63.6 dB | at least 62 dB | tt | model, `model` |
@@ -73,7 +73,8 @@ the current limit's bias diode drawn at minimum length (`corrected_sndr`, which 
 over the three corners with the foot saturating just above the zero-input current).
 
 The limit now sits at the ring's foot, outside the loop that sets the V/I current, and the V/I is
-degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 to -75.0 dBc and the
+degenerated harder, so the raw third harmonic at -6 dBFS fell from -49.3 dBc to about -60 dBc
+(-75.0 dBc in this run, -60.5 dBc with a 50 ps largest step) and the
 corrected SNDR rose from 61.5, 50.3 and 47.4 dB to 60.5, 63.6 and 59.5 dB at slow_cold, tt and
 fast_hot, read with the model's V/I curve fitted to the pins as measured, over a record of 32768
 codes. Runs with the model's levels read over six and over eight clock periods agree within 0.3 dB.
@@ -98,8 +99,7 @@ quantization and distortion only. The model takes the noise of this clocked circ
 estimate from a `.noise` run of one half (80 to 95 µV rms in band for both halves, `doc/model.rst`).
 The raw figures also carry a numerical spread: the same run with a largest step of 50 ps instead of
 40 ps read 52.2 dB and -60.5 dBc, and with trtol 10 instead of 7 read 60.9 dB and -64.5 dBc
-(`signoff sim` at tt, extracted vi_ring), so read the third harmonic as below about -60 dBc rather
-than as -75 dBc.
+(`signoff sim` at tt, extracted vi_ring).
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that is not met yet, and every
 part of the specification that is not built yet, is listed with its reason in
