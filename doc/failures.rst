@@ -140,7 +140,7 @@ so a failed measurement could have passed. It now also fails on that warning, on
 variable, on a failed ``meas`` and on an out-of-interval measure, and a test covers it.
 
 Overload wrapped the code
-------------------------
+-------------------------
 
 With the pins at the rails nothing bounded the V/I current, and the fast ring ran at 258 to
 306 MHz, past fs (``overload`` bench, schematic, the three corners). Its phase step wrapped

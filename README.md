@@ -31,8 +31,8 @@ that are missed (the ring frequency over the supply, and the corrected SNDR on t
 85 C and 1.71 V) are in `signoff/pending`, beside the span at
 two crossed corners, which CI does not run (see Crossed corners), and the targets that are missed
 without a row (the span's room, the distortion after correction at fast_hot, and CI's CPU time,
-which is marginal). Its spec check took 27.0 minutes of wall
-time on 8 cores, and the whole of `.ci/run` 40.5 minutes. `doc/datasheet.md` holds every row with
+which is marginal). Its spec check took 22.9 minutes of wall
+time on 8 cores, and the whole of `.ci/run` 33.9 minutes. `doc/datasheet.md` holds every row with
 its limit, figure, margin and run.
 
 | row | figure | limit | where | source |
@@ -563,39 +563,40 @@ by the CPU time of the reference run, a fixed ring of 31 inverters on the kit's 
 can be compared. `minutes` in the configuration is a wall-clock time-out for each run.
 
 From the sign-off run above (`.ci/run` on a clean clone, nothing else running on the host; the
-spec check ran its benches in parallel on 8 cores). The reference run took 47.4 CPU seconds, against
+spec check ran its benches in parallel on 8 cores). The reference run took 37.1 CPU seconds, against
 33.1 at the landing before the foot-limit change. The last column scales each run's share of its
 `minutes` to a host as fast as that one.
 
 | bench | runs | longest run (CPU min) | all runs (CPU min) | `minutes` | longest run / `minutes` | scaled to 33.1 s |
 |---|---|---|---|---|---|---|
-| sndr | 1 | 14.4 | 14.4 | 40 | 0.36 | 0.25 |
-| step | 3 | 6.7 | 19.2 | 30 | 0.22 | 0.16 |
-| trim | 8 | 8.8 | 55.9 | 50 | 0.18 | 0.12 |
-| power | 1 | 2.9 | 2.9 | 30 | 0.10 | 0.07 |
-| overload | 3 | 5.5 | 15.4 | 50 | 0.11 | 0.08 |
-| ring | 21 | 4.0 | 51.4 | 15 | 0.27 | 0.19 |
-| startup | 3 | 4.8 | 13.5 | 30 | 0.16 | 0.11 |
-| model | 3 | 4.5 | 11.1 | 20 | 0.23 | 0.16 |
-| reference | 3 | 0.2 | 0.5 | 15 | 0.01 | 0.01 |
-| logic | 1 | 0.7 | 0.7 | | | |
-| flow | 1 | 0.4 | 0.4 | 20 | 0.02 | 0.01 |
-| total | 48 | | 185.5 | | | |
+| sndr | 1 | 11.2 | 11.2 | 40 | 0.28 | 0.25 |
+| step | 3 | 5.0 | 14.6 | 30 | 0.17 | 0.15 |
+| trim | 8 | 7.1 | 46.9 | 50 | 0.14 | 0.13 |
+| power | 1 | 2.6 | 2.6 | 30 | 0.09 | 0.08 |
+| overload | 3 | 4.6 | 13.6 | 50 | 0.09 | 0.08 |
+| ring | 21 | 3.0 | 41.2 | 15 | 0.20 | 0.18 |
+| startup | 3 | 4.0 | 11.8 | 30 | 0.13 | 0.12 |
+| model | 4 | 4.1 | 13.1 | 20 | 0.21 | 0.18 |
+| reference | 3 | 0.1 | 0.4 | 15 | 0.01 | 0.01 |
+| logic | 1 | 0.9 | 0.9 | | | |
+| flow | 1 | 0.5 | 0.5 | 20 | 0.03 | 0.02 |
+| total | 49 | | 156.7 | | | |
 
-`.ci/run` printed 215.9 minutes of user time and 2.3 of system time, 40.5 minutes of wall time,
+`.ci/run` printed 180.5 minutes of user time and 2.0 of system time, 33.9 minutes of wall time,
 against the 30 minutes that CI aims at. Beyond the benches that is the sampler deck at three
-corners, the planted faults (476 s of wall time, most of it the model bench at three corners under
+corners, the planted faults (339 s of wall time, most of it the model bench at three corners under
 the limit-bias fault), vi_ring's own configuration (DRC, LVS and three block runs), and pytest,
-which builds the routed logic for the logic power test. The whole run took 218 CPU minutes on this
-host, 152 scaled to the reference run of 33.1 s, against the 200 aimed at, and the longest share of
-its `minutes` is `sndr`'s 0.36 (0.25 scaled).
+which builds the routed logic for the logic power test. The whole run took 182.5 CPU minutes on
+this host, 163 scaled to the reference run of 33.1 s, against the 200 aimed at, and the longest
+share of its `minutes` is `sndr`'s 0.28 (0.25 scaled). The model's fourth run, on the fast process
+at 85 C and 1.71 V, took 3.0 CPU minutes.
 
-The margin is thin and the host's timing moves it. The benches and figures other than the model's
-are those of the two clean-clone runs of the landing before, which took 208 and 227 CPU minutes
-with reference runs of 35.9 and 29.9 s (192 and 251 scaled), with `sndr` at 0.32 and 0.38 of its
-`minutes`. The reference run is timed alone before the spec check, while the benches run eight at a
-time, so it follows the host's speed only loosely. On a host three times slower, `sndr` would
-overrun its `minutes`. `signoff/pending` carries this.
+The margin is thin and the host's timing moves it. The three clean-clone runs of the two landings
+before, with the same benches less that model run, took 218, 208 and 227 CPU minutes with
+reference runs of 47.4, 35.9 and 29.9 s (152, 192 and 251 scaled), with `sndr` at 0.36, 0.32 and
+0.38 of its `minutes`. The reference run is timed alone before the spec check, while the benches
+run eight at a time, so it follows the host's speed only loosely. On a host three times slower,
+`sndr` would overrun its `minutes`. `signoff/pending` carries this.
 
 The model bench and its fault came into CI with about 25 CPU minutes saved elsewhere, each measured
 at tt before and after with the same figures (the failure notes give the runs): the held

@@ -37,7 +37,7 @@ unit, and is negative outside it.
 | row | limit | figure | margin | unit | status | from | run |
 |---|---|---|---|---|---|---|---|
 | raw_sndr: transistors and logic, -6 dBFS tone at 976.5625 kHz, 256 coherent codes, SNDR over bins 1 to 4 (to fs/64 = 3.906 MHz, DC excluded), before correction | at least 40 | 57.6 | 17.6 | dB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
-| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 | 59.53 | 1.534 | dB | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot |
+| corrected_sndr: model built from this corner's block simulations, after trim and correction, -3 dBFS tone near 1 MHz, SNDR to fs/64 = 3.906 MHz | at least 58 | 59.53 (55.9 dB at fast_hot vdd=1.71, row corrected_sndr_hot_low_supply, open, listed as pending) | 1.534 | dB | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot |
 | corrected_sndr_typical: as corrected_sndr, typical corner | at least 62 | 63.62 | 1.618 | dB | stretch goal, met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, tt |
 | model_agreement: largest difference between the model's ring frequency and the transistors' V/I and ring at nine inputs from -FS to +FS | at most 2 | 0.1649 | 1.835 | % of fs | met | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, slow_cold |
 | code_step: transistors and logic, mean code at +0.2 V differential DC less mean code at -0.2 V, 64 codes each, after production trim; the span limits give 13.4 to 16.8 LSB for a straight transfer, widened 5 % each way for the curvature that correction removes | at least 12.8, at most 17.6 | 14.62 | 1.825 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench step, fast_hot |
@@ -82,7 +82,8 @@ Mismatch draws, the ends of the supply and temperature range, overload and start
 | reference_start: replica bias alone with its loads, supply ramped from 0 V in 50 ns and in 5 us with every node discharged; time from the end of the ramp until the voltage across Rref stays within 2 % of its final value, the longer of the two ramps | at most 500 | 31.85 | 468.1 | ns | met | schematic replica bias alone with its loads | signoff run signoff/bucketphase.toml, bench reference, fast_hot |
 | ring_f0_supply_low: V/I N, ring, replica bias and ring sampler after production trim, nominal part: zero-input ring frequency at 27 C and 1.71 V against that at 27 C and 1.8 V, read in each ring run | at least -1, at most 1 | -1.432 | -0.4318 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, slow_cold temp=0 |
 | ring_f0_supply_high: as ring_f0_supply_low, at 27 C and 1.89 V | at least -1, at most 1 | 1.05 | -0.05045 | % | open, listed as pending | one half: extracted vi_ring, schematic bias, sampler and clock buffer | signoff run signoff/bucketphase.toml, bench ring, tt temp=0 |
-| raw_hd3: as raw_sndr, third harmonic of the -6 dBFS tone before correction | at most -50 | -74.99 | 24.99 | dBc | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
+| corrected_sndr_hot_low_supply: as corrected_sndr, on the fast corner's transistors and passives at 85 C and 1.71 V, with btrim searched and G, a2 and a3 fitted at 27 C and 1.8 V of the same process and held | at least 58 | 55.9 | -2.099 | dB | open, listed as pending | model, from block runs on the extracted vi_ring and schematic blocks | signoff run signoff/bucketphase.toml, bench model, fast_hot vdd=1.71 |
+| raw_hd3: as raw_sndr, third harmonic of the -6 dBFS tone before correction | at most -50 | -74.99 dBc in this run, -60.5 dBc with a 50 ps largest step and -64.5 dBc with trtol 10; about -60 dBc | 24.99 | dBc | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench sndr, tt |
 | overload_margin: transistors and logic at trim 128, pins through 100 ohm with 1 ns edges: 30 codes with vinp at vdd and vinn at 0 V, then 30 with the pins swapped, zero input between; the smallest of sign(input) x code over the codes whose clock period lies wholly inside the overload, less the magnitude of the mean code at full scale of that sign (0.4 V differential, 16 codes, same run); a code counts the rings' advance over the clock period that ended 3.5 periods before it is read | at least 0 | 5.667 | 5.667 | LSB | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
 | overload_recovery: as overload_margin, after either return to zero input: codes, from the first whose clock period lies wholly after the return edge, before the code comes within 1 LSB of the settled code (the mean zero-input code before the overload, rounded to the nearest code) and stays there for 6 codes; the larger of the two returns | at most 4 | 2 | 2 | codes | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, fast_hot |
 | overload_ring: as overload_margin, frequency of ring N with vinp at vdd and of ring P with vinn at vdd, from one clock period after the edge to the end of the overload, the higher of the two; 27/28 fs, so the logic's phase difference stays unambiguous without an over-range corrector | at most 241.07 | 216.7 | 24.32 | MHz | met | whole circuit: extracted vi_ring, schematic bias, samplers and clock buffer, RTL logic in co-simulation | signoff run signoff/bucketphase.toml, bench overload, tt |
