@@ -141,6 +141,7 @@ class Row:
     status: str
     source: str
     run: str
+    where: str = ""
     note: str = ""
 
 
@@ -213,7 +214,7 @@ def datasheet_rows(config, report, pending):
             verdict = "stretch goal, " + verdict
         run = f"signoff run {config}, bench {bench}" + (f", {where}" if where else "")
         rows.append(Row(name, spec.get("about", ""), limit_text(spec), spec.get("unit", ""), value,
-                        None if value is None else margin(spec, value), verdict, SOURCES[bench], run,
+                        None if value is None else margin(spec, value), verdict, SOURCES[bench], run, where,
                         SPREAD.get(name, "") if value is not None else ""))
     return rows
 
@@ -249,8 +250,8 @@ def with_further_points(rows):
         further = by_name.get(FURTHER_POINTS.get(row.name, ""))
         if further is not None and further.status != "met":
             figure = "not measured" if further.figure is None else f"{number(further.figure)} {further.unit}"
-            where = further.run.split(", ", 2)[-1] if further.figure is not None else ""
-            text = f"({figure}{' at ' + where if where else ''}, row {further.name}, {further.status})"
+            where = f" at {further.where}" if further.where else ""
+            text = f"({figure}{where}, row {further.name}, {further.status})"
             row = replace(row, note=" ".join(filter(None, (row.note, text))))
         noted.append(row)
     return noted

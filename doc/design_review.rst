@@ -402,7 +402,7 @@ These cases came from runs of the project's own benches after the sign-off run, 
      - Severity
      - Fix or reason for none
      - Covered by
-   * - The fast process at 85 C and 1.71 V, which no corner holds, reads 55.9 dB corrected.
+   * - The fast process at 85 C and 1.71 V, which no corner holds, reads 55.9 dB corrected (model).
      - major
      - A project row holds it in CI and ``make model-crossings`` runs every crossing. Three mends
        failed (failure notes). *open*

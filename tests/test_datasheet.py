@@ -114,6 +114,7 @@ def test_rows_carry_limit_figure_margin_and_run(tmp_path):
     assert list(rows) == ["raw_sndr", "power", "ring_span_mismatch", "sampler_hysteresis"]
     assert rows["raw_sndr"].figure == 48.35 and rows["raw_sndr"].margin == pytest.approx(8.35)
     assert rows["raw_sndr"].status == "met" and rows["raw_sndr"].run.endswith("bench sndr, tt")
+    assert rows["raw_sndr"].where == "tt"
     assert rows["power"].margin == pytest.approx(-0.5) and rows["power"].status == "missed"
 
 
@@ -182,7 +183,8 @@ def test_a_figure_names_its_further_point_when_that_point_is_missed():
     row = datasheet.Row("corrected_sndr", "model", "at least 58", "dB", 59.5, 1.5, "met", "model",
                         "signoff run chip.toml, bench model, fast_hot")
     further = datasheet.Row("corrected_sndr_hot_low_supply", "model", "at least 58", "dB", 55.9, -2.1,
-                            "open, listed as pending", "model", "signoff run chip.toml, bench model, fast_hot vdd=1.71")
+                            "open, listed as pending", "model", "signoff run chip.toml, bench model, fast_hot vdd=1.71",
+                            where="fast_hot vdd=1.71")
 
     noted = {row.name: row for row in datasheet.with_further_points([row, further])}
 
@@ -194,6 +196,6 @@ def test_a_figure_names_its_further_point_when_that_point_is_missed():
 def test_a_met_further_point_adds_nothing():
     row = datasheet.Row("corrected_sndr", "model", "at least 58", "dB", 59.5, 1.5, "met", "model", "run, bench model, tt")
     further = datasheet.Row("corrected_sndr_hot_low_supply", "model", "at least 58", "dB", 58.5, 0.5, "met", "model",
-                            "run, bench model, fast_hot vdd=1.71")
+                            "run, bench model, fast_hot vdd=1.71", where="fast_hot vdd=1.71")
 
     assert datasheet.with_further_points([row, further])[0].note == ""
